@@ -26,6 +26,31 @@ def header_lines():
     return [f".include {header}", f".include {netlist}"]
 
 
+PLACEHOLDER = re.compile(r"@([a-z_][a-z0-9_]*)@")
+
+
+def fill(template, values):
+    """The deck text of template (a path or text) with each @name@ replaced by values[name].
+
+    Every placeholder must have a value and every value a placeholder, so a renamed
+    line in a deck can't leave a stale or empty field behind.
+    """
+    text = Path(template).read_text() if isinstance(template, Path) else str(template)
+    found = set(PLACEHOLDER.findall(text))
+    missing = sorted(found - set(values))
+    unused = sorted(set(values) - found)
+    if missing or unused:
+        raise SimulationError(f"deck fields missing {missing}, unused {unused}")
+    if not text.startswith("*"):
+        raise SimulationError("a deck must begin with its title line")
+
+    def value(match):
+        item = values[match.group(1)]
+        return "\n".join(item) if isinstance(item, (list, tuple)) else str(item)
+
+    return PLACEHOLDER.sub(value, text)
+
+
 def run_dir():
     path = Path(os.environ.get("SIGNOFF_DIR", "build/run"))
     path.mkdir(parents=True, exist_ok=True)

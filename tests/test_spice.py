@@ -28,3 +28,20 @@ def test_failed_deck_raises(tmp_path):
     deck = "bad deck\nv1 a 0 dc 1\nr1 a 0 nosuchmodel\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, "bad", tmp_path)
+
+
+def test_fill_replaces_every_field():
+    text = spice.fill("* title\nv1 a 0 @volts@\n@body@\n", {"volts": 1.5, "body": ["r1 a 0 1k", "c1 a 0 1p"]})
+    assert text == "* title\nv1 a 0 1.5\nr1 a 0 1k\nc1 a 0 1p\n"
+
+
+def test_fill_refuses_a_missing_or_unused_field():
+    with pytest.raises(spice.SimulationError):
+        spice.fill("* title\nv1 a 0 @volts@\n", {})
+    with pytest.raises(spice.SimulationError):
+        spice.fill("* title\nv1 a 0 1\n", {"volts": 1})
+
+
+def test_fill_needs_a_title_line():
+    with pytest.raises(spice.SimulationError):
+        spice.fill("v1 a 0 @volts@\n", {"volts": 1})
