@@ -36,6 +36,17 @@ build/osdi/%.osdi: model/%.va
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# the whole loop on transistors at every corner, one thread each, about an hour of CPU a corner
+.PHONY: loop-full
+loop-full: all
+	@mkdir -p build/loop_full
+	@pids=""; for corner in tt_1v80_27C ss_1v71_m40C ff_1v89_105C; do \
+		$(PYTHON) benches/loop.py --full --corner $$corner --folder build/loop_full/$$corner \
+			> build/loop_full/$$corner.txt 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt_1v80_27C ss_1v71_m40C ff_1v89_105C; do \
+		echo "$$corner"; cat build/loop_full/$$corner.txt; done; exit $$status
+
 loop-model: setup models
 	$(PYTHON) benches/loop.py --model all --folder build/loop_model
 
@@ -49,3 +60,21 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+.PHONY: rtl logic
+
+RTL := $(wildcard rtl/*.sv)
+
+# yosys must infer no latch in the logic
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p 'read_slang $(RTL) --top kg_ctrl; synth -top kg_ctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_*; tee -q -o build/rtl/stat.txt stat'
+
+logic: setup models
+	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+# the model bench at every corner, then the loop-parameter table from its figures
+.PHONY: model-table
+model-table: all
+	signoff sim -j 1 $(CONFIG) model --out build/signoff/model-table; status=$$?; \
+	$(PYTHON) benches/loopgain.py build/signoff/model-table && exit $$status

@@ -3,6 +3,8 @@ import os
 import re
 import resource
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,23 +12,45 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kagelo import loop, measure, spice  # noqa: E402
+from kagelo import loop, measure, model, spice  # noqa: E402
 
-BLOCKS = ("bias", "pfd", "cp", "lf", "vco", "div")
+BENCHES = ROOT / "benches"
+LEAVES = ("kg_bias", "kg_ring", "kg_vcp", "kg_pfd", "kg_cp", "kg_lf", "kg_div23", "kg_obuf")
+
 RATIO = 16
 TARGET = 800e6
 REF_PERIOD = 20e-9
-REF_DELAY = 10e-9
-START_LAG = 2e-9
-STOP = 1.6e-6
-MAX_STEP = 25e-12
-CYCLES = 16
 WINDOW = 100e-12
-RING_STOP = 70e-9
-RING_CYCLES = 12
-LOAD = 100e-15
-EARLIEST_RELEASE = 40e-9
-LATENCY_LIMIT = 40e-9
+LOCK_CYCLES = 16
+MAX_STEP = 25e-12
+EDGE = 100e-12
+
+# start of every closed-loop run
+RING_START = 0.5e-9
+# the ring enable kicks vcn by several mV, which must die away before the first reference edge
+RELEASE = 24e-9
+REF_EARLIEST = 2e-9
+TRIAL_SPAN = 26e-9
+SAMPLE_LEAD = 200e-12
+
+# settling run and the whole transistor loop
+START_LAG = 2e-9
+SETTLE_CYCLES = 80
+
+# transistor run
+STEP_LAG = 100e-12
+STEP_CYCLES = 10
+
+# ring runs
+RING_STOP = 14e-9
+RING_SETTLE = 7e-9
+RING_CYCLES = 6
+TUNING_STEP = 0.1
+LOCK_STEP = 0.03
+
+# divider run
+DIVIDER_RELEASE = 3e-9
+DIVIDER_PERIODS = 2
 
 
 class BenchError(RuntimeError):
@@ -35,106 +59,143 @@ class BenchError(RuntimeError):
 
 def parse():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--model", default="",
-                        help="blocks taken from the behavioural model: all, or a list such as vco,div")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole loop on transistors from the preset instead of the two runs")
+    parser.add_argument("--corner", help="corner of the limits file, for a run outside the signoff command")
     parser.add_argument("--folder", help="run folder, default $SIGNOFF_DIR")
-    args = parser.parse_args()
-    names = BLOCKS if args.model == "all" else tuple(n for n in args.model.split(",") if n)
-    unknown = set(names) - set(BLOCKS)
-    if unknown:
-        parser.error(f"unknown blocks {sorted(unknown)}")
-    return set(names), args.folder
+    parser.add_argument("--blocks", action="store_true",
+                        help="settle with kg_vco_model and kg_div_model in place of the model oscillator's own divider")
+    parser.add_argument("--ring-shift", type=float, default=0.0,
+                        help="delay of the ring's start in the transistor run, in ring periods")
+    return parser.parse_args()
 
 
-class Deck:
-    def __init__(self, model, folder):
-        self.model = model
-        self.folder = Path(folder)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        self.cpu = 0.0
-        self.kit = not (model == set(BLOCKS) and not os.environ.get("SIGNOFF_HEADER"))
-        if not self.kit:
-            self.includes = [f".param vdd={self.vdd}", f".temp {os.environ.get('SIGNOFF_TEMP', '27')}"]
+def corner_header(name, folder):
+    """Kit and netlist lines for a run outside the signoff command, from the limits file's corner."""
+    limits = tomllib.loads((ROOT / "signoff" / "kagelo.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if name not in corners:
+        raise BenchError(f"unknown corner {name}; the limits file has {sorted(corners)}")
+    corner = corners[name]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    kit = Path(pdk) / "sky130A" / "libs.tech" / "combined"
+    process = corner["process"]
+    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+    rescap = {"nom": "typical"}
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    includes = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+                f"continuous/parameters_cap_{cap}.spice"]
+    includes += [f"continuous/models_{part}.spice"
+                 for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice"]
+    pair = f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}"
+    includes += [f"rescap/{pair}.spice", f"rescap/{pair}__lin.spice"]
+    lines += [f".include {kit / path}" for path in includes]
+    for path in includes:
+        if not (kit / path).is_file():
+            raise BenchError(f"missing {kit / path}")
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    netlists = [ROOT / "build" / "sch" / f"{leaf}.spice" for leaf in LEAVES]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}; run make netlists")
+    lines += [f".include {path}" for path in netlists]
+
+    # the kit's models need the simulator's compatibility mode, which ngspice reads from the
+    # home folder before the deck, and the model's block runs work in folders of their own
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    os.environ["HOME"] = str(folder.resolve())
+    return lines, float(corner["vdd"]), name
+
+
+@dataclass
+class Closed:
+    wave: dict
+    refs: np.ndarray
+    divided: np.ndarray
+    outputs: np.ndarray
+    first: float
+    stop: float
+
+
+class Bench:
+    def __init__(self, args):
+        self.folder = (Path(args.folder) if args.folder else spice.run_dir()).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if args.corner:
+            self.header, self.vdd, self.corner = corner_header(args.corner, self.folder)
         else:
-            self.includes = spice.header_lines()
-        for block in ("vco", "div"):
-            if block not in model:
-                self.includes.append(f".include {ROOT / 'spice' / f'kg_{block}.spice'}")
-        if not model:
-            self.includes.append(f".include {ROOT / 'spice' / 'kg_pll.spice'}")
-        self.osdi = []
-        if model:
-            self.includes.append(f".include {ROOT / 'model' / 'kg_model.spice'}")
-            for name in ("kg_vco_va", "kg_cplf_va"):
-                path = ROOT / "build" / "osdi" / f"{name}.osdi"
-                if not path.is_file():
-                    raise BenchError(f"missing {path}; run make models")
-                self.osdi.append(f"pre_osdi {path}")
+            self.header = spice.header_lines()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.cpu = {}
+        self.ring_shift = args.ring_shift
 
-    def name(self, block):
-        return f"kg_{block}_model" if block in self.model else f"kg_{block}"
-
-    def run(self, title, body, control, name):
-        text = "\n".join([title, *self.includes, *body, ".control", "set num_threads=1", *self.osdi,
-                          *control, ".endc", ".end", ""])
+    def run(self, deck, values, name, part):
+        text = spice.fill(BENCHES / deck, {"header": self.header, **values})
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = spice.run(text, name, self.folder)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu[part] = self.cpu.get(part, 0.0) + used
         return log
 
+    def level(self):
+        return self.vdd / 2
 
-def ring_body(deck, points):
-    """kg_bias and kg_vco at each (band, vcn), loaded by clk_out's 100 fF and a held kg_div."""
-    lines = ["vsup vdd 0 {vdd}", "ven on 0 {vdd}", "voff off 0 0"]
+
+def bits(band):
+    return " ".join("on" if band >> bit & 1 else "off" for bit in range(4))
+
+
+# ring runs
+
+def ring_session(bench, points, name):
+    """Frequencies of kg_vco at each (band, vcn); a vcn of None is kg_lf's preset voltage."""
+    lines = ["op", "let preset = v(preset_vcn)", "echo preset_v = $&preset"]
     for index, (band, vcn) in enumerate(points):
-        bits = " ".join("on" if band >> i & 1 else "off" for i in range(4))
-        lines += [
-            f"vc{index} vcn{index} 0 {vcn}",
-            f"xbias{index} vdd 0 on vbp{index} vbn{index} vbpc{index} vbnc{index} {deck.name('bias')}",
-            f"xvco{index} vdd 0 vcn{index} vbp{index} on {bits} clk{index} fin{index} {deck.name('vco')}",
-            f"xdiv{index} vdd 0 fin{index} on off off off off div{index} {deck.name('div')}",
-            f"cload{index} clk{index} 0 {LOAD}",
-            f"cdiv{index} div{index} 0 10f",
-        ]
-    return lines
-
-
-def ring_run(deck, points, name):
-    vectors = " ".join(f"v(clk{i})" for i in range(len(points)))
-    control = [f"tran 5p {RING_STOP} 0 {MAX_STEP}", "set wr_singlescale",
-               f"wrdata {name}.dat {vectors}"]
-    deck.run(f"* ring runs {name}", [".options method=trap", *ring_body(deck, points)],
-             control, name)
-    names = [f"clk{i}" for i in range(len(points))]
-    wave = spice.read_wrdata(deck.folder / f"{name}.dat", names)
+        for bit in range(4):
+            lines.append(f"alter vband{bit} dc = {bench.vdd if band >> bit & 1 else 0}")
+        lines.append("alter vcontrol dc = $&preset" if vcn is None else f"alter vcontrol dc = {vcn:.5f}")
+        lines += [f"tran 5p {RING_STOP} 0 {MAX_STEP}", f"wrdata {name}_{index}.txt v(clk_out)"]
+    values = {"levels": ROOT / "spice", "t_enable": RING_START, "t_enable_done": RING_START + EDGE,
+              "runs": lines}
+    log = bench.run("loop_ring.sp", values, name, "ring")
+    preset = spice.values(log).get("preset_v")
+    if preset is None or not 0.2 < preset < bench.vdd - 0.2:
+        raise BenchError(f"{name}: no preset voltage read from kg_lf")
     freqs = []
     for index in range(len(points)):
-        period = measure.periods(wave["time"], wave[f"clk{index}"], deck.vdd / 2, after=RING_STOP / 2)
-        if period.size < RING_CYCLES:
-            raise BenchError(f"{name}: ring {index} made {period.size} cycles, {RING_CYCLES} wanted")
-        period = period[-RING_CYCLES:]
-        if np.ptp(period) > 0.02 * np.mean(period):
-            raise BenchError(f"{name}: ring {index} has not settled")
-        freqs.append(1.0 / np.mean(period))
-    return freqs
+        wave = spice.read_wrdata(bench.folder / f"{name}_{index}.txt", ["clk"])
+        periods = measure.periods(wave["time"], wave["clk"], bench.level(), after=RING_SETTLE)
+        if periods.size < 3:
+            raise BenchError(f"{name}: point {points[index]} made {periods.size} cycles")
+        periods = periods[-RING_CYCLES:]
+        if np.ptp(periods) > 0.005 * np.mean(periods):
+            raise BenchError(f"{name}: point {points[index]} has not settled")
+        freqs.append(1.0 / float(np.mean(periods)))
+    return preset, freqs
 
 
-def find_band(deck):
-    """Binary search from the MSB at the preset voltage, then the closer of the last two neighbours."""
-    preset = 0.472 * deck.vdd
+def find_band(bench):
+    """Binary search from the MSB at the preset voltage, then the closer of two neighbours."""
     seen = {}
+    preset = None
 
     def at_preset(band):
+        nonlocal preset
         if band not in seen:
-            seen[band] = ring_run(deck, [(band, preset)], f"band{band:02d}")[0]
+            preset, (seen[band],) = ring_session(bench, [(band, None)], f"band{band:02d}")
         return seen[band]
 
     band = 0
     for bit in (3, 2, 1, 0):
-        trial = band | 1 << bit
-        if at_preset(trial) <= TARGET:
-            band = trial
+        if at_preset(band | 1 << bit) <= TARGET:
+            band |= 1 << bit
     if at_preset(band) < TARGET and band < 15:
         other = band + 1
     elif at_preset(band) > TARGET and band > 0:
@@ -143,47 +204,130 @@ def find_band(deck):
         other = band
     if abs(at_preset(other) - TARGET) < abs(at_preset(band) - TARGET):
         band = other
-    return band, preset, at_preset(band), seen
+    return band, preset, seen
 
 
-def lock_voltage(deck, band, preset, f_preset):
-    """Vcn for 800 MHz in the band, from a quadratic through three points, refined by up to three runs."""
-    volts = [preset - 0.15, preset + 0.15]
-    freqs = ring_run(deck, [(band, v) for v in volts], "tuning")
-    volts = [volts[0], preset, volts[1]]
-    freqs = [freqs[0], f_preset, freqs[1]]
-    for step in range(4):
-        order = np.argsort(volts)
-        v, f = np.array(volts)[order], np.array(freqs)[order]
-        if not np.all(np.diff(f) > 0):
-            raise BenchError(f"band {band}: frequency does not rise with vcn: {f / 1e6} MHz at {v} V")
-        above = int(np.searchsorted(f, TARGET))
-        if 0 < above < f.size:
-            low, high = v[above - 1], v[above]
-            pick = np.argsort(np.abs(v - (low + high) / 2))[:3]
-        elif above == 0:
-            low, high = 0.3, v[0]
-            pick = np.arange(3)
+def lock_voltage(bench, band, preset, f_preset):
+    """Vcn for 800 MHz in the band: a quadratic through the preset voltage and a point either side,
+    then again through three points close around that estimate, which also give the local gain."""
+    volts = [preset - TUNING_STEP, preset + TUNING_STEP]
+    _, freqs = ring_session(bench, [(band, v) for v in volts], "tuning")
+    volts.append(preset)
+    freqs.append(f_preset)
+    estimate = fit_lock(band, volts, freqs)[0]
+    near = [v for v in (estimate - LOCK_STEP, estimate, estimate + LOCK_STEP)
+            if min(abs(v - u) for u in volts) > 0.005]
+    _, more = ring_session(bench, [(band, v) for v in near], "refine")
+    volts += near
+    freqs += more
+    vlock, kvco = fit_lock(band, volts, freqs)
+    order = np.argsort(volts)
+    return vlock, kvco, np.array(volts)[order], np.array(freqs)[order]
+
+
+def fit_lock(band, volts, freqs):
+    order = np.argsort(volts)
+    v, f = np.array(volts)[order], np.array(freqs)[order]
+    if not np.all(np.diff(f) > 0):
+        raise BenchError(f"band {band}: frequency does not rise with vcn: "
+                         f"{np.round(f / 1e6, 1)} MHz at {np.round(v, 3)} V")
+    pick = np.sort(np.argsort(np.abs(f - TARGET))[:3])
+    fit = np.polyfit(v[pick], f[pick], 2)
+    grid = np.linspace(v[0] - 0.2, v[-1] + 0.2, 2001)
+    rising = np.polyval(np.polyder(fit), grid) > 0
+    if not np.any(rising):
+        raise BenchError(f"band {band}: no rising stretch near {TARGET / 1e6:.0f} MHz")
+    vlock = float(grid[rising][np.argmin(np.abs(np.polyval(fit, grid[rising]) - TARGET))])
+    if abs(np.polyval(fit, vlock) - TARGET) > 0.01 * TARGET:
+        raise BenchError(f"band {band} does not reach {TARGET / 1e6:.0f} MHz near {np.round(v, 3)} V")
+    return vlock, float(np.polyval(np.polyder(fit), vlock))
+
+
+# divider run
+
+def divider_delay(bench):
+    """Latency and delay of kg_div at 800 MHz: input edges to the first output edge, and the
+    time from the last of them to the output edge."""
+    period = 1.0 / TARGET
+    release = DIVIDER_RELEASE + 0.5 * period
+    stop = release + (DIVIDER_PERIODS * RATIO + 2) * period
+    values = {"levels": ROOT / "spice", "in_delay": 1e-9, "in_edge": 50e-12, "in_high": period / 2 - 50e-12,
+              "in_period": period, "t_release": release, "t_release_done": release + EDGE,
+              "stop": stop, "max_step": MAX_STEP}
+    bench.run("loop_divider.sp", values, "divider", "ring")
+    wave = spice.read_wrdata(bench.folder / "divider.txt", ["din", "dout"])
+    inputs = loop.edges(wave["time"], wave["din"], bench.level())
+    outputs = loop.edges(wave["time"], wave["dout"], bench.level())
+    outputs = outputs[outputs > release]
+    if outputs.size < 2:
+        raise BenchError(f"the divider gave {outputs.size} edges after its release")
+    counts = np.diff(np.searchsorted(inputs, outputs))
+    if not np.all(counts == RATIO):
+        raise BenchError(f"the divider counted {counts.tolist()} at 800 MHz")
+    before = inputs[inputs < outputs[0]]
+    latency = int(np.count_nonzero(before > release + EDGE / 2))
+    delay = float(np.mean([out - inputs[inputs < out][-1] for out in outputs]))
+    return latency, delay
+
+
+# closed loop
+
+def mixed_top(blocks):
+    """kg_pll with the oscillator and divider taken from the model, read from the present top.
+
+    By default the model oscillator divides its own phase (the instance that kg_pll_model uses,
+    without its clk_out waveform), because kg_vco_model with kg_div_model needs a time step at
+    every output edge and costs about twice the CPU with the transistor blocks beside it.
+    """
+    text = (ROOT / "spice" / "kg_pll.spice").read_text()
+    match = re.search(r"^\.subckt\s+kg_pll\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("kg_pll not found")
+    body = re.sub(r"^(\.subckt\s+)kg_pll\b", r"\1kg_pll_mixed", match.group(0), flags=re.I | re.M)
+    vco = re.search(r"^x\S+[ \t]+(.*)[ \t]kg_vco[ \t]*$", body, re.I | re.M)
+    div = re.search(r"^x\S+[ \t]+(.*)[ \t]kg_div[ \t]*$", body, re.I | re.M)
+    if not vco or not div or len(re.findall(r"[ \t]kg_(vco|div)[ \t]*$", body, re.I | re.M)) != 2:
+        raise BenchError("kg_pll does not hold exactly one kg_vco and one kg_div")
+    if blocks:
+        body = body.replace(vco.group(0), f"xvco {vco.group(1)} kg_vco_model")
+        body = body.replace(div.group(0), f"xdiv {div.group(1)} kg_div_model")
+        return body.splitlines()
+    vdd, vss, vcn, _, ring_en, *band, clk_out, div_in = vco.group(1).split()
+    oscillator = model_oscillator({"vdd": vdd, "vss": vss, "vcn": vcn, "ring_on": ring_en,
+                                   "clk_out": clk_out, "div_clk": div.group(1).split()[-1]})
+    lines = []
+    for line in body.splitlines():
+        if line == vco.group(0):
+            # without its waveform the oscillator leaves clk_out with no dc path at the operating point
+            lines += [oscillator, f"rbleed {clk_out} {vss} 1meg"]
+        elif line == div.group(0) or (line.split() and line.split()[0].lower().startswith("c")
+                                       and div_in in line.split()[1:3]):
+            continue
         else:
-            low, high = v[-1], deck.vdd - 0.3
-            pick = np.arange(f.size - 3, f.size)
-        fit = np.polyfit(v[pick], f[pick], 2)
-        grid = np.linspace(low, high, 501)
-        vlock = float(grid[np.argmin(np.abs(np.polyval(fit, grid) - TARGET))])
-        kvco = float(np.polyval(np.polyder(fit), vlock))
-        if np.min(np.abs(f - TARGET)) < 0.002 * TARGET or step == 3:
-            break
-        volts.append(vlock)
-        freqs.append(ring_run(deck, [(band, vlock)], f"tuning{step + 1}")[0])
-    return vlock, kvco
+            lines.append(line)
+    return lines
 
 
-def filter_node(deck):
-    """The C1 node of kg_lf: the node outside vcn and the rails that holds most MIM area."""
-    if "lf" in deck.model:
-        return "xpll.lfcap"
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    match = re.search(r"^\.subckt\s+kg_lf\s+(.*?)$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+def model_oscillator(nodes):
+    """The oscillator line of kg_pll_model, moved onto the nodes of kg_pll and without its waveform."""
+    text = re.sub(r"\n\+", " ", model.MODEL.read_text())
+    match = re.search(r"^\.subckt\s+kg_pll_model\s.*?^\.ends", text, re.M | re.S | re.I)
+    lines = [line.split() for line in match.group(0).splitlines() if line.lower().startswith("nosc")] if match else []
+    if len(lines) != 1 or "kgm_oscillator" not in lines[0]:
+        raise BenchError("no oscillator line in kg_pll_model")
+    fields = lines[0]
+    end = fields.index("kgm_oscillator")
+    terminals = [nodes.get(name, name) for name in fields[1:end]]
+    if "tune" in terminals:
+        terminals[terminals.index("tune")] = nodes["vcn"]
+    return " ".join([fields[0], *terminals, "kgm_oscillator", "clock=0"])
+
+
+def filter_node():
+    """The C1 node of kg_lf: the node apart from vcn and the rails that holds most MIM area."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None
+    text = netlist.read_text() if netlist else (ROOT / "build" / "sch" / "kg_lf.spice").read_text()
+    match = re.search(r"^\.subckt\s+kg_lf\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise BenchError("kg_lf not found in the netlist")
     area = {}
@@ -201,121 +345,186 @@ def filter_node(deck):
     return f"xpll.xlf.{max(area, key=area.get)}"
 
 
-def pll_body(deck, band, vlock, release):
-    top = [".subckt kg_pll_mixed vdd vss ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2",
-           "+ band3 div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn",
-           f"xbias vdd vss bias_en vbp vbn vbpc vbnc {deck.name('bias')}",
-           f"xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin {deck.name('pfd')}"]
-    pump, lf = "cp" in deck.model, "lf" in deck.model
-    if pump or lf:
-        top.append(f"xcplf vdd vss up dn vcn lfcap kg_cplf_model pump={int(pump)} filter={int(lf)}")
-    if not pump:
-        top.append("xcp vdd vss cp_en up upb dn dnb vbp vbn vbpc vbnc vcn kg_cp")
-    if not lf:
-        top.append("xlf vdd vss vcn preset kg_lf")
-    top += [f"xvco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in {deck.name('vco')}",
-            f"xdiv vdd vss div_in div_rst div_p0 div_p1 div_p2 div_ext div_clk {deck.name('div')}",
-            ".ends"]
-    cell = "kg_pll" if not deck.model else "kg_pll_mixed"
-    bits = " ".join("on" if band >> i & 1 else "off" for i in range(4))
-    high = REF_PERIOD / 2 - 80e-12
-    if deck.kit:
-        driver = [
-            "* reference through two kit inverters",
-            "xn1 srcb src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            "xp1 srcb src vb vb sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "xn2 ref srcb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            "xp2 ref srcb vb vb sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        ]
-    else:
-        driver = ["* reference through its source resistance, the model having no kit", "rsrc src ref 50"]
-    lines = (top if deck.model else []) + [
-        "vsup vdd 0 {vdd}",
-        "vbench vb 0 {vdd}",
-        "ven on 0 {vdd}",
-        "voff off 0 0",
-        f"vsrc src 0 pulse(0 {{vdd}} {REF_DELAY} 80p 80p {high} {REF_PERIOD})",
-        *driver,
-        "cref ref 0 10f",
+class Loop:
+    """One kind of closed loop: transistor (kg_pll), mixed (model oscillator and divider) or model."""
 
-        "* release of the divider and detector, opening of the reference and pump",
-        f"vrel rels 0 pulse({{vdd}} 0 {release} 100p 100p 1 2)",
-        "rrel rels div_rst 1k",
-        f"vopen opens 0 pulse(0 {{vdd}} {release} 100p 100p 1 2)",
-        "ropen opens ref_en 1k",
-        "rcp opens cp_en 1k",
+    def __init__(self, bench, kind, band, params=None, blocks=False):
+        self.bench = bench
+        self.kind = kind
+        self.band = band
+        self.blocks = blocks
+        levels = [f".include {ROOT / 'spice' / name}" for name in ("kg_div.spice", "kg_vco.spice", "kg_pll.spice")]
+        self.osdi = []
+        self.top = []
+        if kind == "transistor":
+            self.cell, self.filter = "kg_pll", filter_node()
+        else:
+            levels += model.model_lines(params)
+            self.osdi = model.osdi_lines()
+            if kind == "mixed":
+                self.cell, self.filter, self.top = "kg_pll_mixed", filter_node(), mixed_top(blocks)
+            else:
+                self.cell, self.filter = "kg_pll_model", "xpll.cap"
+        self.levels = levels
+        self.saves = ["ref", "div_clk", "vcn", "clk_out", self.filter]
+        if kind == "transistor":
+            self.saves += ["xpll.up", "xpll.dn"]
 
-        f"xpll vdd 0 ref ref_en on cp_en on off div_rst {bits} off off off off clk_out div_clk lockwin vcn {cell}",
-        f"cout clk_out 0 {LOAD}",
-        "cdiv div_clk 0 10f",
-        "clock lockwin 0 5f",
-        f".ic v(vcn)={vlock:.4f} v({filter_node(deck)})={vlock:.4f}",
-        ".options method=trap",
-    ]
-    return lines
+    def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply):
+        saves = " ".join(f"v({name})" for name in self.saves) + (" i(vsup)" if supply else "")
+        ring = RING_START + self.bench.ring_shift / TARGET
+        return {"levels": self.levels, "top": self.top, "osdi": self.osdi, "cell": self.cell,
+                "band_bits": bits(self.band), "ref_delay": ref_delay, "ref_high": REF_PERIOD / 2 - 80e-12,
+                "ref_period": REF_PERIOD, "t_ring": ring, "t_ring_done": ring + EDGE,
+                "t_release": RELEASE, "t_release_done": RELEASE + EDGE, "t_open": t_open,
+                "t_open_done": t_open + EDGE, "vcn": f"{vcn:.5f}", "filter": self.filter, "c1": f"{c1:.5f}",
+                "stop": stop, "max_step": MAX_STEP, "saves": saves, "data": data}
+
+    def read(self, data, supply):
+        names = ["ref", "div", "vcn", "clk", "c1"] + (["up", "dn"] if self.kind == "transistor" else [])
+        names += ["isup"] if supply else []
+        return spice.read_wrdata(self.bench.folder / data, names)
+
+    def run(self, name, part, vcn, c1, lag, cycles, supply=False):
+        """Trial run to the first divided edge, then the run with a reference edge `lag` ahead of it.
+
+        The reference gate stays shut until just before that edge and the pump has nothing to pass
+        until then, so the ring and divider run the same way in both runs and only the reference
+        source moves.
+        """
+        level = self.bench.level()
+        guess = REF_EARLIEST + 1e-9
+        far = RELEASE + TRIAL_SPAN + 1e-9
+        values = self.deck(guess, far, vcn, c1, RELEASE + TRIAL_SPAN, f"{name}_trial.txt", False)
+        self.bench.run("loop_pll.sp", values, f"{name}_trial", part)
+        wave = self.read(f"{name}_trial.txt", False)
+        divided = loop.edges(wave["time"], wave["div"], level)
+        divided = divided[divided > RELEASE]
+        if divided.size == 0:
+            raise BenchError(f"{name}: no divided edge within {TRIAL_SPAN * 1e9:.0f} ns of the release")
+        refs = loop.edges(wave["time"], wave["ref"], level)
+        delay, first = loop.reference_start(refs, guess, REF_PERIOD, divided[0], lag, REF_EARLIEST)
+
+        stop = first + cycles * REF_PERIOD + REF_PERIOD / 8
+        values = self.deck(delay, first - REF_PERIOD / 4, vcn, c1, stop, f"{name}.txt", supply)
+        self.bench.run("loop_pll.sp", values, name, part)
+        wave = self.read(f"{name}.txt", supply)
+        refs = loop.edges(wave["time"], wave["ref"], level)
+        refs = refs[(refs > first - REF_PERIOD / 2) & (refs < stop - REF_PERIOD / 16)]
+        if refs.size != cycles + 1 or abs(refs[0] - first) > 50e-12:
+            raise BenchError(f"{name}: {refs.size} reference edges from {refs[0] * 1e9:.3f} ns, "
+                             f"{cycles + 1} from {first * 1e9:.3f} ns planned")
+        return Closed(wave, refs, loop.edges(wave["time"], wave["div"], level),
+                      loop.edges(wave["time"], wave["clk"], level), first, stop)
 
 
-def release_time(deck, band, vlock):
-    """Release so that the first divided edge comes START_LAG behind a reference edge.
+# figures
 
-    A short run of the same deck releases the divider half-way between two of its input edges
-    and gives the number of input edges to the first divided edge. The lock run releases at the
-    same point of a later input cycle, so that the same input edge is counted first. The ring
-    runs free until the first reference edge that the detector sees.
+def settling_figures(run, outputs=True):
+    """Lock over the last 16 reference cycles, settling time, and the filter at the end.
+
+    Without an output waveform (the model oscillator dividing its own phase) every divided cycle
+    holds exactly 16 output cycles, so each reference cycle is counted as 16 times its divided edges.
     """
-    trial = EARLIEST_RELEASE + 10e-9
-    level = deck.vdd / 2
-    for attempt in range(2):
-        stop = trial + LATENCY_LIMIT
-        saves = "v(ref) v(div_clk) v(xpll.div_in)"
-        control = [f"save {saves}", f"tran 5p {stop} 0 {MAX_STEP}", "set wr_singlescale",
-                   f"wrdata start.dat {saves}"]
-        deck.run("* kagelo closed loop, start", pll_body(deck, band, vlock, trial), control, "start")
-        wave = spice.read_wrdata(deck.folder / "start.dat", ["ref", "div_clk", "div_in"])
-        inputs = loop.edges(wave["time"], wave["div_in"], level)
-        free = inputs[(inputs > trial - 20e-9) & (inputs < trial)]
-        if free.size < 8:
-            raise BenchError("the ring is not running before the release")
-        period = np.mean(np.diff(free))
-        if abs(1 / period - TARGET) > 0.01 * TARGET:
-            raise BenchError(f"band {band} at {vlock:.3f} V runs at {1e-6 / period:.1f} MHz")
-        phase = ((trial - free[-1]) / period) % 1.0
-        if abs(phase - 0.5) < 0.05:
-            break
-        trial += (0.5 - phase) * period
+    errors = loop.phase_errors(run.refs, run.divided)
+    window = run.refs[-LOCK_CYCLES - 1:]
+    if outputs:
+        counts = loop.cycle_counts(window, run.outputs)
     else:
-        raise BenchError("the trial release did not fall half-way between input edges")
-
-    refs = loop.edges(wave["time"], wave["ref"], level)
-    divided = loop.edges(wave["time"], wave["div_clk"], level)
-    divided = divided[divided > trial]
-    if divided.size == 0:
-        raise BenchError(f"the divider gave no edge within {LATENCY_LIMIT * 1e9:.0f} ns of its release")
-
-    # count input cycles, because the pump may already move the ring in the trial run
-    counted = np.count_nonzero((inputs > trial) & (inputs < divided[0]))
-    buffer = divided[0] - inputs[inputs < divided[0]][-1]
-    delay = (counted - 0.5) * period + buffer
-    for edge in refs[0] + REF_PERIOD * np.arange(1, 40):
-        release = trial + np.round((edge + START_LAG - delay - trial) / period) * period
-        if release >= EARLIEST_RELEASE and edge - REF_PERIOD + 1e-9 < release < edge - 1e-9:
-            return release, release + delay - edge
-    raise BenchError(f"no release fits a divider delay of {delay * 1e9:.2f} ns")
+        bounds = window - REF_PERIOD / 2
+        counts = RATIO * np.histogram(run.divided, bins=bounds)[0]
+    last = errors[-LOCK_CYCLES - 1:]
+    locked = loop.locked(counts, last, RATIO, WINDOW)
+    try:
+        settle = loop.settle_time(run.refs, errors, WINDOW)
+    except measure.MeasureError:
+        settle = None
+    vcn = loop.samples_before(run.wave["time"], run.wave["vcn"], run.refs, SAMPLE_LEAD)
+    c1 = loop.samples_before(run.wave["time"], run.wave["c1"], run.refs, SAMPLE_LEAD)
+    return {"errors": errors, "counts": counts, "locked": locked, "settle": settle,
+            "vcn": vcn[-1], "c1": c1[-1], "settled": float(np.mean(last))}
 
 
-def plot(wave, ref_edges, errors, folder, title):
+def step_figures(run, settled, gain_sign, vdd):
+    errors = loop.phase_errors(run.refs, run.divided)
+    counts = loop.cycle_counts(run.refs, run.outputs)
+    vcn = loop.samples_before(run.wave["time"], run.wave["vcn"], run.refs, SAMPLE_LEAD)
+    c1 = loop.samples_before(run.wave["time"], run.wave["c1"], run.refs, SAMPLE_LEAD)
+    shrinks, right_way = loop.correction(errors, vcn, settled, gain_sign)
+    holds = int(bool(np.all(counts == RATIO) and shrinks and right_way))
+    figures = {"errors": errors, "counts": counts, "vcn": vcn, "c1": c1, "shrinks": shrinks,
+               "right_way": right_way, "holds": holds}
+    if "isup" in run.wave:
+        figures["power"] = loop.average_power(run.wave["time"], -run.wave["isup"], vdd, run.refs[0], run.refs[-1])
+        inside = run.outputs[(run.outputs >= run.refs[0]) & (run.outputs < run.refs[-1])]
+        figures["spur"] = loop.spur_dbc(inside, RATIO) if inside.size == counts.size * RATIO else None
+        figures["duty"] = measure.duty(run.wave["time"], run.wave["clk"], vdd / 2, after=run.refs[0])
+    if "up" in run.wave:
+        figures["t_pfd"], figures["t_reset"] = loop.detector_delays(
+            run.wave["time"], run.wave["up"], run.wave["dn"], run.refs, run.divided, vdd / 2)
+    return figures
+
+
+def table(band, volts, freqs, seen, preset):
+    """The model's 16-band table: the selected band as measured, the others scaled from the
+    nearest band measured at the preset voltage. Only the selected band is used here."""
+    keep = np.argsort(np.abs(volts - np.interp(TARGET, freqs, volts)))[:model.MAX_POINTS]
+    grid = np.sort(volts[keep])
+    row = np.interp(grid, volts, freqs)
+    at_preset = np.interp(preset, volts, freqs)
+    rows = []
+    for code in range(model.BANDS):
+        nearest = min(seen, key=lambda measured: abs(measured - code))
+        rows.append(row if code == band else row * seen[nearest] / at_preset)
+    return [float(v) for v in grid], [[float(f) for f in r] for r in rows]
+
+
+def model_params(bench, band, vlock, grid, rows, latency, delay):
+    """ModelParams at the corner: pump, filter, generator pole and preset from the model's own
+    filter measurement, the tuning table and divider timing from this bench's runs. The detector
+    delays are typical until the transistor run has measured them."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks = model.measure_filter(bench.header, bench.folder / "filter", bench.vdd, vlock, band)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.cpu["model"] = bench.cpu.get("model", 0.0) + (after.ru_utime - before.ru_utime) + (
+        after.ru_stime - before.ru_stime)
+    typical = model.ModelParams.typical()
+    return model.ModelParams(
+        vdd=bench.vdd, grid_v=grid, table_hz=rows, icp_up=blocks["icp_up"], icp_dn=blocks["icp_dn"],
+        r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], pole_hz=blocks["pole_hz"],
+        preset_v=blocks["preset_v"], preset_ohms=blocks["preset_ohms"], t_bias=typical.t_bias,
+        t_pfd=typical.t_pfd, t_reset=typical.t_reset, t_div=delay, window_s=typical.window_s,
+        div_start=latency - 0.5, source={"table": "loop bench ring runs", "divider": "loop bench divider run",
+                                         "filter": "measure_filter"}).check()
+
+
+def plot(settling, step, folder, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    top.plot(wave["time"] * 1e6, wave["vcn"])
+    rows = 2 if step is not None else 1
+    figure, axes = plt.subplots(rows, 1, figsize=(7, 2.6 * rows), squeeze=False)
+    top = axes[0][0]
+    start = settling.refs[0]
+    top.plot((settling.wave["time"] - start) * 1e6, settling.wave["vcn"], lw=0.6)
     top.set_ylabel("Vcn (V)")
+    top.set_xlabel("time from the first reference edge (us)")
     top.set_title(title)
-    bottom.plot(ref_edges * 1e6, errors * 1e12, ".-")
-    bottom.axhline(WINDOW * 1e12, color="grey", lw=0.5)
-    bottom.axhline(-WINDOW * 1e12, color="grey", lw=0.5)
-    bottom.set_ylabel("phase error (ps)")
-    bottom.set_xlabel("time (us)")
+    twin = top.twinx()
+    twin.plot((settling.refs - start) * 1e6, loop.phase_errors(settling.refs, settling.divided) * 1e12, ".",
+              ms=3, color="C1")
+    twin.set_ylabel("phase error (ps)")
+    if step is not None:
+        bottom = axes[1][0]
+        start = step.refs[0]
+        bottom.plot((step.wave["time"] - start) * 1e9, step.wave["vcn"], lw=0.6)
+        bottom.set_ylabel("Vcn (V)")
+        bottom.set_xlabel("time from the first reference edge (ns)")
+        bottom.set_title("transistor run, every block on transistors")
+        twin = bottom.twinx()
+        twin.plot((step.refs - start) * 1e9, loop.phase_errors(step.refs, step.divided) * 1e12, "o-",
+                  ms=3, color="C1")
+        twin.set_ylabel("phase error (ps)")
     figure.tight_layout()
     path = Path(folder) / "lock.png"
     figure.savefig(path, dpi=90)
@@ -323,73 +532,125 @@ def plot(wave, ref_edges, errors, folder, title):
     return path
 
 
+def cpu_lines(bench):
+    for part in ("ring", "settling", "transistor", "model", "full"):
+        if part in bench.cpu:
+            print(f"# cpu {part} {bench.cpu[part] / 60:.2f} min")
+    print(f"cpu_s = {sum(bench.cpu.values()):.1f}")
+
+
+def full_loop(bench, band, vlock):
+    whole = Loop(bench, "transistor", band)
+    run = whole.run("full", "full", vlock, vlock, START_LAG, SETTLE_CYCLES, supply=True)
+    figures = settling_figures(run)
+    window = run.refs[-LOCK_CYCLES - 1:]
+    inside = run.outputs[(run.outputs >= window[0]) & (run.outputs < window[-1])]
+    spur = loop.spur_dbc(inside, RATIO) if inside.size == LOCK_CYCLES * RATIO else None
+    power = loop.average_power(run.wave["time"], -run.wave["isup"], bench.vdd, window[0], window[-1])
+    duty = measure.duty(run.wave["time"], run.wave["clk"], bench.level(), after=window[0])
+    plot(run, None, bench.folder, f"{bench.corner}, band {band}, whole loop on transistors")
+
+    print("# whole loop on transistors from the preset; every figure comes from this one run")
+    print(f"# last 16 counts {figures['counts'].tolist()}")
+    print(f"# last 16 phase errors (ps) {np.round(figures['errors'][-LOCK_CYCLES - 1:] * 1e12, 1).tolist()}")
+    print(f"locked = {figures['locked']}")
+    if figures["settle"] is not None:
+        print(f"settle_us = {figures['settle'] * 1e6:.3f}")
+    if spur is not None:
+        print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"duty_pct = {duty:.2f}")
+    cpu_lines(bench)
+    return 0 if spur is not None else 1
+
+
+def millivolts(values):
+    return np.round((values - values[0]) * 1e3, 3).tolist()
+
+
 def main():
-    model, folder = parse()
-    folder = Path(folder) if folder else spice.run_dir()
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = Deck(model, folder)
+    args = parse()
+    bench = Bench(args)
 
-    # band and lock voltage from the bench's own ring runs
-    band, preset, f_preset, seen = find_band(deck)
-    vlock, kvco = lock_voltage(deck, band, preset, f_preset)
-    release, planned = release_time(deck, band, vlock)
+    # band and lock voltage from the bench's own ring runs, divider timing from its own run
+    band, preset, seen = find_band(bench)
+    vlock, kvco, volts, freqs = lock_voltage(bench, band, preset, seen[band])
+    latency, delay = divider_delay(bench)
     for code in sorted(seen):
-        print(f"# band {code}: {seen[code] / 1e6:.1f} MHz at {preset:.3f} V")
-
-    # lock run
-    vectors = ["ref", "div_clk", "vcn", "clk_out"]
-    saves = " ".join(f"v({v})" for v in vectors) + " i(vsup)"
-    control = [f"save {saves}", f"tran 5p {STOP} 0 {MAX_STEP}", "set wr_singlescale",
-               f"wrdata lock.dat {saves}"]
-    cpu_before = deck.cpu
-    deck.run("* kagelo closed loop", pll_body(deck, band, vlock, release), control, "lock")
-    lock_cpu = deck.cpu - cpu_before
-    wave = spice.read_wrdata(folder / "lock.dat", vectors + ["isup"])
-    time, level = wave["time"], deck.vdd / 2
-
-    ref_all = loop.edges(time, wave["ref"], level)
-    ref_all = ref_all[ref_all < STOP - 5e-9]
-    div_all = loop.edges(time, wave["div_clk"], level)
-    out_all = loop.edges(time, wave["clk_out"], level)
-    seen_ref = ref_all[ref_all > release]
-    errors_all = loop.phase_errors(seen_ref, div_all)
-    window = loop.last_cycles(ref_all, CYCLES)
-    counts = loop.cycle_counts(window, out_all)
-    errors = loop.phase_errors(window, div_all)
-    locked = loop.locked(counts, errors, RATIO, WINDOW)
-    inside = out_all[(out_all >= window[0]) & (out_all < window[-1])]
-    if inside.size != CYCLES * RATIO:
-        spur = None
-    else:
-        spur = loop.spur_dbc(inside, RATIO)
-    # the behavioural blocks draw nothing from vdd
-    power = None if deck.model else loop.average_power(time, -wave["isup"], deck.vdd, window[0], window[-1])
-    duty = measure.duty(time, wave["clk_out"], level, after=window[0])
-
-    corner = os.environ.get("SIGNOFF_CORNER", "model")
-    plot(wave, seen_ref, errors_all, folder, f"{corner}, band {band}, N = {RATIO}")
-
-    print(f"# band {band}, lock voltage {vlock:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V, "
-          f"release {release * 1e9:.3f} ns, planned lag {planned * 1e12:.0f} ps")
-    print(f"# first phase error {errors_all[0] * 1e12:.0f} ps, last 16 counts {counts.tolist()}")
-    print(f"# last 16 phase errors (ps) {np.round(errors * 1e12, 1).tolist()}")
-    print(f"# lock run cpu {lock_cpu:.1f} s")
+        print(f"# band {code}: {seen[code] / 1e6:.1f} MHz at the preset voltage {preset:.3f} V")
+    print(f"# band {band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in zip(volts, freqs)))
+    print(f"# divider: first edge {latency} input edges after the release, delay {delay * 1e12:.0f} ps")
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    if args.full:
+        return full_loop(bench, band, vlock)
+
+    # settling run: model oscillator and divider at this corner, the other blocks on transistors
+    grid, rows = table(band, volts, freqs, seen, preset)
+    params = model_params(bench, band, vlock, grid, rows, latency, delay)
+    mixed = Loop(bench, "mixed", band, params, blocks=args.blocks)
+    settling = mixed.run("settling", "settling", vlock, vlock, START_LAG, SETTLE_CYCLES)
+    settled = settling_figures(settling, outputs=args.blocks)
+
+    # transistor run, started in lock from the settling run's filter
+    gain_sign = 1 if kvco > 0 else -1
+    step = Loop(bench, "transistor", band).run("transistor", "transistor", settled["c1"], settled["c1"],
+                                               STEP_LAG, STEP_CYCLES, supply=True)
+    stepped = step_figures(step, settled["settled"], gain_sign, bench.vdd)
+
+    # model run from the transistor run's first phase error and filter, with its detector delays;
+    # the model's detector has none of the transistor detector's static error, so the step is taken
+    # from each loop's own lock point
+    params = params.with_values(t_pfd=stepped["t_pfd"], t_reset=stepped["t_reset"]).check()
+    model_lag = float(stepped["errors"][0]) - settled["settled"]
+    behaviour = Loop(bench, "model", band, params).run("model", "model", stepped["vcn"][0], stepped["c1"][0],
+                                                       model_lag, STEP_CYCLES)
+    modelled = step_figures(behaviour, 0.0, gain_sign, bench.vdd)
+    agree = loop.agreement_pct(stepped["vcn"], modelled["vcn"])
+    np.savetxt(bench.folder / "agreement.txt",
+               np.column_stack([step.refs - step.refs[0], stepped["errors"], stepped["vcn"], modelled["errors"],
+                                modelled["vcn"]]),
+               header="time_s transistor_error_s transistor_vcn_v model_error_s model_vcn_v", fmt="%.9e")
+
+    locked = int(settled["locked"] and stepped["holds"])
+    plot(settling, step, bench.folder, f"{bench.corner}, band {band}, settling run with the model oscillator")
+
+    print(f"# model: Icp {params.icp_up * 1e6:.1f}/{params.icp_dn * 1e6:.1f} uA, R {params.r / 1e3:.2f} kOhm, "
+          f"C1 {params.c1 * 1e12:.2f} pF, C2 {params.c2 * 1e12:.3f} pF, pole {params.pole_hz / 1e6:.0f} MHz, "
+          f"t_pfd {params.t_pfd * 1e12:.0f} ps, t_reset {params.t_reset * 1e12:.0f} ps")
+    print("# settling run: model oscillator and divider, kg_bias, kg_pfd, kg_cp and kg_lf on transistors")
+    print(f"# settling run last 16 counts {settled['counts'].tolist()}")
+    print(f"# settling run last 16 phase errors (ps) "
+          f"{np.round(settled['errors'][-LOCK_CYCLES - 1:] * 1e12, 1).tolist()}")
+    print(f"# settling run ends at vcn {settled['vcn']:.4f} V, c1 {settled['c1']:.4f} V, "
+          f"phase error {settled['settled'] * 1e12:.1f} ps")
+    print("# transistor run: every block on transistors, ten reference cycles from lock")
+    print(f"# transistor run counts {stepped['counts'].tolist()}")
+    print(f"# transistor run phase errors (ps) {np.round(stepped['errors'] * 1e12, 1).tolist()}")
+    print(f"# transistor run vcn (mV from {stepped['vcn'][0]:.4f} V) {millivolts(stepped['vcn'])}")
+    print(f"# transistor run error shrinks {stepped['shrinks']}, vcn moves the right way {stepped['right_way']}")
+    print(f"# model run phase errors (ps) {np.round(modelled['errors'] * 1e12, 1).tolist()}")
+    print(f"# model run vcn (mV from {modelled['vcn'][0]:.4f} V) {millivolts(modelled['vcn'])}")
+    print("# settle_us comes from the settling run; spur_dbc, power_mw and duty_pct from the transistor run;")
+    print("# agree_pct from the model run against the transistor run; locked needs both runs")
     print(f"locked = {locked}")
-    if spur is None:
-        print(f"# spur not read: {inside.size} output edges in the last 16 cycles")
-    else:
-        print(f"spur_dbc = {spur:.2f}")
-    if power is not None:
-        print(f"power_mw = {power * 1e3:.3f}")
-    print(f"duty_pct = {duty:.2f}")
-    print(f"cpu_s = {deck.cpu:.1f}")
-    if spur is None:
-        return 1
-    return 0
+    print(f"settling_locked = {settled['locked']}")
+    print(f"transistor_holds = {stepped['holds']}")
+    if settled["settle"] is not None:
+        print(f"settle_us = {settled['settle'] * 1e6:.3f}")
+    if stepped["spur"] is not None:
+        print(f"spur_dbc = {stepped['spur']:.2f}")
+    print(f"power_mw = {stepped['power'] * 1e3:.3f}")
+    print(f"duty_pct = {stepped['duty']:.2f}")
+    print(f"agree_pct = {agree:.2f}")
+    cpu_lines(bench)
+    return 0 if stepped["spur"] is not None else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (BenchError, model.ModelError, spice.SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,18 +1,47 @@
-from pathlib import Path
+#!/usr/bin/env python3
+import argparse
 import sys
+import tomllib
+from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from kagelo.loopgain import margins  # noqa: E402
+from kagelo.loopgain import ROW, LoopError, table  # noqa: E402
 
-# pump current and filter resistor from the pump's block runs, Kvco at the lock voltage from the loop
-# bench, generator pole from the kg_vcp ac run; ff takes the tt pole because that run was not made there
-MEASURED = {
-    "tt_1v80_27C": (40.0e-6, 17.48e3, 426e6, 185e6),
-    "ss_1v71_m40C": (25.4e-6, 19.04e3, 91e6, 102e6),
-    "ff_1v89_105C": (66.1e-6, 15.84e3, 689e6, 185e6),
+HEADINGS = {
+    "band": "band", "icp_up_ua": "Icp up (uA)", "icp_dn_ua": "Icp down (uA)", "r_kohm": "R (kOhm)",
+    "c2_pf": "C2 (pF)", "pole_mhz": "pole (MHz)", "kvco_mhz_v": "Kvco (MHz/V)", "vlock_v": "Vlock (V)",
+    "gain_ratio": "Icp R Kvco / design", "analysis_bw_mhz": "analysis bw (MHz)",
+    "analysis_pm_deg": "analysis pm (deg)", "bw_mhz": "model bw (MHz)", "pm_deg": "model pm (deg)",
 }
 
-for corner, (icp, r, kvco, pole) in MEASURED.items():
-    cross, margin, bandwidth = margins(icp, r, 23e-12, 0.66e-12, kvco, generator_pole=pole)
-    print(f"{corner}: crossover {cross / 1e6:.2f} MHz, phase margin {margin:.1f} deg, bandwidth {bandwidth / 1e6:.2f} MHz")
+
+def corners(limits):
+    data = tomllib.loads(Path(limits).read_text())
+    names = [corner["name"] for corner in data.get("corner", [])]
+    if not names:
+        raise LoopError(f"{limits} names no corners")
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description="loop-parameter table from a run of the model bench")
+    parser.add_argument("folder", help="signoff run folder, such as build/signoff/kagelo")
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "kagelo.limits.toml"))
+    args = parser.parse_args()
+    names = corners(args.limits)
+    rows = table(args.folder, names)
+    print("| corner | " + " | ".join(HEADINGS[name] for name in ROW) + " |")
+    print("|---" * (len(ROW) + 1) + "|")
+    for corner in names:
+        cells = [f"{int(rows[corner][name])}" if name == "band" else f"{rows[corner][name]:.4g}" for name in ROW]
+        print(f"| {corner} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LoopError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -21,8 +21,8 @@ HELD = {"bias_en": 0, "cp_en": 0, "ring_en": 0, "preset": 0, "ref_en": 0, "div_r
         "div_p0": 0, "div_p1": 0, "div_p2": 0, "div_ext": 0}
 PLL_PORTS = ("ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3 "
              "div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn").split()
-CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_2",
-         "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlclkp_1")
+CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__dfrtp_1",
+         "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__and2_1")
 
 
 class BenchError(RuntimeError):
@@ -60,11 +60,15 @@ def deck(vdd, cells):
               f"rref refsrc refpad {SOURCE_OHMS}",
               "xrefbuf refpad 0 0 vddl vddl ref_clk sky130_fd_sc_hd__clkbuf_2", ""]
 
-    # standby request synchroniser and the clock gate, which stays closed
-    lines += ["xsync1 ref_clk vddl vddl 0 0 vddl vddl sync1 sky130_fd_sc_hd__dfrtp_1",
-              "xsync2 ref_clk sync1 vddl 0 0 vddl vddl standby_sync sky130_fd_sc_hd__dfrtp_1",
-              "xgate ref_clk 0 0 0 vddl vddl gated_clk sky130_fd_sc_hd__dlclkp_1",
-              "xload1 standby_sync 0 0 vddl vddl standby_load sky130_fd_sc_hd__buf_1",
+    # kg_ctrl's flops that run in standby: reset release, standby request, and the
+    # falling-edge enable of the clock gate, which stays closed
+    lines += ["xreset1 ref_clk vddl vddl 0 0 vddl vddl reset_first sky130_fd_sc_hd__dfrtp_1",
+              "xreset2 ref_clk reset_first vddl 0 0 vddl vddl reset_n sky130_fd_sc_hd__dfrtp_1",
+              "xsync1 ref_clk vddl reset_n 0 0 vddl vddl sync1 sky130_fd_sc_hd__dfstp_1",
+              "xsync2 ref_clk sync1 reset_n 0 0 vddl vddl asleep sky130_fd_sc_hd__dfstp_1",
+              "xopen ref_clk 0 reset_n 0 0 vddl vddl open sky130_fd_sc_hd__dfrtn_1",
+              "xgate ref_clk open 0 0 vddl vddl gated_clk sky130_fd_sc_hd__and2_1",
+              "xload1 asleep 0 0 vddl vddl asleep_load sky130_fd_sc_hd__buf_1",
               "xload2 gated_clk 0 0 vddl vddl gated_load sky130_fd_sc_hd__buf_1", ""]
 
     # register outputs that hold the analog top in standby

@@ -10,103 +10,221 @@ sys.path.insert(0, str(ROOT))
 
 from kagelo import divider, measure, spice, vco  # noqa: E402
 
+DECK = ROOT / "benches" / "vco.sp"
 BANDS = 16
 TARGET_MHZ = 800.0
 WINDOW = (0.5, 1.2)
-PRESET_SHARE = 0.472
-CYCLES = 4
-ENABLE_NS = 1.0
+GRID = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-9, 0.1), 3)
+HALF_WIDTH = 0.05
 NODES = [f"p{index}" for index in range(vco.STAGES)]
+COLUMNS = NODES + ["vcn", "idd"]
 
-# rough typical curve of the ring, used only to size each run's length and step
-GUIDE_BANDS = [0, 1, 2, 4, 8, 15]
-GUIDE_LOW = [425, 527, 632, 834, 1172, 1542]
-GUIDE_HIGH = [550, 650, 746, 926, 1221, 1552]
-SPEED = {"ss": 0.45, "tt": 0.8, "ff": 1.1}
+STANDBY_NS = 2.0
+EDGE_NS = 0.05
+SETTLE_CYCLES = 5
+# the ring takes about 5 ns to start at ss_1v71_m40C, before its settling cycles count
+STARTUP_NS = 4.0
+SKIP_CYCLES = 3
+RAMP_CYCLES = 18
+TOP_CYCLES = 3
+MODE_CYCLES = 6
+CHECK_CYCLES = 3
+PUSH_CYCLES = 16
+PUSH_STEP = 0.05
+# 32 steps a cycle at the top of a ramp read within 0.2 % of 40, which read within 0.2 % of held-point runs at 50
+RAMP_STEPS = 32
+MODE_STEPS = 30
+MIN_STEPS = 20
+
+# rough curve of the ring at typical (band, MHz at 0.5 V, MHz at 1.2 V), used only to size each run
+GUIDE = [(0, 360, 500), (1, 435, 600), (8, 900, 1200), (15, 1250, 1600)]
+SPEED = {"ss": 0.72, "tt": 1.0, "ff": 1.3}
 
 
-def run_plan(band, vdd, corner):
-    slow = SPEED.get(corner[:2], 0.45) * np.interp(band, GUIDE_BANDS, GUIDE_LOW) * 1e6
-    fast = 1.3 * np.interp(band, GUIDE_BANDS, GUIDE_HIGH) * 1e6 * max(1.0, vdd / WINDOW[1]) ** 0.5
-    stop = ENABLE_NS * 1e-9 + 3e-9 + (CYCLES + 3) / slow
-    step = 1.0 / (50 * fast)
-    return step, stop
+def guide(band, corner):
+    bands, low, high = (np.array(column, dtype=float) for column in zip(*GUIDE))
+    scale = SPEED.get(corner[:2], 0.72)
+    return scale * np.interp(band, bands, low) * 1e6, scale * np.interp(band, bands, high) * 1e6
 
 
-def deck(vdd, runs, corner):
-    lines = ["* vco tuning curves"] + spice.header_lines() + [
-        f".include {ROOT / 'spice' / 'kg_vco.spice'}",
-        "vsupply vdd 0 {vdd}",
-        "vring vddr 0 {vdd}",
-        "vground vss 0 0",
-        "xbias vdd vss vdd vbp vbn vbpc vbnc kg_bias",
-        f"venable enable 0 pwl(0 0 {ENABLE_NS}n 0 {ENABLE_NS + 0.1}n {{vdd}})",
-        "renable enable ring_en 1k",
-        "vcontrol control 0 0.5",
-        "rcontrol control vcn 1k",
-        "cfilter vcn vss 0.66p",
-    ]
+def pwl(points):
+    return "[ " + " ".join(f"{time * 1e9:.5f}n {value:.5f}" for time, value in points) + " ]"
+
+
+def band_lines(sequence, vdd):
+    """Alter lines for the band sources; sequence is [(time, band)], each change taking EDGE_NS."""
+    lines = []
     for bit in range(4):
-        lines.append(f"vband{bit} band{bit} 0 0")
-    lines += [
-        "xvco vddr vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in kg_vco",
-        "cout clk_out vss 100f",
-        # the divider's first cell is the buffer's load, and the rest of the chain runs far slower
-        "xdivider vdd vss div_in vss vss vss fout modout vss kg_div23",
-        "cdivider fout vss 5f",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "option klu",
-        # frequency only needs reltol 1e-3 at 50 steps a cycle, and 1e-4 costs several times the CPU
-        "option reltol=1e-3",
-        # the band sections' inner nodes float in standby, which stalls the operating point
-        "option rshunt=1e12",
-    ]
-    vectors = " ".join(f"v(xvco.{node})" for node in NODES) + " i(vring)"
-    for index, (band, control) in enumerate(runs):
-        step, stop = run_plan(band, control, corner)
-        for bit in range(4):
-            lines.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}")
-        lines += [
-            f"alter vcontrol dc = {control:.4f}",
-            f"tran {step * 1e12:.2f}p {stop * 1e9:.3f}n 0 {step * 1e12:.2f}p",
-            f"wrdata run{index}.txt {vectors}",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        points = []
+        for time, band in sequence:
+            level = vdd if (band >> bit) & 1 else 0.0
+            if points:
+                points.append((time, points[-1][1]))
+            points.append((time + EDGE_NS * 1e-9, level))
+        points[0] = (0.0, points[0][1])
+        points.append((1.0, points[-1][1]))
+        lines.append(f"alter @vband{bit}[pwl] = {pwl(points)}")
+    return lines
 
 
-def analyse(folder, index, vdd):
-    wave = spice.read_wrdata(folder / f"run{index}.txt", NODES + ["idd"])
-    time = wave["time"]
-    nodes = [wave[node] for node in NODES]
+def run_lines(name, step, stop, enable_at, vdd, bands, control, supply=None):
+    enable = [(0.0, 0.0), (enable_at, 0.0), (enable_at + EDGE_NS * 1e-9, vdd), (1.0, vdd)]
+    lines = band_lines(bands, vdd)
+    lines.append(f"alter @venable[pwl] = {pwl(enable)}")
+    lines.append(f"alter @vcontrol[pwl] = {pwl(control + [(1.0, control[-1][1])])}")
+    rail = supply or [(0.0, vdd)]
+    lines.append(f"alter @vring[pwl] = {pwl(rail + [(1.0, rail[-1][1])])}")
+    lines.append(f"tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p")
+    lines.append(f"wrdata {name}.txt " + " ".join(f"v(xvco.{node})" for node in NODES) + " v(vcn) i(vring)")
+    return lines
+
+
+def ramp_plan(band, low, high, vdd, name=None):
+    enable_at = STANDBY_NS * 1e-9
+    start = enable_at + STARTUP_NS * 1e-9 + SETTLE_CYCLES / low
+    stop_ramp = start + RAMP_CYCLES / (0.5 * (low + high))
+    # the hold at the top is timed for a band a fifth slower than planned, so the fit there has cycles
+    stop = stop_ramp + TOP_CYCLES / (0.8 * high)
+    control = [(0.0, WINDOW[0]), (start, WINDOW[0]), (stop_ramp, WINDOW[1])]
+    step = 1.0 / (RAMP_STEPS * 1.15 * high)
+    return run_lines(name or f"ramp{band}", step, stop, enable_at, vdd, [(0.0, band)], control), enable_at, high
+
+
+def mode_plan(band, top, vdd):
+    """Held start at the top of the window in band, then a change to the complement code while running.
+
+    top holds each band's measured frequency at the top of the window, in Hz.
+    """
+    other = BANDS - 1 - band
+    first, second = top[band], top[other]
+    enable_at = STANDBY_NS * 1e-9
+    change = enable_at + STARTUP_NS * 1e-9 + MODE_CYCLES / first
+    stop = change + MODE_CYCLES / second
+    step = 1.0 / (MODE_STEPS * 1.15 * max(first, second))
+    lines = run_lines(f"mode{band}", step, stop, enable_at, vdd, [(0.0, band), (change, other)],
+                      [(0.0, WINDOW[1])])
+    return lines, enable_at, change
+
+
+def read(folder, name):
+    wave = spice.read_wrdata(folder / f"{name}.txt", COLUMNS)
+    return wave["time"], [wave[node] for node in NODES], wave
+
+
+def at_rails(time, nodes, enable_at, vdd):
+    before = time < enable_at
+    if not np.any(before):
+        raise vco.VcoError("no sample in standby")
+    return all(np.all((node[before] < 0.05 * vdd) | (node[before] > 0.95 * vdd)) for node in nodes)
+
+
+def modes_hold(time, nodes, vdd, since, until=None, cycles=CHECK_CYCLES):
+    """True when the last `cycles` whole cycles between since and until are all in the fundamental mode."""
+    until = time[-1] if until is None else until
+    starts, good = vco.cycle_modes(time, nodes, 0.5 * vdd)
+    keep = (starts >= since) & (starts < until)
+    starts, good = starts[keep], good[keep]
+    # the last cycle before `until` may straddle it
+    if starts.size < cycles + 1:
+        return False
+    return bool(np.all(good[-cycles - 1:-1]))
+
+
+class RampShort(vco.VcoError):
+    pass
+
+
+def analyse_ramp(folder, name, band, enable_at, planned, vdd):
+    """Per-cycle control and frequency of one ramp, and whether every cycle was in the fundamental mode.
+
+    Raises RampShort, with the ramp's frequency range, when the run had too few cycles or steps
+    for the band as it ran, so the ramp can be run again planned from that range.
+    """
+    time, nodes, wave = read(folder, name)
     level = 0.5 * vdd
-    standby = time < ENABLE_NS * 1e-9
-    if not np.any(standby):
-        raise vco.VcoError("no sample before the enable")
-    at_rail = all(np.all((node[standby] < 0.05 * vdd) | (node[standby] > 0.95 * vdd)) for node in nodes)
-    phases, period = vco.mode_phases(time, nodes, level, CYCLES)
-    frequency = 1e-6 / period
-    start = measure.crossings(time, nodes[0], level, "rise")[-CYCLES - 1]
-    keep = time >= start
-    power = -vdd * np.trapezoid(wave["idd"][keep], time[keep]) / (time[keep][-1] - time[keep][0]) * 1e3
-    return frequency, at_rail and vco.fundamental_mode(phases), power
+    starts, frequency, control = vco.cycle_frequencies(time, nodes[0], wave["vcn"], level)
+    keep = starts > enable_at
+    starts, frequency, control = starts[keep][SKIP_CYCLES:], frequency[keep][SKIP_CYCLES:], control[keep][SKIP_CYCLES:]
+    if starts.size < RAMP_CYCLES or frequency.max() > RAMP_STEPS * 1.15 * planned / MIN_STEPS:
+        error = RampShort(f"band {band}: {starts.size} cycles up to {frequency.max() / 1e6:.0f} MHz")
+        error.range = (frequency.min(), frequency.max()) if starts.size else (0.5 * planned, planned)
+        raise error
+
+    mode_starts, good = vco.cycle_modes(time, nodes, level)
+    settled = mode_starts >= starts[0]
+    mode = at_rails(time, nodes, enable_at, vdd) and bool(np.all(good[settled][:-1]))
+    return control, frequency / 1e6, mode
 
 
-def simulate(folder, vdd, runs, name, corner):
-    spice.run(deck(vdd, runs, corner), name, folder)
-    return [analyse(folder, index, vdd) for index in range(len(runs))]
+def cycle_power(folder, name, band, vdd, control_point):
+    """Supply power over the cycles whose control voltage lies within twice HALF_WIDTH of control_point."""
+    time, nodes, wave = read(folder, name)
+    starts, _, control = vco.cycle_frequencies(time, nodes[0], wave["vcn"], 0.5 * vdd)
+    edges = measure.crossings(time, nodes[0], 0.5 * vdd, "rise")
+    near = np.nonzero(np.abs(control - control_point) <= 2 * HALF_WIDTH)[0]
+    if near.size < 2:
+        raise vco.VcoError(f"band {band}: too few cycles near {control_point:.3f} V for power")
+    first, last = edges[near[0]], edges[near[-1] + 1]
+    inside = (time >= first) & (time <= last)
+    return -vdd * np.trapezoid(wave["idd"][inside], time[inside]) / (last - first) * 1e3
 
 
-def plot(grid, table, path, corner):
+def divides_at(folder, frequency_mhz):
+    """Both ratios counted right; a trial whose edges can't be counted has not divided."""
+    for ratio in (16, 11):
+        try:
+            if not divider.trial(spice.header_lines, folder, frequency_mhz, ratio):
+                return False
+        except divider.DividerError:
+            return False
+    return True
+
+
+def divider_reach(folder, highest, steps=2):
+    """Highest passing divider trial of a short bisection above the highest frequency reached.
+
+    The result is a lower bound within highest / 2**steps. When the divider fails at the
+    highest frequency itself, the bisection moves below it, so the margin reads negative.
+    """
+    passed, failed = highest, 2.0 * highest
+    for _ in range(steps):
+        middle = 0.5 * (passed + failed)
+        if divides_at(folder, middle):
+            passed = middle
+        else:
+            failed = middle
+    if passed > highest or divides_at(folder, highest):
+        return passed
+    passed, failed = 0.5 * highest, highest
+    if not divides_at(folder, passed):
+        raise vco.VcoError(f"the divider fails at {passed:.0f} MHz, half the highest frequency reached")
+    for _ in range(steps):
+        middle = 0.5 * (passed + failed)
+        if divides_at(folder, middle):
+            passed = middle
+        else:
+            failed = middle
+    return passed
+
+
+def preset_voltage(log):
+    values = spice.values(log)
+    if "preset_v" not in values:
+        raise vco.VcoError("the preset voltage was not printed")
+    return values["preset_v"]
+
+
+def fill(header, runs):
+    return spice.fill(DECK, {"header": header, "vco": ROOT / "spice" / "kg_vco.spice", "runs": runs})
+
+
+def plot(table, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 4.5))
     for band in range(BANDS):
-        axes.plot(grid, table[band], marker=".", label=str(band))
-    axes.axvspan(*WINDOW, color="0.93", zorder=0)
+        axes.plot(GRID, table[band], marker=".", label=str(band))
     axes.set_xlabel("Vcn (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(f"kg_vco tuning, {corner}")
@@ -121,44 +239,120 @@ def main():
     folder = spice.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    preset = PRESET_SHARE * vdd
-    grid = np.array([WINDOW[0], preset, WINDOW[1]])
+    header = spice.header_lines()
+
+    # ramps and the preset voltage
+    runs = ["op", "let preset_v = v(vpreset)", "print preset_v"]
+    plans = {}
+    for band in range(BANDS):
+        lines, enable_at, planned = ramp_plan(band, *guide(band, corner), vdd)
+        runs += lines
+        plans[band] = (f"ramp{band}", enable_at, planned)
+    log = spice.run(fill(header, runs), "curves", folder)
+    preset = preset_voltage(log)
     if not WINDOW[0] < preset < WINDOW[1]:
-        raise vco.VcoError("preset voltage outside the window")
+        raise vco.VcoError(f"preset voltage {preset:.3f} V is outside the window")
 
-    runs = [(band, control) for band in range(BANDS) for control in grid]
-    results = simulate(folder / "curves", vdd, runs, "curves", corner)
-    table = np.array([result[0] for result in results]).reshape(BANDS, grid.size)
-    modes = [result[1] for result in results]
-    powers = np.array([result[2] for result in results]).reshape(BANDS, grid.size)
+    # a band far from the guide is ramped again, planned from how it ran
+    short = {}
+    for band in range(BANDS):
+        try:
+            analyse_ramp(folder, plans[band][0], band, *plans[band][1:], vdd)
+        except RampShort as error:
+            short[band] = error.range
+    if short:
+        runs = []
+        for band, (low, high) in short.items():
+            lines, enable_at, planned = ramp_plan(band, low, 1.2 * high, vdd, f"again{band}")
+            runs += lines
+            plans[band] = (f"again{band}", enable_at, planned)
+        spice.run(fill(header, runs), "again", folder)
 
-    curves = [(grid, table[band]) for band in range(BANDS)]
-    overlap = vco.band_overlap(curves)
-    at_preset = table[:, 1]
+    table, slopes, at_preset, readings = [], [], [], []
+    modes = []
+    for band in range(BANDS):
+        control, frequency, mode = analyse_ramp(folder, plans[band][0], band, *plans[band][1:], vdd)
+        values, slope = vco.ramp_table(control, frequency, GRID, HALF_WIDTH)
+        table.append(values)
+        slopes.append(slope)
+        at_preset.append(vco.ramp_table(control, frequency, [preset], HALF_WIDTH)[0][0])
+        readings.append((control, frequency))
+        modes.append(mode)
+    table, slopes = np.array(table), np.array(slopes)
+
     band = vco.band_for(at_preset, TARGET_MHZ)
-    kvco = vco.slope_at(grid, table[band], TARGET_MHZ)
+    control, frequency = readings[band]
+    try:
+        lock = vco.crossing_voltage(GRID, table[band], TARGET_MHZ)
+    except vco.VcoError:
+        # a band that does not rise has no single lock voltage, so its nearest grid point stands in
+        lock = float(GRID[np.argmin(np.abs(table[band] - TARGET_MHZ))])
+    kvco = vco.ramp_table(control, frequency, [lock], HALF_WIDTH)[1][0]
+    power = cycle_power(folder, plans[band][0], band, vdd, lock)
 
-    # the selected band with vcn at the pump's upper rail
-    top = simulate(folder / "rail", vdd, [(band, vdd)], "rail", corner)[0]
-    modes.append(top[1])
-    highest = max(at_preset[-1], top[0])
-    divider_limit = divider.max_input_mhz(spice.header_lines, folder / "divider")
+    # held starts, band changes, pushing at the lock voltage and the selected band with vcn at the
+    # pump's upper rail, each planned from the measured curves
+    runs, changes = [], {}
+    for each in range(BANDS):
+        lines, enable_at, change = mode_plan(each, table[:, -1] * 1e6, vdd)
+        runs += lines
+        changes[each] = (enable_at, change)
+    low, high = table[band, 0] * 1e6, table[band, -1] * 1e6
+    enable_at = STANDBY_NS * 1e-9
+    step_at = enable_at + (SETTLE_CYCLES + PUSH_CYCLES) / low
+    stop = step_at + PUSH_CYCLES / low
+    supply = [(0.0, vdd - PUSH_STEP), (step_at, vdd - PUSH_STEP), (step_at + EDGE_NS * 1e-9, vdd + PUSH_STEP)]
+    runs += run_lines("push", 1.0 / (RAMP_STEPS * 1.15 * high), stop, enable_at, vdd, [(0.0, band)],
+                      [(0.0, lock)], supply)
+    top = 1.5 * high
+    rail_stop = enable_at + (SETTLE_CYCLES + MODE_CYCLES) / high
+    runs += run_lines("rail", 1.0 / (RAMP_STEPS * top), rail_stop, enable_at, vdd, [(0.0, band)], [(0.0, vdd)])
+    spice.run(fill(header, runs), "push", folder)
 
-    plot(grid, table, folder / "tuning.png", corner)
+    held, changed = [], []
+    for each in range(BANDS):
+        time, nodes, _ = read(folder, f"mode{each}")
+        enable_at, change = changes[each]
+        held.append(at_rails(time, nodes, enable_at, vdd) and modes_hold(time, nodes, vdd, enable_at, change))
+        changed.append(modes_hold(time, nodes, vdd, change))
+
+    time, nodes, _ = read(folder, "push")
+    edges = measure.crossings(time, nodes[0], 0.5 * vdd, "rise")
+    before = edges[(edges > step_at - PUSH_CYCLES * 0.6 / low) & (edges < step_at)]
+    after = edges[edges > step_at + 0.4 * PUSH_CYCLES / low]
+    if before.size < 4 or after.size < 4:
+        raise vco.VcoError("too few cycles either side of the supply step")
+    pushing = (1.0 / np.mean(np.diff(after)) - 1.0 / np.mean(np.diff(before))) / 1e6 / (2 * PUSH_STEP)
+
+    time, nodes, _ = read(folder, "rail")
+    rail_frequency = measure.frequency(time, nodes[0], 0.5 * vdd, after=enable_at, cycles=CHECK_CYCLES) / 1e6
+    rail_mode = at_rails(time, nodes, enable_at, vdd) and modes_hold(time, nodes, vdd, enable_at)
+
+    highest = max(at_preset[-1], rail_frequency)
+    divider_limit = divider_reach(folder / "divider", highest)
+
+    plot(table, folder / "tuning.png", corner)
     np.savetxt(folder / "tuning.txt", np.column_stack([np.arange(BANDS), table]),
-               header="band " + " ".join(f"{value:.4f}" for value in grid), fmt="%.2f")
+               header="band " + " ".join(f"{value:.2f}" for value in GRID) + " (MHz at each Vcn in V)", fmt="%.2f")
 
     figures = {
         "fmin_mhz": table[0, 0],
         "fmax_mhz": table[-1, -1],
-        "overlap_pct": overlap,
+        "overlap_pct": vco.rising_overlap([(GRID, row) for row in table]),
+        "min_slope_mhz_v": slopes.min(),
         "f_band0_preset_mhz": at_preset[0],
         "f_band15_preset_mhz": at_preset[-1],
+        "preset_v": preset,
         "band_800": band,
-        "kvco_mhz_per_v": kvco,
-        "power_800_mw": float(np.interp(TARGET_MHZ, table[band], powers[band])),
-        "f_rail_mhz": top[0],
-        "startup_ok": 1 if all(modes) else 0,
+        "lock_v": lock,
+        "kvco_mhz_v": kvco,
+        "pushing_mhz_v": pushing,
+        "power_800_mw": power,
+        "f_rail_mhz": rail_frequency,
+        "mode_standby_ok": int(all(modes)),
+        "mode_held_ok": int(all(held)),
+        "mode_change_ok": int(all(changed)),
+        "mode_ok": int(all(modes) and all(held) and all(changed) and rail_mode),
         "div_max_mhz": divider_limit,
         "div_margin_pct": 100.0 * (divider_limit / highest - 1.0),
     }

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 780 -600 0 0 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l10 lab=pleg}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l12 lab=vdd}
-T {four bias units, 40 uA} 840 -660 0 0 0.2 0.2 {}
+T {four bias units, 25 uA} 840 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -600 0 0 {name=M9_1 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 1120 -570 0 1 {name=l14 lab=pleg}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=l69 lab=vbn}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l70 lab=nleg}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l72 lab=vss}
-T {four bias units, 40 uA} 540 -260 0 0 0.2 0.2 {}
+T {four bias units, 25 uA} 540 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=M14_1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l73 lab=vbn}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l74 lab=nleg}

@@ -102,3 +102,119 @@ def average_power(time, supply_current, vdd, start, stop):
     if not power > 0:
         raise MeasureError("the supply delivers no power; check the sign of the current")
     return power
+
+
+def samples_before(time, signal, ref_edges, lead):
+    """A waveform read `lead` seconds before each reference edge."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    ref_edges = _edges(ref_edges, "reference", 1)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal arrays")
+    points = ref_edges - lead
+    if points[0] < time[0] or points[-1] > time[-1]:
+        raise MeasureError("a sample falls outside the waveform")
+    return np.interp(points, time, signal)
+
+
+def agreement_pct(reference, model):
+    """Largest difference of two responses as a share of the reference's peak excursion.
+
+    Each response is taken from its own first sample, so a small offset at the start is not
+    counted twice.
+    """
+    reference = np.asarray(reference, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if reference.ndim != 1 or reference.shape != model.shape or reference.size < 3:
+        raise MeasureError("two responses of at least three equal samples wanted")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(model))):
+        raise MeasureError("non-finite sample")
+    excursion = reference - reference[0]
+    peak = np.max(np.abs(excursion))
+    if peak <= 0:
+        raise MeasureError("the reference response does not move")
+    return 100.0 * float(np.max(np.abs((model - model[0]) - excursion)) / peak)
+
+
+def settle_time(ref_edges, errors, window):
+    """Time from the first reference edge until the phase error stays within the window."""
+    ref_edges = _edges(ref_edges, "reference", 1)
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != ref_edges.shape:
+        raise MeasureError("one phase error a reference edge wanted")
+    outside = np.nonzero(np.abs(errors) > window)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise MeasureError("the phase error ends outside the window")
+    first = outside[-1] + 1 if outside.size else 0
+    return float(ref_edges[first] - ref_edges[0])
+
+
+def correction(errors, vcn, settled, gain_sign):
+    """Whether a phase step is corrected: (error shrinks, vcn moves the right way).
+
+    errors are the phase errors at successive reference edges (positive: divided edge late),
+    settled is the error that the loop settles to, and gain_sign the sign of the oscillator's
+    gain. A late divided edge wants a faster oscillator.
+    """
+    errors = np.asarray(errors, dtype=float)
+    vcn = np.asarray(vcn, dtype=float)
+    if errors.size < 3 or vcn.size < 3:
+        raise MeasureError("at least three cycles wanted")
+    if gain_sign not in (1, -1):
+        raise MeasureError("gain_sign must be 1 or -1")
+    start = errors[0] - settled
+    if start == 0:
+        raise MeasureError("no phase step to correct")
+    shrinks = bool(abs(np.mean(errors[-3:]) - settled) < abs(start))
+    right_way = bool(np.sign(vcn[-1] - vcn[0]) == np.sign(start) * gain_sign)
+    return shrinks, right_way
+
+
+def reference_start(ref_edges, source_delay, period, divided, lag, earliest):
+    """Source delay that puts a reference edge `lag` ahead of the first divided edge.
+
+    ref_edges come from a run with the reference source delayed by source_delay, so their
+    offset from the source is the driver's delay. Returns the new source delay and the time of
+    that reference edge.
+    """
+    ref_edges = _edges(ref_edges, "reference", 1)
+    driver = (ref_edges[0] - source_delay) % period
+    target = divided - lag
+    delay = (target - driver) % period
+    while delay < earliest:
+        delay += period
+    if delay + driver > target + 1e-3 * period:
+        raise MeasureError("the divided edge comes too early for a reference edge ahead of it")
+    return float(delay), float(target)
+
+
+def detector_delays(time, up, dn, ref_edges, div_edges, level):
+    """Median detector delay and reset delay from the detector's pins in a closed-loop run.
+
+    The delay runs from each input edge to the rise of its output, and the reset delay is the
+    leading output's width less the phase error between the inputs.
+    """
+    ref_edges = _edges(ref_edges, "reference", 3)
+    errors = phase_errors(ref_edges, div_edges)
+    rises = {name: crossings(time, wave, level, "rise") for name, wave in (("up", up), ("dn", dn))}
+    falls = {name: crossings(time, wave, level, "fall") for name, wave in (("up", up), ("dn", dn))}
+    delays, resets = [], []
+    for edge, error in zip(ref_edges, errors):
+        starts = {"up": edge, "dn": edge + error}
+        found = {}
+        for name, start in starts.items():
+            after = rises[name][(rises[name] > start) & (rises[name] < start + 2e-9)]
+            if after.size == 0:
+                raise MeasureError(f"no {name} pulse after the edge at {start * 1e9:.3f} ns")
+            ends = falls[name][falls[name] > after[0]]
+            if ends.size == 0:
+                raise MeasureError(f"the {name} pulse at {after[0] * 1e9:.3f} ns does not end")
+            found[name] = (after[0], ends[0])
+            delays.append(after[0] - start)
+        leading = "up" if error > 0 else "dn"
+        rise, fall = found[leading]
+        resets.append(fall - rise - abs(error))
+    delay, reset = float(np.median(delays)), float(np.median(resets))
+    if not (0 < delay < 2e-9 and 0 < reset < 2e-9):
+        raise MeasureError(f"detector delay {delay * 1e12:.0f} ps or reset {reset * 1e12:.0f} ps out of range")
+    return delay, reset

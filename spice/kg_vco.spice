@@ -1,7 +1,8 @@
 * kg_vco
 
+* vbp is kept for the port list of kg_pll and goes unused, because the ring has no header
 .subckt kg_vco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in
-xring vdd vss vcn vcp vbp ring_en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 kg_ring
+xring vdd vss vcn vcp ring_en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 kg_ring
 xvcp vdd vss ring_en vcn vcp kg_vcp
 xout vdd vss p0 clk_out kg_obuf
 xdiv vdd vss p4 div_in kg_obuf

@@ -115,3 +115,126 @@ def test_model_run_faults_unlock():
     assert loop.locked(loop.cycle_counts(ref, out), loop.phase_errors(ref, div - 120e-12), 16, 100e-12) == 0
     dropped = np.delete(out, 40)
     assert loop.locked(loop.cycle_counts(ref, dropped), loop.phase_errors(ref, div), 16, 100e-12) == 0
+
+
+def test_samples_before_edges():
+    time = np.linspace(0, 100e-9, 1001)
+    ramp = 0.5 + 1e6 * time
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    assert np.allclose(loop.samples_before(time, ramp, ref, 200e-12), [0.5198, 0.5398, 0.5598])
+    with pytest.raises(MeasureError):
+        loop.samples_before(time, ramp, np.array([0.1e-9, 20e-9]), 200e-12)
+    with pytest.raises(MeasureError):
+        loop.samples_before(time, ramp[:-1], ref, 200e-12)
+
+
+def test_agreement_known_answer():
+    transistor = np.array([0.80, 0.801, 0.803, 0.804, 0.804])
+    # largest difference 0.4 mV against a 4 mV excursion, placed last and then first
+    late = np.array([0.80, 0.801, 0.803, 0.804, 0.8044])
+    early = np.array([0.80, 0.8014, 0.803, 0.804, 0.804])
+    assert loop.agreement_pct(transistor, late) == pytest.approx(10.0)
+    assert loop.agreement_pct(transistor, early) == pytest.approx(10.0)
+    # an offset at the start is not a difference in the response
+    assert loop.agreement_pct(transistor, transistor + 0.002) == pytest.approx(0.0, abs=1e-9)
+    # a response of twice the size reads 100 %
+    assert loop.agreement_pct(transistor, 0.8 + 2 * (transistor - 0.8)) == pytest.approx(100.0)
+
+
+def test_agreement_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        loop.agreement_pct([0.8, 0.8, 0.8], [0.8, 0.81, 0.82])
+    with pytest.raises(MeasureError):
+        loop.agreement_pct([0.8, 0.81, 0.82], [0.8, 0.81])
+    with pytest.raises(MeasureError):
+        loop.agreement_pct([0.8, np.nan, 0.82], [0.8, 0.81, 0.82])
+
+
+def test_settle_time():
+    ref = 10e-9 + np.arange(8) * REF
+    errors = np.array([2000, 900, -300, 120, 80, -60, 20, 10]) * 1e-12
+    assert loop.settle_time(ref, errors, 100e-12) == pytest.approx(4 * REF)
+    assert loop.settle_time(ref, errors / 100, 100e-12) == 0.0
+    with pytest.raises(MeasureError):
+        loop.settle_time(ref, errors[::-1], 100e-12)
+    with pytest.raises(MeasureError):
+        loop.settle_time(ref, errors[:-1], 100e-12)
+
+
+def test_correction_sign():
+    late = np.array([100, 70, 40, 20, 5, -10]) * 1e-12
+    rising = 0.80 + np.arange(6) * 1e-4
+    assert loop.correction(late, rising, -20e-12, 1) == (True, True)
+    assert loop.correction(late, rising[::-1], -20e-12, 1) == (True, False)
+    assert loop.correction(late, rising, -20e-12, -1) == (True, False)
+    assert loop.correction(late[::-1], rising, -20e-12, 1) == (False, True)
+    early = -late
+    assert loop.correction(early, rising[::-1], 20e-12, 1) == (True, True)
+    with pytest.raises(MeasureError):
+        loop.correction(late[:2], rising[:2], 0.0, 1)
+    with pytest.raises(MeasureError):
+        loop.correction(late, rising, 100e-12, 1)
+
+
+def test_reference_start():
+    ref = 3e-9 + 150e-12 + np.arange(2) * 20e-9
+    delay, first = loop.reference_start(ref, 3e-9, 20e-9, 31.0e-9, 100e-12, 2e-9)
+    assert delay == pytest.approx(10.75e-9)
+    assert first == pytest.approx(30.9e-9)
+    # a lead of 2 ns moves the source 1.9 ns earlier
+    delay, first = loop.reference_start(ref, 3e-9, 20e-9, 31.0e-9, 2e-9, 2e-9)
+    assert delay == pytest.approx(8.85e-9)
+    # the source may start no earlier than 12 ns, which still leaves the edge at 30.9 ns
+    assert loop.reference_start(ref, 3e-9, 20e-9, 31.0e-9, 100e-12, 12e-9)[0] == pytest.approx(30.75e-9)
+    with pytest.raises(MeasureError):
+        loop.reference_start(ref, 3e-9, 20e-9, 31.0e-9, 100e-12, 31e-9)
+
+
+def pulses(time, starts, widths):
+    wave = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        wave[(time >= start) & (time < start + width)] = 1.8
+    return wave
+
+
+def test_detector_delays_known_answer():
+    time = np.arange(0, 80e-9, 1e-12)
+    ref = 10e-9 + np.arange(3) * 20e-9
+    for lag in (100e-12, -60e-12):
+        div = ref + lag
+        # 150 ps from each input to its output, both cleared 220 ps after the later one rises
+        later = np.maximum(ref, div) + 150e-12
+        up = pulses(time, ref + 150e-12, later + 220e-12 - (ref + 150e-12))
+        dn = pulses(time, div + 150e-12, later + 220e-12 - (div + 150e-12))
+        delay, reset = loop.detector_delays(time, up, dn, ref, div, 0.9)
+        assert delay == pytest.approx(150e-12, abs=2e-12)
+        assert reset == pytest.approx(220e-12, abs=2e-12)
+
+
+def test_detector_delays_need_pulses():
+    time = np.arange(0, 80e-9, 1e-12)
+    ref = 10e-9 + np.arange(3) * 20e-9
+    with pytest.raises(MeasureError):
+        loop.detector_delays(time, np.zeros_like(time), np.zeros_like(time), ref, ref + 1e-10, 0.9)
+
+
+def read_agreement():
+    blocks, name = {}, None
+    for line in (Path(__file__).parent / "cases" / "loop_agree_shift.txt").read_text().splitlines():
+        if not line or line.startswith("#"):
+            continue
+        if line[0].isalpha():
+            name = line.strip()
+            blocks[name] = []
+        else:
+            blocks[name].append([float(x) for x in line.split()])
+    return {key: np.array(rows) for key, rows in blocks.items()}
+
+
+def test_agreement_ignores_the_ring_start():
+    # the same bench with the ring started half a ring period later
+    runs = read_agreement()
+    planned = loop.agreement_pct(runs["planned"][:, 2], runs["planned"][:, 4])
+    shifted = loop.agreement_pct(runs["shifted"][:, 2], runs["shifted"][:, 4])
+    assert abs(planned - shifted) <= 5.0
+    assert runs["planned"].shape == runs["shifted"].shape == (11, 5)

@@ -1,0 +1,686 @@
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from kagelo import spice
+from kagelo.loop import phase_errors
+from kagelo.measure import crossings
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "kg_model.spice"
+OSDI = [ROOT / "build" / "osdi" / f"{name}.osdi" for name in ("kg_vco_va", "kg_cplf_va")]
+
+BANDS = 16
+MAX_POINTS = 8
+
+# fixed digital delays inside the XSPICE blocks, taken off the measured ones
+BRIDGE = 1e-12
+EDGE = 20e-12
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class ModelParams:
+    vdd: float
+    grid_v: list
+    table_hz: list
+    icp_up: float
+    icp_dn: float
+    r: float
+    c1: float
+    c2: float
+    pole_hz: float
+    preset_v: float
+    preset_ohms: float
+    t_bias: float
+    t_pfd: float
+    t_reset: float
+    t_div: float
+    window_s: float
+    div_start: float = 8.0
+    source: dict = field(default_factory=dict)
+
+    @classmethod
+    def typical(cls):
+        """Values of the present design at tt_1v80_27C, for tests and the logic bench.
+
+        Every value was read at tt_1v80_27C with the functions of this module on the netlists of
+        the first loop: table_hz by measure_oscillator on the grid below in all 16 bands (with a
+        20 ps step, which reads about 0.7 % above the present 25 ps step at 800 MHz),
+        icp_up, icp_dn, r, c1, c2, pole_hz and preset_ohms by measure_filter in band 3 at 0.80 V,
+        preset_v by measure_preset, t_pfd, t_reset and window_s by measure_detector, and t_div
+        and div_start by measure_divider. t_bias is the start-up target of kg_bias, which none
+        of these runs measures.
+        """
+        grid = [0.5, 0.64, 0.78, 0.92, 1.06, 1.2]
+        table = [
+            [442.3, 446.3, 500.4, 574.0, 647.2, 694.7],
+            [547.5, 551.4, 604.7, 679.7, 754.5, 806.0],
+            [655.0, 658.8, 706.6, 779.8, 854.2, 910.0],
+            [745.8, 749.3, 792.7, 864.3, 938.9, 998.2],
+            [856.2, 859.3, 892.8, 955.9, 1028.4, 1092.6],
+            [931.4, 934.3, 963.1, 1020.9, 1093.2, 1159.2],
+            [1005.5, 1008.0, 1030.6, 1080.9, 1150.3, 1219.0],
+            [1068.6, 1070.7, 1089.4, 1133.7, 1198.8, 1270.4],
+            [1166.2, 1167.8, 1177.4, 1205.9, 1265.5, 1337.4],
+            [1215.7, 1216.6, 1223.7, 1247.4, 1302.9, 1375.3],
+            [1262.5, 1263.5, 1267.1, 1284.1, 1334.9, 1408.8],
+            [1303.9, 1304.2, 1306.3, 1318.1, 1365.7, 1428.6],
+            [1349.7, 1349.6, 1348.1, 1354.1, 1395.2, 1459.5],
+            [1383.6, 1383.3, 1380.9, 1383.9, 1428.6, 1482.9],
+            [1428.5, 1428.2, 1413.9, 1414.4, 1428.6, 1502.3],
+            [1428.6, 1428.6, 1429.1, 1428.6, 1458.3, 1520.1],
+        ]
+        return cls(
+            vdd=1.8,
+            grid_v=grid,
+            table_hz=[[value * 1e6 for value in row] for row in table],
+            icp_up=39.54e-6,
+            icp_dn=40.30e-6,
+            r=15.95e3,
+            c1=23.18e-12,
+            c2=0.699e-12,
+            pole_hz=643e6,
+            preset_v=0.850,
+            preset_ohms=3.60e3,
+            t_bias=100e-9,
+            t_pfd=282e-12,
+            t_reset=181e-12,
+            t_div=983e-12,
+            window_s=1.05e-9,
+            div_start=13.5,
+            source={"typical": "tt_1v80_27C, first-loop netlists"},
+        )
+
+    def check(self):
+        grid = np.asarray(self.grid_v, dtype=float)
+        if grid.ndim != 1 or not 2 <= grid.size <= MAX_POINTS:
+            raise ModelError(f"grid_v needs 2 to {MAX_POINTS} points")
+        if not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+            raise ModelError("grid_v must be finite and rising")
+        table = np.asarray(self.table_hz, dtype=float)
+        if table.shape != (BANDS, grid.size):
+            raise ModelError(f"table_hz must be {BANDS} bands of {grid.size} points, not {table.shape}")
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ModelError("every table frequency must be a positive number")
+        positive = ("vdd", "icp_up", "icp_dn", "r", "c1", "c2", "pole_hz", "preset_v", "preset_ohms",
+                    "t_bias", "t_pfd", "t_reset", "t_div", "window_s", "div_start")
+        for name in positive:
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+                raise ModelError(f"{name} must be a positive number, not {value!r}")
+        if self.t_pfd < 2 * BRIDGE + EDGE / 2 + BRIDGE:
+            raise ModelError("t_pfd is shorter than the detector model's fixed delays")
+        if self.t_reset < 3 * BRIDGE:
+            raise ModelError("t_reset is shorter than the detector model's fixed delays")
+        return self
+
+    def frequency(self, band, vcn):
+        """Table frequency in Hz, interpolated as the oscillator model does."""
+        grid = np.asarray(self.grid_v, dtype=float)
+        row = np.asarray(self.table_hz[band], dtype=float)
+        segment = np.clip(np.searchsorted(grid, vcn, side="left") - 1, 0, grid.size - 2)
+        t = (vcn - grid[segment]) / (grid[segment + 1] - grid[segment])
+        return float(row[segment] + t * (row[segment + 1] - row[segment]))
+
+    def kvco(self, band, vcn):
+        """Slope of the table in Hz/V at vcn, as the oscillator model sees it."""
+        grid = np.asarray(self.grid_v, dtype=float)
+        row = np.asarray(self.table_hz[band], dtype=float)
+        segment = int(np.clip(np.searchsorted(grid, vcn, side="left") - 1, 0, grid.size - 2))
+        return float((row[segment + 1] - row[segment]) / (grid[segment + 1] - grid[segment]))
+
+    def with_values(self, **changes):
+        return replace(self, **changes)
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def detector_delays(params):
+    """XSPICE delays of kg_pfd_model that give the measured t_pfd, t_reset and lock window."""
+    clock = params.t_pfd - 3 * BRIDGE - EDGE / 2
+    reset = params.t_reset - 3 * BRIDGE
+    window = params.window_s + clock + reset + 3 * BRIDGE
+    return clock, reset, window
+
+
+def model_lines(params):
+    """SPICE lines that define kg_pll_model and the separate model blocks with these values.
+
+    The deck must also load the Verilog-A with the lines of osdi_lines() in its control block.
+    """
+    params.check()
+    clock, reset, window = detector_delays(params)
+    values = {
+        "kgm_vdd": params.vdd,
+        "kgm_half": params.vdd / 2,
+        "kgm_icp_up": params.icp_up,
+        "kgm_icp_dn": params.icp_dn,
+        "kgm_r": params.r,
+        "kgm_c1": params.c1,
+        "kgm_c2": params.c2,
+        "kgm_preset_v": params.preset_v,
+        "kgm_preset_ohms": params.preset_ohms,
+        "kgm_t_bias": params.t_bias,
+        "kgm_pfd_clock": clock,
+        "kgm_pfd_reset": reset,
+        "kgm_pfd_window": window,
+        "kgm_edge": EDGE,
+        "kgm_div_delay": max(params.t_div - 3 * BRIDGE - EDGE / 2, BRIDGE),
+        "kgm_div_count": 1,
+    }
+    lines = [f".param {name}={_number(value)}" for name, value in values.items()]
+
+    grid = list(params.grid_v)
+    table = [f"points={len(grid)}"] + [f"v{k}={_number(v)}" for k, v in enumerate(grid)]
+    for band, row in enumerate(params.table_hz):
+        table += [f"f{band}_{k}={_number(f)}" for k, f in enumerate(row)]
+    table += [f"pole={_number(params.pole_hz)}", f"start={_number(params.div_start)}",
+              f"tdiv={_number(params.t_div)}"]
+    lines.append(".model kgm_oscillator kg_vco_va")
+    for first in range(0, len(table), 8):
+        lines.append("+ " + " ".join(table[first:first + 8]))
+    lines.append(f".include {MODEL}")
+    return lines
+
+
+def osdi_lines():
+    """Control-block lines that load the compiled Verilog-A of the model."""
+    missing = [str(path) for path in OSDI if not path.is_file()]
+    if missing:
+        raise ModelError(f"missing {', '.join(missing)}; run make models")
+    return [f"pre_osdi {path}" for path in OSDI]
+
+
+# block measurements on the corner's netlist
+
+BENCHES = ROOT / "benches"
+RING_STEP = 25e-12
+RING_SETTLE = 4e-9
+RING_PERIODS = 4
+RING_SLOWEST = 500e6
+
+
+def _deck(name, values):
+    return spice.fill(BENCHES / name, values)
+
+
+def _run(text, name, folder):
+    return spice.run(text, name, folder)
+
+
+def _wave(folder, name, columns):
+    return spice.read_wrdata(Path(folder) / name, columns)
+
+
+def ring_frequency(time, clock, level):
+    """Mean frequency of the last RING_PERIODS periods after RING_SETTLE, which must agree within 3 %."""
+    edges = crossings(time, clock, level, "rise")
+    edges = edges[edges > RING_SETTLE]
+    if edges.size < RING_PERIODS + 1:
+        raise ModelError(f"the ring made {max(edges.size - 1, 0)} periods, {RING_PERIODS} wanted")
+    periods = np.diff(edges[-RING_PERIODS - 1:])
+    if np.ptp(periods) > 0.03 * np.mean(periods):
+        raise ModelError("the ring period has not settled")
+    return float(1.0 / np.mean(periods))
+
+
+def measure_oscillator(header, folder, vdd, points, name="ring", vco=ROOT / "spice" / "kg_vco.spice"):
+    """clk_out frequency in Hz of kg_vco with kg_bias at each (band, vcn), one ngspice session.
+
+    Each run is long enough for a ring at RING_SLOWEST; a slower one is run again twice as long.
+    """
+    points = [(int(band), float(vcn)) for band, vcn in points]
+    if not points or any(not 0 <= band < BANDS for band, _ in points):
+        raise ModelError("bands must be 0 to 15")
+    result = [None] * len(points)
+    slowest = RING_SLOWEST
+    for attempt in range(3):
+        todo = [index for index, value in enumerate(result) if value is None]
+        if not todo:
+            break
+        stop = RING_SETTLE + (RING_PERIODS + 1.5) / slowest
+        runs = []
+        for index in todo:
+            band, vcn = points[index]
+            runs += [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+            runs += [f"alter vcontrol dc = {vcn:.4f}",
+                     f"tran {RING_STEP * 1e12:.1f}p {stop * 1e9:.2f}n 0 {RING_STEP * 1e12:.1f}p",
+                     f"wrdata {name}_{attempt}_{index}.txt v(clk_out)", "destroy all"]
+        text = _deck("model_ring.sp", {"header": list(header), "vco": vco, "runs": runs})
+        _run(text, f"{name}_{attempt}", folder)
+        for index in todo:
+            wave = _wave(folder, f"{name}_{attempt}_{index}.txt", ["clk_out"])
+            try:
+                result[index] = ring_frequency(wave["time"], wave["clk_out"], vdd / 2)
+            except ModelError as error:
+                if attempt == 2 or "periods" not in str(error):
+                    band, vcn = points[index]
+                    raise ModelError(f"band {band} at {vcn:.3f} V: {error}") from error
+        slowest /= 2
+    return result
+
+
+def _bits(band, vdd):
+    return [f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 of the series R-C1 branch shunted by C2 that best fits the admittance on vcn."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 6 or frequency.shape != admittance.shape:
+        raise ModelError("too few admittance points to fit the filter")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))):
+        raise ModelError("non-finite admittance")
+    omega = 2 * np.pi * frequency
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    conductance = admittance[-1].real
+    if not (total > 0 and c2 > 0 and conductance > 0 and total > c2):
+        raise ModelError("the admittance is not that of a series R-C1 shunted by C2")
+    start = np.log([1 / conductance, total - c2, c2])
+
+    def residual(logs):
+        r, c1, c2 = np.exp(logs)
+        s = 1j * omega
+        model = s * c2 + 1 / (r + 1 / (s * c1))
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, start, x_scale=1.0)
+    r, c1, c2 = np.exp(fit.x)
+    if np.max(np.abs(residual(fit.x))) > 0.05:
+        raise ModelError(f"the filter fit misses the admittance by {np.max(np.abs(residual(fit.x))):.1%}")
+    return float(r), float(c1), float(c2)
+
+
+def pole_frequency(frequency, gain):
+    """-3 dB frequency of a low-pass transfer, relative to its lowest-frequency value."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if frequency.size < 3 or not np.all(np.isfinite(magnitude)) or magnitude[0] <= 0:
+        raise ModelError("no generator transfer to read")
+    relative = magnitude / magnitude[0]
+    below = np.nonzero(relative < 1 / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("the generator transfer has no -3 dB point in the sweep")
+    k = below[0]
+    x = np.log([frequency[k - 1], frequency[k]])
+    y = [relative[k - 1], relative[k]]
+    return float(np.exp(np.interp(1 / np.sqrt(2), y[::-1], x[::-1])))
+
+
+def preset_resistance(r, thevenin):
+    """Preset switch resistance p, the same to C1 and to vcn, from the resistance seen at vcn: p || (r + p)."""
+    if not (r > 0 and thevenin > 0):
+        raise ModelError("preset resistance needs positive r and thevenin")
+    b = r - 2 * thevenin
+    return float((-b + np.sqrt(b * b + 4 * thevenin * r)) / 2)
+
+
+def stopped_vco(text):
+    """kg_vco as kg_vco_stopped, whose ring takes its enable from an added last port ring_run.
+
+    The generator keeps ring_en, so the ring's load on vcn and vcp can be read with the ring stopped.
+    """
+    match = re.search(r"^\.subckt\s+kg_vco\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ModelError("no kg_vco subcircuit in the oscillator file")
+    body, count = re.subn(r"^(x\w*\s.*?)\bring_en\b(.*\bkg_ring\s*)$", r"\1ring_run\2", match.group(2),
+                          flags=re.M | re.I)
+    if count != 1:
+        raise ModelError("kg_vco has no single kg_ring instance on ring_en")
+    return f".subckt kg_vco_stopped{match.group(1)} ring_run{body}.ends kg_vco_stopped\n"
+
+
+def measure_filter(header, folder, vdd, vlock, band, vco=ROOT / "spice" / "kg_vco.spice"):
+    """Pump currents at vlock, R, C1, C2 (with every load on vcn), generator pole and preset divider."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stopped = folder / "kg_vco_stopped.spice"
+    stopped.write_text(stopped_vco(Path(vco).read_text()))
+    text = _deck("model_filter.sp", {"header": list(header), "vco": stopped, "vlock": f"{vlock:.4f}",
+                                     "bands": _bits(band, vdd), "vdd": vdd})
+    log = _run(text, "filter", folder)
+    found = spice.values(log)
+    missing = [name for name in ("pump_up", "pump_dn", "hold_vcn", "preset_vcn", "preset_load") if name not in found]
+    if missing:
+        raise ModelError(f"filter run printed no {missing}")
+    if abs(found["hold_vcn"] - vlock) > 0.01:
+        raise ModelError(f"vcn sat at {found['hold_vcn']:.3f} V in the filter run, not at {vlock:.3f} V")
+    data = np.loadtxt(Path(folder) / "filter.txt", ndmin=2)
+    if data.shape[1] != 5 or data.shape[0] < 20:
+        raise ModelError(f"filter.txt: expected 5 columns of ac data, got {data.shape}")
+    frequency = data[:, 0]
+    vcn = data[:, 1] + 1j * data[:, 2]
+    vcp = data[:, 3] + 1j * data[:, 4]
+    loop = (frequency >= 1e4) & (frequency <= 1e9)
+    r, c1, c2 = fit_filter(frequency[loop], 1 / vcn[loop])
+    thevenin = (found["preset_load"] - found["preset_vcn"]) / 10e-6
+    return {
+        "icp_up": found["pump_up"],
+        "icp_dn": found["pump_dn"],
+        "r": r,
+        "c1": c1,
+        "c2": c2,
+        "pole_hz": pole_frequency(frequency, vcp / vcn),
+        "preset_v": found["preset_vcn"],
+        "preset_ohms": preset_resistance(r, thevenin),
+    }
+
+
+def measure_preset(header, folder, vdd):
+    """Voltage that kg_lf's preset divider puts on vcn."""
+    log = _run(_deck("model_preset.sp", {"header": list(header)}), "preset", folder)
+    found = spice.values(log)
+    if "preset_vcn" not in found:
+        raise ModelError("the preset run printed no preset_vcn")
+    if not 0.2 * vdd < found["preset_vcn"] < 0.8 * vdd:
+        raise ModelError(f"the preset voltage {found['preset_vcn']:.3f} V is outside the control range")
+    return found["preset_vcn"]
+
+
+PFD_PERIOD = 8e-9
+PFD_START = 5e-9
+PFD_SWEEP = 80e-12
+PFD_FIRST = 0.45e-9
+PFD_CYCLES = 24
+
+
+def measure_detector(header, folder, vdd):
+    """t_pfd, t_reset and the lock window of kg_pfd loaded by kg_cp.
+
+    The divided edge lags a little more every cycle, so one run gives the delays and the lock
+    window for a late divided edge. The model's window is symmetric, and the early side is taken
+    to match (the two sides differed by about 14 ps at tt_1v80_27C).
+    """
+    period = PFD_PERIOD + PFD_SWEEP
+    stop = PFD_START + PFD_CYCLES * PFD_PERIOD
+    text = _deck("model_pfd.sp", {
+        "header": list(header), "start": f"{PFD_START:.4e}", "high": f"{PFD_PERIOD / 2 - 80e-12:.4e}",
+        "period": f"{PFD_PERIOD:.4e}", "delay": f"{PFD_START + PFD_FIRST:.4e}",
+        "divided_high": f"{period / 2 - 80e-12:.4e}", "divided_period": f"{period:.4e}",
+        "stop": f"{stop:.4e}"})
+    _run(text, "pfd", folder)
+    return detector_figures(_wave(folder, "pfd.txt", ["ref", "div", "up", "lockwin"]), vdd)
+
+
+def detector_figures(wave, vdd):
+    """t_pfd, t_reset and window_s from a run whose divided edge lags more every cycle."""
+    time, level = wave["time"], vdd / 2
+    ref = crossings(time, wave["ref"], level, "rise")
+    div = crossings(time, wave["div"], level, "rise")
+    count = min(ref.size, div.size)
+    if count < 10:
+        raise ModelError("too few edges in the detector run")
+    ref, error = ref[:count], div[:count] - ref[:count]
+    if np.any(error <= 0) or np.any(np.diff(error) <= 0):
+        raise ModelError("the divided edge must lag more every cycle")
+
+    # delay from the reference pin to up, and the reset delay, over the first nanosecond of lag
+    rise = crossings(time, wave["up"], level, "rise")
+    fall = crossings(time, wave["up"], level, "fall")
+    early = error < 1e-9
+    if np.count_nonzero(early) < 3 or rise.size < 3:
+        raise ModelError("too few up pulses")
+    index = np.clip(np.searchsorted(rise, ref[early]), 0, rise.size - 1)
+    delay = rise[index] - ref[early]
+    if np.any(delay <= 0) or np.any(delay > 2e-9):
+        raise ModelError("up does not follow the reference edge")
+    ends = fall[np.clip(np.searchsorted(fall, rise[index]), 0, fall.size - 1)]
+    reset = ends - rise[index] - error[early]
+
+    # lockwin of each cycle, read before the next edge, after the first two cycles
+    samples = np.interp(ref[1:] - 0.2e-9, time, wave["lockwin"]) > level
+    samples, lag = samples[2:], error[:-1][2:]
+    if not (samples.any() and (~samples).any()):
+        raise ModelError("lockwin never changes")
+    last = np.nonzero(samples)[0][-1]
+    if not np.all(samples[:last + 1]) or np.any(samples[last + 1:]):
+        raise ModelError("lockwin does not close exactly once as the lag grows")
+    return {"t_pfd": float(np.median(delay)), "t_reset": float(np.median(reset)),
+            "window_s": float(0.5 * (lag[last] + lag[last + 1]))}
+
+
+DIV_PERIOD = 1.25e-9
+DIV_RELEASE = 5.3e-9
+
+
+def measure_divider(header, folder, vdd):
+    """kg_div's delay t_div from its input edge and div_start, input cycles from release to the first edge."""
+    stop = DIV_RELEASE + 3.2 * 16 * DIV_PERIOD
+    text = _deck("model_div.sp", {"header": list(header), "divider": ROOT / "spice" / "kg_div.spice",
+                                  "high": f"{DIV_PERIOD / 2 - 50e-12:.4e}", "period": f"{DIV_PERIOD:.4e}",
+                                  "release": f"{DIV_RELEASE:.4e}", "release_end": f"{DIV_RELEASE + 0.1e-9:.4e}",
+                                  "step": f"{DIV_PERIOD / 25 * 1e12:.1f}p", "stop": f"{stop:.4e}"})
+    _run(text, "div", folder)
+    wave = _wave(folder, "div.txt", ["fin", "fout"])
+    return divider_figures(wave["time"], wave["fin"], wave["fout"], vdd, DIV_RELEASE + 0.05e-9, 16)
+
+
+def divider_figures(time, fin, fout, vdd, release, ratio):
+    inputs = crossings(time, fin, vdd / 2, "rise")
+    outputs = crossings(time, fout, vdd / 2, "rise")
+    outputs = outputs[outputs > release]
+    if outputs.size < 3:
+        raise ModelError(f"the divider gave {outputs.size} edges after release, 3 wanted")
+    counts = np.diff(np.searchsorted(inputs, outputs))
+    if not np.all(counts == ratio):
+        raise ModelError(f"the divider counted {counts.tolist()}, not {ratio}")
+    before = inputs[np.searchsorted(inputs, outputs[1:]) - 1]
+    t_div = float(np.mean(outputs[1:] - before))
+    first = np.count_nonzero((inputs > release) & (inputs <= outputs[0] - t_div + 1e-12))
+    return {"t_div": t_div, "div_start": first - 0.5}
+
+
+CURVE = (-0.12, -0.04, 0.04, 0.12)
+FIRST_BANDS = (4, 8, 12)
+
+
+def closest_band(measure, target):
+    """Band whose frequency at the preset voltage is closest to target, in two ngspice sessions.
+
+    measure(bands) gives the frequencies of a list of bands at the preset voltage. Bands 4, 8 and 12
+    bracket the target, then the rest of the bracket is run, which also gives the neighbours.
+    """
+    seen = dict(zip(FIRST_BANDS, measure(list(FIRST_BANDS))))
+    above = [band for band in FIRST_BANDS if seen[band] > target]
+    high = min(above) if above else BANDS - 1
+    low = max([band for band in FIRST_BANDS if band < high and seen[band] <= target], default=0)
+    rest = [band for band in range(low, high + 1) if band not in seen]
+    if rest:
+        seen.update(zip(rest, measure(rest)))
+    order = sorted(seen)
+    values = [seen[band] for band in order]
+    if np.any(np.diff(values) <= 0):
+        raise ModelError("the frequency at the preset voltage does not rise with the band: "
+                         + ", ".join(f"{band}: {seen[band] / 1e6:.1f}" for band in order))
+    band = min((b for b in range(low, high + 1)), key=lambda b: abs(seen[b] - target))
+    return band, seen
+
+
+def lock_voltage(volts, freqs, target):
+    """Control voltage for target on the table segment that brackets it.
+
+    The segment is bent by a quadratic through a rising neighbour where there is one. Only the
+    points next to the lock voltage must rise; a falling stretch elsewhere is left to the
+    oscillator bench.
+    """
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if volts.size < 2:
+        raise ModelError("two points are needed for the lock voltage")
+    rising = np.diff(freqs) > 0
+    brackets = [k for k in range(volts.size - 1) if rising[k] and freqs[k] <= target <= freqs[k + 1]]
+    if brackets:
+        segment = brackets[0]
+    elif target < freqs[0] and rising[0]:
+        segment = 0
+    elif target > freqs[-1] and rising[-1]:
+        segment = volts.size - 2
+    else:
+        raise ModelError(f"no rising stretch of the table reaches {target / 1e6:.0f} MHz: "
+                         f"{np.round(freqs / 1e6, 1)} MHz at {np.round(volts, 3)} V")
+    pick = [segment, segment + 1]
+    for extra in (segment - 1, segment + 2):
+        trial = sorted(pick + [extra])
+        if 0 <= extra < volts.size and np.all(np.diff(freqs[trial]) > 0):
+            pick = trial
+            break
+    low, high = volts[segment], volts[segment + 1]
+    if len(pick) == 2:
+        return float(low + (target - freqs[segment]) * (high - low) / (freqs[segment + 1] - freqs[segment]))
+    fit = np.polyfit(volts[pick], freqs[pick], 2)
+    span = high - low
+    grid = np.linspace(low - span, high + span, 3001)
+    slope = np.polyval(np.polyder(fit), grid) > 0
+    if not np.any(slope):
+        raise ModelError("no rising stretch in the fitted curve")
+    curve = np.polyval(fit, grid[slope])
+    return float(grid[slope][np.argmin(np.abs(curve - target))])
+
+
+def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "kg_vco.spice"):
+    """ModelParams of the corner's netlist for the band closest to target at the preset voltage.
+
+    The table is measured in that band only, at the preset voltage and at the offsets in CURVE
+    from it. The other bands' rows repeat that row and must not be used; source["bands"] names
+    the measured band. Returns the parameters and a dict of the figures read on the way.
+    """
+    folder = Path(folder)
+    preset = measure_preset(header, folder / "preset", vdd)
+
+    def ring(points, name):
+        return measure_oscillator(header, folder / "ring", vdd, points, name=name, vco=vco)
+
+    sessions = iter(("search", "bracket"))
+    band, seen = closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), target)
+    volts = [preset + step for step in CURVE]
+    curve = dict(zip(volts, ring([(band, v) for v in volts], "curve")))
+    curve[preset] = seen[band]
+    vlock = lock_voltage(list(curve), list(curve.values()), target)
+
+    grid = sorted(curve)
+    row = [curve[v] for v in grid]
+    blocks = measure_filter(header, folder / "filter", vdd, vlock, band, vco)
+    detector = measure_detector(header, folder / "pfd", vdd)
+    divider = measure_divider(header, folder / "div", vdd)
+    params = ModelParams(
+        vdd=vdd, grid_v=grid, table_hz=[list(row) for _ in range(BANDS)],
+        icp_up=blocks["icp_up"], icp_dn=blocks["icp_dn"], r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"],
+        pole_hz=blocks["pole_hz"], preset_v=preset, preset_ohms=blocks["preset_ohms"],
+        t_bias=ModelParams.typical().t_bias, t_pfd=detector["t_pfd"], t_reset=detector["t_reset"],
+        t_div=divider["t_div"], window_s=detector["window_s"], div_start=divider["div_start"],
+        source={"bands": [band], "t_bias": "typical"},
+    ).check()
+    info = {"band": band, "vlock": vlock, "preset": preset, "seen": seen, "kvco": params.kvco(band, vlock),
+            **detector, **divider}
+    return params, info
+
+
+# loop responses from the behavioural runs
+
+def modulated_edges(count, period, start, tones, amplitude):
+    """Rising reference edge times, phase-modulated by a sine of `amplitude` seconds at each tone."""
+    times = start + period * np.arange(count)
+    offset = sum(amplitude * np.sin(2 * np.pi * tone * (times - start)) for tone in tones)
+    return times + offset
+
+
+def reference_lines(name, plus, minus, edges, vdd, period, ramp=50e-12):
+    """A PWL source whose rising edges cross vdd/2 exactly at `edges`, on a breakpoint 1 mV above it."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - ramp / 2, 0.0), (edge, vdd / 2 + 1e-3), (edge + ramp / 2, vdd),
+                   (edge + period / 2 - ramp / 2, vdd), (edge + period / 2 + ramp / 2, 0.0)]
+    lines = [f"{name} {plus} {minus} pwl("]
+    for first in range(0, len(points), 6):
+        lines.append("+ " + " ".join(f"{t:.6e} {v:.4g}" for t, v in points[first:first + 6]))
+    lines.append("+ )")
+    return lines
+
+
+def tone_fit(time, values, tones):
+    """Complex amplitude of each tone (sin as the real axis) by least squares with an offset and a drift."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 4 * len(tones) + 2:
+        raise ModelError("too few samples for the tones")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ModelError("non-finite samples")
+    columns = [np.ones_like(time), time - time.mean()]
+    for tone in tones:
+        columns += [np.sin(2 * np.pi * tone * time), np.cos(2 * np.pi * tone * time)]
+    solution = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
+    return solution[2::2] + 1j * solution[3::2]
+
+
+def closed_loop_response(ref_edges, div_edges, start, tones, amplitude, after):
+    """Divided-edge phase over reference-edge phase at each tone, from edges after `after`."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ref_edges = ref_edges[ref_edges > after]
+    errors = phase_errors(ref_edges, div_edges)
+    divided = ref_edges + errors
+    period = np.median(np.diff(ref_edges))
+    nominal = start + period * np.round((ref_edges - start) / period)
+    return tone_fit(nominal - start, divided - nominal, tones) / amplitude
+
+
+def loop_gain_response(ref_edges, div_edges, shift, start, tones):
+    """Open-loop gain at each tone with the loop broken at the detector's divided input.
+
+    The detector sees the divided edges; shift(t) is the delay added to them at the break, so the
+    loop's own edges are the seen ones less the shift, and the gain is minus their ratio.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    seen = phase_errors(ref_edges, div_edges)
+    own = seen - shift(ref_edges + seen)
+    times = ref_edges - start
+    after = tone_fit(times, seen, tones)
+    before = tone_fit(times, own, tones)
+    if np.any(np.abs(after) == 0):
+        raise ModelError("no injection seen at the detector")
+    return -before / after
+
+
+def falling_through(tones, magnitude, level):
+    """Frequency where magnitude first falls through level going up in frequency, log-interpolated."""
+    tones = np.asarray(tones, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if tones.size < 2 or np.any(np.diff(tones) <= 0):
+        raise ModelError("tones must be at least two and rising")
+    above = magnitude >= level
+    if not above[0]:
+        raise ModelError(f"the response is already below {level:.3f} at the lowest tone")
+    fall = np.nonzero(above[:-1] & ~above[1:])[0]
+    if fall.size == 0:
+        raise ModelError(f"the response does not fall through {level:.3f} within the tones")
+    k = fall[0]
+    x = np.log(tones[k:k + 2])
+    y = np.log(magnitude[k:k + 2])
+    return float(np.exp(x[0] + (np.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))), k
+
+
+def bandwidth_from(tones, response):
+    """-3 dB bandwidth (Hz) from the closed-loop response at the tones."""
+    return falling_through(tones, np.abs(response), 1 / np.sqrt(2))[0]
+
+
+def margin_from(tones, gain):
+    """Crossover (Hz) and phase margin (deg) from the open-loop gain at the tones."""
+    crossover, k = falling_through(tones, np.abs(gain), 1.0)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    x = np.log(tones[k:k + 2])
+    at = np.interp(np.log(crossover), x, phase[k:k + 2])
+    at = (at + 360.0) % 360.0 - 360.0
+    return crossover, float(180.0 + at)
