@@ -8,7 +8,7 @@ OSDI := build/osdi/kg_vco_va.osdi build/osdi/kg_cplf_va.osdi
 CONFIG := signoff/kagelo.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all setup netlists models loop loop-model test check signoff clean
+.PHONY: all setup netlists models loop test check signoff clean
 
 all: setup netlists models
 
@@ -47,10 +47,7 @@ loop-full: all
 	for corner in tt_1v80_27C ss_1v71_m40C ff_1v89_105C; do \
 		echo "$$corner"; cat build/loop_full/$$corner.txt; done; exit $$status
 
-loop-model: setup models
-	$(PYTHON) benches/loop.py --model all --folder build/loop_model
-
-test: all
+test: all rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

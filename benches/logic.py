@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -342,9 +341,7 @@ def simulate(run, params, folder):
         measures += [f"meas tran vcn_{cycle} avg v(vcn) from={command_time(cycle) - VCN_WINDOW:.6g}"
                      f" to={command_time(cycle) - 1e-12:.6g}", f"print vcn_{cycle}"]
     outputs = {pin: pin for pin in cosim.HOST_PINS}
-    kit = spice.header_lines() if os.environ.get("SIGNOFF_HEADER") else []
     text = spice.fill(DECK, {
-        "header": kit,
         "model": model.model_lines(params),
         "vdd": f"{params.vdd:.6g}",
         "ref_delay": f"{REF_DELAY:.6g}",

@@ -1,5 +1,5 @@
 * kg_ctrl co-simulated around the loop model
-@header@
+* the behavioural loop needs no kit models
 @model@
 
 vsupply vdd 0 @vdd@

@@ -35,7 +35,7 @@ SAMPLE_LEAD = 200e-12
 
 # settling run and the whole transistor loop
 START_LAG = 2e-9
-SETTLE_CYCLES = 80
+SETTLE_CYCLES = 96
 
 # transistor run
 STEP_LAG = 100e-12

@@ -12,8 +12,8 @@ FIRST_EDGE = 5e-9
 CYCLES = 4
 POINTS = {"low": 0.5, "mid": 0.85, "high": 1.2}
 
-# about 36 uA into 23.66 pF: drift in volts per cycle for each second of offset
-SLOPE_GUESS = 36e-6 / 23.66e-12
+# about 25 uA into 23.66 pF: drift in volts per cycle for each second of offset
+SLOPE_GUESS = 25e-6 / 23.66e-12
 TOLERANCE = 3e-12
 ROUNDS = 5
 

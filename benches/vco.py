@@ -21,7 +21,7 @@ COLUMNS = NODES + ["vcn", "idd"]
 
 STANDBY_NS = 2.0
 EDGE_NS = 0.05
-SETTLE_CYCLES = 5
+SETTLE_CYCLES = 8
 # the ring takes about 5 ns to start at ss_1v71_m40C, before its settling cycles count
 STARTUP_NS = 4.0
 SKIP_CYCLES = 3

@@ -130,6 +130,7 @@ C {devices/lab_pin.sym} 1680 -200 0 0 {name=l82 lab=enb}
 C {devices/lab_pin.sym} 1720 -230 0 1 {name=l83 lab=kick}
 C {devices/lab_pin.sym} 1720 -170 0 1 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 1720 -200 0 1 {name=l85 lab=vss}
+T {holds the kick low while off} 1740 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=M11_0 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l86 lab=pgate}
 C {devices/lab_pin.sym} 2020 -230 0 1 {name=l87 lab=vdd}
@@ -256,6 +257,7 @@ C {devices/lab_pin.sym} 1380 400 0 0 {name=l174 lab=vbn}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l175 lab=nmid3}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l176 lab=vss}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l177 lab=vss}
+T {one unit into vbpc} 1440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=M22 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l178 lab=vbpc}
 C {devices/lab_pin.sym} 1720 370 0 1 {name=l179 lab=pmid4}

@@ -42,6 +42,7 @@ class Sheet:
     def __init__(self):
         self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         self.labels = 0
+        self.repeats = 0
 
     def label(self, x, y, net, flip):
         self.labels += 1
@@ -71,6 +72,23 @@ class Sheet:
         self.label(x, y + 30, "vss", 1)
         if what:
             self.text(x + 20, y - 10, what)
+
+    def mos_pairs(self, x, y, name, model, drain, gate, source, width, length, fingers):
+        # the kit's 0.18 to 0.25 um bins give negative Pclm and Vsat for narrow fingers at nf of 3
+        # or more (and under 0.6 um at nf = 2), so a wide device is repeated in small instances
+        per_finger = width / fingers
+        most = 2 if per_finger >= 0.6 else 1
+        count = 0
+        while fingers > 0:
+            step = min(most, fingers)
+            if count:
+                # repeats go on a row of their own, so no pin label lands on another device's
+                self.repeats += 1
+                x, y = -2000 - 200 * self.repeats, 6000
+            self.mos(x, y, name if count == 0 else f"{name}_{count}", model, drain, gate, source,
+                     round(per_finger * step, 3), length, step)
+            fingers -= step
+            count += 1
 
     def inverter(self, x, y, name, source, output, wide=1.0):
         self.mos(x, y, f"M{name}p", "pfet_01v8", output, source, "vdd", round(0.84 * wide, 2))
@@ -141,13 +159,13 @@ def schematic(sizes):
                           fingers=2 * fingers)
                 sheet.cap(x0 - 450, y0 + 150, f"Cvp{suffix}", rail_p, sizes["wire_rail_ff"], "")
                 sheet.cap(x0 - 450, y0 + 300, f"Cvn{suffix}", rail_n, sizes["wire_rail_ff"], "")
-            sheet.mos(x0, y0 + 150, f"Mmp{tag}", "pfet_01v8", out, back, rail_p, width("main_p"), sizes["main_l"],
+            sheet.mos_pairs(x0, y0 + 150, f"Mmp{tag}", "pfet_01v8", out, back, rail_p, width("main_p"), sizes["main_l"],
                       fingers)
-            sheet.mos(x0 + 200, y0 + 150, f"Map{tag}", "pfet_01v8", aux, back, rail_p, width("aux_p"), sizes["main_l"],
+            sheet.mos_pairs(x0 + 200, y0 + 150, f"Map{tag}", "pfet_01v8", aux, back, rail_p, width("aux_p"), sizes["main_l"],
                       fingers)
-            sheet.mos(x0, y0 + 300, f"Mmn{tag}", sizes["main_n_model"], out, previous, rail_n, width("main_n"),
+            sheet.mos_pairs(x0, y0 + 300, f"Mmn{tag}", sizes["main_n_model"], out, previous, rail_n, width("main_n"),
                       sizes["main_l"], fingers)
-            sheet.mos(x0 + 200, y0 + 300, f"Man{tag}", "nfet_01v8", aux, back, rail_n, width("aux_n"), sizes["main_l"],
+            sheet.mos_pairs(x0 + 200, y0 + 300, f"Man{tag}", "nfet_01v8", aux, back, rail_n, width("aux_n"), sizes["main_l"],
                       fingers)
             sheet.mos(x0 + 400, y0 + 150, f"Mqn{tag}", sizes["pass_n_model"], out, ncontrol, aux, width("pass_n"),
                       sizes["pass_l"], fingers)

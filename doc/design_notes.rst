@@ -6,6 +6,8 @@ Each entry is a failure met while the blocks were designed or the loop was close
 kg_bias
 -------
 
+The first three entries concern the beta-multiplier core of the first loop, which the Vgs/R core below replaced.
+
 Bias held in a wrong state at ss_1v71_m40C
    A start-up kick device from vbp to the NMOS gate held both nodes at 0.61 V, and the sense device never released it. The kick now pulls vbp to vss, and a wider device on the NMOS gate releases it once the core conducts.
 
@@ -14,6 +16,30 @@ Mirror copies off by 9 to 10 %
 
 Start-up of 150 to 215 ns
    The slow core charged large mirror gates from 10 uA. Smaller core devices, a stronger kick and reference branches run at 20 uA bring start-up under 51 ns at every corner.
+
+Vgs/R bias core
+---------------
+
+Beta-multiplier pump current against the new ring
+   With the ring's Kvco at 800 MHz of 443, 277 and 397 MHz/V (vco bench) at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, the beta multiplier's 40, 25 and 66 uA gave Icp*R*Kvco of about 1.8, 0.7 and 2.6 times its design value, and the model bench read 4.43, 2.65 and 6.06 MHz. Its current goes as 1/(mu R^2), so Icp R falls at the cold slow corner and rises at the hot fast one. The core now sets I = Vgs/R across three units of the filter's resistor (W = 1, L = 48 um), so Icp R follows a weakly inverted nmos Vgs (0.59, 0.64 and 0.52 V) and the resistor's spread cancels. Icp R reads 0.41, 0.43 and 0.39 V.
+
+Sense device size
+   A sweep of diode-connected nfet_01v8 at 12.5 uA gave Vgs of 0.78, 0.82, 0.74 V (4/2 um), 0.63, 0.68, 0.57 V (20/1 um) and 0.59, 0.65, 0.53 V (40/1 um) at tt, ss and ff. Against the Icp R that the ring needs at each corner, the 40/1 um device leaves the smallest spread of the loop gain (ss about 0.69 and ff about 0.80 of tt, against 0.66 and 0.85 for 4/2 um), so the sense device is four 10/1 um units.
+
+Regular pmos mirror out of headroom at ss_1v71_m40C
+   A pfet_01v8 diode at 10 uA reads 1.23 V at ss_1v71_m40C, and with the sense device's 0.65 V the follower under it has no drain voltage left at 1.71 V. The core mirror is pfet_01v8_lvt (0.77 to 0.87 V there), which leaves 0.27 V on the follower and 0.23 V on the sense load.
+
+Start-up slowed by the cascode bias at the lower current
+   With the cascode gates held at their own rails while off, vbpc fell from vdd at 6.25 uA through the pump's cascode gates, and the up current took 52 ns to settle within 5 % at ss_1v71_m40C. The cascode gates now rest at the far rails (vbnc at vdd, vbpc at vss) with their diode stacks opened by enable switches, so the cascodes already conduct when the sources start. Pulling the gates across without opening the stacks drew 118 uA while off, and the switches bring that to 1.5 nA at tt_1v80_27C.
+
+Compensation on the drive node made settling worse
+   A 4/2 um nmos gate on the drive node slowed the core and lengthened the ringing after start-up (29.8 against 25.9 ns at ff_1v89_105C), because it lowers the dominant pole that the mirror's pole already crowds. The node has its wire load only.
+
+Drift search of the pfdcp bench fails at the lower pump current
+   With 24 to 27 uA the drift changes by about 0.6 to 1 uV a cycle for each ps of offset, and the solver's scatter near zero drift is about 0.3 to 2 uV. In 5 of the 30 mismatch runs the search placed two points 0.002 to 2.5 ps apart and took a falling secant through them (tt samples 4, 5, 9, ss sample 9, ff sample 5), so the static phase error row reads "not measured". Straight-line fits through the three points nearest zero drift give 67, 104, 70, 66 and 92 ps for those runs. The search now takes the guessed slope from the point nearer zero when two points lie closer than its 3 ps tolerance, and the tt_1v80_27C run then measured all ten samples (worst 105.9 ps).
+
+Recorded attempts
+   1. Vgs/R core (sense 4 x 10/1 um, follower 10/0.5 um, 3 x 16 kOhm res_high_po, lvt mirror 4 x 4/1 um, kick pull-up 0.42/10 um), pump units at 6.25 uA and kg_cp unchanged. Block deck: Icp up/down 25.5/25.8, 24.1/24.8 and 26.7/26.8 uA at tt, ss and ff, flat within 0.5 % from Vcn 0.5 to 1.2 V, start-up from en low to within 5 % of the final pump current in 23.6 to 26.2 ns (kg_bias alone with kg_cp as its load, the sign-off's ngspice settings), off current 1.5 nA at tt and 0.52 uA at ff for two biases and two pumps. Model bench: gain_ratio 1.20, 1.14 and 0.96, bw_mhz 2.73, 2.54 and 2.27, pm_deg 67.8, 68.0 and 64.0 at tt, ss and ff. pfdcp bench: worst measured sample 70.8, 95.3 and 64.9 ps, with the failed runs above, and -64.3, -55.9 and -60.4 ps worst with no mismatch (divided edge leading, against -45.1, -51.6 and -35.0 ps with the beta multiplier's 40, 25 and 66 uA, because the pump's fixed 1.5 fC a cycle now meets less current). Standby bench 3.76 uA at tt. At the crossings the pump gives 20.0 uA (ss, 105 C) and 32.5 uA (ff, -40 C); the ring's gain there was not run.
 
 kg_cp
 -----
@@ -48,8 +74,10 @@ False standby current
 The cell needs a reset port
    The planned port list gave kg_div23 no way to hold its flip-flops, so div_rst could not hold the divider. rst was added as the cell's last port.
 
-kg_ring, kg_vcp and kg_obuf
----------------------------
+First ring, kg_vcp and kg_obuf
+------------------------------
+
+The first ring switched skewed-inverter band sections and tuned through control switches on Vcn and Vcp. It was replaced by the one-way sub-feedback ring below. Its vco bench figures at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C were 440.8, 351.2 and 502.5 MHz for band 0 at 0.5 V, 1496.6, 919.1 and 2214.6 MHz for band 15 at 1.2 V, and 57.9, 51.5 and 56.8 % of overlap.
 
 Band pass pairs stopped the ring
    With rail-switched band pass pairs from two stages back (unit 0.5/1 um), band 15 did not oscillate and every node settled at 0.74 V. In the fundamental mode p(i-2) leads p(i) by 2 pi/7 and p(i+2) lags it by the same angle. A pass device is a two-way conductance to both neighbours, so the quadrature parts of the two currents cancel and what is left is a loss of 2G(1 - cos 2 pi/7) at each node. The band code now switches binary-weighted skewed inverter sections instead (see the ring's departure from the plan in the README).
@@ -74,6 +102,60 @@ Standby operating point stalled
 
 vco bench at 35 to 60 s a run
    A reltol of 1e-4 and the whole divider as the buffer's load made every run slow. The bench uses reltol 1e-3 and KLU, and loads div_in with one kg_div23.
+
+kg_ring with one-way sub-feedback
+---------------------------------
+
+Per-stage slice switches halved the drive
+   With a 2 um per weight supply and ground switch in every stage and slice, band 0 ran at 324 MHz and band 15 at 1822 MHz at Vcn 0.5 and 1.2 V at tt_1v80_27C (point runs on the scratch deck). The switch was in series with both the main and the auxiliary inverter of its slice. Each slice now has one switch pair for all seven stages, 8 and 4 um per weight, which also removes 60 devices from every simulation.
+
+Pass nmos off at the bottom of the window
+   With nfet_01v8 pass devices (0.42/0.3 um) the frequency did not move between Vcn 0.5 and 0.6 V and fell slightly in bands 7 and 15 (1396.7 to 1396.1 MHz, 1982.7 to 1979.4 MHz at tt_1v80_27C). The device conducts 0.02 uA at Vgs 0.5 V at tt and is off up to about 0.75 V at ss_1v71_m40C, so the gain came only from the top of the window. The pass nmos is now the native nfet_03v3_nvt, which conducts across the whole window at every corner and gives a gain that rises more gently and is higher at the slow corner than at the fast one.
+
+Native pass devices took over the ring
+   With native pass devices of 0.84/0.5 um per weight and a 0.42 um main nmos, bands 0 and 1 at Vcn 1.2 V ran in the mode of the auxiliary loop (each node lagging the one before by 6/7 of a period, 402 MHz instead of about 800 MHz) at tt_1v80_27C, and bands 0, 1 and 7 did so at ss_1v71_m40C. The sub-feedback was then stronger than the main nmos from the previous stage, which alone holds the fundamental mode. The main nmos was doubled and the pass devices were halved and lengthened.
+
+Band steps wider than the tuning
+   The frequency at one Vcn rose linearly with the code (382, 550, 712, 861 and 1014 MHz for bands 0 to 4 at 0.5 V, unit weight 2), because the off slices load the nodes about as much as the on ones. Steps of 160 MHz against 110 MHz of tuning in band 0 leave gaps. A unit slice of weight 4 and main devices 0.22 um long set the first step to about a quarter and keep band 15 above 1.6 GHz.
+
+No model bin at exactly 0.42 um a finger
+   A 2.1 um device with nf = 5 stopped ngspice with "could not find a valid modelname", because W/nf falls a rounding error below the kit's smallest bin. Every scaled device is at least 0.45 um a finger.
+
+Ramp read behind the static curve at ss_1v71_m40C
+   With a 0.45/0.45 um per weight pass pmos, the vco bench's ramps of bands 13 to 15 at ss_1v71_m40C showed a flat or falling stretch near Vcn 0.95 V (band 15 from 1019.5 to 1039.6 MHz between 0.9 and 1.0 V, smallest slope -59 MHz/V), while held points gave 1026, 1044 and 1071 MHz at 0.9, 0.95 and 1.0 V. The nmos of kg_vcp is subthreshold up to about 0.9 V there, so Vcp settles with a time constant of tens of ns and lags any ramp the bench can afford. The pass pmos is now 0.45/1.0 um per weight and the native nmos 0.45/0.5 um, so the tuning comes mainly from Vcn and the lag of Vcp moves the frequency little. The generator's pole is still low at the bottom of its range.
+
+Band 0 above 550 MHz at ff_1v89_105C
+   The stronger native pass raised band 0 at Vcn 0.5 V to 552.6 MHz at ff_1v89_105C (403.7 MHz at tt_1v80_27C). A unit slice of weight 3.5 and main devices 0.23 um long bring it down.
+
+Frequency dip where the pass pmos turns on
+   With a 0.45/1.0 um per weight pass pmos, the vco bench read a fall of up to 30 MHz between Vcn 0.9 and 1.0 V in bands 7 to 15 at ss_1v71_m40C (band 12 from 1082.5 to 1061.1 MHz, smallest slope -502 MHz/V) and a smallest slope of -87 MHz/V at tt_1v80_27C, while ff_1v89_105C rose everywhere (smallest slope 136 MHz/V). As Vcp falls through the pmos threshold its channel forms and loads the node before it conducts enough to help. The pass pmos is now one 0.42/0.15 um device in every slice, so the native nmos carries the tuning.
+
+Gain at 800 MHz too high for the beta-multiplier pump
+   The vco bench gives Kvco at 800 MHz of 442.7, 276.7 and 396.6 MHz/V at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C (bands 4, 7 and 2, lock voltages 0.774, 0.839 and 0.773 V). With the pump's 40, 25 and 66 uA and 16 kOhm, Icp*R*Kvco is 1.77, 0.69 and 2.62 times its design value, outside 0.65 to 1.55 at tt and ff. The band steps grow linearly with the code, so adjacent bands overlap by 10 % at ff_1v89_105C only if each band tunes by about 30 %, which puts the gain near 0.4 to 0.55 of the frequency per volt. The gain is within a factor of 1.6 across the corners, so a pump current that does not follow the beta multiplier (about 25 uA at every corner) would hold the rule. Not fixed in the ring.
+
+Divider margin read below zero at ff_1v89_105C
+   The first narrowed divider check in the vco bench went below the highest frequency (div_max_mhz 1704, div_margin_pct -12.5) although the divider passed 2921 MHz. A trial that failed at 3408 MHz raised an error from its edge count instead of returning a failure, and the bench took the error as a failure at the highest frequency. The bench now counts such a trial as not dividing, and reads 2920 MHz (50 % margin).
+
+Recorded attempts at the one-way sub-feedback
+   1. Native pass devices 0.84/0.5 um per weight, main nmos 0.42 um, unit weight 3 (point runs): the auxiliary-loop mode at Vcn 1.2 V in bands 0 and 1 at tt_1v80_27C and in bands 0, 1 and 7 at ss_1v71_m40C.
+   2. Main nmos 0.84 um, native 0.45/0.7 um, pass pmos 0.45/0.45 um per weight, unit weight 4, main length 0.22 um: fundamental mode everywhere, 339.1 to 1527.8 MHz at tt_1v80_27C, Kvco 281 MHz/V, but the ss_1v71_m40C ramps read a smallest slope of -59 MHz/V.
+   3. Native 0.45/0.5 um, pass pmos 0.45/1.0 um per weight, unit weight 3.5, main length 0.23 um: fundamental mode everywhere, smallest slope -87, -502 and 136 MHz/V at tt, ss and ff.
+   4. As 3 with one 0.42/0.15 um pass pmos in every slice: every row met at the three corners (see the vco bench figures), so the one-way sub-feedback stays and the first ring is not kept.
+
+vco bench over its CPU time
+   With 24-cycle ramps at 40 steps a cycle and the divider bisected from 1 to 4 GHz, the bench took 7.4 to 9.5 CPU minutes a corner on the shared machine, against 7.0 to 7.3 minutes now (ngspice spends about 2 ms an iteration and 4.5 iterations a step on the 370 devices). The ramps are now 18 cycles at 32 steps a cycle at their top, the held-start and band-change runs are planned from the measured curves, and the divider is bisected twice above the highest frequency reached.
+
+Ring fault made the bench stop
+   With the ring fault (bit-2 slices enabled from band1), bands 4 and 5 ran at half the planned frequency, so their ramps held too few cycles near 0.5 V and the bench stopped instead of printing band_overlap. A band with too few cycles or steps is now ramped again in a second session, planned from the frequencies it ran at, and the fault reads overlap_pct = -105.5 at tt_1v80_27C.
+
+Held start judged on too few cycles
+   With six cycles planned from the measured top frequency, the held-start runs at ss_1v71_m40C left only four or five whole cycles before the band change, because the ring takes about 5 ns to start, and bands 8 to 15 read mode_held_ok = 0 although every settled cycle was in the fundamental mode. The held segment now includes the 4 ns start-up allowance before its cycles count.
+
+Too few cycles at the bottom of a ramp at ss_1v71_m40C
+   After the ring's devices were split into instances of two fingers, the sign-off run's vco bench at ss_1v71_m40C stopped with too few cycles near 0.5 V in one band, because the ring's start ate into the five cycles held before the ramp. The hold is now eight cycles, and the bench then met every row at ss_1v71_m40C (signoff sim run).
+
+Kit bins with negative Pclm at 0.23 um
+   The main and auxiliary devices at L = 0.23 um with three or more narrow fingers (for example W = 4 um, nf = 8) stop ngspice's parameter check with "Pclm is not positive" and "Vsat is not positive" at every corner, and W = 1.167 um with nf = 2 does so at ss. The sign-off's ngspice settings skip that check, so the benches ran on those values. The generator now repeats such devices in instances of at most two fingers of 0.6 um or more, or single fingers below that, with the same nets and total width. The other cells' devices and the new ring geometries were then run through the check alone, at the three corners and at ss 105 C and ff -40 C, and none failed.
 
 kg_pfd and kg_lf
 ----------------
@@ -116,3 +198,127 @@ No lock at the slow corner in 1.6 us
 
 Loop bench over its time limit
    With the final ring and pump, the loop bench at each corner spent 12 CPU minutes in its ring runs and more than 33 minutes in the lock run, so all three corners were stopped by the 45-minute limit of the bench. A 150 ns section of the tt lock run took 142.6 s with the default sparse solver and 126.3 s with KLU, so the solver is not the main cost. The bench's limit was raised to 90 minutes. The two-run scheme of the specification is the planned fix and is on the pending list.
+
+Loop model and model bench
+--------------------------
+
+Ring measurement too short for slow bands
+   The first all-band tuning run of the model's table stopped each point at 14 ns, and band 0 at 0.5 V
+   (442 MHz at tt_1v80_27C) gave only two periods after the 6 ns settling time. Each run is now long
+   enough for 500 MHz, and a point that gives too few periods is run again twice as long.
+
+Open-loop probe below the solver's accuracy
+   The first loop-gain runs injected about 50 uV tones on Vcn, and the fitted gain scattered by 5 dB
+   from tone to tone because the default reltol of 1e-3 allows about 0.9 mV of error on Vcn. The break
+   was moved to the divided input of the detector (an added divider delay of 80 ps a tone, read from
+   the edge times), and the behavioural runs use reltol 1e-5, which brought the scatter under 0.5 dB.
+
+Sampled loop against the half-period delay
+   At tt_1v80_27C the behavioural loop gave 3.07 MHz and 67.3 deg, the analysis with the plan's Tref/2
+   detector delay 3.41 MHz and 62.4 deg, and without the delay 2.86 MHz and 69.9 deg. The charge-pump
+   detector acts on narrow pulses at the sampling instants, so its effective delay is shorter than the
+   half period that the plan's analysis takes. The bench reports the simulated figures and fails when
+   they fall outside the span between the two analyses.
+
+Detector sweep cost
+   The detector run with three detectors, each loaded by kg_cp, over 36 cycles at a 10 ps step took
+   328 CPU seconds. One lagging sweep of 24 cycles at 8 ns and a 100 ps maximum step takes 14 s and
+   gave the same delays within 5 ps and the same window within 10 ps.
+
+Generator pole read at a bad operating point
+   The first model bench run at ff_1v89_105C read a generator pole of 7 MHz and gave a phase margin of
+   50.7 deg. Vcn was held for the ac run through 1 GOhm, and the junction leakage at 105 C pulled it
+   to 0.41 V instead of the lock voltage of 0.80 V, which starved kg_vcp. An inductor now holds vcn
+   (the run fails when vcn is more than 10 mV off), and the ring is stopped during the ac run because
+   a ring held at its dc point multiplies its gate capacitance by the stages' gain. The pole now
+   reads 0.9 to 1.4 GHz over the corners and the ff margin 66.4 deg.
+
+Lock voltage near a falling stretch
+   With the ring of the day at ss_1v71_m40C, band 10 fell from 835.8 to 831.3 MHz between 0.766 and
+   0.806 V while 800 MHz lay at 0.69 V, and the bench stopped because it required the whole curve to
+   rise. It now requires only the segment that holds the lock voltage and its neighbour to rise, and
+   prints any falling segment of the band.
+
+Circuit fault for the model rows
+   A filter resistor drawn at half its length (8.2 kOhm) gave 1.92 MHz and 52.4 deg at tt_1v80_27C
+   with one ring and 2.51 MHz and 57.4 deg with a later, higher-gain ring, so it would not be caught
+   reliably. Drawn with the preset resistors' width (W = 4, 4.0 kOhm) it gives 1.97 MHz and 33.3 deg
+   at tt_1v80_27C against 4.43 MHz and 66.9 deg without the fault.
+
+Loop bandwidth above the limit at ff
+   With the ring of 04:36 UTC the model bench gave 4.43 MHz at tt_1v80_27C, 2.65 MHz at ss_1v71_m40C
+   and 6.06 MHz at ff_1v89_105C, against 1.5 to 4.5 MHz; the margins were 66.9, 68.5 and 64.9 deg.
+   Icp*R*Kvco at the lock voltage was 1.87, 1.19 and 2.35 times its design value (Kvco 469, 426 and
+   398 MHz/V, Icp 40, 25.5 and 65.7 uA), above the plan's spread of 0.65 to 1.55 at tt and ff.
+
+Two-run loop bench
+------------------
+
+Ring runs too short to settle
+   The first ring runs of the rebuilt loop bench read the period from 5 ns on, and at tt_1v80_27C band 3 at 0.75 V was still moving from 1304 to 1289 ps there (1.2 % spread), so the run failed its settling check. The ring needs about 8 ns from its enable to settle, so the period is now read from 7 ns on with a 0.5 % check.
+
+Settling run over its CPU share with kg_vco_model and kg_div_model
+   With kg_vco_model driving kg_div_model beside the transistor kg_bias, kg_pfd, kg_cp and kg_lf, the settling run at tt_1v80_27C took about 7.5 CPU minutes for 1.63 us (4.1 to 4.7 minutes with the model oscillator dividing its own phase), because the model oscillator bounds the time step at every output edge (about 80 time points a nanosecond) and each point costs about 3.4 ms for the transistor blocks. The settling run now uses the model oscillator that divides its own phase (the instance inside kg_pll_model, without its clk_out waveform) with a 25 ps maximum step, and --blocks keeps the separate blocks for comparison.
+
+Floating divider input in the mixed top
+   Replacing kg_vco and kg_div in kg_pll by the model oscillator left the wire load on div_in on a node with no DC path, and the operating point failed (singular matrix at xpll.div_in). The mixed top now drops the wire loads of div_in, which does not exist there.
+
+Phase error of the transistor run drifts past the settled value
+   At tt_1v80_27C the transistor run started at +72 ps (100 ps planned) and ended at -66 ps, past the settling run's -24 ps, while Vcn fell by 36 uV a cycle at the end. Vcn was set to the settling run's 0.8097 V by .ic, but it read 0.8113 V just after the start and 0.8106 V at the first reference edge, about 0.3 MHz fast, so the loop was still pulling the ring back. The correction check compares with the settling run's error, and the model run starts from the Vcn and C1 read at the first reference edge of the transistor run, so both see the same start.
+
+Settling run inaccurate with a 100 ps step
+   With the maximum step raised from 25 to 100 ps, the settling run at tt_1v80_27C took 1.7 instead of 4.1 CPU minutes, but its phase error moved in jumps (-145, -149, -142 ps, then stood at -71 to -77 ps before drifting to -37 ps) where the 25 ps run settled smoothly to -56 ps. The Vcn kick of each pump pulse lasts about 100 ps, so the oscillator's phase needs the finer step. The settling run keeps 25 ps.
+
+Vcn kicked at the start of the closed-loop runs
+   In the transistor run at tt_1v80_27C, Vcn jumped from its initial 774.6 mV to 782.1 mV within 2 ns of the ring enable and was still 0.4 mV above C1 at the first reference edge, and at ss_1v71_m40C the pump enable 5 ns before that edge left Vcn 2 mV below C1. The model run has neither kick. The pump is now enabled from the start, with the detector held in reset until the release.
+
+Model agreement out of reach with point samples of Vcn
+   At tt_1v80_27C the transistor run's Vcn rose 1.44, 2.45 and 2.36 mV over its first cycles where the model's rose 1.49, 1.50 and 1.16 mV (agree_pct 49 %), and at ss_1v71_m40C 69 %, while the phase errors of the two runs, each taken from its own lock point, fell at nearly the same rate. Inside each transistor cycle Vcn - C1 dips at the edges, rises to 3 to 4 mV over 4 ns and holds there for about 10 ns, which a pump and RC filter alone do not do, so the per-cycle samples carry a ripple that the model lacks.
+
+Start kick still on Vcn at the first reference edge
+   With the pump enabled from the start, the ring enable alone still moved Vcn at ss_1v71_m40C from 832.2 mV up to 835.0 mV and down to 826.7 mV within 3 ns, and Vcn was 1.9 mV below C1 at the first reference edge 23 ns later, so the transistor run's Vcn rose by 4.4 mV against the model's 1.7 mV (agree_pct 68 %). The divider is now released 24 ns after the ring enable instead of 4 ns, so the kick has decayed by about e^-2 more before the first edge, at about 0.6 CPU minutes a corner.
+
+Settling run too short at ss_1v71_m40C
+   With the Vgs/R bias and the final ring, the sign-off run's settling run at ss_1v71_m40C still moved from -105 to -76 ps over its last 16 cycles, so lock was not read, and the transistor run started from an unsettled C1 drifted 36 ps a cycle. The loop there settles to 100 ps in about 1.3 us from a preset 73 mV below the lock voltage, so the settling run is now 96 reference cycles instead of 80.
+
+Loop bench over 10 CPU minutes a corner
+   With the two runs the loop bench took 11.2 CPU minutes at tt_1v80_27C (ring and divider runs 2.0, settling run 4.1, transistor run 4.9, model run 0.2), 11.9 at ff_1v89_105C and about 11.7 at ss_1v71_m40C in the first run of the scheme, against 47 to 51 minutes for the whole transistor loop and the bench's limit of 30. The transistor run's ten cycles and its trial, and the settling run's 25 ps step beside the transistor detector and pump, set most of it. A 100 ps step in the settling run gave 1.7 minutes but a phase error that moved in jumps, so it was not kept.
+
+Model agreement misses 20 % at every corner
+   agree_pct read 62.8 % at tt_1v80_27C, 81.3 % at ff_1v89_105C and 68.1 % at ss_1v71_m40C (before the later release), while the phase errors of the transistor and model runs, each from its own lock point, fell at close to the same rate. The transistor pump leaves Vcn 3 to 4 mV above C1 for about 10 ns after each edge and settles the loop at a static phase error of -55 to -82 ps, so it puts about 2 to 3 fC a cycle into the filter that kg_cplf_va does not have. Moving the ring's start by half a period moved agree_pct from 62.8 to 62.4 %.
+
+Wake bench
+----------
+
+Release order in kg_pfd has little margin
+   The sequencer releases div_rst and opens ref_en on the same rising reference edge, so the reference is high when its gate opens and the gate makes a clock edge. In a kg_pfd block run at tt_1v80_27C (100 Ohm reference source, 1 kOhm and 100 ps enable edges) up stayed low when rst fell 100 ps or less before ref_en rose, or fell up to 400 ps after it, but latched high and stayed there when rst fell 200 ps or more before ref_en. A latched up at pump start is the case of DR-8 (Vcn lifted above the window), so the skew between the two enables after synthesis must stay well inside that margin, or the reference must be opened while it is low. The wake bench drives both enables at the same instant and reads the Vcn peak after the pump starts.
+
+Model preset far slower than kg_lf
+   In an early wake run at tt_1v80_27C the model's preset resistance read 272 kOhm, so the model's vcn was still 98.7 mV below the preset voltage when the search ended, and the search ran the wrong way and kept band 9 against band 3 on transistors. The later filter measurement gives 3.6 kOhm at tt_1v80_27C and 19.9 kOhm at ss_1v71_m40C, a time constant on C1 of 83 and 517 ns, while C1 on transistors settles with 11 and 16 ns, and at ss_1v71_m40C the model's vcn was 60.3 mV below the preset voltage when the wake closed the loop. The measurement reads the resistance at vcn, where kg_lf has only its small switch, and gives C1 the same value. The wake bench now feeds the model C1's time constant from the transistor wake and fails when the model's vcn is more than 5 mV from the preset voltage at the end of the search or at the wake's release.
+
+Wake run on transistors over its CPU share
+   A 255 ns wake of kg_pll at tt_1v80_27C took 189 s with a 25 ps maximum step. A 50 ps step took 125 s and read the ring 0.75 % slower, the first phase error 22 ps different and the bias and preset delays within 0.4 ns, so the bench uses 50 ps and checks the ring's frequency against the tuning table within 4 %.
+
+kg_ctrl and the logic bench
+---------------------------
+
+Standby left lock set
+   The first kg_ctrl kept lock high through standby in the Icarus stand-in bench ("standby clears lock" failed). The clock gate closes one edge after the sequencer enters SLEEP, so the lock detector never saw its enable fall. The lock detector and the search now take the synchronised standby request directly and clear on the same edge.
+
+Register write in standby lost
+   A DIV write in standby was not kept in the first co-simulated run (DIV read 11 after writing 16), because the bench's register host launched reg_we on the falling edge, the same edge on which the clock gate takes its enable. The host now launches on the rising edge as a register master on ref_clk does, which leaves reg_we half a cycle to reach the gate's falling-edge flop. That half-cycle path must be kept in the flow's constraints.
+
+Co-simulated logic silently missing under signoff
+   Under signoff sim every co-simulated run had no logic at all: ngspice folds the deck to lower case, the d_cosim path to the compiled design included the corner folder tt_1v80_27C, vvp could not open it, and ngspice went on with only warnings. The deck now names the design file relative to the run folder, and kagelo.cosim.check_log fails a run whose log shows that the logic did not start.
+
+Reset test blind to a missing reset at time zero
+   The first reset test initialised rst_n low in its declaration, which gives no negedge, so the async resets never fired and 16 output bits were unknown. rst_n is now driven low in an initial block. A test removes the band register's reset and expects the test to find 8 unknown bits.
+
+Band search ties at the typical table
+   With the first typical table bands 3 and 4 counted 62.6 and 65.3 edges at the preset voltage, within one count of each other, so the search may keep either. The bench accepts every band within 1.5 counts of the best one, and the fault that reverses the neighbour test is caught by the cases with one clear answer.
+
+No-band case locked at the pump's rail
+   With the measured typical table (band 15 at 1520 MHz at 1.2 V and 441 MHz/V in its last segment) a table scaled by 0.45 still reached 800 MHz at vcn = 1.78 V, because the model extends the end segments, so the no-band case locked. The slow, fast and no-band tables are now scaled from the table itself: the no-band table keeps band 15 at 90 % of 800 MHz with vcn at vdd.
+
+Reference opened while high
+   The first sequencer opened ref_en on the same rising edge that released div_rst. In a kg_pfd block run at tt_1v80_27C, up latched and stayed high when rst fell 200 ps or more before ref_en rose, which is DR-8's case, so the margin was about 150 ps of skew between two outputs. ref_en is now taken from a flop on the falling edge of the reference, so the gate opens while the reference is low, half a cycle after the release.

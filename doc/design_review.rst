@@ -26,22 +26,22 @@ The plan was reviewed before any circuit was drawn. Each finding below came with
      - The search judges each band at the preset voltage while coverage is budgeted at the window's ends. At the fast corner with N = 11 band 0 counts 72 against 64 and sets cal_fail, although band 0 locks at 0.64 V.
      - serious
      - A search that ends on band 0 still fast or on band 15 still slow closes the loop in that band. cal_fail is set only if lock is then not detected within 4 us.
-     - Logic bench cases with the slow and fast band tables (coming later).
+     - Logic bench cases slow_band15_n16, slow_n11, fast_n16 and fast_band0_n11 (run). Wake bench cold start at the three corners (run).
    * - DR-4
      - With 21 kOhm the detector's sampling delay and C2 add peaking, so the bandwidth is 1.7 times the crossover and reaches 5.3 MHz at 1.4 times the loop gain.
      - serious
      - R = 16 kOhm with the same Icp, C1 and C2. The bandwidth is read from the delayed loop.
-     - Model bench at the three corners and a known-answer test of the loop analysis (coming later).
+     - Model bench at the three corners (run). Known-answer test of the loop analysis, 3.44 MHz for the first plan's values (run in pytest).
    * - DR-5
      - A ring at -90 dBc/Hz at 1 MHz with a 1 MHz flicker corner gives 12 to 16 ps of jitter through the loop, against 15 ps.
      - serious
      - The ring targets -94 dBc/Hz at 1 MHz with the flicker corner at or below 300 kHz at the slow corner, with twice the minimum length where speed allows. The ring's power budget rises to 4 mW.
-     - Noise bench at the slow corner (coming later). Power row in the loop bench (run).
+     - Noise bench at the slow corner (not built yet, on the pending list). Power row in the loop bench (run).
    * - DR-6
      - The ring's phase at release adds up to 0.6 ns to the 2 ns step in the transistor run, which the model does not see, so agreement reads about 20 % by chance.
      - serious
      - The model run starts from the phase error and Vcn measured at the detector's pins in the transistor run.
-     - Loop bench agreement figure and its test (coming later, with the model).
+     - Loop bench agreement figure (run) and its test that moves the ring's start by half a period (run in pytest).
    * - DR-7
      - The reference enable gate delays only the reference, by about 90 ps at typical and 150 ps at the slow corner, which becomes static phase error.
      - serious
@@ -51,17 +51,17 @@ The plan was reviewed before any circuit was drawn. Each finding below came with
      - The reference reaches the detector while the divider is held, so up is latched for nine cycles and lifts Vcn above the window when the pump starts.
      - moderate
      - The detector is held in reset with the divider. The reference is opened and the pump enabled on the divider-release edge.
-     - kg_pfd holds both outputs low while rst is high (block run). Wake bench Vcn peak (coming later).
+     - kg_pfd holds both outputs low while rst is high (block run). Wake bench Vcn peak after the pump starts, three corners (run).
    * - DR-9
      - Gating the reference leaves lock and its counters frozen, so a standby either keeps a stale lock or sets lol.
      - moderate
      - Standby entry clears lock, its counters and the search. The 4 us timer starts at the divider release.
-     - Logic bench wake case (coming later).
+     - Logic bench wake case, and the wake bench's check that lock is low at the wake (run).
    * - DR-10
      - A DIV write while locked leaves the old band, so the loop sits at the rail with cal_done still set.
      - moderate
      - An accepted DIV write starts a search, and so does lock staying low for 4 us with the loop closed.
-     - Logic bench register and loss-of-lock cases (coming later).
+     - Logic bench cases div_write_locked and loss_of_lock (run).
    * - DR-11
      - The synchroniser and clock gate run on the ungated reference in standby, and an analog-only deck does not see their current.
      - moderate
@@ -88,19 +88,64 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - No transistor bench wakes the analog blocks. A preset switch that passes 0.85 V from 1.71 V at -40 C has almost no overdrive, and a beta multiplier stuck at zero current goes unseen if the operating point finds the live state, while the model still reports a fast relock.
      - serious
      - The preset path is a transmission gate sized for the slow corner (the first 20/40 um gate took 333 ns at ss_1v71_m40C, the 160/320 um gate settles in 103 ns against 160 ns). kg_bias starts from en low in a transient within 51 ns at every corner. A transistor wake run from settled standby at every corner is part of the wake bench.
-     - kg_lf and kg_bias block runs at the three corners (run). Wake bench on transistors (coming later, on the pending list).
+     - kg_lf and kg_bias block runs at the three corners (run). Wake bench on transistors from settled standby at the three corners (run).
    * - R2-2
      - The beta multiplier's current falls where the ring slows, so Icp R Kvco spreads further than the 0.65 to 1.55 budget and no fixed Icp holds the bandwidth at both the slow and fast corners.
      - serious
-     - Not fixed yet. Measured Icp is 25.4, 40.0 and 66.1 uA and the ring's gain at the lock voltage is 91, 426 and 689 MHz/V at ss, tt and ff, so Icp R Kvco is 0.28, 1.86 and 4.5 times its design value and the loop analysis (benches/loopgain.py) gives 0.78, 5.24 and 12.95 MHz of bandwidth. The ring's gain is to be flattened and the pump current is to follow the band code.
-     - Loop bench and pump block runs (run). Model bench bandwidth at the three corners (coming later, on the pending list).
+     - The ring's gain was flattened and the beta multiplier replaced (RV-1 and RV-3).
+     - Replaced by RV-3 below. Model bench bandwidth and gain ratio at the three corners (run).
    * - R2-3
      - When no band locks, one rule sets cal_fail while another starts a new search, so readers see a flickering cal_fail and a sweeping clock. A search that ends in a middle band never reports failure, and an automatic search can overwrite a manual band.
      - moderate
      - After any search, 4 us without lock sets cal_fail and stops automatic searches until cal_start, an accepted DIV write or a new wake. No automatic search runs while band_manual is set.
-     - Logic bench case with no band (coming later, rule on the pending list).
+     - Logic bench case no_band (run).
    * - R2-4
      - A DIV write during standby is lost because the registers have no clock, so the IP wakes and locks at the old ratio with no error flag.
      - moderate
      - The register clock gate opens for reg_we during standby, and a DIV write made then requests a search on wake.
-     - Logic bench case that writes DIV in standby and checks the frequency after waking (coming later, rule on the pending list).
+     - Logic bench case div_write_standby (run).
+
+Review of the first loop
+------------------------
+
+The first loop was read against the specification and the plan: its netlists, tuning curves, lock transient and design notes, with the loop analysis recomputed from the measured pump current, resistor and ring gain. Apart from one crossing run and a feasibility run of the one-way sub-feedback, nothing was simulated for it. The plan was changed for each finding, and the blocks were changed to follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The band sections' control switches sat beside rail switches that were already on, so bands 10 to 15 were flat or falling below about 0.85 V at typical (band 15 at about -46 MHz/V). A search could keep a band whose floor lay above the target and park Vcn at the lower rail, and one Kvco could not model the curve.
+     - serious
+     - One-way sub-feedback: an auxiliary inverter on p(i-3) drives the Vcn/Vcp pass pair onto p(i), in binary-weighted slices with slices of the main inverter and an always-on unit slice. The frequency must rise at every ramp point of every band, and the model holds an f(band, Vcn) table.
+     - vco bench min_slope_mhz_v at the three corners, held above zero by the project's row tuning_slope (run). Model bench and loop bench fitted from the table (run).
+   * - RV-2
+     - A ring header shared by every band set the top of the range, so band 15 followed the bias current (919 MHz at the slow corner) and the drawn ring would lose range_high.
+     - serious
+     - No series element is shared by all bands. Each slice has its own supply and ground switch. At typical band 0 at 0.5 V is at most 355 MHz and band 15 at 1.2 V at least 1.6 GHz on the schematic.
+     - vco bench at the three corners (run). The drawn ring's ring_top row (not drawn yet, on the pending list).
+   * - RV-3
+     - Icp R Kvco could not be held: the beta multiplier's current was lowest where the ring was slowest, and the first loop's analysis gave 0.78 to 12.95 MHz of bandwidth.
+     - serious
+     - The ring's gain spread was reduced to about 1.6 over the corners, and the bias core became I = Vgs/R with the filter's own resistor, so Icp R no longer follows the beta multiplier's spread. A per-corner loop-parameter table is remade by the model bench.
+     - Model bench gain_ratio, bw_mhz and pm_deg at the three corners (run). benches/loopgain.py table from a named model bench run.
+   * - RV-4
+     - With the first loop's power and bandwidth the jitter estimate scales to about 17 ps against 15 ps.
+     - serious
+     - RV-3's fix, and control devices longer than minimum. The native pass nmos is 0.5 um long.
+     - Noise bench at the slow corner on the extracted ring (not built yet, on the pending list).
+   * - RV-5
+     - The loop bench took 33 CPU minutes or more a corner, and its limit was raised instead of building the two-run scheme.
+     - serious
+     - The two-run scheme in CI and the whole transistor loop as make loop-full. The loop bench's limit is 30 minutes.
+     - CPU table and CI wall time in the README (run).
+   * - RV-6
+     - The mode was judged from standby only. The benches took the preset as a share of vdd. The loop analysis used the typical generator pole at every corner. A bench run outside make lost matplotlib.
+     - minor
+     - Mode checked from standby, from a held start and after a band change. Preset, generator pole and C2 measured at each corner. Benches run with the project's Python.
+     - vco bench mode_ok and preset_v, model bench pole and C2 at the three corners (run).

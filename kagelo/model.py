@@ -50,52 +50,50 @@ class ModelParams:
     def typical(cls):
         """Values of the present design at tt_1v80_27C, for tests and the logic bench.
 
-        Every value was read at tt_1v80_27C with the functions of this module on the netlists of
-        the first loop: table_hz by measure_oscillator on the grid below in all 16 bands (with a
-        20 ps step, which reads about 0.7 % above the present 25 ps step at 800 MHz),
-        icp_up, icp_dn, r, c1, c2, pole_hz and preset_ohms by measure_filter in band 3 at 0.80 V,
-        preset_v by measure_preset, t_pfd, t_reset and window_s by measure_detector, and t_div
-        and div_start by measure_divider. t_bias is the start-up target of kg_bias, which none
-        of these runs measures.
+        table_hz is the vco bench's ramp table at tt_1v80_27C (one ramp a band, read at each
+        0.1 V). icp_up, icp_dn, r, c1, c2, pole_hz, preset_v, t_pfd, t_reset, t_div, window_s and
+        div_start are the model bench's figures at tt_1v80_27C, read with the functions of this
+        module. preset_ohms and t_bias come from the wake bench's transistor run at tt_1v80_27C
+        (C1's preset time constant over C1, and the bias ready delay).
         """
-        grid = [0.5, 0.64, 0.78, 0.92, 1.06, 1.2]
+        grid = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
         table = [
-            [442.3, 446.3, 500.4, 574.0, 647.2, 694.7],
-            [547.5, 551.4, 604.7, 679.7, 754.5, 806.0],
-            [655.0, 658.8, 706.6, 779.8, 854.2, 910.0],
-            [745.8, 749.3, 792.7, 864.3, 938.9, 998.2],
-            [856.2, 859.3, 892.8, 955.9, 1028.4, 1092.6],
-            [931.4, 934.3, 963.1, 1020.9, 1093.2, 1159.2],
-            [1005.5, 1008.0, 1030.6, 1080.9, 1150.3, 1219.0],
-            [1068.6, 1070.7, 1089.4, 1133.7, 1198.8, 1270.4],
-            [1166.2, 1167.8, 1177.4, 1205.9, 1265.5, 1337.4],
-            [1215.7, 1216.6, 1223.7, 1247.4, 1302.9, 1375.3],
-            [1262.5, 1263.5, 1267.1, 1284.1, 1334.9, 1408.8],
-            [1303.9, 1304.2, 1306.3, 1318.1, 1365.7, 1428.6],
-            [1349.7, 1349.6, 1348.1, 1354.1, 1395.2, 1459.5],
-            [1383.6, 1383.3, 1380.9, 1383.9, 1428.6, 1482.9],
-            [1428.5, 1428.2, 1413.9, 1414.4, 1428.6, 1502.3],
-            [1428.6, 1428.6, 1429.1, 1428.6, 1458.3, 1520.1],
+            [354.34, 375.86, 399.60, 424.23, 448.47, 470.82, 490.28, 506.18],
+            [438.01, 464.46, 494.17, 523.89, 552.66, 579.59, 603.39, 623.35],
+            [521.26, 553.38, 589.17, 624.55, 659.57, 692.42, 721.96, 745.50],
+            [596.92, 633.31, 673.62, 712.63, 750.77, 787.43, 820.24, 847.75],
+            [676.84, 719.26, 766.40, 812.06, 856.51, 899.13, 937.14, 970.08],
+            [746.09, 791.88, 842.36, 890.28, 936.91, 982.75, 1023.28, 1059.34],
+            [817.43, 867.30, 922.26, 974.24, 1024.07, 1072.86, 1117.79, 1157.43],
+            [880.61, 933.27, 990.98, 1045.43, 1095.97, 1147.13, 1194.37, 1235.61],
+            [955.06, 1013.33, 1076.56, 1137.33, 1194.49, 1250.55, 1304.03, 1353.15],
+            [1013.67, 1073.91, 1139.07, 1200.68, 1258.36, 1316.08, 1371.37, 1422.54],
+            [1075.36, 1139.21, 1207.24, 1271.60, 1331.43, 1391.39, 1449.08, 1502.95],
+            [1129.15, 1194.35, 1263.99, 1329.66, 1389.79, 1450.87, 1510.44, 1565.93],
+            [1191.56, 1260.63, 1333.54, 1402.42, 1466.50, 1530.28, 1593.21, 1653.06],
+            [1241.25, 1311.69, 1385.76, 1456.12, 1519.77, 1584.68, 1648.91, 1709.72],
+            [1295.25, 1368.18, 1444.33, 1516.47, 1582.23, 1649.30, 1715.35, 1777.64],
+            [1341.43, 1415.39, 1492.42, 1565.76, 1631.68, 1699.25, 1766.34, 1830.99],
         ]
         return cls(
             vdd=1.8,
             grid_v=grid,
             table_hz=[[value * 1e6 for value in row] for row in table],
-            icp_up=39.54e-6,
-            icp_dn=40.30e-6,
-            r=15.95e3,
+            icp_up=25.53e-6,
+            icp_dn=25.79e-6,
+            r=15.97e3,
             c1=23.18e-12,
-            c2=0.699e-12,
-            pole_hz=643e6,
+            c2=0.677e-12,
+            pole_hz=1134e6,
             preset_v=0.850,
-            preset_ohms=3.60e3,
-            t_bias=100e-9,
-            t_pfd=282e-12,
+            preset_ohms=479.0,
+            t_bias=27.6e-9,
+            t_pfd=283e-12,
             t_reset=181e-12,
-            t_div=983e-12,
+            t_div=984e-12,
             window_s=1.05e-9,
             div_start=13.5,
-            source={"typical": "tt_1v80_27C, first-loop netlists"},
+            source={"typical": "tt_1v80_27C, vco, model and wake bench runs"},
         )
 
     def check(self):

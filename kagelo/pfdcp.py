@@ -33,12 +33,14 @@ def drift_per_cycle(time, voltage, reference, level, skip=2, lead=1e-9):
     return float(np.polyfit(cycles, samples, 1)[0])
 
 
-def next_offset(points, slope_guess):
+def next_offset(points, slope_guess, spacing=0.0):
     """Next ref-to-div offset to simulate, from (offset, drift) pairs already run.
 
     Drift rises with the offset (a later divided edge leaves more up charge). With one point the
     guessed slope is used; afterwards the secant through the bracketing pair, or through the two
-    points nearest zero drift when nothing brackets it.
+    points nearest zero drift when nothing brackets it. Two points closer than `spacing` differ
+    by the solver's scatter more than by the pump, so the guessed slope is used from the one
+    nearer zero.
     """
     if not points:
         raise MeasureError("no point to start the search from")
@@ -59,6 +61,9 @@ def next_offset(points, slope_guess):
     else:
         first, second = sorted(points, key=lambda p: abs(p[1]))[:2]
     (x0, y0), (x1, y1) = first, second
+    if abs(x1 - x0) < spacing:
+        offset, drift = min((first, second), key=lambda p: abs(p[1]))
+        return offset - drift / slope_guess
     if y1 == y0:
         raise MeasureError("flat drift, the pump does not respond to the offset")
     slope = (y1 - y0) / (x1 - x0)
@@ -82,7 +87,7 @@ def search(evaluate, starts, slope_guess, tolerance, rounds):
             raise MeasureError("evaluate returned the wrong number of drifts")
         for points, offset, drift in zip(history, offsets, drifts):
             points.append((offset, drift))
-        estimates = [next_offset(points, slope_guess) for points in history]
+        estimates = [next_offset(points, slope_guess, tolerance) for points in history]
         if all(len(p) > 1 and abs(e - p[-1][0]) < tolerance for p, e in zip(history, estimates)):
             return estimates, history
         offsets = estimates

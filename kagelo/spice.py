@@ -62,7 +62,7 @@ def run(deck_text, name, folder=None, timeout_steps=None):
 
     Any error line in the log voids the run, so a silent failure can't pass as a figure.
     """
-    folder = Path(folder or run_dir())
+    folder = Path(folder or run_dir()).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"

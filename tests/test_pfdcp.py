@@ -108,3 +108,11 @@ def test_worst_missing():
         worst([])
     with pytest.raises(MeasureError):
         worst([1.0, float("nan")])
+
+
+def test_next_offset_close_points_take_the_guessed_slope():
+    # 0.002 ps apart, the solver's scatter makes the secant fall; the guess must be used instead
+    points = [(10e-12, 3e-7), (10.002e-12, 2e-7)]
+    assert next_offset(points, 1e6, 1e-12) == pytest.approx(10.002e-12 - 2e-7 / 1e6)
+    with pytest.raises(MeasureError):
+        next_offset([(0.0, 1e-6), (10e-12, -1e-6)], 1e6, 1e-12)

@@ -1,79 +1,125 @@
 # Kagelo
 
-Kagelo is a 550 to 800 MHz integer-N charge-pump PLL for the DRAM controller PHY of a low-power SoC, built on SKY130 (sky130A) at 1.8 V ±5 % from -40 to 105 °C. It multiplies a 50 MHz reference by N = 11 to 16. Its oscillator is a seven-stage negative-skewed ring with pass-transistor sub-feedback tuned by Vcn and its complement Vcp, with a four-bit band code that covers process, supply and temperature. A TSPC detector drives a cascode current-steering pump into a passive filter of res_high_po and cap_mim_m3_1, and a chain of four TSPC 2/3 cells divides the output back to the reference. Between memory bursts the IP sleeps with the reference gated and the bias, pump and ring off.
+Kagelo is a 550 to 800 MHz integer-N charge-pump PLL for the DRAM controller PHY of a low-power SoC, built on SKY130 (sky130A) at 1.8 V ±5 % from -40 to 105 °C. It multiplies a 50 MHz reference by N = 11 to 16. Its oscillator is a seven-stage negative-skewed ring whose one-way pass-transistor sub-feedback, tuned by Vcn and its complement Vcp, sets the frequency inside each of sixteen bands. A TSPC detector drives a cascode current-steering pump into a passive filter of res_high_po and cap_mim_m3_1, and a chain of four TSPC 2/3 cells divides the output back to the reference. The control logic kg_ctrl sequences wake-up, searches the band, detects lock and holds the registers. Between memory bursts the IP sleeps with the reference gated and the bias, pump and ring off.
 
 ```
           ref_en                      kg_pll
  ref ──►[gate]──► kg_pfd ──up/dn──► kg_cp ──► kg_lf ──Vcn──┬──────────► kg_ring ──► kg_obuf ──► clk_out (100 fF)
           [twin]──►  ▲  └─lockwin               ▲ preset   └► kg_vcp ─Vcp─►  ▲   │
-            ▲        │                      kg_bias ──────────────────────────┘   └► kg_obuf ─► kg_div (4 × kg_div23)
+            ▲        │                      kg_bias                          │   └► kg_obuf ─► kg_div (4 × kg_div23)
             └────────┴──────────────────────── div_clk ◄──────────────────────────────────────────┘
+ kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 ```
 
-Leaf cells are xschem schematics in `cells/`. The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. The behavioural blocks of the loop in `model/` (Verilog-A oscillator, pump and filter, XSPICE detector and divider) close the loop before the transistor blocks and will become the loop model. The control logic (kg_ctrl) is not written yet.
+Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner.
+
+Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, from the run named beside it. The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). `signoff run signoff/kagelo.toml` remakes all of them, and its last line is SIGNOFF OPEN while any row below is unmet or unbuilt. Only SIGNOFF PASS is signed off.
+The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). The figures come from `signoff run -j 5 signoff/kagelo.toml` on this machine before the clean-clone CI run of this release (the sign-off run), except where the run column names a `signoff sim` run made after the two bench changes noted below the table. Schematic means transistors with junction areas and estimated wire loads. Model means the behavioural loop fitted at the corner.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 440.8 | 351.2 | 502.5 | schematic | vco bench |
-| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1496.6 | 919.1 | 2214.6 | schematic | vco bench |
-| band_overlap | ≥ 10 % | 57.9 | 51.5 | 56.8 | schematic | vco bench |
-| static_phase_error, worst of 10 samples | ≤ 150 ps | 70.7 | 79.8 | 48.8 | schematic | pfdcp bench, 10 mismatch samples |
-| lock_typical, lock_corners | locked | yes | no | yes | schematic | loop bench |
-| reference_spur | ≤ -35 dBc | -43.8 | -54.2 | -39.4 | schematic | loop bench |
-| power at 800 MHz | ≤ 9 mW | 2.31 | | | schematic | loop bench |
-| duty_cycle (stretch) | 48 to 52 % | 44.7 | 32.1 | 46.3 | schematic | loop bench |
-| standby_current | ≤ 20 µA | 2.46 | | | schematic | standby bench |
-| loop_bandwidth | 1.5 to 4.5 MHz | not built | not built | not built | model | model bench, not built |
-| phase_margin | ≥ 55° | not built | not built | not built | model | model bench, not built |
+| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 353.9 | 248.4 | 481.7 | schematic | vco bench |
+| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1813.1 | 1404.8 | 2187.1 | schematic | vco bench |
+| band_overlap | ≥ 10 % | 44.2 | 49.0 | 37.9 | schematic | vco bench |
+| tuning_slope (the project's own row), smallest slope over every band | > 0 MHz/V | 135.6 | 117.0 | 183.8 | schematic | vco bench |
+| loop_bandwidth | 1.5 to 4.5 MHz | 2.69 | 2.00 | 2.26 | model | model bench |
+| phase_margin | ≥ 55° | 67.5 | 68.0 | 64.2 | model | model bench |
+| static_phase_error, worst of 10 samples | ≤ 150 ps | 105.9 | 95.7 | 92.4 | schematic | pfdcp bench, 10 mismatch samples |
+| lock_typical, lock_corners | locked | yes | no (unmet) | yes | schematic and model | loop bench, two runs |
+| reference_spur | ≤ -35 dBc | -48.98 | no figure | -51.99 | schematic | loop bench, transistor run |
+| power at 800 MHz | ≤ 9 mW | 3.43 | | | schematic | loop bench, transistor run |
+| duty_cycle (stretch, unmet) | 48 to 52 % | 38.8 | 31.6 | 40.8 | schematic | loop bench, transistor run |
+| model_agreement (unmet) | ≤ 20 % | 62.3 | 52.2 | 78.1 | model and schematic | loop bench, model run against transistor run |
+| standby_current | ≤ 20 µA | 3.76 | | | schematic | standby bench |
+| relock_time | ≤ 2 µs | 1.07 | 1.19 | 1.15 | model with kg_ctrl | wake bench |
+| cold_start (stretch) | ≤ 20 µs | 7.95 | 8.07 | 8.03 | model with kg_ctrl | wake bench |
+| logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 12, 0 | | | kg_ctrl in Icarus and around the model | logic bench |
 | random_jitter | ≤ 15 ps rms | | not built | | model estimate | noise bench, not built |
-| relock_time | ≤ 2 µs | not built | not built | not built | model | wake bench, not built |
-| cold_start (stretch) | ≤ 20 µs | not built | not built | not built | model | wake bench, not built |
-| model_agreement | ≤ 20 % | not built | not built | not built | model and schematic | loop bench, needs the model |
-| logic rows and flow slack | | not built | | | | logic bench and flow, not built |
+| flow slack and violations | ≥ 0 ns, 0 | not built | | | | flow bench, not built |
 
-The vco, pfdcp and standby figures come from `signoff run signoff/kagelo.toml` in the clean-clone CI run of this release, and the same figures come from `signoff sim signoff/kagelo.toml BENCH --corner NAME`. Other figures of those runs:
+The ss column of the vco rows comes from `signoff sim signoff/kagelo.toml vco --corner ss_1v71_m40C`, because the sign-off run's vco bench at ss stopped with too few cycles near 0.5 V in one band and the hold before each ramp was lengthened from 5 to 8 cycles. The loop bench at ss missed lock in the sign-off run because its settling run was still moving from -105 to -76 ps over the last 16 cycles. It was lengthened from 80 to 96 reference cycles, and the ss loop figures come from `signoff sim signoff/kagelo.toml loop --corner ss_1v71_m40C` after that change. There the settling run locks (last 16 phase errors -76 to -72 ps), but the ten transistor cycles started from its C1 drift from +105 to -250 ps, about 50 ps a cycle at the end, so the transistor ring runs about 0.3 % slower than the model's table at that Vcn. locked is therefore 0 at ss, and the bench gives no spur there. The whole transistor loop at ss (below) does converge, to -81.5 ps, so the miss lies in how the transistor run is started, and it stays on the pending list. The wake, model, pfdcp, standby and logic figures, and the vco and loop figures at tt and ff, were made with the same netlists and bench code as the release.
+
+Other figures of the same runs:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| band chosen for 800 MHz | 3 | 9 | 1 | vco bench |
-| Kvco at 800 MHz (MHz/V) | 220 | 185 | 460 | vco bench |
-| band 0 and band 15 at the preset voltage (MHz) | 530, 1413 | 380, 883 | 677, 2056 | vco bench |
-| highest input that any state reaches (MHz) | 1413 | 951 | 2056 | vco bench |
-| divider's highest correct input (MHz) and margin | 2641, 87 % | 1844, 94 % | 3391, 65 % | vco bench |
-| start-up from standby into the fundamental mode, all bands | yes | yes | yes | vco bench |
-| static phase error at Vcn 0.5, 0.85, 1.2 V, no mismatch (ps) | -45.1, -41.5, -32.0 | -51.6, -47.1, -43.6 | -35.0, -29.9, -11.2 | `signoff sim -j 1 --samples 0 signoff/kagelo.toml pfdcp --corner NAME` |
-| standby current of the analog blocks alone (µA) | 0.019 | | | standby bench |
-| CPU time a corner, one thread (min) | 9.5 | 13.0 | 7.6 | vco bench |
-| CPU time a corner, one thread (min) | 49.6 | 47.3 | 51.4 | loop bench |
-| Kvco at the lock voltage (MHz/V) and lock voltage (V) | 426, 0.810 | 91, 0.944 | 689, 0.867 | loop bench |
-| bandwidth and phase margin from the measured Icp, R and Kvco (MHz, deg) | 5.24, 59.6 | 0.78, 50.6 | 12.95, 38.5 | `python3 benches/loopgain.py` |
+| band chosen for 800 MHz, lock voltage (V) | 4, 0.784 | 7, 0.877 | 2, 0.765 | model bench |
+| Icp up and down (µA), R (kΩ) | 25.5, 25.8, 15.97 | 24.1, 24.8, 17.48 | 26.7, 26.8, 14.40 | model bench |
+| C2 with the Vcn parasitics (pF), generator pole (MHz) | 0.677, 1224 | 0.755, 1824 | 0.604, 1372 | model bench |
+| Kvco at the lock voltage (MHz/V), Icp·R·Kvco over its design value | 462, 1.18 | 338, 0.90 | 402, 0.97 | model bench |
+| loop analysis with the Tref/2 detector delay: bandwidth (MHz), margin (deg) | 2.93, 63.2 | 2.16, 64.5 | 2.41, 60.6 | model bench |
+| band 0 and band 15 at the preset voltage (MHz), preset voltage from kg_lf (V) | 435, 1586, 0.850 | 305, 1198, 0.806 | 578, 1946, 0.856 | vco bench |
+| supply pushing at 800 MHz (MHz/V), kg_vco power at 800 MHz (mW) | 528, 2.93 | 980, 2.78 | 332, 3.30 | vco bench |
+| fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco bench |
+| divider correct up to (MHz), margin over the highest frequency reached | 2379, 50 % | 1798, 50 % | 2919, 50 % | vco bench (a lower bound: bisected twice above) |
+| settling time from the 2 ns start to ±100 ps (µs) | 1.16 | | 1.00 | loop bench, settling run |
+| kg_pll wake on transistors: bias ready (ns), preset error against the lock voltage (mV), Vcn peak after the pump starts (V) | 27.6, +63.8, 0.850 | 31.2, -72.7, 0.819 | 24.3, +87.2, 0.855 | wake bench, transistor run |
 
-The loop rows come from the same CI run. In every corner each of the last 16 reference cycles held exactly 16 output cycles. At ss_1v71_m40C the phase error was still settling from -170 to -100 ps over those cycles, outside the 100 ps window, so lock_corners is unmet there. The ring's gain where the loop locks spreads from 91 to 689 MHz/V, and the loop analysis from the measured pump current, resistor and gain puts the bandwidth at 0.78 to 12.95 MHz, so the loop must be set again before the model bench can meet its rows. The whole loop bench takes 47 to 51 CPU minutes a corner, over the 20 minutes set for it, and the specification's two-run scheme that would replace it is not built yet. The tt lock transient of that run is `doc/img/lock.png`.
+Every one of the ten transistor cycles of the loop bench at tt and ff held 16 output cycles, and the phase error fell towards the settling run's value. The model's agreement misses because after each edge the transistor pump holds Vcn 3 to 4 mV above C1 for about 10 ns (2 to 3 fC a cycle), which the model's pump and filter lack, while the phase errors of the two runs fall at nearly the same rate. Moving the ring's start by half a period moved agree_pct by 0.4 points. The tt lock transient of the loop bench is `doc/img/lock.png`, and the tt tuning curves are `doc/img/tuning.png`.
+
+### The whole transistor loop
+
+`make loop-full` runs the whole loop on transistors at the three corners, one thread each. Its results are recorded here with their run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | yes | no, still settling | yes |
+| last 16 phase errors (ps) | -77.1 to -72.3 | -104.8 to -81.5 | -52.5 to -59.0 |
+| settling time to ±100 ps (µs) | 1.10 | 1.32 | 0.98 |
+| spur (dBc), power (mW), duty (%) | -44.35, 3.43, 38.8 | no spur, 3.18, 31.6 | -48.00, 3.85, 40.8 |
+| CPU (min, one thread, three corners at once beside the sign-off run) | 43.4 | 41.4 | 44.1 |
+
+These runs used 80 reference cycles (1.6 µs), before the settling length became 96 cycles. Every one of the last 16 cycles held 16 output cycles at every corner. At ss the phase error was still falling through -105 ps at the start of the last 16 cycles, so that corner missed the 100 ps window by time, not by count.
+
+## CPU time and CI
+
+CPU minutes a corner, one thread, from the sign-off run with five benches at a time on 8 cores (each ngspice run's CPU time grows with the load on the machine):
+
+| Bench | tt | ss | ff | Source of the figure |
+|---|---|---|---|---|
+| vco | 7.0 to 7.3 | 7.0 to 7.3 | 7.0 to 7.3 | measured one corner at a time while the ring was designed; the bench prints no CPU time |
+| pfdcp (10 samples) | not timed | not timed | not timed | |
+| model | 4.0 | 3.4 | 3.7 | cpu_s of the model bench |
+| wake | 7.3 | 6.7 | 7.4 | cpu_s of the wake bench |
+| loop | 16.5 | 16.1 | 16.2 | cpu_s of the loop bench (ss with the 80-cycle settling run) |
+| standby, logic | under 3 together | | | |
+
+The whole sign-off run took 162 CPU minutes (user and system time of `signoff run`, measured while the three loop-full corners ran beside it), against the 100 allowed, and its three faults took 674 s of wall time. The budget is missed and stands on the pending list.
 
 ## How the design departs from the plan
 
-The ring keeps the negative skew (each inverter's PMOS gate takes the node three stages back) and the Vcn/Vcp pass pair from two stages back, but the pass pair does not tune it. A pass device is a two-way conductance between a node and the node two stages back. In the fundamental mode that neighbour leads by 2π/7 and the node two stages ahead lags by the same angle, so the quadrature parts of the two currents cancel and only a loss of 2G(1 - cos 2π/7) is left at each node. In simulation a 4/8 µm pass pair lowered the frequency from 377 to 307 MHz as Vcn rose, and rail-switched band pass pairs stopped the ring. The band code therefore switches binary-weighted skewed inverter sections, and the gain inside a band comes from an analog section and the sections' control switches, whose gates sit on Vcn and Vcp. The pass pair stays at minimum size. This change to the architecture has not been through the plan's review yet and stands on the pending list. The design notes keep the figures.
+kg_bias no longer holds a beta multiplier. Its core sets I = Vgs/R, with a weakly inverted NMOS of 40/1 µm and three units of the filter's resistor, so that the pump current does not follow the beta multiplier's 1/(µR²) spread against a ring whose gain changes little over the corners. The core mirror is pfet_01v8_lvt, because a regular PMOS diode leaves the follower no headroom at ss_1v71_m40C. This change has not been through the plan's review yet and stands on the pending list.
+
+The pass NMOS of the ring is the native nfet_03v3_nvt, because nfet_01v8 is off below about 0.75 V at the slow corner and the bottom of the window did not tune.
+
+The settling run of the loop bench uses the model's oscillator dividing its own phase, not kg_vco_model driving kg_div_model, because that pair cost about 7.5 CPU minutes at tt against about 4 (`benches/loop.py --blocks` keeps the pair).
+
+kg_ctrl opens ref_en on the falling edge of the reference, half a cycle after it releases the divider and the detector, because kg_pfd latched up when its gate opened while the reference was high with more than about 150 ps of skew between the two outputs.
 
 kg_div23 has a reset port (rst) after the plan's ports, because the divider must be held and released on a reference edge.
 
 ## Running it
 
-The design needs these tools on the PATH: ngspice 45 with OpenVAF, xschem, make, Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` runs every bench at the three corners and judges each figure against the locked limits in `signoff/kagelo.limits.toml`. Its last line is SIGNOFF PASS, SIGNOFF OPEN (every failure is on `signoff/pending`) or SIGNOFF FAIL, and only SIGNOFF PASS is signed off.
-
-Two commands do the whole set-up on a fresh machine, including the Python packages in `build/venv`:
+The design needs these tools on the PATH: ngspice 45 with OpenVAF and its XSPICE code models (d_cosim with Icarus), Icarus Verilog, Yosys with read_slang, xschem, make, Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` runs every bench at the three corners and judges each figure against the locked limits in `signoff/kagelo.limits.toml` and the project's own rows in `signoff/kagelo.toml`. Its last line is SIGNOFF PASS, SIGNOFF OPEN (every failure is on `signoff/pending`) or SIGNOFF FAIL, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists the schematics and runs the closed loop on transistors at tt_1v80_27C, printing its figures and leaving `lock.png` in its run folder under `build/signoff/` |
-| `make check` | the tests: pytest on the measurement code, then `signoff run signoff/kagelo.toml` |
+| `make` | the Python packages in `build/venv`, the netlists of the schematics and the Verilog-A models |
+| `make rtl` | kg_ctrl through Yosys, which must infer no latch |
+| `make loop` | the loop bench at tt_1v80_27C (`CORNER=` for another) |
+| `make loop-full` | the whole transistor loop at the three corners |
+| `make model-table` | the model bench at the three corners, then the loop-parameter table (`benches/loopgain.py`) |
+| `make logic` | the logic bench |
+| `make check` | the tests: `make rtl`, pytest on the measurement code, then `signoff run signoff/kagelo.toml` |
 
-`.ci/run` installs the Debian packages that the build uses and calls `make check`. On this 8-core machine, from a clean clone with an empty HOME, it took about 67 minutes: 52 minutes for the benches, of which the three loop corners take most, and 13 minutes for the fault. That run ended SIGNOFF FAIL for one reason only, a pending row for the stretch row cold_start under which nothing failed, and that row has since been removed. It was not timed on 2 cores, where the loop corners alone would need about 150 CPU minutes.
+A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff sim signoff/kagelo.toml BENCH --corner NAME`, whose configuration calls the project's Python.
 
-`signoff run` also plants the circuit fault in `tests/faults/` in a copy of the project. It gates the PMOS rail switch of every bit-3 band section from band3 instead of its complement, and it must fail band_overlap (at tt it reads -629 %).
+`.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints the pending list, the CPU time of `make check` and its own wall time. The wall time of the clean-clone CI run of this release had not been recorded when this page was written.
+
+`signoff run` plants three faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current, 1048.7 µA at tt), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin at every corner), and kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim`, and it is not among the sign-off's faults, because it reruns the vco bench at every corner, about 24 CPU minutes.
 
 Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. The design review of the plan is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
