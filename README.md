@@ -17,22 +17,22 @@ Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_
 
 ## Results
 
-The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). The figures come from `signoff run -j 5 signoff/kagelo.toml` on this machine before the clean-clone CI run of this release (the sign-off run), except where the run column names a `signoff sim` run made after the two bench changes noted below the table. Schematic means transistors with junction areas and estimated wire loads. Model means the behavioural loop fitted at the corner.
+The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). The figures come from the clean-clone CI run of this release (`signoff run signoff/kagelo.toml` inside `.ci/run`, on this 8-core machine). Schematic means transistors with junction areas and estimated wire loads. Model means the behavioural loop fitted at the corner.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
 | range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 353.9 | 248.4 | 481.7 | schematic | vco bench |
-| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1813.1 | 1404.8 | 2187.1 | schematic | vco bench |
-| band_overlap | ≥ 10 % | 44.2 | 49.0 | 37.9 | schematic | vco bench |
-| tuning_slope (the project's own row), smallest slope over every band | > 0 MHz/V | 135.6 | 117.0 | 183.8 | schematic | vco bench |
+| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1812.6 | 1404.8 | 2186.7 | schematic | vco bench |
+| band_overlap | ≥ 10 % | 44.3 | 49.0 | 38.1 | schematic | vco bench |
+| tuning_slope (the project's own row), smallest slope over every band | > 0 MHz/V | 139.7 | 117.0 | 191.8 | schematic | vco bench |
 | loop_bandwidth | 1.5 to 4.5 MHz | 2.69 | 2.00 | 2.26 | model | model bench |
 | phase_margin | ≥ 55° | 67.5 | 68.0 | 64.2 | model | model bench |
 | static_phase_error, worst of 10 samples | ≤ 150 ps | 105.9 | 95.7 | 92.4 | schematic | pfdcp bench, 10 mismatch samples |
 | lock_typical, lock_corners | locked | yes | no (unmet) | yes | schematic and model | loop bench, two runs |
-| reference_spur | ≤ -35 dBc | -48.98 | no figure | -51.99 | schematic | loop bench, transistor run |
+| reference_spur | ≤ -35 dBc | -49.01 | no figure | -51.89 | schematic | loop bench, transistor run |
 | power at 800 MHz | ≤ 9 mW | 3.43 | | | schematic | loop bench, transistor run |
 | duty_cycle (stretch, unmet) | 48 to 52 % | 38.8 | 31.6 | 40.8 | schematic | loop bench, transistor run |
-| model_agreement (unmet) | ≤ 20 % | 62.3 | 52.2 | 78.1 | model and schematic | loop bench, model run against transistor run |
+| model_agreement (unmet) | ≤ 20 % | 63.3 | 52.2 | 87.7 | model and schematic | loop bench, model run against transistor run |
 | standby_current | ≤ 20 µA | 3.76 | | | schematic | standby bench |
 | relock_time | ≤ 2 µs | 1.07 | 1.19 | 1.15 | model with kg_ctrl | wake bench |
 | cold_start (stretch) | ≤ 20 µs | 7.95 | 8.07 | 8.03 | model with kg_ctrl | wake bench |
@@ -40,7 +40,7 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | random_jitter | ≤ 15 ps rms | | not built | | model estimate | noise bench, not built |
 | flow slack and violations | ≥ 0 ns, 0 | not built | | | | flow bench, not built |
 
-The ss column of the vco rows comes from `signoff sim signoff/kagelo.toml vco --corner ss_1v71_m40C`, because the sign-off run's vco bench at ss stopped with too few cycles near 0.5 V in one band and the hold before each ramp was lengthened from 5 to 8 cycles. The loop bench at ss missed lock in the sign-off run because its settling run was still moving from -105 to -76 ps over the last 16 cycles. It was lengthened from 80 to 96 reference cycles, and the ss loop figures come from `signoff sim signoff/kagelo.toml loop --corner ss_1v71_m40C` after that change. There the settling run locks (last 16 phase errors -76 to -72 ps), but the ten transistor cycles started from its C1 drift from +105 to -250 ps, about 50 ps a cycle at the end, so the transistor ring runs about 0.3 % slower than the model's table at that Vcn. locked is therefore 0 at ss, and the bench gives no spur there. The whole transistor loop at ss (below) does converge, to -81.5 ps, so the miss lies in how the transistor run is started, and it stays on the pending list. The wake, model, pfdcp, standby and logic figures, and the vco and loop figures at tt and ff, were made with the same netlists and bench code as the release.
+An earlier run of the whole sign-off on this machine stopped in two places at ss, and the benches were changed before the CI run: the vco bench held five cycles before each ramp, too few in one band once the ring had started, and now holds eight, and the loop bench's settling run, still moving from -105 to -76 ps over its last 16 cycles, was lengthened from 80 to 96 reference cycles. In the CI run the settling run at ss locks (last 16 phase errors -76 to -72 ps), but the ten transistor cycles started from its C1 drift from +105 to -250 ps, about 50 ps a cycle at the end, so the transistor ring runs about 0.3 % slower than the model's table at that Vcn. locked is therefore 0 at ss, and the bench gives no spur there. The whole transistor loop at ss (below) does converge, to -81.5 ps, so the miss lies in how the transistor run is started, and it stays on the pending list.
 
 Other figures of the same runs:
 
@@ -52,13 +52,13 @@ Other figures of the same runs:
 | Kvco at the lock voltage (MHz/V), Icp·R·Kvco over its design value | 462, 1.18 | 338, 0.90 | 402, 0.97 | model bench |
 | loop analysis with the Tref/2 detector delay: bandwidth (MHz), margin (deg) | 2.93, 63.2 | 2.16, 64.5 | 2.41, 60.6 | model bench |
 | band 0 and band 15 at the preset voltage (MHz), preset voltage from kg_lf (V) | 435, 1586, 0.850 | 305, 1198, 0.806 | 578, 1946, 0.856 | vco bench |
-| supply pushing at 800 MHz (MHz/V), kg_vco power at 800 MHz (mW) | 528, 2.93 | 980, 2.78 | 332, 3.30 | vco bench |
+| supply pushing at 800 MHz (MHz/V), kg_vco power at 800 MHz (mW) | 528, 2.92 | 980, 2.78 | 332, 3.29 | vco bench |
 | fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco bench |
 | divider correct up to (MHz), margin over the highest frequency reached | 2379, 50 % | 1798, 50 % | 2919, 50 % | vco bench (a lower bound: bisected twice above) |
-| settling time from the 2 ns start to ±100 ps (µs) | 1.16 | | 1.00 | loop bench, settling run |
+| settling time from the 2 ns start to ±100 ps (µs) | 1.16 | 1.32 | 1.00 | loop bench, settling run |
 | kg_pll wake on transistors: bias ready (ns), preset error against the lock voltage (mV), Vcn peak after the pump starts (V) | 27.6, +63.8, 0.850 | 31.2, -72.7, 0.819 | 24.3, +87.2, 0.855 | wake bench, transistor run |
 
-Every one of the ten transistor cycles of the loop bench at tt and ff held 16 output cycles, and the phase error fell towards the settling run's value. The model's agreement misses because after each edge the transistor pump holds Vcn 3 to 4 mV above C1 for about 10 ns (2 to 3 fC a cycle), which the model's pump and filter lack, while the phase errors of the two runs fall at nearly the same rate. Moving the ring's start by half a period moved agree_pct by 0.4 points. The tt lock transient of the loop bench is `doc/img/lock.png`, and the tt tuning curves are `doc/img/tuning.png`.
+Every one of the ten transistor cycles of the loop bench at tt and ff held 16 output cycles, and the phase error fell towards the settling run's value. The model's agreement misses because after each edge the transistor pump holds Vcn 3 to 4 mV above C1 for about 10 ns (2 to 3 fC a cycle), which the model's pump and filter lack, while the phase errors of the two runs fall at nearly the same rate. Moving the ring's start by half a period moved agree_pct by 0.4 points (a second loop bench run at tt with the ring's start moved). The tt lock transient of the loop bench is `doc/img/lock.png`, and the tt tuning curves are `doc/img/tuning.png`.
 
 ### The whole transistor loop
 
@@ -76,18 +76,18 @@ These runs used 80 reference cycles (1.6 µs), before the settling length became
 
 ## CPU time and CI
 
-CPU minutes a corner, one thread, from the sign-off run with five benches at a time on 8 cores (each ngspice run's CPU time grows with the load on the machine):
+CPU minutes a corner, one thread, from the clean-clone CI run, in which `signoff run` used every core of the 8-core machine (an ngspice run's CPU time grows with the load on the machine):
 
 | Bench | tt | ss | ff | Source of the figure |
 |---|---|---|---|---|
 | vco | 7.0 to 7.3 | 7.0 to 7.3 | 7.0 to 7.3 | measured one corner at a time while the ring was designed; the bench prints no CPU time |
 | pfdcp (10 samples) | not timed | not timed | not timed | |
-| model | 4.0 | 3.4 | 3.7 | cpu_s of the model bench |
-| wake | 7.3 | 6.7 | 7.4 | cpu_s of the wake bench |
-| loop | 16.5 | 16.1 | 16.2 | cpu_s of the loop bench (ss with the 80-cycle settling run) |
+| model | 3.7 | 3.1 | 3.5 | cpu_s of the model bench |
+| wake | 7.2 | 6.5 | 7.0 | cpu_s of the wake bench |
+| loop | 16.0 | 15.7 | 15.6 | cpu_s of the loop bench |
 | standby, logic | under 3 together | | | |
 
-The whole sign-off run took 162 CPU minutes (user and system time of `signoff run`, measured while the three loop-full corners ran beside it), against the 100 allowed, and its three faults took 674 s of wall time. The budget is missed and stands on the pending list.
+On this 8-core machine, from a clean clone with an empty HOME and the shared documents beside it, `.ci/run` took 1753 s (29.2 minutes) of wall time and `make check` 162 CPU minutes (9474 s user, 228 s system), nearly all of it in `signoff run`, against the 100 CPU minutes allowed. The spec checks took 1336 s and the three faults 307 s of wall time, and the run ended SIGNOFF OPEN. The CPU budget is missed and stands on the pending list, and CI was not timed on 2 cores, where it would need about 80 minutes at this CPU time.
 
 ## How the design departs from the plan
 
@@ -117,7 +117,7 @@ The design needs these tools on the PATH: ngspice 45 with OpenVAF and its XSPICE
 
 A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff sim signoff/kagelo.toml BENCH --corner NAME`, whose configuration calls the project's Python.
 
-`.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints the pending list, the CPU time of `make check` and its own wall time. The wall time of the clean-clone CI run of this release had not been recorded when this page was written.
+`.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints the pending list, the CPU time of `make check` and its own wall time. Its figures are given under CPU time and CI above.
 
 `signoff run` plants three faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current, 1048.7 µA at tt), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin at every corner), and kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim`, and it is not among the sign-off's faults, because it reruns the vco bench at every corner, about 24 CPU minutes.
 
