@@ -6,6 +6,7 @@ LEAVES := kg_bias kg_ring kg_vcp kg_pfd kg_cp kg_lf kg_div23 kg_obuf
 NETLISTS := $(patsubst %,build/sch/%.spice,$(LEAVES))
 OSDI := build/osdi/kg_vco_va.osdi build/osdi/kg_cplf_va.osdi
 CONFIG := signoff/kagelo.toml
+CONFIGS := signoff/kagelo.toml signoff/kagelo_ring.toml
 CORNER ?= tt_1v80_27C
 
 .PHONY: all setup netlists models loop test check signoff clean
@@ -50,8 +51,9 @@ loop-full: all
 test: all rtl
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and a failure of the first does not hide the second
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
@@ -75,3 +77,20 @@ logic: setup models
 model-table: all
 	signoff sim -j 1 $(CONFIG) model --out build/signoff/model-table; status=$$?; \
 	$(PYTHON) benches/loopgain.py build/signoff/model-table && exit $$status
+
+# each block's shortest bench at the corners beside the sign-off's three, one run each without mismatch, outside CI
+CROSSINGS := ss_1v71_105C,ff_1v89_m40C,ff_1v71_105C,ss_1v71_m40C_rlow,ff_1v89_105C_rhigh
+CROSSING_BENCHES := vco pfdcp bias model
+JOBS ?= 3
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim -j $(JOBS) crossings/kagelo_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+			--out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
+		cat build/crossings/$$bench.txt; done; \
+	signoff sim -j $(JOBS) crossings/kagelo_ring_crossings.toml ring --corner $(CROSSINGS) \
+		--out build/crossings/ring > build/crossings/ring.txt 2>&1 || status=1; \
+	cat build/crossings/ring.txt; exit $$status
+include flow/flow.mk
+include layout/layout.mk

@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -23,15 +22,28 @@ REF_PERIOD = 20e-9
 WINDOW = 100e-12
 LOCK_CYCLES = 16
 MAX_STEP = 25e-12
+RELTOL = 1e-3
 EDGE = 100e-12
+# the settling run has no transistor ring, so the error control can time its detector and pump;
+# with reltol 1e-4 its phase errors at 250 ps steps follow those at 25 ps within 3 ps
+SETTLING_STEP = 250e-12
+SETTLING_RELTOL = 1e-4
 
 # start of every closed-loop run
 RING_START = 0.5e-9
-# the ring enable kicks vcn by several mV, which must die away before the first reference edge
-RELEASE = 24e-9
+# the ring enable charges the band slices' control lines from vcn, a dip of about 50 mV on the
+# extracted ring at ss_1v71_m40C that vcn takes about 100 ns to recover from, so the first
+# reference edge waits for it
+RELEASE = 120e-9
+# the same charge comes out of C1 (about 4 mV at ss_1v71_m40C), so a transistor run whose trial
+# shows C1 lower than this at the release starts again from that much higher
+C1_DROP = 0.5e-3
 REF_EARLIEST = 2e-9
 TRIAL_SPAN = 26e-9
 SAMPLE_LEAD = 200e-12
+# the ring puts about 1 mV of ripple on vcn at the stages' rate, so the per-cycle samples that are
+# compared are means over one output period
+SAMPLE_SPAN = 1 / TARGET
 
 # settling run and the whole transistor loop
 START_LAG = 2e-9
@@ -40,13 +52,21 @@ SETTLE_CYCLES = 96
 # transistor run
 STEP_LAG = 100e-12
 STEP_CYCLES = 10
+MODEL_LAG_TOLERANCE = 2e-12
 
 # ring runs
-RING_STOP = 14e-9
-RING_SETTLE = 7e-9
+# the ring still speeds up by 0.2 to 0.5 % until about 25 ns after its enable (ss_1v71_m40C, band 7,
+# 0.88 to 0.91 V), and the drawn ring's vcp settles about 12 ns after it, so the band search reads
+# it from 14 ns and the table's points from 24 ns
+RING_SETTLE = 14e-9
+RING_SETTLE_TABLE = 24e-9
+RING_READ = 7e-9
 RING_CYCLES = 6
-TUNING_STEP = 0.1
+RING_DRIFT = 6e-4
+# first guess of the gain at the lock voltage, as a share of the frequency a volt
+GAIN_GUESS = 0.45
 LOCK_STEP = 0.03
+LOCK_TRIES = 3
 
 # divider run
 DIVIDER_RELEASE = 3e-9
@@ -137,12 +157,8 @@ class Bench:
 
     def run(self, deck, values, name, part):
         text = spice.fill(BENCHES / deck, {"header": self.header, **values})
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = spice.run(text, name, self.folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu[part] = self.cpu.get(part, 0.0) + used
-        return log
+        with spice.cpu_into(self.cpu, part):
+            return spice.run(text, name, self.folder)
 
     def level(self):
         return self.vdd / 2
@@ -154,30 +170,48 @@ def bits(band):
 
 # ring runs
 
-def ring_session(bench, points, name):
-    """Frequencies of kg_vco at each (band, vcn); a vcn of None is kg_lf's preset voltage."""
-    lines = ["op", "let preset = v(preset_vcn)", "echo preset_v = $&preset"]
+def ring_session(bench, points, name, settle=RING_SETTLE, again=True, preset=None):
+    """Frequencies of kg_vco at each (band, vcn) from `settle` after the enable; a vcn of None is
+    kg_lf's preset voltage, read from the operating point unless it is given. Reads for the table
+    must also show no drift between their first and last periods, and a point that drifts is read
+    once more after a settling time half as long again."""
+    stop = settle + RING_READ
+    known = preset is not None
+    lines = [] if known else ["op", "let preset = v(preset_vcn)", "echo preset_v = $&preset"]
     for index, (band, vcn) in enumerate(points):
         for bit in range(4):
             lines.append(f"alter vband{bit} dc = {bench.vdd if band >> bit & 1 else 0}")
-        lines.append("alter vcontrol dc = $&preset" if vcn is None else f"alter vcontrol dc = {vcn:.5f}")
-        lines += [f"tran 5p {RING_STOP} 0 {MAX_STEP}", f"wrdata {name}_{index}.txt v(clk_out)"]
+        level = (f"{preset:.5f}" if known else "$&preset") if vcn is None else f"{vcn:.5f}"
+        lines.append(f"alter vcontrol dc = {level}")
+        lines += [f"tran 5p {stop:.4g} 0 {MAX_STEP}", f"wrdata {name}_{index}.txt v(clk_out)"]
     values = {"levels": ROOT / "spice", "t_enable": RING_START, "t_enable_done": RING_START + EDGE,
               "runs": lines}
     log = bench.run("loop_ring.sp", values, name, "ring")
-    preset = spice.values(log).get("preset_v")
-    if preset is None or not 0.2 < preset < bench.vdd - 0.2:
-        raise BenchError(f"{name}: no preset voltage read from kg_lf")
-    freqs = []
+    if not known:
+        preset = spice.values(log).get("preset_v")
+        if preset is None or not 0.2 < preset < bench.vdd - 0.2:
+            raise BenchError(f"{name}: no preset voltage read from kg_lf")
+    freqs, drifting = [], []
     for index in range(len(points)):
         wave = spice.read_wrdata(bench.folder / f"{name}_{index}.txt", ["clk"])
-        periods = measure.periods(wave["time"], wave["clk"], bench.level(), after=RING_SETTLE)
+        periods = measure.periods(wave["time"], wave["clk"], bench.level(), after=settle)
         if periods.size < 3:
             raise BenchError(f"{name}: point {points[index]} made {periods.size} cycles")
         periods = periods[-RING_CYCLES:]
         if np.ptp(periods) > 0.005 * np.mean(periods):
             raise BenchError(f"{name}: point {points[index]} has not settled")
+        drift = abs(np.mean(periods[-2:]) - np.mean(periods[:2])) / np.mean(periods)
+        if settle >= RING_SETTLE_TABLE and drift > RING_DRIFT:
+            if not again:
+                raise BenchError(f"{name}: point {points[index]} still drifts by {drift:.2%} "
+                                 f"{settle * 1e9:.0f} ns after the enable")
+            drifting.append(index)
         freqs.append(1.0 / float(np.mean(periods)))
+    if drifting:
+        _, later = ring_session(bench, [points[index] for index in drifting], f"{name}_late", 1.5 * settle, False,
+                                preset)
+        for index, value in zip(drifting, later):
+            freqs[index] = value
     return preset, freqs
 
 
@@ -189,7 +223,7 @@ def find_band(bench):
     def at_preset(band):
         nonlocal preset
         if band not in seen:
-            preset, (seen[band],) = ring_session(bench, [(band, None)], f"band{band:02d}")
+            preset, (seen[band],) = ring_session(bench, [(band, None)], f"band{band:02d}", preset=preset)
         return seen[band]
 
     band = 0
@@ -208,18 +242,28 @@ def find_band(bench):
 
 
 def lock_voltage(bench, band, preset, f_preset):
-    """Vcn for 800 MHz in the band: a quadratic through the preset voltage and a point either side,
-    then again through three points close around that estimate, which also give the local gain."""
-    volts = [preset - TUNING_STEP, preset + TUNING_STEP]
-    _, freqs = ring_session(bench, [(band, v) for v in volts], "tuning")
-    volts.append(preset)
-    freqs.append(f_preset)
-    estimate = fit_lock(band, volts, freqs)[0]
-    near = [v for v in (estimate - LOCK_STEP, estimate, estimate + LOCK_STEP)
-            if min(abs(v - u) for u in volts) > 0.005]
-    _, more = ring_session(bench, [(band, v) for v in near], "refine")
-    volts += near
-    freqs += more
+    """Vcn for 800 MHz in the band and the local gain, from a quadratic through the three settled
+    points closest to 800 MHz. The first three lie around a guess from the band search's point at
+    the preset voltage; more are added towards 800 MHz until they bracket it."""
+    estimate = preset + (TARGET - f_preset) / (GAIN_GUESS * TARGET)
+    volts, freqs = [], []
+    for attempt in range(LOCK_TRIES):
+        near = [v for v in (estimate - LOCK_STEP, estimate, estimate + LOCK_STEP)
+                if not volts or min(abs(v - u) for u in volts) > 0.005]
+        _, more = ring_session(bench, [(band, v) for v in near], f"refine{attempt}", RING_SETTLE_TABLE,
+                               preset=preset)
+        volts += near
+        freqs += more
+        if min(freqs) <= TARGET <= max(freqs):
+            break
+        # step past the end nearer 800 MHz along the local slope
+        order = np.argsort(np.abs(np.array(freqs) - TARGET))[:2]
+        (v1, v2), (f1, f2) = np.array(volts)[order], np.array(freqs)[order]
+        slope = (f2 - f1) / (v2 - v1) if f2 != f1 and v2 != v1 else GAIN_GUESS * TARGET
+        estimate = v1 + (TARGET - f1) / slope
+    else:
+        raise BenchError(f"band {band}: {LOCK_TRIES} sets of points do not bracket {TARGET / 1e6:.0f} MHz: "
+                         f"{np.round(np.array(freqs) / 1e6, 1)} MHz at {np.round(volts, 3)} V")
     vlock, kvco = fit_lock(band, volts, freqs)
     order = np.argsort(volts)
     return vlock, kvco, np.array(volts)[order], np.array(freqs)[order]
@@ -254,7 +298,7 @@ def divider_delay(bench):
     values = {"levels": ROOT / "spice", "in_delay": 1e-9, "in_edge": 50e-12, "in_high": period / 2 - 50e-12,
               "in_period": period, "t_release": release, "t_release_done": release + EDGE,
               "stop": stop, "max_step": MAX_STEP}
-    bench.run("loop_divider.sp", values, "divider", "ring")
+    bench.run("loop_divider.sp", values, "divider", "divider")
     wave = spice.read_wrdata(bench.folder / "divider.txt", ["din", "dout"])
     inputs = loop.edges(wave["time"], wave["din"], bench.level())
     outputs = loop.edges(wave["time"], wave["dout"], bench.level())
@@ -345,6 +389,32 @@ def filter_node():
     return f"xpll.xlf.{max(area, key=area.get)}"
 
 
+def pump_nodes():
+    """The nodes of kg_cp one transistor away from its output (the cascodes' sources).
+
+    They hold charge from one pump pulse to the next, so a run started from the operating point
+    has them at their idle voltages instead of their values in lock.
+    """
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None
+    text = netlist.read_text() if netlist else (ROOT / "build" / "sch" / "kg_cp.spice").read_text()
+    match = re.search(r"^\.subckt\s+kg_cp\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("kg_cp not found in the netlist")
+    ports = match.group(1).split()
+    output, rails = ports[-1].lower(), {ports[0].lower(), ports[1].lower()}
+    nodes = set()
+    for line in re.sub(r"\n\+", " ", match.group(2)).splitlines():
+        fields = line.lower().split()
+        if len(fields) > 5 and fields[0].startswith("x") and "fet" in line.lower():
+            drain, source = fields[1], fields[3]
+            for here, there in ((drain, source), (source, drain)):
+                if here == output and there not in rails and there != output:
+                    nodes.add(there)
+    if not nodes:
+        raise BenchError("kg_cp has no transistor on its output")
+    return [f"xpll.xcp.{node}" for node in sorted(nodes)]
+
+
 class Loop:
     """One kind of closed loop: transistor (kg_pll), mixed (model oscillator and divider) or model."""
 
@@ -366,38 +436,48 @@ class Loop:
             else:
                 self.cell, self.filter = "kg_pll_model", "xpll.cap"
         self.levels = levels
+        self.max_step, self.reltol = (SETTLING_STEP, SETTLING_RELTOL) if kind == "mixed" else (MAX_STEP, RELTOL)
+        self.pump = pump_nodes() if kind != "model" else []
         self.saves = ["ref", "div_clk", "vcn", "clk_out", self.filter]
         if kind == "transistor":
             self.saves += ["xpll.up", "xpll.dn"]
+        self.saves += self.pump
 
-    def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply):
+    def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply, held):
         saves = " ".join(f"v({name})" for name in self.saves) + (" i(vsup)" if supply else "")
+        start = {"vcn": vcn, self.filter: c1, **(held or {})}
         ring = RING_START + self.bench.ring_shift / TARGET
         return {"levels": self.levels, "top": self.top, "osdi": self.osdi, "cell": self.cell,
                 "band_bits": bits(self.band), "ref_delay": ref_delay, "ref_high": REF_PERIOD / 2 - 80e-12,
                 "ref_period": REF_PERIOD, "t_ring": ring, "t_ring_done": ring + EDGE,
                 "t_release": RELEASE, "t_release_done": RELEASE + EDGE, "t_open": t_open,
-                "t_open_done": t_open + EDGE, "vcn": f"{vcn:.5f}", "filter": self.filter, "c1": f"{c1:.5f}",
-                "stop": stop, "max_step": MAX_STEP, "saves": saves, "data": data}
+                "t_open_done": t_open + EDGE,
+                "start": " ".join(f"v({node})={value:.5f}" for node, value in start.items()), "stop": stop, "max_step": self.max_step, "reltol": self.reltol, "saves": saves, "data": data}
 
     def read(self, data, supply):
         names = ["ref", "div", "vcn", "clk", "c1"] + (["up", "dn"] if self.kind == "transistor" else [])
-        names += ["isup"] if supply else []
+        names += self.pump + (["isup"] if supply else [])
         return spice.read_wrdata(self.bench.folder / data, names)
 
-    def run(self, name, part, vcn, c1, lag, cycles, supply=False):
+    def run(self, name, part, vcn, c1, lag, cycles, supply=False, held=None):
         """Trial run to the first divided edge, then the run with a reference edge `lag` ahead of it.
 
         The reference gate stays shut until just before that edge and the pump has nothing to pass
         until then, so the ring and divider run the same way in both runs and only the reference
-        source moves.
+        source moves. held gives the starting voltages of further nodes.
         """
         level = self.bench.level()
         guess = REF_EARLIEST + 1e-9
         far = RELEASE + TRIAL_SPAN + 1e-9
-        values = self.deck(guess, far, vcn, c1, RELEASE + TRIAL_SPAN, f"{name}_trial.txt", False)
-        self.bench.run("loop_pll.sp", values, f"{name}_trial", part)
-        wave = self.read(f"{name}_trial.txt", False)
+        for attempt in range(2):
+            values = self.deck(guess, far, vcn, c1, RELEASE + TRIAL_SPAN, f"{name}_trial.txt", False, held)
+            self.bench.run("loop_pll.sp", values, f"{name}_trial", part)
+            wave = self.read(f"{name}_trial.txt", False)
+            drop = c1 - float(np.interp(RELEASE, wave["time"], wave["c1"]))
+            if self.kind != "transistor" or abs(drop) < C1_DROP or attempt:
+                break
+            print(f"# {name}: C1 fell {drop * 1e3:.2f} mV by the release, so the run starts that much higher")
+            vcn, c1 = vcn + drop, c1 + drop
         divided = loop.edges(wave["time"], wave["div"], level)
         divided = divided[divided > RELEASE]
         if divided.size == 0:
@@ -406,7 +486,7 @@ class Loop:
         delay, first = loop.reference_start(refs, guess, REF_PERIOD, divided[0], lag, REF_EARLIEST)
 
         stop = first + cycles * REF_PERIOD + REF_PERIOD / 8
-        values = self.deck(delay, first - REF_PERIOD / 4, vcn, c1, stop, f"{name}.txt", supply)
+        values = self.deck(delay, first - REF_PERIOD / 4, vcn, c1, stop, f"{name}.txt", supply, held)
         self.bench.run("loop_pll.sp", values, name, part)
         wave = self.read(f"{name}.txt", supply)
         refs = loop.edges(wave["time"], wave["ref"], level)
@@ -439,10 +519,10 @@ def settling_figures(run, outputs=True):
         settle = loop.settle_time(run.refs, errors, WINDOW)
     except measure.MeasureError:
         settle = None
-    vcn = loop.samples_before(run.wave["time"], run.wave["vcn"], run.refs, SAMPLE_LEAD)
-    c1 = loop.samples_before(run.wave["time"], run.wave["c1"], run.refs, SAMPLE_LEAD)
-    return {"errors": errors, "counts": counts, "locked": locked, "settle": settle,
-            "vcn": vcn[-1], "c1": c1[-1], "settled": float(np.mean(last))}
+    ends = {name: float(loop.samples_before(run.wave["time"], run.wave[name], run.refs[-1:], SAMPLE_LEAD)[0])
+            for name in run.wave if name == "vcn" or name == "c1" or name.startswith("xpll.")}
+    return {"errors": errors, "counts": counts, "locked": locked, "settle": settle, "vcn": ends.pop("vcn"),
+            "c1": ends.pop("c1"), "pump": ends, "settled": float(np.mean(last))}
 
 
 def step_figures(run, settled, gain_sign, vdd):
@@ -450,13 +530,18 @@ def step_figures(run, settled, gain_sign, vdd):
     counts = loop.cycle_counts(run.refs, run.outputs)
     vcn = loop.samples_before(run.wave["time"], run.wave["vcn"], run.refs, SAMPLE_LEAD)
     c1 = loop.samples_before(run.wave["time"], run.wave["c1"], run.refs, SAMPLE_LEAD)
-    shrinks, right_way = loop.correction(errors, vcn, settled, gain_sign)
+    means = loop.samples_before(run.wave["time"], run.wave["vcn"], run.refs, SAMPLE_LEAD, SAMPLE_SPAN)
+    shrinks, right_way = loop.correction(errors, means, settled, gain_sign)
     holds = int(bool(np.all(counts == RATIO) and shrinks and right_way))
-    figures = {"errors": errors, "counts": counts, "vcn": vcn, "c1": c1, "shrinks": shrinks,
+    figures = {"errors": errors, "counts": counts, "vcn": vcn, "c1": c1, "means": means, "shrinks": shrinks,
                "right_way": right_way, "holds": holds}
     if "isup" in run.wave:
         figures["power"] = loop.average_power(run.wave["time"], -run.wave["isup"], vdd, run.refs[0], run.refs[-1])
-        inside = run.outputs[(run.outputs >= run.refs[0]) & (run.outputs < run.refs[-1])]
+        # the spur takes the output edges of the counting windows, because an edge can lie on a
+        # reference edge while the phase error crosses zero
+        period = np.median(np.diff(run.outputs))
+        shift = run.outputs[run.outputs >= run.refs[0]][0] - run.refs[0] - period / 2
+        inside = run.outputs[(run.outputs >= run.refs[0] + shift) & (run.outputs < run.refs[-1] + shift)]
         figures["spur"] = loop.spur_dbc(inside, RATIO) if inside.size == counts.size * RATIO else None
         figures["duty"] = measure.duty(run.wave["time"], run.wave["clk"], vdd / 2, after=run.refs[0])
     if "up" in run.wave:
@@ -465,17 +550,16 @@ def step_figures(run, settled, gain_sign, vdd):
     return figures
 
 
-def table(band, volts, freqs, seen, preset):
-    """The model's 16-band table: the selected band as measured, the others scaled from the
-    nearest band measured at the preset voltage. Only the selected band is used here."""
+def table(band, volts, freqs, seen):
+    """The model's 16-band table: the selected band as measured, the others scaled by the band
+    search's ratio at the preset voltage. Only the selected band is used here."""
     keep = np.argsort(np.abs(volts - np.interp(TARGET, freqs, volts)))[:model.MAX_POINTS]
     grid = np.sort(volts[keep])
     row = np.interp(grid, volts, freqs)
-    at_preset = np.interp(preset, volts, freqs)
     rows = []
     for code in range(model.BANDS):
         nearest = min(seen, key=lambda measured: abs(measured - code))
-        rows.append(row if code == band else row * seen[nearest] / at_preset)
+        rows.append(row if code == band else row * seen[nearest] / seen[band])
     return [float(v) for v in grid], [[float(f) for f in r] for r in rows]
 
 
@@ -483,11 +567,15 @@ def model_params(bench, band, vlock, grid, rows, latency, delay):
     """ModelParams at the corner: pump, filter, generator pole and preset from the model's own
     filter measurement, the tuning table and divider timing from this bench's runs. The detector
     delays are typical until the transistor run has measured them."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    blocks = model.measure_filter(bench.header, bench.folder / "filter", bench.vdd, vlock, band)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench.cpu["model"] = bench.cpu.get("model", 0.0) + (after.ru_utime - before.ru_utime) + (
-        after.ru_stime - before.ru_stime)
+    with spice.cpu_into(bench.cpu, "filter"):
+        blocks = model.measure_filter(bench.header, bench.folder / "filter", bench.vdd, vlock, band)
+    with spice.cpu_into(bench.cpu, "pump"):
+        shapes, misses = model.measure_pump(bench.header, bench.folder / "pump", bench.vdd, vlock)
+    for side, shape in shapes.items():
+        print(f"# pump {side}: {shape.current * 1e6:.2f} uA through {shape.fast * 1e9:.2f} ns, "
+              f"{shape.charge * 1e15:.2f} fC a pulse (kick {shape.kick * 1e15:.2f} fC), "
+              f"{shape.share:.2f} of the rest through {shape.slow1 * 1e9:.2f} ns and the remainder through "
+              f"{shape.slow2 * 1e9:.2f} ns; fit within {misses[side]:.1%}")
     typical = model.ModelParams.typical()
     return model.ModelParams(
         vdd=bench.vdd, grid_v=grid, table_hz=rows, icp_up=blocks["icp_up"], icp_dn=blocks["icp_dn"],
@@ -495,7 +583,8 @@ def model_params(bench, band, vlock, grid, rows, latency, delay):
         preset_v=blocks["preset_v"], preset_ohms=blocks["preset_ohms"], t_bias=typical.t_bias,
         t_pfd=typical.t_pfd, t_reset=typical.t_reset, t_div=delay, window_s=typical.window_s,
         div_start=latency - 0.5, source={"table": "loop bench ring runs", "divider": "loop bench divider run",
-                                         "filter": "measure_filter"}).check()
+                                         "filter": "measure_filter", "pump": "measure_pump"},
+        pump_shape=shapes).check()
 
 
 def plot(settling, step, folder, title):
@@ -533,7 +622,7 @@ def plot(settling, step, folder, title):
 
 
 def cpu_lines(bench):
-    for part in ("ring", "settling", "transistor", "model", "full"):
+    for part in ("ring", "divider", "filter", "pump", "settling", "transistor", "model", "full"):
         if part in bench.cpu:
             print(f"# cpu {part} {bench.cpu[part] / 60:.2f} min")
     print(f"cpu_s = {sum(bench.cpu.values()):.1f}")
@@ -587,30 +676,40 @@ def main():
         return full_loop(bench, band, vlock)
 
     # settling run: model oscillator and divider at this corner, the other blocks on transistors
-    grid, rows = table(band, volts, freqs, seen, preset)
+    grid, rows = table(band, volts, freqs, seen)
     params = model_params(bench, band, vlock, grid, rows, latency, delay)
     mixed = Loop(bench, "mixed", band, params, blocks=args.blocks)
     settling = mixed.run("settling", "settling", vlock, vlock, START_LAG, SETTLE_CYCLES)
     settled = settling_figures(settling, outputs=args.blocks)
 
-    # transistor run, started in lock from the settling run's filter
+    # transistor run, started in lock from the settling run's filter and pump
     gain_sign = 1 if kvco > 0 else -1
-    step = Loop(bench, "transistor", band).run("transistor", "transistor", settled["c1"], settled["c1"],
-                                               STEP_LAG, STEP_CYCLES, supply=True)
+    step = Loop(bench, "transistor", band).run("transistor", "transistor", settled["vcn"], settled["c1"],
+                                               STEP_LAG, STEP_CYCLES, supply=True, held=settled["pump"])
     stepped = step_figures(step, settled["settled"], gain_sign, bench.vdd)
 
     # model run from the transistor run's first phase error and filter, with its detector delays;
-    # the model's detector has none of the transistor detector's static error, so the step is taken
-    # from each loop's own lock point
+    # the model's static error comes from its pump alone, so the step is taken from each loop's own
+    # lock point
     params = params.with_values(t_pfd=stepped["t_pfd"], t_reset=stepped["t_reset"]).check()
-    model_lag = float(stepped["errors"][0]) - settled["settled"]
+    model_lock = params.pump_shape["up"].lock_error(params.pump_shape["dn"], params.t_reset)
+    model_lag = model_lock + float(stepped["errors"][0]) - settled["settled"]
     behaviour = Loop(bench, "model", band, params).run("model", "model", stepped["vcn"][0], stepped["c1"][0],
                                                        model_lag, STEP_CYCLES)
-    modelled = step_figures(behaviour, 0.0, gain_sign, bench.vdd)
-    agree = loop.agreement_pct(stepped["vcn"], modelled["vcn"])
+    modelled = step_figures(behaviour, model_lock, gain_sign, bench.vdd)
+    # the model's first divided edge can land several ps off the planned lag (8.5 ps at
+    # ss_1v71_m40C), which changes the step by 5 %, so a miss is taken off in a second model run
+    missed = float(modelled["errors"][0]) - model_lag
+    if abs(missed) > MODEL_LAG_TOLERANCE:
+        behaviour = Loop(bench, "model", band, params).run("model", "model", stepped["vcn"][0], stepped["c1"][0],
+                                                           model_lag - missed, STEP_CYCLES)
+        modelled = step_figures(behaviour, model_lock, gain_sign, bench.vdd)
+    print(f"# model run first error {modelled['errors'][0] * 1e12:.1f} ps against {model_lag * 1e12:.1f} ps planned")
+    agree = loop.agreement_pct(stepped["means"], modelled["means"])
+    agree_errors = loop.agreement_pct(stepped["errors"], modelled["errors"])
     np.savetxt(bench.folder / "agreement.txt",
-               np.column_stack([step.refs - step.refs[0], stepped["errors"], stepped["vcn"], modelled["errors"],
-                                modelled["vcn"]]),
+               np.column_stack([step.refs - step.refs[0], stepped["errors"], stepped["means"], modelled["errors"],
+                                modelled["means"]]),
                header="time_s transistor_error_s transistor_vcn_v model_error_s model_vcn_v", fmt="%.9e")
 
     locked = int(settled["locked"] and stepped["holds"])
@@ -628,12 +727,16 @@ def main():
     print("# transistor run: every block on transistors, ten reference cycles from lock")
     print(f"# transistor run counts {stepped['counts'].tolist()}")
     print(f"# transistor run phase errors (ps) {np.round(stepped['errors'] * 1e12, 1).tolist()}")
-    print(f"# transistor run vcn (mV from {stepped['vcn'][0]:.4f} V) {millivolts(stepped['vcn'])}")
+    print(f"# transistor run vcn (mV from {stepped['means'][0]:.4f} V) {millivolts(stepped['means'])}")
     print(f"# transistor run error shrinks {stepped['shrinks']}, vcn moves the right way {stepped['right_way']}")
-    print(f"# model run phase errors (ps) {np.round(modelled['errors'] * 1e12, 1).tolist()}")
-    print(f"# model run vcn (mV from {modelled['vcn'][0]:.4f} V) {millivolts(modelled['vcn'])}")
+    print(f"# model run phase errors (ps) {np.round(modelled['errors'] * 1e12, 1).tolist()}, "
+          f"its pump balanced at {model_lock * 1e12:.1f} ps")
+    print(f"# model run vcn (mV from {modelled['means'][0]:.4f} V) {millivolts(modelled['means'])}")
     print("# settle_us comes from the settling run; spur_dbc, power_mw and duty_pct from the transistor run;")
-    print("# agree_pct from the model run against the transistor run; locked needs both runs")
+    print("# locked needs both runs; agree_pct is the largest difference of the Vcn samples of the model and")
+    print("# transistor runs (each the mean over the output period that ends 200 ps before a reference edge),")
+    print("# each from its own first sample, over the transistor run's peak excursion; agree_errors_pct is the")
+    print("# same for the phase errors and gates nothing")
     print(f"locked = {locked}")
     print(f"settling_locked = {settled['locked']}")
     print(f"transistor_holds = {stepped['holds']}")
@@ -644,6 +747,7 @@ def main():
     print(f"power_mw = {stepped['power'] * 1e3:.3f}")
     print(f"duty_pct = {stepped['duty']:.2f}")
     print(f"agree_pct = {agree:.2f}")
+    print(f"agree_errors_pct = {agree_errors:.2f}")
     cpu_lines(bench)
     return 0 if stepped["spur"] is not None else 1
 

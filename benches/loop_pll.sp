@@ -34,9 +34,9 @@ xpll vdd 0 ref ref_en on on ring_en off div_rst @band_bits@ off off off off
 cout clk_out 0 100f
 cdiv div_clk 0 10f
 clock lockwin 0 5f
-.ic v(vcn)=@vcn@ v(@filter@)=@c1@
+.ic @start@
 
-.options method=trap
+.options method=trap reltol=@reltol@
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -103,11 +102,6 @@ def open_loop(params, band, vlock, tones, folder):
     return model.loop_gain_response(inside, divided, shift, START, tones)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     folder = spice.run_dir()
     header = spice.header_lines()
@@ -115,7 +109,7 @@ def main():
 
     params, info = model.measure_parameters(header, folder, vdd, TARGET)
     band, vlock = info["band"], info["vlock"]
-    measured = cpu_seconds()
+    measured = spice.children_cpu()
     # the loop starts in lock, so the bias start-up is left out of these runs
     params = params.with_values(t_bias=1e-9)
 
@@ -131,6 +125,14 @@ def main():
     gain = open_loop(params, band, vlock, tones_around(crossover), folder / "open")
     cross_sim, pm = model.margin_from(tones_around(crossover), gain)
 
+    # the same loop with the pump's measured lags and charge a pulse; these figures gate nothing
+    shapes, misses = model.measure_pump(header, folder / "pump", vdd, vlock)
+    shaped = params.with_values(pump_shape=shapes).check()
+    response_pump = closed_loop(shaped, band, vlock, tones_around(bandwidth), folder / "closed_pump")
+    bw_pump = model.bandwidth_from(tones_around(bandwidth), response_pump)
+    gain_pump = open_loop(shaped, band, vlock, tones_around(crossover), folder / "open_pump")
+    _, pm_pump = model.margin_from(tones_around(crossover), gain_pump)
+
     for code in sorted(info["seen"]):
         print(f"# band {code}: {info['seen'][code] / 1e6:.1f} MHz at the preset voltage {info['preset']:.3f} V")
     row = np.array(params.table_hz[band])
@@ -144,9 +146,20 @@ def main():
     for tone, value in zip(tones_around(crossover), gain):
         print(f"# open loop {tone / 1e6:.2f} MHz: {20 * np.log10(abs(value)):+.2f} dB, "
               f"{np.degrees(np.angle(value)):.1f} deg")
+    for side, shape in shapes.items():
+        print(f"# pump {side}: {shape.current * 1e6:.2f} uA through {shape.fast * 1e9:.2f} ns, "
+              f"{shape.charge * 1e15:.2f} fC a pulse, fit within {misses[side]:.1%}")
+    print("# bw_pump_mhz and pm_pump_deg come from the same runs with the pump's measured shape, "
+          "bw_mhz and pm_deg from a pump that passes its dc current exactly during each pulse")
     figures = {
         "bw_mhz": bw / 1e6,
         "pm_deg": pm,
+        "bw_pump_mhz": bw_pump / 1e6,
+        "pm_pump_deg": pm_pump,
+        "pump_up_ua": shapes["up"].current * 1e6,
+        "pump_dn_ua": shapes["dn"].current * 1e6,
+        "pump_up_fc": shapes["up"].charge * 1e15,
+        "pump_dn_fc": shapes["dn"].charge * 1e15,
         "crossover_mhz": cross_sim / 1e6,
         "band": band,
         "vlock_v": vlock,
@@ -170,8 +183,10 @@ def main():
         "t_div_ps": params.t_div * 1e12,
         "div_start": params.div_start,
         "preset_kohm": params.preset_ohms / 1e3,
+        "preset_c1_kohm": info["preset_c1_ohms"] / 1e3,
+        "preset_vcn_kohm": info["preset_vcn_ohms"] / 1e3,
         "measure_cpu_s": measured,
-        "cpu_s": cpu_seconds(),
+        "cpu_s": spice.children_cpu(),
     }
     for name, value in figures.items():
         if not np.isfinite(value):

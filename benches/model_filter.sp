@@ -26,6 +26,8 @@ vset set 0 @vlock@
 lset set hold 1e6
 rhold hold vcn 1m
 itest vss vcn dc 0 ac 1
+* C1's own preset path, probed at its node inside kg_lf, where the large switch and the divider act
+itestc1 vss xlf.c1 dc 0
 
 .control
 set num_threads=1
@@ -39,15 +41,22 @@ let hold_vcn = v(vcn)
 print pump_up pump_dn hold_vcn
 ac dec 10 1k 10g
 wrdata filter.txt v(vcn) v(xvco.vcp)
+* an alter value in braces is dropped without an error, so the preset input is printed back
 alter rhold = 1e15
 alter vpreset dc = @vdd@
 op
+let preset_in = v(preset)
 let preset_vcn = v(vcn)
 let preset_c1 = v(xlf.c1)
-print preset_vcn preset_c1
+print preset_in preset_vcn preset_c1
 alter itest dc = 10u
 op
 let preset_load = v(vcn)
 print preset_load
+alter itest dc = 0
+alter itestc1 dc = 10u
+op
+let preset_c1_load = v(xlf.c1)
+print preset_c1_load
 .endc
 .end

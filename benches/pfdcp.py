@@ -9,19 +9,31 @@ from kagelo.pfdcp import drift_per_cycle, held_voltage, search, worst  # noqa: E
 
 PERIOD = 20e-9
 FIRST_EDGE = 5e-9
+# the drift is sampled 1 ns before each of the last three of four reference edges, so each run
+# stops just after the fourth edge
 CYCLES = 4
+TAIL = 1e-9
 POINTS = {"low": 0.5, "mid": 0.85, "high": 1.2}
 
-# about 25 uA into 23.66 pF: drift in volts per cycle for each second of offset
-SLOPE_GUESS = 25e-6 / 23.66e-12
+# drift in volts per cycle for each second of offset, by process; the search's own secants over ten
+# samples averaged these at ss_1v71_m40C, tt_1v80_27C and ff_1v89_105C, against 1.06e6 from 25 uA
+# into 23.66 pF, and a guess that far off costs a third round
+SLOPE_GUESS = {"ss": 0.80e6, "tt": 0.89e6, "ff": 1.07e6}
 TOLERANCE = 3e-12
+# near zero drift the solver scatters by 1 to 2 uV, so a secant through points closer than this
+# can be off by half; the guessed slope is used there instead
+SPACING = 10e-12
 ROUNDS = 5
+# the divided edge settles 40 to 65 ps early without mismatch, so a start there usually saves a
+# round against a start at zero
+START = -50e-12
 
 NETLIST = """\
 * pfdcp static phase error
 {includes}
 * the drift is a few uV a cycle, so the default reltol leaves a step-size error of tens of ps
-.options reltol=1e-4
+* KLU gives the same drifts to 1e-6 uV as the default solver at 14 % less CPU
+.options reltol=1e-4 klu
 .param vcn0=0.85 tdiv={first_edge}
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -54,7 +66,7 @@ def deck(runs):
     includes = "\n".join(spice.header_lines())
     text = NETLIST.format(includes=includes, first_edge=FIRST_EDGE, period=PERIOD,
                           high=PERIOD / 2 - 80e-12)
-    stop = FIRST_EDGE + CYCLES * PERIOD
+    stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + TAIL
     control = [".control", "set num_threads=1", "set wr_singlescale"]
     for name, vcn, offset in runs:
         control += [f"alterparam vcn0={vcn}", f"alterparam tdiv={FIRST_EDGE + offset:.6e}", "reset",
@@ -85,7 +97,8 @@ class Session:
 def main():
     folder = spice.run_dir()
     session = Session(folder)
-    estimates, history = search(session, [0.0] * len(POINTS), SLOPE_GUESS, TOLERANCE, ROUNDS)
+    slope = SLOPE_GUESS.get(os.environ.get("SIGNOFF_CORNER", "")[:2], SLOPE_GUESS["tt"])
+    estimates, history = search(session, [START] * len(POINTS), slope, TOLERANCE, ROUNDS, SPACING)
     for key, points in zip(POINTS, history):
         trail = ", ".join(f"{offset * 1e12:.1f} ps: {drift * 1e6:+.2f} uV" for offset, drift in points)
         print(f"* {key}: {trail}")
@@ -93,6 +106,8 @@ def main():
     for key, value in errors.items():
         print(f"phase_error_{key}_ps = {value:.2f}")
     print(f"phase_error_ps = {abs(worst(errors.values())):.2f}")
+    print(f"rounds = {session.round}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -110,6 +110,7 @@ def main():
     print(f"idd_ua = {(analog + logic) * 1e6:.4f}")
     print(f"idd_analog_ua = {analog * 1e6:.4f}")
     print(f"idd_logic_ua = {logic * 1e6:.4f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kagelo import divider, measure, spice, vco  # noqa: E402
+from kagelo import divider, measure, model, spice, vco  # noqa: E402
 
 DECK = ROOT / "benches" / "vco.sp"
 BANDS = 16
@@ -19,10 +19,12 @@ HALF_WIDTH = 0.05
 NODES = [f"p{index}" for index in range(vco.STAGES)]
 COLUMNS = NODES + ["vcn", "idd"]
 
-STANDBY_NS = 2.0
+# the operating point is the standby state, so a short record of it is enough for the rail check
+STANDBY_NS = 0.5
 EDGE_NS = 0.05
 SETTLE_CYCLES = 8
-# the ring takes about 5 ns to start at ss_1v71_m40C, before its settling cycles count
+# at 0.5 V the ring takes 2.9 to 10.5 ns to start at ss_1v71_m40C (band 0 slowest) and 1.1 to 3.4 ns
+# at tt_1v80_27C; the allowance shrinks with the corner's speed, and the settling cycles take the rest
 STARTUP_NS = 4.0
 SKIP_CYCLES = 3
 RAMP_CYCLES = 18
@@ -33,11 +35,13 @@ PUSH_CYCLES = 16
 PUSH_STEP = 0.05
 # 32 steps a cycle at the top of a ramp read within 0.2 % of 40, which read within 0.2 % of held-point runs at 50
 RAMP_STEPS = 32
-MODE_STEPS = 30
+# the mode checks read edge order, not frequency: at 20 steps a cycle the node phases moved by at most
+# 0.04 of a fourteenth of a period against 30, where the check allows half of one
+MODE_STEPS = 20
 MIN_STEPS = 20
 
 # rough curve of the ring at typical (band, MHz at 0.5 V, MHz at 1.2 V), used only to size each run
-GUIDE = [(0, 360, 500), (1, 435, 600), (8, 900, 1200), (15, 1250, 1600)]
+GUIDE = [(0, 235, 335), (1, 290, 415), (8, 665, 945), (15, 965, 1305)]
 SPEED = {"ss": 0.72, "tt": 1.0, "ff": 1.3}
 
 
@@ -45,6 +49,10 @@ def guide(band, corner):
     bands, low, high = (np.array(column, dtype=float) for column in zip(*GUIDE))
     scale = SPEED.get(corner[:2], 0.72)
     return scale * np.interp(band, bands, low) * 1e6, scale * np.interp(band, bands, high) * 1e6
+
+
+def startup(corner):
+    return STARTUP_NS * 1e-9 * SPEED["ss"] / SPEED.get(corner[:2], SPEED["ss"])
 
 
 def pwl(points):
@@ -79,9 +87,9 @@ def run_lines(name, step, stop, enable_at, vdd, bands, control, supply=None):
     return lines
 
 
-def ramp_plan(band, low, high, vdd, name=None):
+def ramp_plan(band, low, high, vdd, allowance, name=None):
     enable_at = STANDBY_NS * 1e-9
-    start = enable_at + STARTUP_NS * 1e-9 + SETTLE_CYCLES / low
+    start = enable_at + allowance + SETTLE_CYCLES / low
     stop_ramp = start + RAMP_CYCLES / (0.5 * (low + high))
     # the hold at the top is timed for a band a fifth slower than planned, so the fit there has cycles
     stop = stop_ramp + TOP_CYCLES / (0.8 * high)
@@ -90,7 +98,7 @@ def ramp_plan(band, low, high, vdd, name=None):
     return run_lines(name or f"ramp{band}", step, stop, enable_at, vdd, [(0.0, band)], control), enable_at, high
 
 
-def mode_plan(band, top, vdd):
+def mode_plan(band, top, vdd, allowance):
     """Held start at the top of the window in band, then a change to the complement code while running.
 
     top holds each band's measured frequency at the top of the window, in Hz.
@@ -98,7 +106,7 @@ def mode_plan(band, top, vdd):
     other = BANDS - 1 - band
     first, second = top[band], top[other]
     enable_at = STANDBY_NS * 1e-9
-    change = enable_at + STARTUP_NS * 1e-9 + MODE_CYCLES / first
+    change = enable_at + allowance + MODE_CYCLES / first
     stop = change + MODE_CYCLES / second
     step = 1.0 / (MODE_STEPS * 1.15 * max(first, second))
     lines = run_lines(f"mode{band}", step, stop, enable_at, vdd, [(0.0, band), (change, other)],
@@ -207,13 +215,6 @@ def divider_reach(folder, highest, steps=2):
     return passed
 
 
-def preset_voltage(log):
-    values = spice.values(log)
-    if "preset_v" not in values:
-        raise vco.VcoError("the preset voltage was not printed")
-    return values["preset_v"]
-
-
 def fill(header, runs):
     return spice.fill(DECK, {"header": header, "vco": ROOT / "spice" / "kg_vco.spice", "runs": runs})
 
@@ -241,17 +242,19 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     header = spice.header_lines()
 
-    # ramps and the preset voltage
-    runs = ["op", "let preset_v = v(vpreset)", "print preset_v"]
-    plans = {}
-    for band in range(BANDS):
-        lines, enable_at, planned = ramp_plan(band, *guide(band, corner), vdd)
-        runs += lines
-        plans[band] = (f"ramp{band}", enable_at, planned)
-    log = spice.run(fill(header, runs), "curves", folder)
-    preset = preset_voltage(log)
+    # kg_lf alone for the preset voltage, so the ramps don't carry it
+    preset = model.measure_preset(header, folder / "preset", vdd)
     if not WINDOW[0] < preset < WINDOW[1]:
         raise vco.VcoError(f"preset voltage {preset:.3f} V is outside the window")
+
+    # ramps
+    runs, plans = [], {}
+    for band in range(BANDS):
+        lines, enable_at, planned = ramp_plan(band, *guide(band, corner), vdd, startup(corner))
+        runs += lines
+        plans[band] = (f"ramp{band}", enable_at, planned)
+    spice.run(fill(header, runs), "curves", folder)
+    spent = {"curves": spice.children_cpu()}
 
     # a band far from the guide is ramped again, planned from how it ran
     short = {}
@@ -260,13 +263,15 @@ def main():
             analyse_ramp(folder, plans[band][0], band, *plans[band][1:], vdd)
         except RampShort as error:
             short[band] = error.range
+    spent["again"] = spice.children_cpu()
     if short:
         runs = []
         for band, (low, high) in short.items():
-            lines, enable_at, planned = ramp_plan(band, low, 1.2 * high, vdd, f"again{band}")
+            lines, enable_at, planned = ramp_plan(band, low, 1.2 * high, vdd, startup(corner), f"again{band}")
             runs += lines
             plans[band] = (f"again{band}", enable_at, planned)
         spice.run(fill(header, runs), "again", folder)
+        spent["again"] = spice.children_cpu()
 
     table, slopes, at_preset, readings = [], [], [], []
     modes = []
@@ -294,7 +299,7 @@ def main():
     # pump's upper rail, each planned from the measured curves
     runs, changes = [], {}
     for each in range(BANDS):
-        lines, enable_at, change = mode_plan(each, table[:, -1] * 1e6, vdd)
+        lines, enable_at, change = mode_plan(each, table[:, -1] * 1e6, vdd, startup(corner))
         runs += lines
         changes[each] = (enable_at, change)
     low, high = table[band, 0] * 1e6, table[band, -1] * 1e6
@@ -308,6 +313,7 @@ def main():
     rail_stop = enable_at + (SETTLE_CYCLES + MODE_CYCLES) / high
     runs += run_lines("rail", 1.0 / (RAMP_STEPS * top), rail_stop, enable_at, vdd, [(0.0, band)], [(0.0, vdd)])
     spice.run(fill(header, runs), "push", folder)
+    spent["modes"] = spice.children_cpu()
 
     held, changed = [], []
     for each in range(BANDS):
@@ -329,7 +335,10 @@ def main():
     rail_mode = at_rails(time, nodes, enable_at, vdd) and modes_hold(time, nodes, vdd, enable_at)
 
     highest = max(at_preset[-1], rail_frequency)
-    divider_limit = divider_reach(folder / "divider", highest)
+    # one step halfway to twice the highest frequency: the divider must run above the ring, and the
+    # margin is a lower bound either way
+    divider_limit = divider_reach(folder / "divider", highest, steps=1)
+    spent["divider"] = spice.children_cpu()
 
     plot(table, folder / "tuning.png", corner)
     np.savetxt(folder / "tuning.txt", np.column_stack([np.arange(BANDS), table]),
@@ -355,7 +364,12 @@ def main():
         "mode_ok": int(all(modes) and all(held) and all(changed) and rail_mode),
         "div_max_mhz": divider_limit,
         "div_margin_pct": 100.0 * (divider_limit / highest - 1.0),
+        "cpu_s": spice.children_cpu(),
     }
+    previous = 0.0
+    for part, total in spent.items():
+        print(f"# {part} cpu {total - previous:.1f} s")
+        previous = total
     for name, value in figures.items():
         if not np.isfinite(value):
             raise vco.VcoError(f"{name} is not finite")

@@ -1,4 +1,4 @@
-* kg_vco tuning ramps, start-up modes, supply pushing and the filter's preset voltage
+* kg_vco tuning ramps, start-up modes and supply pushing
 @header@
 .include @vco@
 
@@ -29,9 +29,6 @@ cout clk_out vss 100f
 * the divider's first cell loads the buffer, and the rest of the chain runs far slower
 xdivider vdd vss div_in vss vss vss fout modout vss kg_div23
 cdivider fout vss 5f
-
-* filter with preset asserted, read once at the operating point
-xfilter vdd vss vpreset vdd kg_lf
 
 .control
 set num_threads=1

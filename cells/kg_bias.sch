@@ -333,3 +333,9 @@ C {devices/capa.sym} 1100 800 0 0 {name=C6 m=1 value=2f footprint=1206 device="w
 C {devices/lab_pin.sym} 1100 770 0 1 {name=l224 lab=drive}
 C {devices/lab_pin.sym} 1100 830 0 1 {name=l225 lab=vss}
 T {wire, about 10 um of met1} 1140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=M33 W=6 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l226 lab=drive}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 1420 800 0 1 {name=l229 lab=vss}
+T {gate capacitor, about 0.3 pF on the core's high-impedance node: without it the Vgs/R loop rings for over 50 ns at ss after a kick} 1440 740 0 0 0.2 0.2 {}

@@ -21,13 +21,10 @@ SIZES = {
     "unit": 3.5,
     "main_n_model": "nfet_01v8",
     "pass_n_model": "nfet_03v3_nvt",
-    "wire_node_ff": 7.0,
-    "wire_aux_ff": 0.5,
-    "wire_rail_ff": 20.0,
 }
 
 REASONS = {
-    "main_p": "main pmos, gate three stages back (negative skew), 0.23 um long to set the range against the wire loads",
+    "main_p": "main pmos, gate three stages back (negative skew), 0.23 um long to set the range against the drawn ring's wiring",
     "main_n": "main nmos from the previous stage, twice the auxiliary nmos so the fundamental mode wins over the auxiliary loop",
     "aux_p": "auxiliary inverter on p(i-3), drives the source side of the pass pair",
     "aux_n": "auxiliary nmos",
@@ -64,14 +61,6 @@ class Sheet:
         self.label(x + 20, y - 30, top, 1)
         self.label(x + 20, y + 30, bottom, 1)
         self.label(x + 20, y, body, 1)
-
-    def cap(self, x, y, name, net, value, what):
-        self.lines.append(
-            f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value:g}f footprint=1206 device=\"wire load\"}}")
-        self.label(x, y - 30, net, 1)
-        self.label(x, y + 30, "vss", 1)
-        if what:
-            self.text(x + 20, y - 10, what)
 
     def mos_pairs(self, x, y, name, model, drain, gate, source, width, length, fingers):
         # the kit's 0.18 to 0.25 um bins give negative Pclm and Vsat for narrow fingers at nf of 3
@@ -157,8 +146,6 @@ def schematic(sizes):
                           fingers=2 * fingers)
                 sheet.mos(x0 - 300, y0 + 420, f"Msn{suffix}", "nfet_01v8", rail_n, ngate, "vss", width("switch_n"),
                           fingers=2 * fingers)
-                sheet.cap(x0 - 450, y0 + 150, f"Cvp{suffix}", rail_p, sizes["wire_rail_ff"], "")
-                sheet.cap(x0 - 450, y0 + 300, f"Cvn{suffix}", rail_n, sizes["wire_rail_ff"], "")
             sheet.mos_pairs(x0, y0 + 150, f"Mmp{tag}", "pfet_01v8", out, back, rail_p, width("main_p"), sizes["main_l"],
                       fingers)
             sheet.mos_pairs(x0 + 200, y0 + 150, f"Map{tag}", "pfet_01v8", aux, back, rail_p, width("aux_p"), sizes["main_l"],
@@ -171,7 +158,6 @@ def schematic(sizes):
                       sizes["pass_l"], fingers)
             sheet.mos(x0 + 400, y0 + 300, f"Mqp{tag}", "pfet_01v8", out, pcontrol, aux, sizes["pass_p"],
                       sizes["pass_p_l"], 1)
-            sheet.cap(x0 + 550, y0 + 300, f"Ca{tag}", aux, sizes["wire_aux_ff"], "wire" if node == 0 else "")
             if node == 0:
                 what = "unit slice, always on" if suffix == "u" else f"band slice, weight {weight}"
                 sheet.text(x0 + 40, y0 - 50, what)
@@ -180,17 +166,12 @@ def schematic(sizes):
                                     ("switch_n", 420, -300)):
                     if suffix == "u":
                         sheet.text(x0 + dx + 40, y0 + dy - 45, REASONS[key])
-                if suffix == "u":
-                    sheet.text(x0 - 430, y0 + 140, "wire, slice rail across the seven stages, about 150 um of met2")
 
         y0 = 500 * len(slices(sizes))
         sheet.mos(x0, y0, f"Mrst{node}", "nfet_01v8", out, "enbd" if node == 0 else "enb", "vss", 0.42)
-        sheet.cap(x0 + 200, y0, f"Cw{node}", out, sizes["wire_node_ff"], "")
         if node == 0:
             sheet.text(x0 + 40, y0 - 50, "holds the node low in standby")
             sheet.text(x0 + 40, y0 + 80, "the slice rails and auxiliary nodes float in standby, and they drive no gate")
-            sheet.text(x0 + 220, y0 - 10,
-                       "wire, about 70 um of met1 and met2: stage i+1, stage i+3 and the auxiliary inverters there")
     return "\n".join(sheet.lines) + "\n"
 
 

@@ -33,7 +33,10 @@ Start-up slowed by the cascode bias at the lower current
    With the cascode gates held at their own rails while off, vbpc fell from vdd at 6.25 uA through the pump's cascode gates, and the up current took 52 ns to settle within 5 % at ss_1v71_m40C. The cascode gates now rest at the far rails (vbnc at vdd, vbpc at vss) with their diode stacks opened by enable switches, so the cascodes already conduct when the sources start. Pulling the gates across without opening the stacks drew 118 uA while off, and the switches bring that to 1.5 nA at tt_1v80_27C.
 
 Compensation on the drive node made settling worse
-   A 4/2 um nmos gate on the drive node slowed the core and lengthened the ringing after start-up (29.8 against 25.9 ns at ff_1v89_105C), because it lowers the dominant pole that the mirror's pole already crowds. The node has its wire load only.
+   A 4/2 um nmos gate on the drive node slowed the core and lengthened the ringing after start-up (29.8 against 25.9 ns at ff_1v89_105C), because it lowers the dominant pole that the mirror's pole already crowds. The node first kept its wire load only.
+
+Bias core rang after a kick
+   The bias bench puts a 2 uA, 2 ns kick into the drive node and follows the pump current. With the wire load alone each swing was 0.7 to 0.9 of the one before it (at ss_1v71_m40C +12.0, -8.0, +7.0 and -4.7 % of the current), so the Vgs/R loop was close to oscillating, and a supply step rang the same way. A 6/6 um nmos gate on the drive node (about 0.3 pF) makes the drive node dominant, and the ratio falls to 0.14, 0.20 and 0.10 at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, with the pump ready 30.1, 42.5 and 28.3 ns after the enable. The 4/2 um gate above was too small to split the poles and only slowed them. A 1 pF gate overdamps the loop and delays readiness to 458 ns at ss_1v71_m40C. The bias_damping row of the project's configuration holds the ratio at 0.3 or less.
 
 Drift search of the pfdcp bench fails at the lower pump current
    With 24 to 27 uA the drift changes by about 0.6 to 1 uV a cycle for each ps of offset, and the solver's scatter near zero drift is about 0.3 to 2 uV. In 5 of the 30 mismatch runs the search placed two points 0.002 to 2.5 ps apart and took a falling secant through them (tt samples 4, 5, 9, ss sample 9, ff sample 5), so the static phase error row reads "not measured". Straight-line fits through the three points nearest zero drift give 67, 104, 70, 66 and 92 ps for those runs. The search now takes the guessed slope from the point nearer zero when two points lie closer than its 3 ps tolerance, and the tt_1v80_27C run then measured all ten samples (worst 105.9 ps).
@@ -287,6 +290,27 @@ Loop bench over 10 CPU minutes a corner
 Model agreement misses 20 % at every corner
    agree_pct read 62.8 % at tt_1v80_27C, 81.3 % at ff_1v89_105C and 68.1 % at ss_1v71_m40C (before the later release), while the phase errors of the transistor and model runs, each from its own lock point, fell at close to the same rate. The transistor pump leaves Vcn 3 to 4 mV above C1 for about 10 ns after each edge and settles the loop at a static phase error of -55 to -82 ps, so it puts about 2 to 3 fC a cycle into the filter that kg_cplf_va does not have. Moving the ring's start by half a period moved agree_pct from 62.8 to 62.4 %.
 
+Transistor run drifting at ss_1v71_m40C
+   The first two-run bench read the ring runs from 7 ns after the enable and fitted the lock voltage through points 0.1 V apart, and at ss_1v71_m40C its transistor run, started from the settling run's C1, went from +105 to -250 ps in ten cycles. In band 7 the ring still speeds up after 7 ns: between the periods from about 8 to 16 ns and those from 24 to 31 ns it gained 0.01 % at 0.852 V, 0.08 % at 0.882 V and 0.27 % at 0.912 V. The table's points are now read from 24 ns (a point that still drifts by more than 0.06 % is read again from 36 ns), and the lock voltage comes from a quadratic through the three points closest to 800 MHz, 30 mV apart and added towards 800 MHz until they bracket it. Which of the two changes mattered more was not separated. With the schematic ring the transistor run at ss_1v71_m40C then went from +95.9 to -62.2 ps against a settled -71.6 ps, and the loop locked at the three corners.
+
+Ring ripple in the Vcn samples
+   The point samples of Vcn 200 ps before each reference edge carry the ring's ripple on vcn (about 0.8 mV either way at ff_1v89_105C), and the phase step moves the ring's phase against the reference by about 0.14 of its period, so the ripple alone moved the samples by up to 1.5 mV against a step response of 1 to 3 mV. The samples are now means over the output period that ends 200 ps before each edge.
+
+Pump output delayed by its cascode sources
+   Driven alone with its output held, kg_cp passes little charge during the pulse and gives most of it up over the next 10 to 20 ns as the cascode source node discharges. At tt_1v80_27C, of 6.9 fC from a 150 ps up pulse, 1.7 fC had passed after 2 ns, 3.5 fC after 4 ns and 6.0 fC after 12 ns. The charge rises by about 20 uA a second of width (19.5 up and 17.0 down, against 25.5 and 25.8 uA dc) plus a fixed 4.1 (up) and 3.6 fC (down) a pulse. The loop's Vcn samples therefore stayed 0.5 to 1.5 mV above the model's for several cycles after a step, while C1 followed the model within 0.1 mV. Starting the transistor run with the cascode sources at their settled values moved agree_pct from 63.3 to 62.1 % at tt_1v80_27C only.
+
+Model agreement met with the pump's measured shape
+   Recorded attempts at model_agreement, at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C on the schematic ring. 1: per-cycle point samples of Vcn, 62.8, 68.1 and 81.3 % (above). 2: Vcn samples as means over one output period, 40.0, 55.0 and 39.2 %, with C1 of the two runs within 0.1 mV. 3: the model's pump passes each side's charge as kg_cp does with its output held at the lock voltage, measured and fitted at the corner by the loop bench (19.5 uA up and 17.0 uA down a second of pulse width through lags of 1.4 and 0.55 ns, and 4.1 and 3.6 fC a pulse given up over 2 and 12 to 15 ns at tt_1v80_27C), and the model run is made once more when its first error misses the planned step by more than 2 ps. agree_pct then read 18.2, 16.2 and 12.2 %. The up side's fixed charge sits on the fit's bound of -10 fC at every corner, because it trades against the lag of the width current, and without it the up fit misses by 7 to 9 %.
+
+Loop bandwidth with the pump's measured charge
+   The model bench's bw_mhz and pm_deg come from a pump that passes its dc current exactly during each pulse, while kg_cp passes 17 to 21 uA a second of pulse width. With the measured shape, the same runs on the schematic ring gave 1.88, 1.50 and 1.62 MHz and 65.7, 66.7 and 59.6 deg at tt, ss and ff, against 2.69, 2.00 and 2.26 MHz and 67.2, 68.1 and 64.3 deg. The bench prints both, and only the first pair gates the rows. The loop's gain must be raised by about a third to centre the bandwidth on the measured pump, and this stands on the pending list.
+
+Vcn dip at the ring enable on the extracted ring
+   With the drawn ring put back, the transistor run at ss_1v71_m40C started 25 mV below its settled Vcn and the phase error grew from 97 to 392 ps before it turned. At the ring enable the band slices' control lines, held at the rails while the ring is off, are charged from vcn and vcp. The drawn lines carry 30 to 55 fF each beside the pass gates, so Vcn dipped by about 40 mV and recovered through R with about 18 ns, and vcp, kicked to 1.87 V, slewed down over 60 ns because kg_vcp drew only about 8 uA. kg_vcp now has three units of each device (vcp settles in about 30 ns with the same transfer), and the loop bench releases the divider 120 ns after the ring enable instead of 24 ns. The charge for the lines comes out of C1 as well, about 3.9 mV at ss_1v71_m40C and 1.9 mV at tt_1v80_27C, so with a later release alone the transistor run still started 4 mV low and its phase error grew from 99 to 144 ps before it turned. The transistor run's trial now reads C1 at the release, and the run starts that much higher (a first version applied the correction twice and overshot). In the product the preset holds vcn while the ring starts, so only the benches saw this. The model's ring runs and the loop bench's band search are read from 14 ns after the enable instead of 4 and 7 ns for the same reason.
+
+Spur read across a shifted window
+   With the phase error crossing zero in the transistor run at ss_1v71_m40C, an output edge lay on a reference edge, the run's span held 159 instead of 160 output edges, and the bench gave no spur figure although every counting window held 16 cycles. The spur now takes its edges from the counting windows.
+
 Wake bench
 ----------
 
@@ -294,7 +318,7 @@ Release order in kg_pfd has little margin
    The sequencer releases div_rst and opens ref_en on the same rising reference edge, so the reference is high when its gate opens and the gate makes a clock edge. In a kg_pfd block run at tt_1v80_27C (100 Ohm reference source, 1 kOhm and 100 ps enable edges) up stayed low when rst fell 100 ps or less before ref_en rose, or fell up to 400 ps after it, but latched high and stayed there when rst fell 200 ps or more before ref_en. A latched up at pump start is the case of DR-8 (Vcn lifted above the window), so the skew between the two enables after synthesis must stay well inside that margin, or the reference must be opened while it is low. The wake bench drives both enables at the same instant and reads the Vcn peak after the pump starts.
 
 Model preset far slower than kg_lf
-   In an early wake run at tt_1v80_27C the model's preset resistance read 272 kOhm, so the model's vcn was still 98.7 mV below the preset voltage when the search ended, and the search ran the wrong way and kept band 9 against band 3 on transistors. The later filter measurement gives 3.6 kOhm at tt_1v80_27C and 19.9 kOhm at ss_1v71_m40C, a time constant on C1 of 83 and 517 ns, while C1 on transistors settles with 11 and 16 ns, and at ss_1v71_m40C the model's vcn was 60.3 mV below the preset voltage when the wake closed the loop. The measurement reads the resistance at vcn, where kg_lf has only its small switch, and gives C1 the same value. The wake bench now feeds the model C1's time constant from the transistor wake and fails when the model's vcn is more than 5 mV from the preset voltage at the end of the search or at the wake's release.
+   In an early wake run at tt_1v80_27C the model's preset resistance read 272 kOhm, so the model's vcn was still 98.7 mV below the preset voltage when the search ended, and the search ran the wrong way and kept band 9 against band 3 on transistors. The later filter measurement gives 3.6 kOhm at tt_1v80_27C and 19.9 kOhm at ss_1v71_m40C, a time constant on C1 of 83 and 517 ns, while C1 on transistors settles with 11 and 16 ns, and at ss_1v71_m40C the model's vcn was 60.3 mV below the preset voltage when the wake closed the loop. The measurement reads the resistance at vcn, where kg_lf has only its small switch, and gives C1 the same value. The filter measurement now reads the preset resistance at C1 (473 Ohm at tt_1v80_27C), the wake bench checks the model's preset time constant against C1's on transistors within 20 % (10.96 against 11.11 ns at tt_1v80_27C), and it fails when the model's vcn is more than 5 mV from the preset voltage at the end of the search or at the wake's release.
 
 Wake run on transistors over its CPU share
    A 255 ns wake of kg_pll at tt_1v80_27C took 189 s with a 25 ps maximum step. A 50 ps step took 125 s and read the ring 0.75 % slower, the first phase error 22 ps different and the bias and preset delays within 0.4 ns, so the bench uses 50 ps and checks the ring's frequency against the tuning table within 4 %.
@@ -322,3 +346,28 @@ No-band case locked at the pump's rail
 
 Reference opened while high
    The first sequencer opened ref_en on the same rising edge that released div_rst. In a kg_pfd block run at tt_1v80_27C, up latched and stayed high when rst fell 200 ps or more before ref_en rose, which is DR-8's case, so the margin was about 150 ps of skew between two outputs. ref_en is now taken from a flop on the falling edge of the reference, so the gate opens while the reference is low, half a cycle after the release.
+
+kg_ring layout
+--------------
+
+Extracted ring slower than its estimate
+   The drawn ring runs at 0.68 of its bare schematic (ring bench, 1313.5 against 1922.5 MHz at tt_1v80_27C). Its nodes carry 71 to 75 fF of wire against the schematic's 7 fF estimate, because each node has four full-width met1 tracks and a full-height met2 bus. ring_top and range_high still hold by about 25 % at ss_1v71_m40C, but 800 MHz there needs band 14 of 15. Halving every extracted capacitor on p0 to p6 gave 1171 instead of 999 MHz at ss_1v71_m40C in a ring run, and moving the native pass devices into a strip of their own would shorten the rows by about a third.
+
+vco bench stopped on the extracted ring
+   The bench sizes each ramp from a guide of the ring's speed, and with the schematic's guide the extracted ring gave fewer than four cycles in a 0.1 V fit window ("too few cycles near 0.600 V"). The guide now follows the drawn ring.
+
+Guard ring corners
+   The first substrate guard ring gave 8 met1.5 errors in Magic, because its met1 was inset 0.075 um and left 0.045 um around the mcon where two sides overlap. The met1 now covers the whole strip.
+
+kg_ctrl through the flow
+------------------------
+
+Platform cell layouts break the kit's rules
+   The flow platform's copy of the cell layouts breaks licon.8a under the kit's Magic rules in clkdlybuf4s15_1, buf_16 and a2111oi_0, and the kit's own copy does not. The flow configuration takes the kit's cell GDS.
+
+Magic DRC blind inside cells
+   The first Magic check of the routed block counted only errors at the top level. The check now flattens the block first (9 s).
+
+Report lines read as zero
+   A slack printed as INF crashed the flow bench outside its error handling, and violation rows were counted through internal timer calls. Every figure must now appear once and be a number, each check section must be present once, and any row in it that is not a violation fails the bench.
+

@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn. Each finding below came with
      - The kit is in temperature inversion near 1.7 V, so a hot slow corner hides the slowest case by about 9 %.
      - serious
      - Corners tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C. Slow and hot, fast and cold become crossings.
-     - Every bench at the three corners (run).
+     - Every bench at the three corners (sign-off run).
    * - DR-3
      - The search judges each band at the preset voltage while coverage is budgeted at the window's ends. At the fast corner with N = 11 band 0 counts 72 against 64 and sets cal_fail, although band 0 locks at 0.64 V.
      - serious
      - A search that ends on band 0 still fast or on band 15 still slow closes the loop in that band. cal_fail is set only if lock is then not detected within 4 us.
-     - Logic bench cases slow_band15_n16, slow_n11, fast_n16 and fast_band0_n11 (run). Wake bench cold start at the three corners (run).
+     - Logic bench cases slow_band15_n16, slow_n11, fast_n16 and fast_band0_n11 (run). Wake bench cold start at the three corners (sign-off run).
    * - DR-4
      - With 21 kOhm the detector's sampling delay and C2 add peaking, so the bandwidth is 1.7 times the crossover and reaches 5.3 MHz at 1.4 times the loop gain.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn. Each finding below came with
      - A ring at -90 dBc/Hz at 1 MHz with a 1 MHz flicker corner gives 12 to 16 ps of jitter through the loop, against 15 ps.
      - serious
      - The ring targets -94 dBc/Hz at 1 MHz with the flicker corner at or below 300 kHz at the slow corner, with twice the minimum length where speed allows. The ring's power budget rises to 4 mW.
-     - Noise bench at the slow corner (not built yet, on the pending list). Power row in the loop bench (run).
+     - Noise bench at the slow corner (not built yet, on the pending list). Power row in the loop bench (sign-off run).
    * - DR-6
      - The ring's phase at release adds up to 0.6 ns to the 2 ns step in the transistor run, which the model does not see, so agreement reads about 20 % by chance.
      - serious
@@ -46,32 +46,32 @@ The plan was reviewed before any circuit was drawn. Each finding below came with
      - The reference enable gate delays only the reference, by about 90 ps at typical and 150 ps at the slow corner, which becomes static phase error.
      - serious
      - A matched twin of the gate with its enable tied high sits on the divided input inside kg_pfd.
-     - pfdcp bench, 10 mismatch samples at the three corners (run). Phase error in the loop bench (run).
+     - pfdcp bench, 10 mismatch samples at the three corners (run). Phase error in the loop bench (sign-off run).
    * - DR-8
      - The reference reaches the detector while the divider is held, so up is latched for nine cycles and lifts Vcn above the window when the pump starts.
      - moderate
      - The detector is held in reset with the divider. The reference is opened and the pump enabled on the divider-release edge.
-     - kg_pfd holds both outputs low while rst is high (block run). Wake bench Vcn peak after the pump starts, three corners (run).
+     - kg_pfd holds both outputs low while rst is high (block run). Wake bench Vcn peak after the pump starts, three corners (sign-off run).
    * - DR-9
      - Gating the reference leaves lock and its counters frozen, so a standby either keeps a stale lock or sets lol.
      - moderate
      - Standby entry clears lock, its counters and the search. The 4 us timer starts at the divider release.
-     - Logic bench wake case, and the wake bench's check that lock is low at the wake (run).
+     - Logic bench wake case, and the wake bench's check that lock is low at the wake (sign-off run).
    * - DR-10
      - A DIV write while locked leaves the old band, so the loop sits at the rail with cal_done still set.
      - moderate
      - An accepted DIV write starts a search, and so does lock staying low for 4 us with the loop closed.
-     - Logic bench cases div_write_locked and loss_of_lock (run).
+     - Logic bench cases div_write_locked and loss_of_lock (sign-off run).
    * - DR-11
      - The synchroniser and clock gate run on the ungated reference in standby, and an analog-only deck does not see their current.
      - moderate
      - The standby bench includes those cells and the reference buffer from the kit's SPICE, fed through the source impedance.
-     - standby bench at tt (run).
+     - standby bench at tt (sign-off run).
    * - DR-12
      - With about 340 devices, a 2.5 us lock run and every bench measuring every band, CI needs 120 to 170 CPU minutes.
      - moderate
      - The lock run is 1.6 us, benches measure only the bands they need and use one ngspice session where they can, and faults aim at short benches.
-     - CPU time per bench and CI wall time in the README (run).
+     - CPU time per bench and CI wall time in the README (sign-off run).
 
 A second reading of the plan and the specification, with nothing simulated, gave four more cases. Each held for the plan. Where a block exists, the shortest run that shows the case was made.
 
@@ -88,22 +88,22 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - No transistor bench wakes the analog blocks. A preset switch that passes 0.85 V from 1.71 V at -40 C has almost no overdrive, and a beta multiplier stuck at zero current goes unseen if the operating point finds the live state, while the model still reports a fast relock.
      - serious
      - The preset path is a transmission gate sized for the slow corner (the first 20/40 um gate took 333 ns at ss_1v71_m40C, the 160/320 um gate settles in 103 ns against 160 ns). kg_bias starts from en low in a transient within 51 ns at every corner. A transistor wake run from settled standby at every corner is part of the wake bench.
-     - kg_lf and kg_bias block runs at the three corners (run). Wake bench on transistors from settled standby at the three corners (run).
+     - kg_lf and kg_bias block runs at the three corners (run). Wake bench on transistors from settled standby at the three corners (sign-off run).
    * - R2-2
      - The beta multiplier's current falls where the ring slows, so Icp R Kvco spreads further than the 0.65 to 1.55 budget and no fixed Icp holds the bandwidth at both the slow and fast corners.
      - serious
      - The ring's gain was flattened and the beta multiplier replaced (RV-1 and RV-3).
-     - Replaced by RV-3 below. Model bench bandwidth and gain ratio at the three corners (run).
+     - Replaced by RV-3 below. Model bench bandwidth and gain ratio at the three corners (sign-off run).
    * - R2-3
      - When no band locks, one rule sets cal_fail while another starts a new search, so readers see a flickering cal_fail and a sweeping clock. A search that ends in a middle band never reports failure, and an automatic search can overwrite a manual band.
      - moderate
      - After any search, 4 us without lock sets cal_fail and stops automatic searches until cal_start, an accepted DIV write or a new wake. No automatic search runs while band_manual is set.
-     - Logic bench case no_band (run).
+     - Logic bench case no_band (sign-off run).
    * - R2-4
      - A DIV write during standby is lost because the registers have no clock, so the IP wakes and locks at the old ratio with no error flag.
      - moderate
      - The register clock gate opens for reg_we during standby, and a DIV write made then requests a search on wake.
-     - Logic bench case div_write_standby (run).
+     - Logic bench case div_write_standby (sign-off run).
 
 Review of the first loop
 ------------------------
@@ -123,7 +123,7 @@ The first loop was read against the specification and the plan: its netlists, tu
      - The band sections' control switches sat beside rail switches that were already on, so bands 10 to 15 were flat or falling below about 0.85 V at typical (band 15 at about -46 MHz/V). A search could keep a band whose floor lay above the target and park Vcn at the lower rail, and one Kvco could not model the curve.
      - serious
      - One-way sub-feedback: an auxiliary inverter on p(i-3) drives the Vcn/Vcp pass pair onto p(i), in binary-weighted slices with slices of the main inverter and an always-on unit slice. The frequency must rise at every ramp point of every band, and the model holds an f(band, Vcn) table.
-     - vco bench min_slope_mhz_v at the three corners, held above zero by the project's row tuning_slope (run). Model bench and loop bench fitted from the table (run).
+     - vco bench min_slope_mhz_v at the three corners, held above zero by the project's row tuning_slope (run). Model bench and loop bench fitted from the table (sign-off run).
    * - RV-2
      - A ring header shared by every band set the top of the range, so band 15 followed the bias current (919 MHz at the slow corner) and the drawn ring would lose range_high.
      - serious
@@ -143,9 +143,83 @@ The first loop was read against the specification and the plan: its netlists, tu
      - The loop bench took 33 CPU minutes or more a corner, and its limit was raised instead of building the two-run scheme.
      - serious
      - The two-run scheme in CI and the whole transistor loop as make loop-full. The loop bench's limit is 30 minutes.
-     - CPU table and CI wall time in the README (run).
+     - CPU table and CI wall time in the README (sign-off run).
    * - RV-6
      - The mode was judged from standby only. The benches took the preset as a share of vdd. The loop analysis used the typical generator pole at every corner. A bench run outside make lost matplotlib.
      - minor
      - Mode checked from standby, from a held start and after a band change. Preset, generator pole and C2 measured at each corner. Benches run with the project's Python.
-     - vco bench mode_ok and preset_v, model bench pole and C2 at the three corners (run).
+     - vco bench mode_ok and preset_v, model bench pole and C2 at the three corners (sign-off run).
+
+Review of the bias core
+-----------------------
+
+The Vgs/R core that replaced the plan's beta multiplier (RV-3) was read in full from its schematic, with the model bench's pump figures at the three corners and a bias bench made for this review. The bench runs kg_bias with kg_cp as its load, reads a copy of the pump's up leg, and applies a 10 us supply ramp with the enable tied high, a 90 mV supply step and a 2 uA, 2 ns kick into the core's drive node. It was run at the three corners and, once, at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BC-1
+     - The core's local loop (sense device, drive node, follower) had no dominant pole. After the kick the pump current rang at about 160 MHz, each swing 0.7 to 0.9 of the one before at ss_1v71_m40C, for more than 50 ns.
+     - serious
+     - A 6/6 um nmos gate, about 0.3 pF, on the drive node. The largest swing ratio is then 0.14, 0.20 and 0.10 at tt, ss and ff.
+     - Bias bench kick_decay at the three corners, held at 0.3 or less by the project's row bias_damping (sign-off run).
+   * - BC-2
+     - A Vgs/R core has a zero-current state. The kick device releases it only once vbn is up, so a supply that rises slowly with the enable already high could leave the core off.
+     - moderate
+     - None needed. After the 10 us ramp the current is within 0.1 % of its value after a normal enable at every corner.
+     - Bias bench ramp_start_ratio, held at 0.95 or more by the project's row bias_start (sign-off run).
+   * - BC-3
+     - The core mirror has no cascode, so the pump current moves 20 to 30 % per volt of supply. A 90 mV step moves Icp by 1.8 to 2.7 %.
+     - minor
+     - None. The loop gain stays inside the rule's 0.65 to 1.55 with that change, and the supply is the PHY's regulated rail.
+     - Bias bench supply_pct_v at the three corners (run). Model bench gain_ratio (sign-off run).
+   * - BC-4
+     - Icp R follows the sense device's Vgs and the ratio of two res_high_po groups, not the resistor's spread. The spread left is that of Vgs, 0.52 to 0.64 V over the corners.
+     - minor
+     - None. Icp R Kvco reads 0.90 to 1.18 of its design value.
+     - Model bench gain_ratio at the three corners (sign-off run).
+
+The core's noise is counted in the pump's share of the noise bench. Its mismatch moves the pump current as a whole and was not run separately.
+
+Review of the drawn ring and the loop on its extraction
+-------------------------------------------------------
+
+The drawn ring, its extraction and the loop figures read again on it were gone through with the sign-off run of the put-back (every bench at the three corners, kg_ring extracted with capacitance only) and the design notes of the same work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DL-1
+     - The drawn nodes carry 71 to 75 fF against the 7 fF estimate, so the ring runs at 0.68 of its bare schematic and 800 MHz needs band 14 of 15 at ss_1v71_m40C (band 15 gives 834 MHz at the preset voltage). A slower layout or a lower supply would leave the top band short.
+     - moderate
+     - Not yet made. Moving the native pass devices into a strip of their own shortens the rows by about a third, and halving the node wiring gave 1171 instead of 999 MHz in a ring run at ss_1v71_m40C.
+     - vco bench band_800 and f_band15_preset_mhz at the three corners, ring bench ring.fmax_mhz (sign-off run).
+   * - DL-2
+     - At the ring enable the band slices' control lines are charged from vcn and vcp. Vcn dipped by about 40 mV and vcp needed 60 ns to settle at ss_1v71_m40C, so the loop bench's transistor run did not start in lock and the model's ring runs read an unsettled ring.
+     - serious
+     - kg_vcp has three units of each device, the loop bench releases the divider 120 ns after the ring enable and starts its transistor run higher by the charge that C1 gives the lines, and ring runs are read from 14 ns. In the product the preset holds vcn for eight reference cycles while the ring starts.
+     - Loop bench locked and agree_pct, model bench (sign-off run).
+   * - DL-3
+     - The model bench gates loop_bandwidth and phase_margin with a pump that passes its dc current during each pulse. kg_cp passes 17 to 21 uA a second of pulse width and a fixed charge given up over 10 to 20 ns, so the loop with the measured pump is about 30 % slower.
+     - moderate
+     - None yet. With the measured pump the extracted loop still gives 1.80, 1.85 and 1.51 MHz and 64.7, 67.3 and 57.9 deg, so the rows hold, with no margin left at ff_1v89_105C. Raising Icp·R by about a third would centre the bandwidth.
+     - Model bench bw_pump_mhz and pm_pump_deg, printed beside the gated figures (sign-off run).
+   * - DL-4
+     - The drawn ring's wiring adds about 1.5 mW at 800 MHz (kg_vco 4.56 against 2.92 mW at tt_1v80_27C).
+     - minor
+     - None. The loop's power stays under the limit.
+     - Loop bench power_mw, vco bench power_800_mw (sign-off run).
+
+The layout fault (every pass pmos gate of a slice drawn onto its Vcn line) is caught by LVS of kagelo_ring, and Magic DRC stays clean on it.

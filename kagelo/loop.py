@@ -104,17 +104,27 @@ def average_power(time, supply_current, vdd, start, stop):
     return power
 
 
-def samples_before(time, signal, ref_edges, lead):
-    """A waveform read `lead` seconds before each reference edge."""
+def samples_before(time, signal, ref_edges, lead, span=0.0):
+    """A waveform read `lead` seconds before each reference edge, or its mean over the `span`
+    seconds that end there."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     ref_edges = _edges(ref_edges, "reference", 1)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
         raise MeasureError("time and signal must be equal arrays")
+    if span < 0:
+        raise MeasureError("the span must not be negative")
     points = ref_edges - lead
-    if points[0] < time[0] or points[-1] > time[-1]:
+    if points[0] - span < time[0] or points[-1] > time[-1]:
         raise MeasureError("a sample falls outside the waveform")
-    return np.interp(points, time, signal)
+    if span == 0:
+        return np.interp(points, time, signal)
+    means = []
+    for point in points:
+        inside = (time > point - span) & (time < point)
+        grid = np.concatenate(([point - span], time[inside], [point]))
+        means.append(np.trapezoid(np.interp(grid, time, signal), grid) / span)
+    return np.array(means)
 
 
 def agreement_pct(reference, model):

@@ -45,6 +45,8 @@ class ModelParams:
     window_s: float
     div_start: float = 8.0
     source: dict = field(default_factory=dict)
+    # PumpShape of each side, or None for a pump whose current follows its pulse exactly
+    pump_shape: dict = None
 
     @classmethod
     def typical(cls):
@@ -117,6 +119,11 @@ class ModelParams:
             raise ModelError("t_pfd is shorter than the detector model's fixed delays")
         if self.t_reset < 3 * BRIDGE:
             raise ModelError("t_reset is shorter than the detector model's fixed delays")
+        if self.pump_shape is not None:
+            if set(self.pump_shape) != {"up", "dn"}:
+                raise ModelError("pump_shape needs exactly the sides up and dn")
+            for side in self.pump_shape.values():
+                side.check()
         return self
 
     def frequency(self, band, vcn):
@@ -136,6 +143,58 @@ class ModelParams:
 
     def with_values(self, **changes):
         return replace(self, **changes)
+
+
+@dataclass(frozen=True)
+class PumpShape:
+    """Output current of one side of the pump after a pulse, as the shaped pump model gives it.
+
+    The part that follows the pulse's width is current through a first-order lag (current, fast).
+    Each pulse also passes a fixed charge (charge). The switches' edges pass kick of it through
+    the same lag (negative: drawn from the output), and the cascode's source node gives up the
+    rest slowly, a share through the lag slow1 and the remainder through slow2.
+    """
+    current: float
+    fast: float
+    charge: float
+    kick: float
+    share: float
+    slow1: float
+    slow2: float
+
+    def check(self):
+        values = (self.current, self.fast, self.charge, self.kick, self.share, self.slow1, self.slow2)
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+            raise ModelError("every pump shape value must be a finite number")
+        if not (self.current > 0 and self.fast > 0 and self.slow1 > 0 and self.slow2 > 0):
+            raise ModelError("the pump shape needs a positive current and positive lags")
+        if not 0 <= self.share <= 1:
+            raise ModelError("the pump shape's share must lie between 0 and 1")
+        return self
+
+    def output(self, time, starts, widths):
+        """Output current at each time for pulses from starts (at half the supply) of the given widths."""
+        time = np.asarray(time, dtype=float)
+        current = np.zeros_like(time)
+        for start, width in zip(starts, widths):
+            since = time - start
+            inside = (since >= 0) & (since < width)
+            after = since >= width
+            current[inside] += self.current * (1 - np.exp(-since[inside] / self.fast))
+            current[after] += (self.current * (1 - np.exp(-width / self.fast))
+                               * np.exp(-(since[after] - width) / self.fast))
+            later = since >= 0
+            current[later] += self.kick / self.fast * np.exp(-since[later] / self.fast)
+            current[later] += (self.charge - self.kick) * (
+                self.share / self.slow1 * np.exp(-since[later] / self.slow1)
+                + (1 - self.share) / self.slow2 * np.exp(-since[later] / self.slow2))
+        return current
+
+    def lock_error(self, other, reset):
+        """Phase error (positive: divided edge late) at which this up side and the other, dn,
+        pass equal charge in each cycle, with pulses of width reset plus the error on the leading side."""
+        balance = other.charge - self.charge + (other.current - self.current) * reset
+        return balance / self.current if balance >= 0 else balance / other.current
 
 
 def _number(value):
@@ -174,7 +233,12 @@ def model_lines(params):
         "kgm_edge": EDGE,
         "kgm_div_delay": max(params.t_div - 3 * BRIDGE - EDGE / 2, BRIDGE),
         "kgm_div_count": 1,
+        "kgm_shape": 0 if params.pump_shape is None else 1,
     }
+    for side in ("up", "dn"):
+        shape = params.pump_shape[side] if params.pump_shape else PumpShape(1e-6, 1e-9, 0.0, 0.0, 0.5, 1e-9, 1e-9)
+        values.update({f"kgm_{name}_{side}": getattr(shape, name)
+                       for name in ("current", "fast", "charge", "kick", "share", "slow1", "slow2")})
     lines = [f".param {name}={_number(value)}" for name, value in values.items()]
 
     grid = list(params.grid_v)
@@ -202,7 +266,8 @@ def osdi_lines():
 
 BENCHES = ROOT / "benches"
 RING_STEP = 25e-12
-RING_SETTLE = 4e-9
+# the drawn ring's vcp line settles about 12 ns after the enable at ss_1v71_m40C (band 4, 0.806 V)
+RING_SETTLE = 14e-9
 RING_PERIODS = 4
 RING_SLOWEST = 500e6
 
@@ -318,7 +383,7 @@ def pole_frequency(frequency, gain):
 
 
 def preset_resistance(r, thevenin):
-    """Preset switch resistance p, the same to C1 and to vcn, from the resistance seen at vcn: p || (r + p)."""
+    """Preset resistance p of the model, which puts p on C1 and on vcn, from the resistance seen at C1: p || (r + p)."""
     if not (r > 0 and thevenin > 0):
         raise ModelError("preset resistance needs positive r and thevenin")
     b = r - 2 * thevenin
@@ -340,8 +405,106 @@ def stopped_vco(text):
     return f".subckt kg_vco_stopped{match.group(1)} ring_run{body}.ends kg_vco_stopped\n"
 
 
-def measure_filter(header, folder, vdd, vlock, band, vco=ROOT / "spice" / "kg_vco.spice"):
-    """Pump currents at vlock, R, C1, C2 (with every load on vcn), generator pole and preset divider."""
+PUMP_PERIOD = 20e-9
+PUMP_START = 2e-9
+PUMP_CYCLES = 4
+PUMP_WIDTHS = (150e-12, 300e-12)
+PUMP_STEP = 10e-12
+# the charge is counted from just before the last cycle's pulse and fitted from 1 ns after its
+# start, because the switches' edges draw about 2 fC from the output within the first 0.5 ns and
+# give it back later, which the model passes as one kick
+PUMP_COUNT = -0.2e-9
+PUMP_FIT = (1e-9, 19.7e-9)
+PUMP_FIT_LIMIT = 0.05
+
+
+def pump_lines(vdd, vlock):
+    """One kg_cp for each side and width, each with its own kg_bias and its output held at vlock."""
+    lines, currents = [], []
+    for side in ("up", "dn"):
+        for index, width in enumerate(PUMP_WIDTHS):
+            name = f"{side}{index}"
+            pulse = (f"{PUMP_START - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {width - EDGE:.4e} {PUMP_PERIOD:.4e}")
+            switches = f"s{name} sb{name} off on" if side == "up" else f"off on s{name} sb{name}"
+            lines += [f"xbias{name} vdd vss on vbp{name} vbn{name} vbpc{name} vbnc{name} kg_bias",
+                      f"vs{name} s{name} 0 pulse(0 {vdd} {pulse})",
+                      f"vsb{name} sb{name} 0 pulse({vdd} 0 {pulse})",
+                      f"xcp{name} vdd vss on {switches} vbp{name} vbn{name} vbpc{name} vbnc{name} out{name} kg_cp",
+                      f"vhold{name} out{name} 0 {vlock:.5f}"]
+            currents.append(f"i(vhold{name})")
+    return lines, currents
+
+
+def fit_pump_shape(time, currents, starts):
+    """PumpShape that gives the measured output currents, one array for each width of PUMP_WIDTHS,
+    fitted on the charge passed since the start of the last cycle."""
+    time = np.asarray(time, dtype=float)
+    last = starts[-1]
+    grid = last + np.linspace(PUMP_COUNT, PUMP_FIT[1], 800)
+    fitted = grid >= last + PUMP_FIT[0]
+
+    def passed(values):
+        return np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))])
+
+    measured = [passed(np.interp(grid, time, current)) for current in currents]
+    scale = max(np.max(np.abs(charge)) for charge in measured)
+    if not scale > 0:
+        raise ModelError("the pump passed no charge")
+
+    def shape(x):
+        return PumpShape(x[0] * 1e-6, x[1] * 1e-9, x[2] * 1e-15, x[3] * 1e-15, x[4], x[5] * 1e-9, x[6] * 1e-9)
+
+    def residual(x):
+        pump = shape(x)
+        errors = [(passed(pump.output(grid, starts, [width] * len(starts))) - charge)[fitted]
+                  for width, charge in zip(PUMP_WIDTHS, measured)]
+        return np.concatenate(errors) / scale
+
+    slope = (measured[1][-1] - measured[0][-1]) / (PUMP_WIDTHS[1] - PUMP_WIDTHS[0])
+    offset = measured[0][-1] - slope * PUMP_WIDTHS[0]
+    start = [max(slope * 1e6, 1.0), 0.5, offset * 1e15, 0.0, 0.5, 1.0, 8.0]
+    fit = least_squares(residual, start, bounds=([0.1, 0.005, -50, -10, 0, 0.05, 1], [200, 5, 50, 10, 1, 10, 100]))
+    miss = float(np.max(np.abs(residual(fit.x))))
+    if miss > PUMP_FIT_LIMIT:
+        raise ModelError(f"the pump shape misses the measured charge by {miss:.1%} of its largest value")
+    return shape(fit.x).check(), miss
+
+
+def measure_pump(header, folder, vdd, vlock):
+    """PumpShape of each side of kg_cp at vlock, from pulses of each width in PUMP_WIDTHS, and the
+    largest miss of each fit as a share of the charge."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, currents = pump_lines(vdd, vlock)
+    stop = PUMP_START + PUMP_CYCLES * PUMP_PERIOD - 0.1e-9
+    text = _deck("model_pump.sp", {"header": list(header), "pumps": lines, "currents": " ".join(currents),
+                                   "stop": f"{stop:.4e}", "step": f"{PUMP_STEP:.4e}"})
+    _run(text, "pump", folder)
+    names = [f"{side}{index}" for side in ("up", "dn") for index in range(len(PUMP_WIDTHS))]
+    wave = _wave(folder, "pump.txt", names)
+    starts = PUMP_START + PUMP_PERIOD * np.arange(PUMP_CYCLES)
+    shapes, misses = {}, {}
+    for side, sign in (("up", 1.0), ("dn", -1.0)):
+        measured = [sign * wave[f"{side}{index}"] for index in range(len(PUMP_WIDTHS))]
+        try:
+            shapes[side], misses[side] = fit_pump_shape(wave["time"], measured, starts)
+        except ModelError as error:
+            raise ModelError(f"pump {side} side: {error}") from error
+    return shapes, misses
+
+
+PRESET_INPUT_TOLERANCE = 1e-3
+PRESET_TOLERANCE = 2e-3
+TEST_CURRENT = 10e-6
+
+
+def measure_filter(header, folder, vdd, vlock, band, vco=ROOT / "spice" / "kg_vco.spice", preset=None):
+    """Pump currents at vlock, R, C1, C2 (with every load on vcn), generator pole and preset divider.
+
+    The model's preset resistance comes from the resistance seen at C1, because kg_lf presets C1
+    through its large switch and vcn through a small one, and C1's path sets the settling. When
+    preset is given (kg_lf's preset voltage alone), the filter run must read the same voltage.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stopped = folder / "kg_vco_stopped.spice"
@@ -350,11 +513,18 @@ def measure_filter(header, folder, vdd, vlock, band, vco=ROOT / "spice" / "kg_vc
                                      "bands": _bits(band, vdd), "vdd": vdd})
     log = _run(text, "filter", folder)
     found = spice.values(log)
-    missing = [name for name in ("pump_up", "pump_dn", "hold_vcn", "preset_vcn", "preset_load") if name not in found]
+    names = ("pump_up", "pump_dn", "hold_vcn", "preset_in", "preset_vcn", "preset_c1", "preset_load",
+             "preset_c1_load")
+    missing = [name for name in names if name not in found]
     if missing:
         raise ModelError(f"filter run printed no {missing}")
     if abs(found["hold_vcn"] - vlock) > 0.01:
         raise ModelError(f"vcn sat at {found['hold_vcn']:.3f} V in the filter run, not at {vlock:.3f} V")
+    if abs(found["preset_in"] - vdd) > PRESET_INPUT_TOLERANCE:
+        raise ModelError(f"the preset input read {found['preset_in']:.3f} V in the filter run, not {vdd:.3f} V")
+    if preset is not None and abs(found["preset_vcn"] - preset) > PRESET_TOLERANCE:
+        raise ModelError(f"the filter run read the preset at {found['preset_vcn']:.4f} V, "
+                         f"kg_lf alone at {preset:.4f} V")
     data = np.loadtxt(Path(folder) / "filter.txt", ndmin=2)
     if data.shape[1] != 5 or data.shape[0] < 20:
         raise ModelError(f"filter.txt: expected 5 columns of ac data, got {data.shape}")
@@ -363,7 +533,8 @@ def measure_filter(header, folder, vdd, vlock, band, vco=ROOT / "spice" / "kg_vc
     vcp = data[:, 3] + 1j * data[:, 4]
     loop = (frequency >= 1e4) & (frequency <= 1e9)
     r, c1, c2 = fit_filter(frequency[loop], 1 / vcn[loop])
-    thevenin = (found["preset_load"] - found["preset_vcn"]) / 10e-6
+    at_vcn = (found["preset_load"] - found["preset_vcn"]) / TEST_CURRENT
+    at_c1 = (found["preset_c1_load"] - found["preset_c1"]) / TEST_CURRENT
     return {
         "icp_up": found["pump_up"],
         "icp_dn": found["pump_dn"],
@@ -372,7 +543,9 @@ def measure_filter(header, folder, vdd, vlock, band, vco=ROOT / "spice" / "kg_vc
         "c2": c2,
         "pole_hz": pole_frequency(frequency, vcp / vcn),
         "preset_v": found["preset_vcn"],
-        "preset_ohms": preset_resistance(r, thevenin),
+        "preset_ohms": preset_resistance(r, at_c1),
+        "preset_c1_ohms": at_c1,
+        "preset_vcn_ohms": at_vcn,
     }
 
 
@@ -570,7 +743,7 @@ def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "
 
     grid = sorted(curve)
     row = [curve[v] for v in grid]
-    blocks = measure_filter(header, folder / "filter", vdd, vlock, band, vco)
+    blocks = measure_filter(header, folder / "filter", vdd, vlock, band, vco, preset)
     detector = measure_detector(header, folder / "pfd", vdd)
     divider = measure_divider(header, folder / "div", vdd)
     params = ModelParams(
@@ -582,6 +755,7 @@ def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "
         source={"bands": [band], "t_bias": "typical"},
     ).check()
     info = {"band": band, "vlock": vlock, "preset": preset, "seen": seen, "kvco": params.kvco(band, vlock),
+            "preset_c1_ohms": blocks["preset_c1_ohms"], "preset_vcn_ohms": blocks["preset_vcn_ohms"],
             **detector, **divider}
     return params, info
 

@@ -72,13 +72,15 @@ def next_offset(points, slope_guess, spacing=0.0):
     return x1 - y1 / slope
 
 
-def search(evaluate, starts, slope_guess, tolerance, rounds):
+def search(evaluate, starts, slope_guess, tolerance, rounds, spacing=None):
     """Zero-drift offset for several operating points at once.
 
     evaluate takes a list of offsets, one per point, and returns their drifts (one simulation
     session a round). The search stops when no estimate moves by more than `tolerance`, and fails
-    after `rounds` rounds.
+    after `rounds` rounds. Two points closer than `spacing` (default `tolerance`) take the guessed
+    slope instead of their secant.
     """
+    spacing = tolerance if spacing is None else spacing
     history = [[] for _ in starts]
     offsets = list(starts)
     for _ in range(rounds):
@@ -87,7 +89,7 @@ def search(evaluate, starts, slope_guess, tolerance, rounds):
             raise MeasureError("evaluate returned the wrong number of drifts")
         for points, offset, drift in zip(history, offsets, drifts):
             points.append((offset, drift))
-        estimates = [next_offset(points, slope_guess, tolerance) for points in history]
+        estimates = [next_offset(points, slope_guess, spacing) for points in history]
         if all(len(p) > 1 and abs(e - p[-1][0]) < tolerance for p, e in zip(history, estimates)):
             return estimates, history
         offsets = estimates

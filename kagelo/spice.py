@@ -1,6 +1,8 @@
 import os
 import re
+import resource
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -76,6 +78,22 @@ def run(deck_text, name, folder=None, timeout_steps=None):
     if result.returncode != 0 or bad:
         raise SimulationError(f"{deck}: exit {result.returncode}: " + "; ".join(bad[:5]))
     return text
+
+
+def children_cpu():
+    """CPU seconds, user and system, of the finished child processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@contextmanager
+def cpu_into(seconds, part):
+    """Add the CPU time of the child processes that end inside the block to seconds[part]."""
+    before = children_cpu()
+    try:
+        yield
+    finally:
+        seconds[part] = seconds.get(part, 0.0) + children_cpu() - before
 
 
 def values(log_text):

@@ -9,6 +9,10 @@ xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin kg_pfd_model
 ncplf vdd vss pump_on up dn vcn cap preset pumpfilter
 .model pumpfilter kg_cplf_va icp_up={kgm_icp_up} icp_dn={kgm_icp_dn} r={kgm_r} c1={kgm_c1} c2={kgm_c2}
 + preset_v={kgm_preset_v} preset_ohms={kgm_preset_ohms}
++ shape={kgm_shape} current_up={kgm_current_up} current_dn={kgm_current_dn} fast_up_s={kgm_fast_up}
++ fast_dn_s={kgm_fast_dn} charge_up={kgm_charge_up} charge_dn={kgm_charge_dn} kick_up={kgm_kick_up}
++ kick_dn={kgm_kick_dn} share_up={kgm_share_up} share_dn={kgm_share_dn} slow1_up_s={kgm_slow1_up}
++ slow1_dn_s={kgm_slow1_dn} slow2_up_s={kgm_slow2_up} slow2_dn_s={kgm_slow2_dn}
 
 * the divider is the oscillator's own phase over n, so without clock=1 the time step follows
 * the reference and clk_out stays low
@@ -36,11 +40,16 @@ nosc vdd vss vcn ring_en band0 band1 band2 band3 vss vss vss vss vss vss clk_out
 rdiv clk_out div_in 10
 .ends
 
-* pump with kg_cp's ports, then kg_lf's preset; pump=0 or filter=0 leaves that half to a transistor block
+* pump with kg_cp's ports, then kg_lf's preset; pump=0 or filter=0 leaves that half to a transistor block;
+* kgm_shape=1 gives the pump the measured lags of kagelo.model.PumpShape
 .subckt kg_cplf_model vdd vss en up upb dn dnb vbp vbn vbpc vbnc vcn preset pump=1 filter=1
 ncplf vdd vss en up dn vcn cap preset pumpfilter
 .model pumpfilter kg_cplf_va icp_up={kgm_icp_up} icp_dn={kgm_icp_dn} r={kgm_r} c1={kgm_c1} c2={kgm_c2}
 + preset_v={kgm_preset_v} preset_ohms={kgm_preset_ohms} pump={pump} filter={filter}
++ shape={kgm_shape} current_up={kgm_current_up} current_dn={kgm_current_dn} fast_up_s={kgm_fast_up}
++ fast_dn_s={kgm_fast_dn} charge_up={kgm_charge_up} charge_dn={kgm_charge_dn} kick_up={kgm_kick_up}
++ kick_dn={kgm_kick_dn} share_up={kgm_share_up} share_dn={kgm_share_dn} slow1_up_s={kgm_slow1_up}
++ slow1_dn_s={kgm_slow1_dn} slow2_up_s={kgm_slow2_up} slow2_dn_s={kgm_slow2_dn}
 .ends
 
 * three-state detector; the divided input passes a twin of the reference gate with its enable high

@@ -1,9 +1,11 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kagelo import loop
+from kagelo import loop, spice
 from kagelo.measure import MeasureError
 
 PERIOD = 1.25e-9
@@ -128,6 +130,17 @@ def test_samples_before_edges():
         loop.samples_before(time, ramp[:-1], ref, 200e-12)
 
 
+def test_samples_over_a_span_cancel_the_ripple():
+    # 1 mV of ring ripple at 800 MHz on a slow ramp, read over one ring period
+    time = np.linspace(0, 100e-9, 40001)
+    wave = 0.5 + 1e6 * time + 1e-3 * np.sin(2 * np.pi * 800e6 * time + 0.3)
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    means = loop.samples_before(time, wave, ref, 200e-12, span=1.25e-9)
+    assert np.allclose(means, 0.5 + 1e6 * (ref - 200e-12 - 0.625e-9), atol=2e-6)
+    with pytest.raises(MeasureError):
+        loop.samples_before(time, wave, np.array([1e-9, 20e-9]), 200e-12, span=1.25e-9)
+
+
 def test_agreement_known_answer():
     transistor = np.array([0.80, 0.801, 0.803, 0.804, 0.804])
     # largest difference 0.4 mV against a 4 mV excursion, placed last and then first
@@ -231,10 +244,21 @@ def read_agreement():
     return {key: np.array(rows) for key, rows in blocks.items()}
 
 
-def test_agreement_ignores_the_ring_start():
+@pytest.mark.parametrize("transistor, model", [(1, 3), (2, 4)], ids=["phase error", "vcn"])
+def test_agreement_ignores_the_ring_start(transistor, model):
     # the same bench with the ring started half a ring period later
     runs = read_agreement()
-    planned = loop.agreement_pct(runs["planned"][:, 2], runs["planned"][:, 4])
-    shifted = loop.agreement_pct(runs["shifted"][:, 2], runs["shifted"][:, 4])
+    planned = loop.agreement_pct(runs["planned"][:, transistor], runs["planned"][:, model])
+    shifted = loop.agreement_pct(runs["shifted"][:, transistor], runs["shifted"][:, model])
     assert abs(planned - shifted) <= 5.0
     assert runs["planned"].shape == runs["shifted"].shape == (11, 5)
+
+
+def test_cpu_into_adds_child_time():
+    seconds = {"ring": 1.0}
+    with spice.cpu_into(seconds, "ring"):
+        subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    with spice.cpu_into(seconds, "model"):
+        pass
+    assert seconds["ring"] > 1.0
+    assert seconds["model"] == pytest.approx(0.0, abs=1e-3)

@@ -165,14 +165,15 @@ def test_model_lines_carry_the_values():
 # measurement functions on signals with known answers
 
 def test_ring_frequency_and_unsettled_ring():
-    time = np.linspace(0, 14e-9, 14001)
+    time = np.linspace(0, model.RING_SETTLE + 10e-9, 24001)
     clock = 0.9 + 0.9 * np.sin(2 * np.pi * 812.5e6 * time)
     assert model.ring_frequency(time, clock, 0.9) == pytest.approx(812.5e6, rel=1e-4)
     chirp = 0.9 + 0.9 * np.sin(2 * np.pi * (600e6 * time + 2e16 * time ** 2))
     with pytest.raises(model.ModelError):
         model.ring_frequency(time, chirp, 0.9)
     with pytest.raises(model.ModelError):
-        model.ring_frequency(time[:4000], clock[:4000], 0.9)
+        short = time < model.RING_SETTLE + 2e-9
+        model.ring_frequency(time[short], clock[short], 0.9)
 
 
 @pytest.mark.parametrize("low, high, pick", [(790e6, 815e6, 5), (785e6, 803e6, 6)])
@@ -416,3 +417,91 @@ def test_detector_figures_refuse_a_stuck_lockwin():
         model.detector_figures(detector_wave(stuck=True), 1.8)
     with pytest.raises(model.ModelError):
         model.detector_figures(detector_wave(stuck=False), 1.8)
+
+
+def fake_filter_run(monkeypatch, preset_in=1.8, preset_vcn=0.85, r=16e3, c1=23e-12, c2=0.68e-12,
+                    at_c1=470.0, at_vcn=3.0e3):
+    """measure_filter's ngspice run replaced by a log and an ac record of a known filter."""
+    frequency = np.logspace(3, 10, 71)
+    vcn = 1 / admittance(frequency, r, c1, c2)
+    vcp = vcn / (1 + 1j * frequency / 1.2e9)
+
+    def run(text, name, folder):
+        record = np.column_stack([frequency, vcn.real, vcn.imag, vcp.real, vcp.imag])
+        np.savetxt(Path(folder) / "filter.txt", record)
+        found = {"pump_up": 25e-6, "pump_dn": 25.5e-6, "hold_vcn": 0.78, "preset_in": preset_in,
+                 "preset_vcn": preset_vcn, "preset_c1": preset_vcn, "preset_load": preset_vcn + 10e-6 * at_vcn,
+                 "preset_c1_load": preset_vcn + 10e-6 * at_c1}
+        return "\n".join(f"{key} = {value:.10e}" for key, value in found.items())
+
+    monkeypatch.setattr(model, "_run", run)
+
+
+def test_filter_preset_resistance_is_read_at_c1(tmp_path, monkeypatch):
+    fake_filter_run(monkeypatch)
+    (tmp_path / "kg_vco.spice").write_text(OSCILLATOR)
+    blocks = model.measure_filter(["* header"], tmp_path, 1.8, 0.78, 4, tmp_path / "kg_vco.spice", 0.85)
+    assert blocks["r"] == pytest.approx(16e3, rel=1e-3)
+    assert blocks["preset_c1_ohms"] == pytest.approx(470.0, rel=1e-6)
+    assert blocks["preset_vcn_ohms"] == pytest.approx(3.0e3, rel=1e-6)
+    p = blocks["preset_ohms"]
+    assert p * (blocks["r"] + p) / (blocks["r"] + 2 * p) == pytest.approx(470.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [{"preset_in": 0.0}, {"preset_vcn": 0.776}])
+def test_filter_run_without_the_preset_fails(tmp_path, monkeypatch, change):
+    fake_filter_run(monkeypatch, **change)
+    (tmp_path / "kg_vco.spice").write_text(OSCILLATOR)
+    with pytest.raises(model.ModelError):
+        model.measure_filter(["* header"], tmp_path, 1.8, 0.78, 4, tmp_path / "kg_vco.spice", 0.85)
+
+
+def pulse_train_currents(shape, time):
+    starts = model.PUMP_START + model.PUMP_PERIOD * np.arange(model.PUMP_CYCLES)
+    return starts, [shape.output(time, starts, [width] * len(starts)) for width in model.PUMP_WIDTHS]
+
+
+def test_pump_shape_fit_recovers_the_charge():
+    known = model.PumpShape(20e-6, 0.8e-9, 4e-15, -1e-15, 0.6, 2e-9, 12e-9).check()
+    time = np.arange(0, model.PUMP_START + model.PUMP_CYCLES * model.PUMP_PERIOD, 10e-12)
+    starts, currents = pulse_train_currents(known, time)
+    fitted, miss = model.fit_pump_shape(time, currents, starts)
+    assert miss < 0.01
+    for width, current in zip(model.PUMP_WIDTHS, currents):
+        late = time > starts[-1] + 1e-9
+        again = fitted.output(time, starts, [width] * len(starts))
+        assert np.max(np.abs(again[late] - current[late])) < 0.02 * np.max(current[late])
+    # equal sides balance at zero error, and a larger up charge wants the divided edge early
+    assert known.lock_error(known, 180e-12) == pytest.approx(0.0)
+    stronger = model.PumpShape(20e-6, 0.8e-9, 5e-15, -1e-15, 0.6, 2e-9, 12e-9)
+    assert stronger.lock_error(known, 180e-12) == pytest.approx(-50e-12)
+
+
+def test_pump_shape_fit_refuses_a_pump_it_cannot_follow():
+    time = np.arange(0, model.PUMP_START + model.PUMP_CYCLES * model.PUMP_PERIOD, 10e-12)
+    starts = model.PUMP_START + model.PUMP_PERIOD * np.arange(model.PUMP_CYCLES)
+    # a current that grows through each cycle, which no lag gives
+    ramp = 1e-6 * ((time - model.PUMP_START) % model.PUMP_PERIOD) / model.PUMP_PERIOD
+    with pytest.raises(model.ModelError):
+        model.fit_pump_shape(time, [ramp, 2 * ramp], starts)
+
+
+def test_shaped_pump_model_passes_the_described_charge(tmp_path):
+    up = model.PumpShape(20e-6, 0.8e-9, 4e-15, -1e-15, 0.6, 2e-9, 12e-9)
+    dn = model.PumpShape(17e-6, 0.5e-9, 3.5e-15, -1e-15, 0.6, 2.5e-9, 15e-9)
+    params = model.ModelParams.typical().with_values(pump_shape={"up": up, "dn": dn}).check()
+    width, period, start = 200e-12, 20e-9, 2e-9
+    text = spice.fill(CASES / "model_pump_shape.sp", {
+        "model": model.model_lines(params), "osdi": model.osdi_lines(), "vdd": params.vdd,
+        "start": f"{start - model.EDGE / 2:.4e}", "edge": f"{model.EDGE:.4e}", "high": f"{width - model.EDGE:.4e}",
+        "period": f"{period:.4e}", "stop": f"{start + 3 * period:.4e}"})
+    spice.run(text, "shaped", tmp_path)
+    wave = spice.read_wrdata(tmp_path / "shaped.txt", ["current"])
+    time, sourced = wave["time"], wave["current"]
+    starts = start + period * np.arange(3)
+    expected = up.output(time, starts, [width] * 3)
+    late = time > starts[-1] + 1e-9
+    assert np.max(np.abs(sourced[late] - expected[late])) < 0.05 * np.max(expected[late])
+    last = time > starts[-1] - 0.1e-9
+    charge = np.trapezoid(sourced[last], time[last])
+    assert charge == pytest.approx(np.trapezoid(expected[last], time[last]), rel=0.05)

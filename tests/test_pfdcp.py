@@ -116,3 +116,16 @@ def test_next_offset_close_points_take_the_guessed_slope():
     assert next_offset(points, 1e6, 1e-12) == pytest.approx(10.002e-12 - 2e-7 / 1e6)
     with pytest.raises(MeasureError):
         next_offset([(0.0, 1e-6), (10e-12, -1e-6)], 1e6, 1e-12)
+
+
+def test_search_near_zero_ignores_a_scattered_secant():
+    # started 8 ps from the zero, 6 uV of scatter in the first round flattens the secant of two points 4 ps apart
+    def evaluate_with(scatter):
+        values = iter(scatter)
+        return lambda offsets: [pump(x) + next(values) for x in offsets]
+
+    estimates, _ = search(evaluate_with([6e-6, 0.0, 0.0]), [-45e-12], 40e-6 / 23.66e-12, 3e-12, 3,
+                          spacing=10e-12)
+    assert estimates[0] == pytest.approx(-37e-12, abs=1e-12)
+    with pytest.raises(MeasureError):
+        search(evaluate_with([6e-6, 0.0, 0.0]), [-45e-12], 40e-6 / 23.66e-12, 3e-12, 3)

@@ -214,3 +214,19 @@ def test_time_constant_needs_a_step():
     time, value = settling(tau=10e-9)
     with pytest.raises(MeasureError):
         wake.time_constant(time, value, 20e-9, 320e-9, 10e-3)
+
+
+def wake_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("wake_bench", Path(__file__).parents[1] / "benches" / "wake.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_search_band_near_tie():
+    bench = wake_bench()
+    seen = {13: 779.3e6, 14: 817.8e6, 12: 746.5e6}
+    assert bench.near_tie(seen, 13, 14)
+    assert not bench.near_tie(seen, 12, 14)
+    assert not bench.near_tie(seen, 11, 14)

@@ -1,0 +1,31 @@
+* noise budget, kg_vco at the lock voltage with charge kicks on one stage node
+@header@
+.include @vco@
+vsupply vdd 0 {vdd}
+vground vss 0 0
+venable enable 0 pwl(0 0 1n 0 1.1n {vdd})
+renable enable ring_en 1k
+vcontrol control 0 @vcn@
+rcontrol control vcn 1k
+cfilter vcn vss 0.66p
+@bands@
+xvco vdd vss vcn vdd ring_en band0 band1 band2 band3 clk_out div_in kg_vco
+cout clk_out vss 100f
+* the first divider cell loads the buffer
+xdivider vdd vss div_in vss vss vss fout modout vss kg_div23
+cdivider fout vss 5f
+
+* kicks into the stage node, a few fC each
+@kicks@
+
+.control
+set num_threads=1
+set wr_singlescale
+option klu
+option reltol=1e-4
+* the band sections' inner nodes float in standby, which stalls the operating point
+option rshunt=1e12
+tran @step@ @stop@ 0 @step@
+wrdata @name@.txt @nodes@
+.endc
+.end

@@ -1,0 +1,176 @@
+from pathlib import Path
+
+import control
+import numpy as np
+import pytest
+
+from kagelo import noise
+from kagelo.loopgain import TIME, LoopError
+
+CASES = "tests/cases"
+PLAN = dict(icp=40e-6, r=16e3, c1=23e-12, c2=0.66e-12, kvco=250e6)
+
+
+def first_order(crossover):
+    s = control.tf("s") / TIME
+    return {"ring": control.feedback(control.tf(1, 1), 2 * np.pi * crossover / s)}
+
+
+def ring_jitter(crossover):
+    frequency = np.logspace(4, np.log10(25e6), 4000)
+    outputs = noise.output_noise(frequency, first_order(crossover), {"ring": 1e-2 / frequency ** 2})
+    return noise.integrated_jitter(frequency, outputs["ring"], 800e6)
+
+
+def test_white_ring_noise_through_a_first_order_loop():
+    # S_phi = A/f^2 with A = 1e-2 rad^2 Hz, high-passed by |f/(f + j fc)|^2 with fc = 1 MHz, gives
+    # A/(f^2 + fc^2); from 10 kHz to 25 MHz that integrates to (A/fc)(atan 25 - atan 0.01)
+    # = 1e-8 (1.530818 - 0.010000) = 1.520818e-8 rad^2, so 1.233214e-4 rad rms and
+    # 1.233214e-4 / (2 pi 800 MHz) = 24.534 fs
+    assert ring_jitter(1e6) == pytest.approx(24.534e-15, rel=0.01)
+
+
+def test_doubled_loop_gain_moves_the_answer():
+    # fc = 2 MHz gives (A/fc)(atan 12.5 - atan 0.005) = 5e-9 (1.490966 - 0.005000), so 17.35 fs
+    assert ring_jitter(2e6) == pytest.approx(17.35e-15, rel=0.01)
+    assert ring_jitter(2e6) < 0.75 * ring_jitter(1e6)
+
+
+def test_swapped_sign_is_refused():
+    with pytest.raises(LoopError):
+        noise.transfers(**{**PLAN, "kvco": -250e6})
+    # a positive feedback loop has the same magnitude as the negative one, and must not pass for it
+    s = control.tf("s") / TIME
+    positive = {"ring": control.feedback(control.tf(1, 1), -2 * np.pi * 1e6 / s)}
+    frequency = np.logspace(4, np.log10(25e6), 400)
+    with pytest.raises(noise.NoiseError):
+        noise.output_noise(frequency, positive, {"ring": 1e-2 / frequency ** 2})
+
+
+def test_loop_transfers_have_their_limits():
+    systems = noise.transfers(**PLAN)
+    low, high = 1e3, 200e6
+    assert noise.magnitude_squared(systems["ring"], low) < 1e-4
+    assert noise.magnitude_squared(systems["ring"], high) == pytest.approx(1, rel=0.02)
+    assert noise.magnitude_squared(systems["reference"], low) == pytest.approx(256, rel=0.01)
+    assert noise.magnitude_squared(systems["reference"], high) < 1
+
+
+def test_isf_weighting():
+    grid = np.arange(280) / 280
+    flat = np.full(grid.size, 2e12)
+    points = np.arange(14) / 14
+    white = np.full((1, 14), 1e-23)
+    flicker = np.full((1, 14), 1e-16)
+    stage = noise.ring_coefficients((grid, flat), {"main": (points, white, flicker)})["main"]
+    assert stage == pytest.approx((7 * 4e24 * 1e-23, 7 * 4e24 * 1e-16))
+    shared = noise.ring_coefficients((grid, flat), {"switches": (points, white, flicker)})["switches"]
+    assert shared == pytest.approx((49 * 4e24 * 1e-23, 49 * 4e24 * 1e-16))
+    # a sensitivity with no mean takes up no flicker from a steady source
+    odd = 2e12 * np.sin(2 * np.pi * grid)
+    assert noise.ring_coefficients((grid, odd), {"main": (points, white, flicker)})["main"][1] < 1e-6
+
+
+def test_phase_steps_recover_known_shifts():
+    period = 1.25e-9
+    shifts = np.array([2e-12, -2e-12, 5e-13, -3e-12, 1e-12])
+    kicks = 30e-9 + period * (4 * np.arange(shifts.size) + 0.3)
+    edges = []
+    for offset in np.arange(14) * period / 14:
+        times = 20e-9 + offset + period * np.arange(60)
+        times = times + 1e-6 * (times - 20e-9) ** 2 * 1e-3
+        times = times + np.array([shifts[kicks < t].sum() for t in times])
+        edges.append(times)
+    found, spread = noise.phase_steps(edges, kicks, period, 1.6, 20e-9)
+    assert found == pytest.approx(shifts, abs=1e-15)
+    assert spread < 1e-15
+
+
+def test_phase_steps_need_settled_edges():
+    period = 1.25e-9
+    edges = [20e-9 + period * np.arange(40)]
+    with pytest.raises(noise.NoiseError):
+        noise.phase_steps(edges, np.array([30e-9, 31e-9]), period, 1.6, 20e-9)
+
+
+def raw_text(values):
+    names = list(values)
+    points = len(values["frequency"])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{values[names[0]][point]:.9e}")
+        lines += [f"\t{values[name][point]:.9e}" for name in names[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_device_noise_is_referred_to_the_node(tmp_path):
+    frequency = np.array([1e4, 1e5, 1e6])
+    first, second = np.array([3e-6, 1e-6, 4e-7]), np.array([4e-6, 2e-6, 3e-7])
+    output = np.hypot(first, second)
+    values = {"frequency": frequency, "inoise_spectrum": output / 1e5,
+              "onoise.m.xvco.xring.xa.msky130_fd_pr__nfet_01v8": first,
+              "onoise.m.xvco.xring.xa.msky130_fd_pr__nfet_01v8.1overf": first * 0.5,
+              "onoise.m.xvco.xring.xb.msky130_fd_pr__pfet_01v8": second,
+              "onoise.m.xvco.xring.xb.msky130_fd_pr__pfet_01v8.1overf": second * 0.0,
+              "onoise_spectrum": output}
+    path = tmp_path / "frozen.raw"
+    path.write_text(raw_text(values))
+    devices = noise.device_noise(noise.read_raw(path))
+    entry = devices["m.xvco.xring.xa.msky130_fd_pr__nfet_01v8"]
+    assert entry["total"] == pytest.approx((first / 1e5) ** 2)
+    white, flicker = noise.white_and_flicker(frequency, entry["total"], entry["flicker"], 1e5)
+    assert white == pytest.approx(0.75 * 1e-22)
+    assert flicker == pytest.approx(0.25 * 1e-22 * 1e5)
+
+    # a device missing from the sum is caught
+    del values["onoise.m.xvco.xring.xb.msky130_fd_pr__pfet_01v8"]
+    del values["onoise.m.xvco.xring.xb.msky130_fd_pr__pfet_01v8.1overf"]
+    path.write_text(raw_text(values))
+    with pytest.raises(noise.NoiseError):
+        noise.device_noise(noise.read_raw(path))
+
+
+def test_missing_or_garbled_noise_output_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "frozen_0.raw")
+    garbled = Path(f"{CASES}/noise_garbled.raw")
+    assert garbled.is_file()
+    with pytest.raises(noise.NoiseError, match="expected 3 points"):
+        noise.read_raw(garbled)
+    path = tmp_path / "totals.raw"
+    path.write_text(raw_text({"frequency": np.array([1e4]), "inoise_spectrum": np.array([1e-12]),
+                              "onoise_spectrum": np.array([1e-6])}))
+    with pytest.raises(noise.NoiseError):
+        noise.device_noise(noise.read_raw(path))
+
+
+RING = """
+.subckt kg_ring vdd vss vcn vcp en p0 p1 p2
+xmain p1 p0 rail vss sky130_fd_pr__nfet_01v8 l=0.23 w=0.84
+xaux aux p2 rail vss sky130_fd_pr__nfet_01v8 l=0.23
++ w=0.5
+xpass p1 vcn aux vss sky130_fd_pr__nfet_03v3_nvt l=0.5 w=0.45
+xswitch rail en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4
+xreset p1 enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+c1 p1 vss 7f
+.ends
+"""
+
+
+def test_ring_groups_follow_the_connections():
+    groups = noise.ring_groups(RING, [5, 6, 7])
+    assert groups == {"xmain": "main", "xaux": "auxiliary", "xpass": "pass", "xswitch": "switches",
+                      "xreset": "switches"}
+    with pytest.raises(noise.NoiseError):
+        noise.ring_groups(RING.replace("xpass p1 vcn aux", "xpass rail vcn aux"), [5, 6, 7])
+    with pytest.raises(noise.NoiseError):
+        noise.ring_groups(RING.replace("kg_ring", "kg_other"), [5, 6, 7])
+
+
+def test_jitter_needs_the_whole_band():
+    frequency = np.logspace(5, 7, 50)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(frequency, 1e-12 / frequency ** 2, 800e6)

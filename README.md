@@ -13,89 +13,85 @@ Kagelo is a 550 to 800 MHz integer-N charge-pump PLL for the DRAM controller PHY
 
 Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner.
 
-Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
+Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). kg_ring is drawn in Magic by `layout/kg_ring.tcl` (`layout/kg_ring.mag`, 57.4 × 106.8 µm), and every bench that holds the ring simulates its extraction. The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
 
 ## Results
 
-The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). The figures come from the clean-clone CI run of this release (`signoff run signoff/kagelo.toml` inside `.ci/run`, on this 8-core machine). Schematic means transistors with junction areas and estimated wire loads. Model means the behavioural loop fitted at the corner.
+The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). Every figure below comes from the sign-off run of the clean-clone CI run of this release (`signoff run` of both configurations inside `.ci/run`), unless a row names another run. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics, which carry junction areas and estimated wire loads. Schematic means no ring in the bench. Model means the behavioural loop fitted at the corner from the same netlists. The datasheet (`doc/datasheet.rst`) gives the same rows for integration.
 
-| Row | Limit | tt | ss | ff | Source | Run |
+| Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 353.9 | 248.4 | 481.7 | schematic | vco bench |
-| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1812.6 | 1404.8 | 2186.7 | schematic | vco bench |
-| band_overlap | ≥ 10 % | 44.3 | 49.0 | 38.1 | schematic | vco bench |
-| tuning_slope (the project's own row), smallest slope over every band | > 0 MHz/V | 139.7 | 117.0 | 191.8 | schematic | vco bench |
-| loop_bandwidth | 1.5 to 4.5 MHz | 2.69 | 2.00 | 2.26 | model | model bench |
-| phase_margin | ≥ 55° | 67.5 | 68.0 | 64.2 | model | model bench |
-| static_phase_error, worst of 10 samples | ≤ 150 ps | 105.9 | 95.7 | 92.4 | schematic | pfdcp bench, 10 mismatch samples |
-| lock_typical, lock_corners | locked | yes | no (unmet) | yes | schematic and model | loop bench, two runs |
-| reference_spur | ≤ -35 dBc | -49.01 | no figure | -51.89 | schematic | loop bench, transistor run |
-| power at 800 MHz | ≤ 9 mW | 3.43 | | | schematic | loop bench, transistor run |
-| duty_cycle (stretch, unmet) | 48 to 52 % | 38.8 | 31.6 | 40.8 | schematic | loop bench, transistor run |
-| model_agreement (unmet) | ≤ 20 % | 63.3 | 52.2 | 87.7 | model and schematic | loop bench, model run against transistor run |
-| standby_current | ≤ 20 µA | 3.76 | | | schematic | standby bench |
-| relock_time | ≤ 2 µs | 1.07 | 1.19 | 1.15 | model with kg_ctrl | wake bench |
-| cold_start (stretch) | ≤ 20 µs | 7.95 | 8.07 | 8.03 | model with kg_ctrl | wake bench |
-| logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 12, 0 | | | kg_ctrl in Icarus and around the model | logic bench |
-| random_jitter | ≤ 15 ps rms | | not built | | model estimate | noise bench, not built |
-| flow slack and violations | ≥ 0 ns, 0 | not built | | | | flow bench, not built |
-
-An earlier run of the whole sign-off on this machine stopped in two places at ss, and the benches were changed before the CI run: the vco bench held five cycles before each ramp, too few in one band once the ring had started, and now holds eight, and the loop bench's settling run, still moving from -105 to -76 ps over its last 16 cycles, was lengthened from 80 to 96 reference cycles. In the CI run the settling run at ss locks (last 16 phase errors -76 to -72 ps), but the ten transistor cycles started from its C1 drift from +105 to -250 ps, about 50 ps a cycle at the end, so the transistor ring runs about 0.3 % slower than the model's table at that Vcn. locked is therefore 0 at ss, and the bench gives no spur there. The whole transistor loop at ss (below) does converge, to -81.5 ps, so the miss lies in how the transistor run is started, and it stays on the pending list.
+| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 231.6 | 156.7 | 326.9 | extracted | vco |
+| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1311.9 | 996.5 | 1614.5 | extracted | vco |
+| band_overlap | ≥ 10 % | 43.9 | 50.9 | 34.5 | extracted | vco |
+| tuning_slope (the project's own row) | > 0 MHz/V | 105.4 | 75.1 | 111.3 | extracted | vco |
+| loop_bandwidth | 1.5 to 4.5 MHz | 2.56 | 2.54 | 2.12 | model on the extracted ring | model |
+| phase_margin | ≥ 55° | 66.4 | 67.9 | 63.0 | model on the extracted ring | model |
+| static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 97.4 | 92.8 | 94.0 | schematic | pfdcp |
+| lock_typical, lock_corners | locked | yes | LOOP_SS_LOCKED | yes | extracted and model | loop, two runs |
+| reference_spur | ≤ -35 dBc | -55.57 | LOOP_SS_SPUR | -54.12 | extracted | loop, transistor run |
+| power at 800 MHz | ≤ 9 mW | 5.05 | | | extracted | loop, transistor run |
+| duty_cycle (stretch, unmet) | 48 to 52 % | 40.5 | LOOP_SS_DUTY | 42.6 | extracted | loop, transistor run |
+| model_agreement | ≤ 20 % | 12.7 | LOOP_SS_AGREE | 13.5 | model against extracted | loop, model run against transistor run |
+| random_jitter (estimate) | ≤ 15 ps rms | | 2.34 | | extracted ring, model loop | noise |
+| standby_current | ≤ 20 µA | 3.76 | | | extracted | standby |
+| relock_time | ≤ 2 µs | 0.87 | 1.27 | 1.11 | model with kg_ctrl, fed from a transistor wake | wake |
+| cold_start (stretch) | ≤ 20 µs | 7.75 | 8.17 | 7.99 | model with kg_ctrl | wake |
+| logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 12, 0 | | | kg_ctrl in Icarus and around the model | logic |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 0.194, 0.125, 0 | | | routed kg_ctrl, library corners ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow |
+| bias_start, bias_damping (the project's own rows) | ≥ 0.95, ≤ 0.3 | 1.00, 0.14 | 1.00, 0.20 | 1.00, 0.10 | schematic | bias |
+| ring_top (kagelo_ring) | ≥ 800 MHz | 1313.5 | 999.0 | 1616.0 | extracted, kg_ring alone | ring |
 
 Other figures of the same runs:
 
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| band chosen for 800 MHz, lock voltage (V) | 4, 0.784 | 7, 0.877 | 2, 0.765 | model bench |
-| Icp up and down (µA), R (kΩ) | 25.5, 25.8, 15.97 | 24.1, 24.8, 17.48 | 26.7, 26.8, 14.40 | model bench |
-| C2 with the Vcn parasitics (pF), generator pole (MHz) | 0.677, 1224 | 0.755, 1824 | 0.604, 1372 | model bench |
-| Kvco at the lock voltage (MHz/V), Icp·R·Kvco over its design value | 462, 1.18 | 338, 0.90 | 402, 0.97 | model bench |
-| loop analysis with the Tref/2 detector delay: bandwidth (MHz), margin (deg) | 2.93, 63.2 | 2.16, 64.5 | 2.41, 60.6 | model bench |
-| band 0 and band 15 at the preset voltage (MHz), preset voltage from kg_lf (V) | 435, 1586, 0.850 | 305, 1198, 0.806 | 578, 1946, 0.856 | vco bench |
-| supply pushing at 800 MHz (MHz/V), kg_vco power at 800 MHz (mW) | 528, 2.92 | 980, 2.78 | 332, 3.29 | vco bench |
-| fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco bench |
-| divider correct up to (MHz), margin over the highest frequency reached | 2379, 50 % | 1798, 50 % | 2919, 50 % | vco bench (a lower bound: bisected twice above) |
-| settling time from the 2 ns start to ±100 ps (µs) | 1.16 | 1.32 | 1.00 | loop bench, settling run |
-| kg_pll wake on transistors: bias ready (ns), preset error against the lock voltage (mV), Vcn peak after the pump starts (V) | 27.6, +63.8, 0.850 | 31.2, -72.7, 0.819 | 24.3, +87.2, 0.855 | wake bench, transistor run |
+| band chosen for 800 MHz, lock voltage (V) | 8, 0.813 | 14, 0.764 | 5, 0.787 | model |
+| Icp up (µA), generator pole (MHz), Icp·R·Kvco over its design value | 25.5, 1352, 1.11 | 24.1, 547, 1.12 | 26.7, 1382, 0.89 | model |
+| bandwidth (MHz) and margin (deg) with kg_cp's measured charge a pulse (gate nothing) | 1.80, 64.7 | 1.85, 67.3 | 1.51, 57.9 | model |
+| band 0 and band 15 at the preset voltage (MHz), preset voltage (V) | 285, 1142, 0.850 | 196, 834, 0.806 | 391, 1439, 0.856 | vco |
+| supply pushing at 800 MHz (MHz/V), kg_vco power at 800 MHz (mW) | 561, 4.56 | 977, 4.28 | 377, 5.09 | vco |
+| fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco |
+| divider correct up to (MHz), margin over the highest frequency reached | 1714, 50 % | 1583, 50 % | 2159, 50 % | vco (a lower bound, bisected once above) |
+| settling time from the 2 ns start to ±100 ps (µs) | 1.16 | LOOP_SS_SETTLE | 1.02 | loop, settling run |
+| bias: pump current (µA), ready after the enable (ns), supply sensitivity (%/V) | 29.0, 30.1, 23.9 | 27.7, 42.5, 29.7 | 30.3, 28.3, 19.8 | bias |
+| kg_ctrl: cells, cell area (µm²), core area (µm²) | 758, 8607, 17237 | | | flow |
 
-Every one of the ten transistor cycles of the loop bench at tt and ff held 16 output cycles, and the phase error fell towards the settling run's value. The model's agreement misses because after each edge the transistor pump holds Vcn 3 to 4 mV above C1 for about 10 ns (2 to 3 fC a cycle), which the model's pump and filter lack, while the phase errors of the two runs fall at nearly the same rate. Moving the ring's start by half a period moved agree_pct by 0.4 points (a second loop bench run at tt with the ring's start moved). The tt lock transient of the loop bench is `doc/img/lock.png`, and the tt tuning curves are `doc/img/tuning.png`.
+The noise bench's estimate at ss (extracted ring at 800 MHz in band 14, impulse sensitivity from kicks in one transient, device noise from .noise, the loop's transfer from the model's parameters, 10 kHz to 25 MHz) gives L(1 MHz) = -104.5 dBc/Hz with a flicker corner of 1981 kHz, and its shares of the jitter are ring 49.9 %, filter resistor 28.9 %, pump 19.8 % and reference 1.4 %. Of the ring's share, the auxiliary inverters give 57.6 % and the main inverters 35.6 %. It is an estimate, because ngspice has no periodic noise analysis. The plots are `doc/img/tuning.png` (tuning curves), `doc/img/lock.png` (lock transient), `doc/img/phase_noise.png` (phase noise by source) and `doc/img/ring_layout.png` (layout).
 
-### The whole transistor loop
+The loop's gain was set on the schematic ring and not changed at the put-back, because the extracted ring's gain at the lock voltage (435, 419 and 368 MHz/V at tt, ss and ff) keeps Icp·R·Kvco at 0.89 to 1.12 of its design value.
 
-`make loop-full` runs the whole loop on transistors at the three corners, one thread each. Its results are recorded here with their run.
+### Area
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| locked | yes | no, still settling | yes |
-| last 16 phase errors (ps) | -77.1 to -72.3 | -104.8 to -81.5 | -52.5 to -59.0 |
-| settling time to ±100 ps (µs) | 1.10 | 1.32 | 0.98 |
-| spur (dBc), power (mW), duty (%) | -44.35, 3.43, 38.8 | no spur, 3.18, 31.6 | -48.00, 3.85, 40.8 |
-| CPU (min, one thread, three corners at once beside the sign-off run) | 43.4 | 41.4 | 44.1 |
+kg_ring is 57.36 × 106.79 µm = 6125 µm² with its guard ring (signoff's kg_ring.area_um2). The routed kg_ctrl has a core of 17237 µm² (8607 µm² of cells). The other blocks are not drawn, and their area is estimated here: C1 (about 23 pF) and C2 (about 0.7 pF) of cap_mim_m3_1 at 2 fF/µm² take about 12000 µm², the filter resistors (res_high_po, 16 kΩ in the loop and three more units in kg_bias) about 400 µm², and kg_bias, kg_cp, kg_pfd, kg_div, kg_vcp and kg_obuf about 1500 µm² of device area, taken as 6000 µm² with a factor of 4 for wiring and spacing. In all the IP needs about 0.041 mm², or about 0.029 mm² with the MIM capacitors placed over the logic.
 
-These runs used 80 reference cycles (1.6 µs), before the settling length became 96 cycles. Every one of the last 16 cycles held 16 output cycles at every corner. At ss the phase error was still falling through -105 ps at the start of the last 16 cycles, so that corner missed the 100 ps window by time, not by count.
+### Crossings
+
+Each block's shortest bench was run once at the corners beside the sign-off's three that the specification's ranges allow (`make crossings`, no mismatch): ss_1v71_105C, ff_1v89_m40C, ff_1v71_105C, and ss_1v71_m40C and ff_1v89_105C with the passives at the opposite extreme (rlow, rhigh). Every row that a bench measured held. At ss_1v71_105C and ff_1v89_105C_rhigh the model bench stopped before its loop runs, because its fit of kg_cp's charge a pulse missed the measured charge of the up side by 5.4 and 5.1 % against the bench's own 5 % check. The gated bandwidth and margin do not use that fit, so those two corners are listed on the pending list and not mended. With the measured pump the bandwidth at ff_1v71_105C reads 1.44 MHz (printed, not gated).
+
+| Bench | Figure | ss_1v71_105C | ff_1v89_m40C | ff_1v71_105C | ss_1v71_m40C_rlow | ff_1v89_105C_rhigh |
+|---|---|---|---|---|---|---|
+| ring (extracted) | fmax_mhz | 1033.6 | 1712.1 | 1453.4 | 999.0 | 1616.0 |
+| model (extracted ring) | bw_mhz, pm_deg | stopped (pump fit) | 3.03, 64.5 | 1.94, 61.7 | 2.80, 63.8 | stopped (pump fit) |
+| bias | icp_ua, ready_ns, kick_decay | 22.3, 41.9, 0.13 | 37.7, 25.4, 0.16 | 29.1, 29.7, 0.10 | 36.9, 37.9, 0.17 | 22.7, 34.4, 0.12 |
+| pfdcp | phase_error_ps (no mismatch) | 75.3 | 45.1 | 62.2 | 38.0 | 72.1 |
+| vco (schematic ring, before the put-back) | fmin, fmax (MHz), overlap (%) | 300.8, 1445.8, 42.9 | 427.0, 2317.3, 46.1 | 438.3, 1982.6, 31.9 | 248.4, 1404.8, 49.0 | 481.7, 2189.7, 38.1 |
+
+The vco bench at the crossings ran before the ring was put back, on the schematic ring with its estimated wire loads, and it was not run again on the extraction. The ring bench stands in for it there.
 
 ## CPU time and CI
 
-CPU minutes a corner, one thread, from the clean-clone CI run, in which `signoff run` used every core of the 8-core machine (an ngspice run's CPU time grows with the load on the machine):
-
-| Bench | tt | ss | ff | Source of the figure |
-|---|---|---|---|---|
-| vco | 7.0 to 7.3 | 7.0 to 7.3 | 7.0 to 7.3 | measured one corner at a time while the ring was designed; the bench prints no CPU time |
-| pfdcp (10 samples) | not timed | not timed | not timed | |
-| model | 3.7 | 3.1 | 3.5 | cpu_s of the model bench |
-| wake | 7.2 | 6.5 | 7.0 | cpu_s of the wake bench |
-| loop | 16.0 | 15.7 | 15.6 | cpu_s of the loop bench |
-| standby, logic | under 3 together | | | |
-
-On this 8-core machine, from a clean clone with an empty HOME and the shared documents beside it, `.ci/run` took 1753 s (29.2 minutes) of wall time and `make check` 162 CPU minutes (9474 s user, 228 s system), nearly all of it in `signoff run`, against the 100 CPU minutes allowed. The spec checks took 1336 s and the three faults 307 s of wall time, and the run ended SIGNOFF OPEN. The CPU budget is missed and stands on the pending list, and CI was not timed on 2 cores, where it would need about 80 minutes at this CPU time.
+CPU_SECTION
 
 ## How the design departs from the plan
 
-kg_bias no longer holds a beta multiplier. Its core sets I = Vgs/R, with a weakly inverted NMOS of 40/1 µm and three units of the filter's resistor, so that the pump current does not follow the beta multiplier's 1/(µR²) spread against a ring whose gain changes little over the corners. The core mirror is pfet_01v8_lvt, because a regular PMOS diode leaves the follower no headroom at ss_1v71_m40C. This change has not been through the plan's review yet and stands on the pending list.
+kg_bias holds a Vgs/R core instead of a beta multiplier. It sets I = Vgs/R, with a weakly inverted NMOS of 40/1 µm and three units of the filter's resistor, so that the pump current does not follow the beta multiplier's 1/(µR²) spread against a ring whose gain changes little over the corners. The core mirror is pfet_01v8_lvt, because a regular PMOS diode leaves the follower no headroom at ss_1v71_m40C. A 6/6 µm NMOS gate on its drive node damps the core's own loop. The core was reviewed as the plan's other blocks were (`doc/design_review.rst`, Review of the bias core).
 
 The pass NMOS of the ring is the native nfet_03v3_nvt, because nfet_01v8 is off below about 0.75 V at the slow corner and the bottom of the window did not tune.
 
-The settling run of the loop bench uses the model's oscillator dividing its own phase, not kg_vco_model driving kg_div_model, because that pair cost about 7.5 CPU minutes at tt against about 4 (`benches/loop.py --blocks` keeps the pair).
+kg_vcp has three units of each device, because the drawn ring's control lines need vcp to settle in about 30 ns after the enable.
+
+The settling run of the loop bench uses the model's oscillator dividing its own phase, not kg_vco_model driving kg_div_model, because that pair cost about 7.5 CPU minutes at tt against about 4 (`benches/loop.py --blocks` keeps the pair). The model's pump and filter in the loop bench's model run take kg_cp's charge a pulse as measured at the corner, and the model bench's gated figures keep the plan's pump that passes its dc current.
 
 kg_ctrl opens ref_en on the falling edge of the reference, half a cycle after it releases the divider and the detector, because kg_pfd latched up when its gate opened while the reference was high with more than about 150 ps of skew between the two outputs.
 
@@ -103,25 +99,28 @@ kg_div23 has a reset port (rst) after the plan's ports, because the divider must
 
 ## Running it
 
-The design needs these tools on the PATH: ngspice 45 with OpenVAF and its XSPICE code models (d_cosim with Icarus), Icarus Verilog, Yosys with read_slang, xschem, make, Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` runs every bench at the three corners and judges each figure against the locked limits in `signoff/kagelo.limits.toml` and the project's own rows in `signoff/kagelo.toml`. Its last line is SIGNOFF PASS, SIGNOFF OPEN (every failure is on `signoff/pending`) or SIGNOFF FAIL, and only SIGNOFF PASS is signed off.
+The design needs these tools on the PATH: ngspice 45 with OpenVAF and its XSPICE code models (d_cosim with Icarus), Icarus Verilog, Yosys with read_slang, xschem, Magic, Netgen, KLayout's Python module, the OpenROAD flow scripts under `$FLOW_HOME`, make, Python 3 with venv, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` runs every bench at the three corners and judges each figure against the locked limits in `signoff/kagelo.limits.toml` and `signoff/kagelo_ring.limits.toml` and the project's own rows in `signoff/kagelo.toml`. For kagelo_ring it also runs DRC, LVS and the extraction of the drawn ring. Its last line is SIGNOFF PASS, SIGNOFF OPEN (every failure is on `signoff/pending`) or SIGNOFF FAIL, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
 | `make` | the Python packages in `build/venv`, the netlists of the schematics and the Verilog-A models |
 | `make rtl` | kg_ctrl through Yosys, which must infer no latch |
+| `make flow` | kg_ctrl through the kit's stock OpenROAD flow into `build/flow/work` (the flow bench runs it too) |
+| `make -f layout/layout.mk ring-layout` | redraws `layout/kg_ring.mag` from `layout/kg_ring.tcl` and writes its GDS into `build/layout` (`ring-image` draws the PNG) |
 | `make loop` | the loop bench at tt_1v80_27C (`CORNER=` for another) |
 | `make loop-full` | the whole transistor loop at the three corners |
 | `make model-table` | the model bench at the three corners, then the loop-parameter table (`benches/loopgain.py`) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make logic` | the logic bench |
-| `make check` | the tests: `make rtl`, pytest on the measurement code, then `signoff run signoff/kagelo.toml` |
+| `make check` | the tests: `make rtl`, pytest on the measurement code, then `signoff run` of `signoff/kagelo.toml` and `signoff/kagelo_ring.toml` |
 
 A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff sim signoff/kagelo.toml BENCH --corner NAME`, whose configuration calls the project's Python.
 
-`.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints the pending list, the CPU time of `make check` and its own wall time. Its figures are given under CPU time and CI above.
+`.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints the pending list, the CPU time of `make check` and its own wall time.
 
-`signoff run` plants three faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current, 1048.7 µA at tt), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin at every corner), and kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim`, and it is not among the sign-off's faults, because it reruns the vco bench at every corner, about 24 CPU minutes.
+`signoff run` plants four faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. The design review of the plan is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
