@@ -186,20 +186,20 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
    * - lock on transistors, N = 16
      - locked
      - yes
-     - LOOP_SS_LOCKED
+     - yes
      - yes
      - extracted and model
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - LOOP_TT_SPUR
-     - LOOP_SS_SPUR
-     - LOOP_FF_SPUR
+     - -51.48
+     - -50.22
+     - -56.98
      - extracted
      - loop
    * - power at 800 MHz
      - ≤ 9 mW
-     - LOOP_TT_POWER
+     - 5.05
      -
      -
      - extracted
@@ -207,15 +207,15 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
    * - duty_cycle into 100 fF (stretch, unmet)
      - 48 to 52 %
      - 40.5
-     - LOOP_SS_DUTY
+     - 34.5
      - 42.6
      - extracted
      - loop
    * - model_agreement
      - ≤ 20 %
-     - LOOP_TT_AGREE
-     - LOOP_SS_AGREE
-     - LOOP_FF_AGREE
+     - 11.1
+     - 10.7
+     - 14.7
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
@@ -273,7 +273,7 @@ The ring's phase noise at ss_1v71_m40C is -104.5 dBc/Hz at 1 MHz with a flicker 
 Area
 ----
 
-kg_ring is 57.4 × 106.8 µm (6125 µm²) with its guard ring, and the routed kg_ctrl has a core of 17237 µm² (758 cells, 8607 µm²). The other blocks are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needs about 0.041 mm², or about 0.029 mm² with the MIM capacitors placed over the logic.
+kg_ring is 57.4 × 106.8 µm (6125 µm²) with its guard ring, and the routed kg_ctrl has a core of 17237 µm² (758 cells, 8607 µm²). The other blocks are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needs about 0.042 mm², or about 0.030 mm² with the MIM capacitors placed over the logic.
 
 Plots
 -----

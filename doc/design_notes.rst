@@ -347,6 +347,12 @@ No-band case locked at the pump's rail
 Reference opened while high
    The first sequencer opened ref_en on the same rising edge that released div_rst. In a kg_pfd block run at tt_1v80_27C, up latched and stayed high when rst fell 200 ps or more before ref_en rose, which is DR-8's case, so the margin was about 150 ps of skew between two outputs. ref_en is now taken from a flop on the falling edge of the reference, so the gate opens while the reference is low, half a cycle after the release.
 
+Sign-off CPU time
+-----------------
+
+Benches over the CPU budget
+   make check took 162 CPU minutes in the CI run of the schematic ring. One attempt at the vco, wake, pfdcp and standby benches, each cut checked against the figures before it at the three corners, read kg_lf's preset voltage from its own short run, scaled the ring's start-up allowance with the corner, took 20 instead of 30 steps a cycle for the mode checks (the node phases moved by 0.04 of a fourteenth of a period at most, against the check's 0.5), bisected the divider's reach once, and started pfdcp's drift search from a guessed slope for each process with KLU. pfdcp fell from about 4 to 2 CPU minutes a corner, vco by about a fifth, and the figures stayed within their tolerances. The loop bench's settling run at 250 ps steps with reltol 1e-4 and the model bench brought those two to about 4 and 1.1 minutes a corner on the schematic ring. The extracted ring then raised every bench that holds it (loop 10 to 11, vco 6 to 8, noise 7 minutes a corner), and `signoff run` took about 105 CPU minutes in the CI run of the release.
+
 kg_ring layout
 --------------
 

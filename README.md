@@ -28,11 +28,11 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | loop_bandwidth | 1.5 to 4.5 MHz | 2.56 | 2.54 | 2.12 | model on the extracted ring | model |
 | phase_margin | ≥ 55° | 66.4 | 67.9 | 63.0 | model on the extracted ring | model |
 | static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 97.4 | 92.8 | 94.0 | schematic | pfdcp |
-| lock_typical, lock_corners | locked | yes | LOOP_SS_LOCKED | yes | extracted and model | loop, two runs |
-| reference_spur | ≤ -35 dBc | -55.57 | LOOP_SS_SPUR | -54.12 | extracted | loop, transistor run |
+| lock_typical, lock_corners | locked | yes | yes | yes | extracted and model | loop, two runs |
+| reference_spur | ≤ -35 dBc | -51.48 | -50.22 | -56.98 | extracted | loop, transistor run |
 | power at 800 MHz | ≤ 9 mW | 5.05 | | | extracted | loop, transistor run |
-| duty_cycle (stretch, unmet) | 48 to 52 % | 40.5 | LOOP_SS_DUTY | 42.6 | extracted | loop, transistor run |
-| model_agreement | ≤ 20 % | 12.7 | LOOP_SS_AGREE | 13.5 | model against extracted | loop, model run against transistor run |
+| duty_cycle (stretch, unmet) | 48 to 52 % | 40.5 | 34.5 | 42.6 | extracted | loop, transistor run |
+| model_agreement | ≤ 20 % | 11.1 | 10.7 | 14.7 | model against extracted | loop, model run against transistor run |
 | random_jitter (estimate) | ≤ 15 ps rms | | 2.34 | | extracted ring, model loop | noise |
 | standby_current | ≤ 20 µA | 3.76 | | | extracted | standby |
 | relock_time | ≤ 2 µs | 0.87 | 1.27 | 1.11 | model with kg_ctrl, fed from a transistor wake | wake |
@@ -53,17 +53,17 @@ Other figures of the same runs:
 | supply pushing at 800 MHz (MHz/V), kg_vco power at 800 MHz (mW) | 561, 4.56 | 977, 4.28 | 377, 5.09 | vco |
 | fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco |
 | divider correct up to (MHz), margin over the highest frequency reached | 1714, 50 % | 1583, 50 % | 2159, 50 % | vco (a lower bound, bisected once above) |
-| settling time from the 2 ns start to ±100 ps (µs) | 1.16 | LOOP_SS_SETTLE | 1.02 | loop, settling run |
+| settling time from the 2 ns start to ±100 ps (µs) | 1.16 | 1.24 | 1.02 | loop, settling run |
 | bias: pump current (µA), ready after the enable (ns), supply sensitivity (%/V) | 29.0, 30.1, 23.9 | 27.7, 42.5, 29.7 | 30.3, 28.3, 19.8 | bias |
 | kg_ctrl: cells, cell area (µm²), core area (µm²) | 758, 8607, 17237 | | | flow |
 
-The noise bench's estimate at ss (extracted ring at 800 MHz in band 14, impulse sensitivity from kicks in one transient, device noise from .noise, the loop's transfer from the model's parameters, 10 kHz to 25 MHz) gives L(1 MHz) = -104.5 dBc/Hz with a flicker corner of 1981 kHz, and its shares of the jitter are ring 49.9 %, filter resistor 28.9 %, pump 19.8 % and reference 1.4 %. Of the ring's share, the auxiliary inverters give 57.6 % and the main inverters 35.6 %. It is an estimate, because ngspice has no periodic noise analysis. The plots are `doc/img/tuning.png` (tuning curves), `doc/img/lock.png` (lock transient), `doc/img/phase_noise.png` (phase noise by source) and `doc/img/ring_layout.png` (layout).
+The noise bench's estimate at ss (extracted ring at 800 MHz in band 14, impulse sensitivity from kicks in one transient, device noise from .noise, the loop's transfer from the model's parameters, 10 kHz to 25 MHz) gives L(1 MHz) = -104.5 dBc/Hz with a flicker corner of 1981 kHz, well above the 300 kHz that the plan aimed at with its longer control devices (DR-5), and its shares of the jitter are ring 49.9 %, filter resistor 28.9 %, pump 19.8 % and reference 1.4 %. Of the ring's share, the auxiliary inverters give 57.6 % and the main inverters 35.6 %. It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the release run that followed the CI run: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
 
 The loop's gain was set on the schematic ring and not changed at the put-back, because the extracted ring's gain at the lock voltage (435, 419 and 368 MHz/V at tt, ss and ff) keeps Icp·R·Kvco at 0.89 to 1.12 of its design value.
 
 ### Area
 
-kg_ring is 57.36 × 106.79 µm = 6125 µm² with its guard ring (signoff's kg_ring.area_um2). The routed kg_ctrl has a core of 17237 µm² (8607 µm² of cells). The other blocks are not drawn, and their area is estimated here: C1 (about 23 pF) and C2 (about 0.7 pF) of cap_mim_m3_1 at 2 fF/µm² take about 12000 µm², the filter resistors (res_high_po, 16 kΩ in the loop and three more units in kg_bias) about 400 µm², and kg_bias, kg_cp, kg_pfd, kg_div, kg_vcp and kg_obuf about 1500 µm² of device area, taken as 6000 µm² with a factor of 4 for wiring and spacing. In all the IP needs about 0.041 mm², or about 0.029 mm² with the MIM capacitors placed over the logic.
+kg_ring is 57.36 × 106.79 µm = 6125 µm² with its guard ring (signoff's kg_ring.area_um2). The routed kg_ctrl has a core of 17237 µm² (8607 µm² of cells). The other blocks are not drawn, and their area is estimated here: C1 (about 23 pF) and C2 (about 0.7 pF) of cap_mim_m3_1 at 2 fF/µm² take about 12000 µm², the filter resistors (res_high_po, 16 kΩ in the loop and three more units in kg_bias) about 400 µm², and kg_bias, kg_cp, kg_pfd, kg_div, kg_vcp and kg_obuf about 1500 µm² of device area, taken as 6000 µm² with a factor of 4 for wiring and spacing. In all the IP needs about 0.042 mm², or about 0.030 mm² with the MIM capacitors placed over the logic.
 
 ### Crossings
 
@@ -81,7 +81,23 @@ The vco bench at the crossings ran before the ring was put back, on the schemati
 
 ## CPU time and CI
 
-CPU_SECTION
+CPU minutes a corner, one thread each, from the cpu_s that each bench prints in the clean-clone CI run, in which `signoff run` kept every core of the 8-core machine busy (an ngspice run's CPU time grows with the load on the machine):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 7.1 | 7.9 | 6.3 |
+| pfdcp (10 mismatch samples) | 2.1 | 2.3 | 2.1 |
+| model | 2.7 | 3.3 | 3.0 |
+| wake | 4.1 | 4.5 | 4.7 |
+| loop | 10.4 | 10.8 | 10.0 |
+| noise | | 7.2 | |
+| bias | 0.2 | 0.2 | 0.2 |
+| standby | 0.4 | | |
+| flow (no corner) | 4.3 | | |
+
+From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` took 1459 s (24.3 minutes) of wall time and `make check` 109.5 CPU minutes (6371 s user, 200 s system), of which the build, the tests and Yosys take about 2. The spec checks of kagelo took 987 s and its three faults 396 s of wall time, and kagelo_ring took about 1 minute. Both configurations ended SIGNOFF PASS. The benches above add up to about 94 CPU minutes and the faults (standby at tt, the model bench at three corners, the logic bench) to about 10, so `signoff run` took about 105 CPU minutes against the 100 allowed, and the CPU budget stands on the pending list. CI was not timed on 2 cores, where about 110 CPU minutes would need about 55 minutes or more.
+
+`signoff run --release` was run on both configurations in the CI clone after the CI run, and both ended SIGNOFF PASS (kagelo: lock, spec and faults; kagelo_ring: lock, DRC, LVS, extraction, spec and the layout fault). The command does not judge the project's own pending list, which still holds the CPU budget and the model bench at two crossings, so no release is cut while they stand.
 
 ## How the design departs from the plan
 
