@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := kg_bias kg_ring kg_vcp kg_pfd kg_cp kg_lf kg_div23 kg_obuf
+LEAVES := kg_bias kg_ring kg_vcp kg_pfd kg_cp kg_lf kg_div23 kg_obuf kg_strobe
 NETLISTS := $(patsubst %,build/sch/%.spice,$(LEAVES))
 OSDI := build/osdi/kg_vco_va.osdi build/osdi/kg_cplf_va.osdi
 CONFIG := signoff/kagelo.toml
@@ -71,6 +71,17 @@ rtl:
 
 logic: setup models
 	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+.PHONY: views views-reference
+# the IP symbol through xschem and into the model, then the model against the logic bench
+views: setup
+	$(PYTHON) views/symbol.py --folder build/views
+	$(PYTHON) -m pytest -q tests/test_views.py
+
+# after a change of kg_ctrl, the logic bench or ModelParams.typical(), from a logic bench run
+LOGIC_RUN ?= build/signoff/kagelo/spec/logic/tt_1v80_27C
+views-reference: setup
+	$(PYTHON) views/reference.py $(LOGIC_RUN)
 
 # the model bench at every corner, then the loop-parameter table from its figures
 .PHONY: model-table

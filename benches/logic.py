@@ -31,6 +31,11 @@ END_MARGIN = 0.03
 REACH_MARGIN = 0.02
 DEAD_MARGIN = 0.9
 
+# band written to lose lock and to be held by hand: band 15 of the drawn ring at typical comes
+# within reach of 800 MHz just below the window, where the model extends its table, so band 0
+# is written instead
+FAR_BAND = 0
+
 CTRL, DIV, BAND, STATUS = 0, 1, 2, 3
 LOCK, LOL, CAL_DONE, CAL_FAIL, BAD_WRITE = 1, 2, 4, 8, 16
 
@@ -210,7 +215,7 @@ def loss_of_lock(result, case):
 def manual_band(result, case, right):
     failures = []
     expect(failures, result.searches(case.start, case.end) == 0, "a search ran")
-    expect(failures, result.value("band", right) == 15, "the written band was not kept")
+    expect(failures, result.value("band", right) == FAR_BAND, "the written band was not kept")
     expect(failures, result.value("lock", right) == 0, "locked in a band out of reach")
     expect(failures, result.value("read0", right) == 2, "band_manual not set")
     check_locked(result, failures, case.end, 16)
@@ -294,11 +299,13 @@ def runs(params):
     add(Case("wake", 2100, 2400, lambda result, case: wake(result, case, 2200)))
 
     # a far band loses lock; the search must bring the loop back
-    typical.commands += [(2400, "write", STATUS, LOL), (2405, "write", BAND, 15)]
+    if max(params.frequency(FAR_BAND, vcn) for vcn in (0.0, params.vdd)) > DEAD_MARGIN * 16 * REF_FREQUENCY:
+        raise BenchError(f"band {FAR_BAND} of the table comes within reach of 800 MHz")
+    typical.commands += [(2400, "write", STATUS, LOL), (2405, "write", BAND, FAR_BAND)]
     add(Case("loss_of_lock", 2400, 3300, loss_of_lock))
 
     right = min(Result(typical, params, [], {}).good_bands(16))
-    typical.commands += [(3300, "write", CTRL, 2), (3310, "write", BAND, 15),
+    typical.commands += [(3300, "write", CTRL, 2), (3310, "write", BAND, FAR_BAND),
                          (3320, "write", CTRL, 3), (3880, "read", CTRL),
                          (3900, "write", BAND, right), (4150, "write", CTRL, 0)]
     add(Case("manual_band", 3300, 4150,

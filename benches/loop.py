@@ -32,9 +32,9 @@ SETTLING_RELTOL = 1e-4
 # start of every closed-loop run
 RING_START = 0.5e-9
 # the ring enable charges the band slices' control lines from vcn, a dip of about 50 mV on the
-# extracted ring at ss_1v71_m40C that vcn takes about 100 ns to recover from, so the first
-# reference edge waits for it
-RELEASE = 120e-9
+# extracted ring at ss_1v71_m40C that vcn recovers from through R, so the first reference edge
+# waits for it (at 120 ns with the 25 kOhm filter resistor vcn still sat 1.3 mV below C1)
+RELEASE = 180e-9
 # the same charge comes out of C1 (about 4 mV at ss_1v71_m40C), so a transistor run whose trial
 # shows C1 lower than this at the release starts again from that much higher
 C1_DROP = 0.5e-3
@@ -336,14 +336,15 @@ def mixed_top(blocks):
         body = body.replace(vco.group(0), f"xvco {vco.group(1)} kg_vco_model")
         body = body.replace(div.group(0), f"xdiv {div.group(1)} kg_div_model")
         return body.splitlines()
-    vdd, vss, vcn, _, ring_en, *band, clk_out, div_in = vco.group(1).split()
+    vdd, vss, vcn, _, ring_en, *band, clk_out, div_in, strobe = vco.group(1).split()
     oscillator = model_oscillator({"vdd": vdd, "vss": vss, "vcn": vcn, "ring_on": ring_en,
                                    "clk_out": clk_out, "div_clk": div.group(1).split()[-1]})
     lines = []
     for line in body.splitlines():
         if line == vco.group(0):
             # without its waveform the oscillator leaves clk_out with no dc path at the operating point
-            lines += [oscillator, f"rbleed {clk_out} {vss} 1meg"]
+            # the model oscillator has no strobe, so it is held low as in kg_pll_model
+            lines += [oscillator, f"rbleed {clk_out} {vss} 1meg", f"rstrobe {strobe} {vss} 1k"]
         elif line == div.group(0) or (line.split() and line.split()[0].lower().startswith("c")
                                        and div_in in line.split()[1:3]):
             continue

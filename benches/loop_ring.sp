@@ -19,8 +19,9 @@ vband2 band2 0 0
 vband3 band3 0 0
 
 xbias vdd 0 on vbp vbn vbpc vbnc kg_bias
-xvco vdd 0 vcn vbp ring_en band0 band1 band2 band3 clk_out div_in kg_vco
+xvco vdd 0 vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe kg_vco
 cout clk_out 0 100f
+cstrobe strobe 0 100f
 * the held divider is the divider buffer's load, as in kg_pll
 cwire div_in 0 5f
 xdiv vdd 0 div_in on off off off off div_clk kg_div

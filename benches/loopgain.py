@@ -12,8 +12,8 @@ from kagelo.loopgain import ROW, LoopError, table  # noqa: E402
 HEADINGS = {
     "band": "band", "icp_up_ua": "Icp up (uA)", "icp_dn_ua": "Icp down (uA)", "r_kohm": "R (kOhm)",
     "c2_pf": "C2 (pF)", "pole_mhz": "pole (MHz)", "kvco_mhz_v": "Kvco (MHz/V)", "vlock_v": "Vlock (V)",
-    "gain_ratio": "Icp R Kvco / design", "analysis_bw_mhz": "analysis bw (MHz)",
-    "analysis_pm_deg": "analysis pm (deg)", "bw_mhz": "model bw (MHz)", "pm_deg": "model pm (deg)",
+    "gain_ratio": "Icp R Kvco / design", "analysis_bw_mhz": "analysis bw, dc Icp (MHz)",
+    "analysis_pm_deg": "analysis pm, dc Icp (deg)", "bw_mhz": "model bw (MHz)", "pm_deg": "model pm (deg)",
 }
 
 

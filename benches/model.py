@@ -26,7 +26,7 @@ WINDOW = 4e-6
 # sum of all tones small against the detector's range and the tuning table's segments
 PHASE_TONE = 80e-12
 
-# the simulated loop must fall between the analysis without the detector delay and with the
+# the loop with the ideal pump must fall between the analysis without the detector delay and with the
 # plan's half-period delay, within these slacks, or the run is not trusted
 SLACK_BANDWIDTH = 0.1
 SLACK_MARGIN = 3.0
@@ -120,18 +120,23 @@ def main():
     crossover, margin, bandwidth = loopgain.margins(**loop_values)
     _, margin_free, bw_free = loopgain.margins(**{**loop_values, "ref_period": 1e-12})
 
-    response = closed_loop(params, band, vlock, tones_around(bandwidth), folder / "closed")
-    bw = model.bandwidth_from(tones_around(bandwidth), response)
-    gain = open_loop(params, band, vlock, tones_around(crossover), folder / "open")
-    cross_sim, pm = model.margin_from(tones_around(crossover), gain)
+    # ideal pump, which the analysis describes
+    response_ideal = closed_loop(params, band, vlock, tones_around(bandwidth), folder / "closed")
+    bw_ideal = model.bandwidth_from(tones_around(bandwidth), response_ideal)
+    gain_ideal = open_loop(params, band, vlock, tones_around(crossover), folder / "open")
+    cross_ideal, pm_ideal = model.margin_from(tones_around(crossover), gain_ideal)
 
-    # the same loop with the pump's measured lags and charge a pulse; these figures gate nothing
+    # measured pump, which gives the gated figures
     shapes, misses = model.measure_pump(header, folder / "pump", vdd, vlock)
     shaped = params.with_values(pump_shape=shapes).check()
-    response_pump = closed_loop(shaped, band, vlock, tones_around(bandwidth), folder / "closed_pump")
-    bw_pump = model.bandwidth_from(tones_around(bandwidth), response_pump)
-    gain_pump = open_loop(shaped, band, vlock, tones_around(crossover), folder / "open_pump")
-    _, pm_pump = model.margin_from(tones_around(crossover), gain_pump)
+    # kg_cp passes about 0.7 of its dc current during a pulse, so these tones are centred on the
+    # analysis with that current, where the tone spacing is finest
+    current = 0.5 * (shapes["up"].current + shapes["dn"].current)
+    crossover_pump, margin_pump, bandwidth_pump = loopgain.margins(**{**loop_values, "icp": current})
+    response = closed_loop(shaped, band, vlock, tones_around(bandwidth_pump), folder / "closed_pump")
+    bw = model.bandwidth_from(tones_around(bandwidth_pump), response)
+    gain = open_loop(shaped, band, vlock, tones_around(crossover_pump), folder / "open_pump")
+    cross_sim, pm = model.margin_from(tones_around(crossover_pump), gain)
 
     for code in sorted(info["seen"]):
         print(f"# band {code}: {info['seen'][code] / 1e6:.1f} MHz at the preset voltage {info['preset']:.3f} V")
@@ -141,26 +146,27 @@ def main():
             print(f"# the table falls from {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz between {low:.3f} and {high:.3f} V")
     print("# table (V, MHz): " + ", ".join(f"{v:.3f} {f / 1e6:.1f}"
                                            for v, f in zip(params.grid_v, params.table_hz[band])))
-    for tone, value in zip(tones_around(bandwidth), response):
+    for tone, value in zip(tones_around(bandwidth_pump), response):
         print(f"# closed loop {tone / 1e6:.2f} MHz: {20 * np.log10(abs(value)):+.2f} dB")
-    for tone, value in zip(tones_around(crossover), gain):
+    for tone, value in zip(tones_around(crossover_pump), gain):
         print(f"# open loop {tone / 1e6:.2f} MHz: {20 * np.log10(abs(value)):+.2f} dB, "
               f"{np.degrees(np.angle(value)):.1f} deg")
     for side, shape in shapes.items():
         print(f"# pump {side}: {shape.current * 1e6:.2f} uA through {shape.fast * 1e9:.2f} ns, "
               f"{shape.charge * 1e15:.2f} fC a pulse, fit within {misses[side]:.1%}")
-    print("# bw_pump_mhz and pm_pump_deg come from the same runs with the pump's measured shape, "
-          "bw_mhz and pm_deg from a pump that passes its dc current exactly during each pulse")
+    print("# bw_mhz and pm_deg come from the loop with the pump's measured shape, bw_ideal_mhz and "
+          "pm_ideal_deg from the same loop with a pump that passes its dc current exactly during each pulse")
     figures = {
         "bw_mhz": bw / 1e6,
         "pm_deg": pm,
-        "bw_pump_mhz": bw_pump / 1e6,
-        "pm_pump_deg": pm_pump,
+        "bw_ideal_mhz": bw_ideal / 1e6,
+        "pm_ideal_deg": pm_ideal,
         "pump_up_ua": shapes["up"].current * 1e6,
         "pump_dn_ua": shapes["dn"].current * 1e6,
         "pump_up_fc": shapes["up"].charge * 1e15,
         "pump_dn_fc": shapes["dn"].charge * 1e15,
         "crossover_mhz": cross_sim / 1e6,
+        "crossover_ideal_mhz": cross_ideal / 1e6,
         "band": band,
         "vlock_v": vlock,
         "preset_v": params.preset_v,
@@ -172,11 +178,14 @@ def main():
         "pole_mhz": params.pole_hz / 1e6,
         "kvco_mhz_v": kvco / 1e6,
         "gain_ratio": icp * params.r * kvco / (40e-6 * 16e3 * 250e6),
+        "gain_ratio_pump": current * params.r * kvco / (40e-6 * 16e3 * 250e6),
         "analysis_bw_mhz": bandwidth / 1e6,
         "analysis_pm_deg": margin,
         "analysis_crossover_mhz": crossover / 1e6,
         "analysis_undelayed_bw_mhz": bw_free / 1e6,
         "analysis_undelayed_pm_deg": margin_free,
+        "analysis_pump_bw_mhz": bandwidth_pump / 1e6,
+        "analysis_pump_pm_deg": margin_pump,
         "t_pfd_ps": params.t_pfd * 1e12,
         "t_reset_ps": params.t_reset * 1e12,
         "window_ns": params.window_s * 1e9,
@@ -193,9 +202,10 @@ def main():
             raise BenchError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
 
-    if not (bw_free * (1 - SLACK_BANDWIDTH) < bw < bandwidth * (1 + SLACK_BANDWIDTH)
-            and margin - SLACK_MARGIN < pm < margin_free + SLACK_MARGIN):
-        raise BenchError(f"the simulated loop ({bw / 1e6:.2f} MHz, {pm:.1f} deg) lies outside the analysis "
+    if not (bw_free * (1 - SLACK_BANDWIDTH) < bw_ideal < bandwidth * (1 + SLACK_BANDWIDTH)
+            and margin - SLACK_MARGIN < pm_ideal < margin_free + SLACK_MARGIN):
+        raise BenchError(f"the simulated loop with the ideal pump ({bw_ideal / 1e6:.2f} MHz, {pm_ideal:.1f} deg) "
+                         f"lies outside the analysis "
                          f"without and with the detector delay ({bw_free / 1e6:.2f} to {bandwidth / 1e6:.2f} MHz, "
                          f"{margin_free:.1f} to {margin:.1f} deg)")
 

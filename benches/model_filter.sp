@@ -17,8 +17,9 @@ xpump vdd vss vdd vss vdd vss vdd vbp vbn vbpc vbnc vcn kg_cp
 vpreset preset 0 0
 xlf vdd vss vcn preset kg_lf
 @bands@
-xvco vdd vss vcn vbp vdd band0 band1 band2 band3 clk_out div_in vss kg_vco_stopped
+xvco vdd vss vcn vbp vdd band0 band1 band2 band3 clk_out div_in strobe vss kg_vco_stopped
 cout clk_out vss 100f
+cstrobe strobe vss 100f
 xdivider vdd vss div_in vss vss vss fout modout vss kg_div23
 cdivider fout vss 5f
 * the inductor holds vcn at the lock voltage against leakage and opens above a few hertz

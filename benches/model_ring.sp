@@ -13,8 +13,9 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vband3 band3 0 0
-xvco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in kg_vco
+xvco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe kg_vco
 cout clk_out vss 100f
+cstrobe strobe vss 100f
 * the first divider cell is the buffer's load
 xdivider vdd vss div_in vss vss vss fout modout vss kg_div23
 cdivider fout vss 5f

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -48,11 +47,6 @@ REFERENCE_CLOSE = -130.0
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def band_lines(band, vdd):
@@ -256,16 +250,16 @@ def main():
     band, vlock, kvco = oscillator(header, folder, vdd)
     blocks = model.measure_filter(header, folder / "filter", vdd, vlock, band, VCO)
     detector = model.measure_detector(header, folder / "pfd", vdd)
-    fitted = cpu_seconds()
+    fitted = spice.children_cpu()
 
     # the ring at the lock voltage, then frozen points of its cycle and the kicks
     wave = ring_run(header, folder, vdd, band, vlock, FIRST_KICK, [], "settle")
     period, rises = settled_period(wave, vdd, SETTLE)
     rise = rises[rises < FIRST_KICK - 2 * period][-1]
     frozen, _ = frozen_noise(header, folder, vdd, band, vlock, wave, period, rise, classify)
-    frozen_cpu = cpu_seconds()
+    frozen_cpu = spice.children_cpu()
     kicked = isf(header, folder, vdd, band, vlock, period, rise)
-    kicked_cpu = cpu_seconds()
+    kicked_cpu = spice.children_cpu()
     grid = noise.isf_grid(kicked["phases"], kicked["sensitivity"])
     rates = noise.ring_coefficients(grid, frozen)
 
@@ -276,7 +270,11 @@ def main():
     carrier = 1 / kicked["period"]
     free_groups = {group: noise.phase_noise(frequency, *rate) for group, rate in rates.items()}
     free = sum(free_groups.values())
-    icp = 0.5 * (blocks["icp_up"] + blocks["icp_dn"])
+    # the loop's gain takes kg_cp's measured charge a second of pulse width, not its dc current,
+    # as the model bench's gated figures do
+    shapes, _ = model.measure_pump(header, folder / "pump_shape", vdd, vlock)
+    icp = 0.5 * (shapes["up"].current + shapes["dn"].current)
+    icp_dc = 0.5 * (blocks["icp_up"] + blocks["icp_dn"])
     loop = dict(icp=icp, r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], kvco=kvco, ratio=RATIO,
                 ref_period=PERIOD, generator_pole=blocks["pole_hz"])
     crossover, margin, bandwidth = loopgain.margins(**loop)
@@ -330,6 +328,7 @@ def main():
         "vlock_v": vlock,
         "kvco_mhz_v": kvco / 1e6,
         "icp_ua": icp * 1e6,
+        "icp_dc_ua": icp_dc * 1e6,
         "r_kohm": blocks["r"] / 1e3,
         "c1_pf": blocks["c1"] * 1e12,
         "c2_pf": blocks["c2"] * 1e12,
@@ -344,7 +343,7 @@ def main():
         "fit_cpu_s": fitted,
         "frozen_cpu_s": frozen_cpu - fitted,
         "isf_cpu_s": kicked_cpu - frozen_cpu,
-        "cpu_s": cpu_seconds(),
+        "cpu_s": spice.children_cpu(),
     }
     for name, value in figures.items():
         if not np.isfinite(value):

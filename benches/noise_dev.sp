@@ -5,8 +5,9 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vcontrol vcn 0 @vcn@
 @bands@
-xvco vdd vss vcn vdd vdd band0 band1 band2 band3 clk_out div_in kg_vco
+xvco vdd vss vcn vdd vdd band0 band1 band2 band3 clk_out div_in strobe kg_vco
 cout clk_out vss 100f
+cstrobe strobe vss 100f
 cdivider div_in vss 3f
 
 * every stage node held at its value in the cycle; the kicked one through an inductor, which is

@@ -9,8 +9,9 @@ vcontrol control 0 @vcn@
 rcontrol control vcn 1k
 cfilter vcn vss 0.66p
 @bands@
-xvco vdd vss vcn vdd ring_en band0 band1 band2 band3 clk_out div_in kg_vco
+xvco vdd vss vcn vdd ring_en band0 band1 band2 band3 clk_out div_in strobe kg_vco
 cout clk_out vss 100f
+cstrobe strobe vss 100f
 * the first divider cell loads the buffer
 xdivider vdd vss div_in vss vss vss fout modout vss kg_div23
 cdivider fout vss 5f

@@ -25,7 +25,7 @@ cholder vcp vss 0.66p
 
 xring vdd vss vcn vcp en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 kg_ring
 
-* one buffer on every node as in kg_vco; p0's drives the clock output load, the others a small stub
+* first buffer on every node; p0's drives the clock output load, the others a small stub
 xout0 vdd vss p0 out0 kg_obuf
 xout1 vdd vss p1 out1 kg_obuf
 xout2 vdd vss p2 out2 kg_obuf
@@ -40,6 +40,15 @@ cout3 out3 vss 5f
 cout4 out4 vss 5f
 cout5 out5 vss 5f
 cout6 out6 vss 5f
+
+* second buffer input on every node, as kg_vco's strobe halves and pair buffers give, outputs open
+xpair0 vdd vss p0 pair0 kg_obuf
+xpair1 vdd vss p1 pair1 kg_obuf
+xpair2 vdd vss p2 pair2 kg_obuf
+xpair3 vdd vss p3 pair3 kg_obuf
+xpair4 vdd vss p4 pair4 kg_obuf
+xpair5 vdd vss p5 pair5 kg_obuf
+xpair6 vdd vss p6 pair6 kg_obuf
 
 .control
 set num_threads=1

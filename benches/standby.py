@@ -20,7 +20,7 @@ HELD = {"bias_en": 0, "cp_en": 0, "ring_en": 0, "preset": 0, "ref_en": 0, "div_r
         "band0": 1, "band1": 0, "band2": 1, "band3": 0,
         "div_p0": 0, "div_p1": 0, "div_p2": 0, "div_ext": 0}
 PLL_PORTS = ("ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3 "
-             "div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn").split()
+             "div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe").split()
 CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__dfrtp_1",
          "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__and2_1")
 
@@ -80,6 +80,7 @@ def deck(vdd, cells):
     ports = ["ref_clk" if port == "ref" else port for port in PLL_PORTS]
     lines += [f"xpll vdda 0 {' '.join(ports)} kg_pll",
               f"cout clk_out 0 {OUT_LOAD}",
+              f"cstrobe strobe 0 {OUT_LOAD}",
               "xload3 div_clk 0 0 vddl vddl div_clk_load sky130_fd_sc_hd__buf_1",
               "xload4 lockwin 0 0 vddl vddl lockwin_load sky130_fd_sc_hd__buf_1", ""]
 

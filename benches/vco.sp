@@ -23,8 +23,9 @@ vcontrol control 0 pwl(0 0.5 1 0.5)
 rcontrol control vcn 1k
 cfilter vcn vss 0.66p
 
-xvco vddr vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in kg_vco
+xvco vddr vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe kg_vco
 cout clk_out vss 100f
+cstrobe strobe vss 100f
 
 * the divider's first cell loads the buffer, and the rest of the chain runs far slower
 xdivider vdd vss div_in vss vss vss fout modout vss kg_div23

@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kagelo import cosim, loop, measure, model, spice, wake  # noqa: E402
+from kagelo import cosim, fastlock, loop, measure, model, spice, wake  # noqa: E402
 
 LEVELS = ROOT / "spice"
 TARGET = 800e6
@@ -183,8 +183,11 @@ def near_tie(seen, kept, best):
     return counts[kept] <= counts[best] + TIE_COUNTS
 
 
-def model_wake(cpu, folder, params):
-    """Cold start, standby and wake of kg_ctrl around the loop model; returns the figures and faults."""
+def model_wake(cpu, folder, params, lines=None):
+    """Cold start, standby and wake of kg_ctrl around the loop model; returns the figures and faults.
+
+    lines replaces the model lines of params, for a variant of the loop model.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("events.txt", "commands.txt"):
         (folder / name).unlink(missing_ok=True)
@@ -198,7 +201,7 @@ def model_wake(cpu, folder, params):
         wiring += [f"r{pin} s_{pin} {pin} {WIRE_OHMS}", f"c{pin} {pin} 0 {WIRE_LOAD}"]
     stop = REF_DELAY + (WAKE_CYCLE + END_CYCLES) * REF_PERIOD
     text = spice.fill(ROOT / "benches" / "wake_model.sp", {
-        "model": model.model_lines(params),
+        "model": model.model_lines(params) if lines is None else lines,
         "vdd": f"{params.vdd:.6g}",
         "ref_delay": f"{REF_DELAY:.6g}",
         "ref_high": f"{REF_PERIOD / 2 - 100e-12:.6g}",
@@ -322,6 +325,22 @@ def main():
     for name in ("vcn_peak_v", "search_preset_error_mv", "wake_preset_error_mv"):
         if name in behaviour:
             print(f"model_{name} = {behaviour[name]:.4f}")
+
+    # the same wake with the fast-lock boost, a study in the model only: kg_cp has no boost leg,
+    # so its figures gate nothing and a fault of its run is printed without failing the bench
+    after = fastlock.boost_after(fed)
+    print(f"# fast-lock study (model only): {1 + fastlock.BOOST:g} times the pump current on pulses "
+          f"over {after * 1e9:.3f} ns")
+    boosted, found = model_wake(cpu, folder / "fastlock", fed, fastlock.model_lines(fed))
+    for fault in found:
+        print(f"# fast-lock study: {fault}")
+    if found:
+        boosted = {}
+    for name in ("relock_us", "coldstart_us", "vcn_peak_v"):
+        if name in boosted:
+            print(f"fastlock_{name} = {boosted[name]:.4f}")
+    if "relock_us" in boosted and "relock_us" in behaviour:
+        print(f"fastlock_relock_gain = {behaviour['relock_us'] / boosted['relock_us']:.4f}")
 
     for fault in faults:
         print(f"# fault: {fault}")

@@ -40,6 +40,9 @@ The analog top kg_pll and the logic kg_ctrl are delivered side by side. kg_ctrl'
    * - clk_out
      - out
      - 550 to 800 MHz into 100 fF
+   * - strobe
+     - out
+     - clk_out a quarter cycle later (90 deg, within 5.4 deg), into 100 fF
    * - rst_n
      - in
      - asynchronous reset of kg_ctrl, low active

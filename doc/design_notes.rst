@@ -246,7 +246,10 @@ Circuit fault for the model rows
    A filter resistor drawn at half its length (8.2 kOhm) gave 1.92 MHz and 52.4 deg at tt_1v80_27C
    with one ring and 2.51 MHz and 57.4 deg with a later, higher-gain ring, so it would not be caught
    reliably. Drawn with the preset resistors' width (W = 4, 4.0 kOhm) it gives 1.97 MHz and 33.3 deg
-   at tt_1v80_27C against 4.43 MHz and 66.9 deg without the fault.
+   at tt_1v80_27C against 4.43 MHz and 66.9 deg without the fault. With the 25 kOhm resistor of the
+   centred loop the same slip (W = 4 at L = 76, 6.3 kOhm) gives 1.25 MHz and 33.6 deg at
+   tt_1v80_27C against 2.82 MHz and 67.5 deg, and 37.8 and 26.5 deg at ss_1v71_m40C and
+   ff_1v89_105C, with kg_cp's measured pump.
 
 Loop bandwidth above the limit at ff
    With the ring of 04:36 UTC the model bench gave 4.43 MHz at tt_1v80_27C, 2.65 MHz at ss_1v71_m40C
@@ -302,8 +305,14 @@ Pump output delayed by its cascode sources
 Model agreement met with the pump's measured shape
    Recorded attempts at model_agreement, at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C on the schematic ring. 1: per-cycle point samples of Vcn, 62.8, 68.1 and 81.3 % (above). 2: Vcn samples as means over one output period, 40.0, 55.0 and 39.2 %, with C1 of the two runs within 0.1 mV. 3: the model's pump passes each side's charge as kg_cp does with its output held at the lock voltage, measured and fitted at the corner by the loop bench (19.5 uA up and 17.0 uA down a second of pulse width through lags of 1.4 and 0.55 ns, and 4.1 and 3.6 fC a pulse given up over 2 and 12 to 15 ns at tt_1v80_27C), and the model run is made once more when its first error misses the planned step by more than 2 ps. agree_pct then read 18.2, 16.2 and 12.2 %. The up side's fixed charge sits on the fit's bound of -10 fC at every corner, because it trades against the lag of the width current, and without it the up fit misses by 7 to 9 %.
 
+Pump fit on its bound at two crossings
+   At the crossings ss_1v71_105C and ff_1v89_105C_rhigh the model bench stopped before its loop ran, because its fit of kg_cp's charge a pulse missed the up side's measured charge by 5.4 and 5.1 % against the bench's 5 %. The kick that the switches' edges pass, part of the fixed charge, was bounded at 10 fC either way while the fixed charge had 50 fC, and the up fit sat on that bound at every corner. With the kick given the fixed charge's bounds the fit misses by 4.9 and 4.6 % there and by 3.3, 3.4 and 2.8 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C (model bench), and the loop bench's agree_pct moved from 11.1, 10.7 and 14.7 to 9.6, 9.7 and 14.6 %.
+
 Loop bandwidth with the pump's measured charge
-   The model bench's bw_mhz and pm_deg come from a pump that passes its dc current exactly during each pulse, while kg_cp passes 17 to 21 uA a second of pulse width. With the measured shape, the same runs on the schematic ring gave 1.88, 1.50 and 1.62 MHz and 65.7, 66.7 and 59.6 deg at tt, ss and ff, against 2.69, 2.00 and 2.26 MHz and 67.2, 68.1 and 64.3 deg. The bench prints both, and only the first pair gates the rows. The loop's gain must be raised by about a third to centre the bandwidth on the measured pump, and this stands on the pending list.
+   The model bench first gated loop_bandwidth and phase_margin with a pump that passes its dc current exactly during each pulse. kg_cp passes only 17 to 21 uA a second of pulse width at the three corners, 0.67 to 0.80 of its dc current, because its cascode sources hold back most of each pulse's charge. With the measured shape the extracted loop gave 1.80, 1.85 and 1.51 MHz at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C and 1.32 MHz at ff_1v89_105C_rhigh, about 30 % slower than the gated figure. R1 in kg_lf was lengthened from 48 to 76 um (16.0 to 25.1 kOhm at tt_1v80_27C), which raises Icp·R by 1.57 with C1 and C2 unchanged. A first try at 73 um gave 1.90 to 3.21 MHz over the corners and crossings. At 76 um the loop with the measured pump gives 2.82, 3.06 and 2.12 MHz and 67.5, 65.5 and 67.6 deg at the three corners, and 1.94 to 3.42 MHz with at least 66.8 deg at the five crossings (model bench runs made for the change, before the strobe's loads were added to the ring). That spread is centred on 2.6 MHz, the geometric middle of 1.5 and 4.5 MHz, with a factor of about 1.3 to either limit. The bench now gates the measured-pump figures and prints the ideal-pump ones as bw_ideal_mhz and pm_ideal_deg, which its check against the loop analysis still uses. The noise bench's loop takes the same measured current.
+
+Loop bench release with the longer R
+   With R1 at 25 kOhm the loop bench's model_agreement read 30.1 % at ss_1v71_m40C. The ring enable dips vcn by about 53 mV, and vcn recovers towards C1 with R·C2, about 23 ns there. At the release, 120 ns after the enable, vcn still sat 1.3 mV below C1, and the rest of that recovery added to the transistor run's Vcn samples but not to the model run's. The release now waits 180 ns, the same number of time constants as 120 ns did with 16 kOhm, and agree_pct read 8.6, 13.3 and 8.0 % at tt, ss and ff in loop bench runs made for the change. The product is not affected, because the preset holds vcn while the ring starts.
 
 Vcn dip at the ring enable on the extracted ring
    With the drawn ring put back, the transistor run at ss_1v71_m40C started 25 mV below its settled Vcn and the phase error grew from 97 to 392 ps before it turned. At the ring enable the band slices' control lines, held at the rails while the ring is off, are charged from vcn and vcp. The drawn lines carry 30 to 55 fF each beside the pass gates, so Vcn dipped by about 40 mV and recovered through R with about 18 ns, and vcp, kicked to 1.87 V, slewed down over 60 ns because kg_vcp drew only about 8 uA. kg_vcp now has three units of each device (vcp settles in about 30 ns with the same transfer), and the loop bench releases the divider 120 ns after the ring enable instead of 24 ns. The charge for the lines comes out of C1 as well, about 3.9 mV at ss_1v71_m40C and 1.9 mV at tt_1v80_27C, so with a later release alone the transistor run still started 4 mV low and its phase error grew from 99 to 144 ps before it turned. The transistor run's trial now reads C1 at the release, and the run starts that much higher (a first version applied the correction twice and overshot). In the product the preset holds vcn while the ring starts, so only the benches saw this. The model's ring runs and the loop bench's band search are read from 14 ns after the enable instead of 4 and 7 ns for the same reason.
@@ -353,6 +362,9 @@ Sign-off CPU time
 Benches over the CPU budget
    make check took 162 CPU minutes in the CI run of the schematic ring. One attempt at the vco, wake, pfdcp and standby benches, each cut checked against the figures before it at the three corners, read kg_lf's preset voltage from its own short run, scaled the ring's start-up allowance with the corner, took 20 instead of 30 steps a cycle for the mode checks (the node phases moved by 0.04 of a fourteenth of a period at most, against the check's 0.5), bisected the divider's reach once, and started pfdcp's drift search from a guessed slope for each process with KLU. pfdcp fell from about 4 to 2 CPU minutes a corner, vco by about a fifth, and the figures stayed within their tolerances. The loop bench's settling run at 250 ps steps with reltol 1e-4 and the model bench brought those two to about 4 and 1.1 minutes a corner on the schematic ring. The extracted ring then raised every bench that holds it (loop 10 to 11, vco 6 to 8, noise 7 minutes a corner), and `signoff run` took about 105 CPU minutes in the CI run of the release.
 
+Extracted ring simulated finger by finger
+   Magic lists every finger of the drawn ring as its own transistor, 798 against the schematic's 477 calls, and the kit's model is evaluated once for each, so the extracted ring cost about 2.5 times the device evaluations it needs. The second attempt at the budget merges, in the copy of the cells that every bench includes, the fingers of one subcircuit that share model, size and all four nets into one call with m and mult set to their count (281 calls in kg_ring), averaging the drain and source areas. The kit's model multiplies currents, charges and noise by m and junction charge is linear in area, so the change is exact. The ring bench gave 1313.46 MHz at tt_1v80_27C both ways, in 7.4 instead of 18.8 CPU seconds, and a unit test compares three fingers with their merged call in the kit's model. At tt_1v80_27C the vco bench fell from about 7 to 2.8 CPU minutes, loop from 10.4 to 6.3, wake from 4.1 to 2.2, model from 2.7 to 1.6, and noise at ss_1v71_m40C from 7.2 to 2.8, with every figure unchanged in its printed digits.
+
 kg_ring layout
 --------------
 
@@ -362,8 +374,40 @@ Extracted ring slower than its estimate
 vco bench stopped on the extracted ring
    The bench sizes each ramp from a guide of the ring's speed, and with the schematic's guide the extracted ring gave fewer than four cycles in a 0.1 V fit window ("too few cycles near 0.600 V"). The guide now follows the drawn ring.
 
+vco bench short of cycles at the top at a crossing
+   At the crossing ff_1v71_105C the vco bench on the extracted ring stopped with "too few cycles near 1.200 V". The high bands ran slower at the top of the window than the fast corner's guide assumes, because the supply is low, so the hold at 1.2 V gave two or three cycles and the one-sided fit window held three where four are needed. The hold now lasts five cycles of the planned top frequency instead of three, and the bench ran through at that crossing (band 15 at 1444.8 MHz, least slope 57.6 MHz/V).
+
 Guard ring corners
    The first substrate guard ring gave 8 met1.5 errors in Magic, because its met1 was inset 0.075 um and left 0.045 um around the mcon where two sides overlap. The met1 now covers the whole strip.
+
+Quarter-cycle strobe
+--------------------
+
+Interpolator of plain inverters too early
+   The first kg_strobe had three unit inverters on p4 and one on p2 shorted at their outputs, and read +66.6 deg against clk_out instead of 90 at tt_1v80_27C. The first stage's drive, not the input slew, sets its delay, so a split stage with four units ran well ahead of kg_obuf's single unit. The split stage now has kg_obuf's input devices on each side, and the weights come from always-on rail devices in series, so its total drive equals kg_obuf's.
+
+Interpolation weight moved with the corner
+   On the rising strobe edge the p2 half's nmos fights the p4 half's pmos, and on the falling edge the reverse, so the n to p strength ratio moves the two edges in opposite ways. One 0.8 um long nmos foot on the p2 side moved the rising edge by 9.0 deg from ss_1v71_m40C to ff_1v89_105C. A stack of four short nmos moved it by 4.7 deg, and the worst error is now 2.4 deg over the three corners and the five crossings.
+
+Tuning decks without the simulator's compatibility mode
+   The strobe's tuning decks, run outside the signoff command, first gave clk_out a duty of 36.3 % at ff_1v89_105C where the bench gave 42.6 % from the same deck, because they lacked the .spiceinit that sets ngbehavior=hsa for the kit's models. Every later tuning run used the same .spiceinit and matched the bench.
+
+Quarter check of the behavioural model
+   The behavioural model's own check first read each strobe edge against the last full clk_out period and missed 6 of 16374 locked cycles, where the period was changing (a wake with lock still high, a band change). A quarter is not defined there. The check now reads the strobe edge inside the clk_out cycle it falls in and skips cycles whose period moved by more than 0.1 %, and it misses none of 16034, while a planted strobe at 100 deg misses every one.
+
+Fast-lock study
+---------------
+
+The fast-lock mode exists in the loop model only (the wake bench's third model run). kg_cp and kg_pfd have no boost leg or slope control, because their new ports would change every bench that calls them, and the transistor design was tried outside the product.
+
+Boost threshold at the lock window
+   With the boost engaged on pulses longer than the lock window (1.05 ns at tt_1v80_27C), the error parked at the window's edge and relock improved by 0.04 us only. The threshold now taps the middle of kg_pfd's window delay line, a pulse of about 0.47 ns at tt_1v80_27C, and the boost is three times the pump current, because four times left about 40 deg of margin while boosting.
+
+Boost leg slowed the bias
+   The trial boost leg's gates on vbp, vbpc, vbn and vbnc carry three times the main pump's gate area and slowed kg_bias's start-up from 28.9 to 43.1 ns at tt_1v80_27C with the mode off. The trial leg's gate lines reach kg_bias through switches only while the mode is on.
+
+Control voltage out of the window in boost
+   In closed-loop trials on transistors with a first error of 6 ns, three times the current through R swung vcn to 1.55 to 1.68 V, above the 1.2 V top of the control window. The product's wake starts with a far smaller error, where vcn stays inside, but a smaller boost or a boost into C1 alone is needed before the mode could be on by default. Neither was tried.
 
 kg_ctrl through the flow
 ------------------------

@@ -177,8 +177,8 @@ The Vgs/R core that replaced the plan's beta multiplier (RV-3) was read in full 
    * - BC-3
      - The core mirror has no cascode, so the pump current moves 20 to 30 % per volt of supply. A 90 mV step moves Icp by 1.8 to 2.7 %.
      - minor
-     - None. The loop gain stays inside the rule's 0.65 to 1.55 with that change, and the supply is the PHY's regulated rail.
-     - Bias bench supply_pct_v at the three corners (run). Model bench gain_ratio (sign-off run).
+     - None. The loop gain with kg_cp's measured charge stays inside the rule's 0.65 to 1.55 with that change (gain_ratio_pump 0.89 to 1.49 over the corners and crossings), and the supply is the PHY's regulated rail.
+     - Bias bench supply_pct_v at the three corners (run). Model bench gain_ratio_pump (sign-off run).
    * - BC-4
      - Icp R follows the sense device's Vgs and the ratio of two res_high_po groups, not the resistor's spread. The spread left is that of Vgs, 0.52 to 0.64 V over the corners.
      - minor
@@ -209,13 +209,13 @@ The drawn ring, its extraction and the loop figures read again on it were gone t
    * - DL-2
      - At the ring enable the band slices' control lines are charged from vcn and vcp. Vcn dipped by about 40 mV and vcp needed 60 ns to settle at ss_1v71_m40C, so the loop bench's transistor run did not start in lock and the model's ring runs read an unsettled ring.
      - serious
-     - kg_vcp has three units of each device, the loop bench releases the divider 120 ns after the ring enable and starts its transistor run higher by the charge that C1 gives the lines, and ring runs are read from 14 ns. In the product the preset holds vcn for eight reference cycles while the ring starts.
+     - kg_vcp has three units of each device, the loop bench releases the divider 180 ns after the ring enable (120 ns before the filter resistor went to 25 kOhm) and starts its transistor run higher by the charge that C1 gives the lines, and ring runs are read from 14 ns. In the product the preset holds vcn for eight reference cycles while the ring starts.
      - Loop bench locked and agree_pct, model bench (sign-off run).
    * - DL-3
      - The model bench gates loop_bandwidth and phase_margin with a pump that passes its dc current during each pulse. kg_cp passes 17 to 21 uA a second of pulse width and a fixed charge given up over 10 to 20 ns, so the loop with the measured pump is about 30 % slower.
      - moderate
-     - None yet. With the measured pump the extracted loop still gives 1.80, 1.85 and 1.51 MHz and 64.7, 67.3 and 57.9 deg, so the rows hold, with no margin left at ff_1v89_105C. Raising Icp·R by about a third would centre the bandwidth.
-     - Model bench bw_pump_mhz and pm_pump_deg, printed beside the gated figures (sign-off run).
+     - R in kg_lf from 16 to 25 kOhm (R1 76 um long instead of 48) with C1 and C2 unchanged, and the model bench gates the loop with kg_cp's measured shape. Before the change that loop gave 1.80, 1.85 and 1.51 MHz at tt, ss and ff and 1.32 MHz at ff_1v89_105C_rhigh. The ideal-pump figures are printed beside the gated ones.
+     - Model bench bw_mhz and pm_deg at the three corners (sign-off run) and at the crossings (run), with bw_ideal_mhz and pm_ideal_deg printed and gating nothing.
    * - DL-4
      - The drawn ring's wiring adds about 1.5 mW at 800 MHz (kg_vco 4.56 against 2.92 mW at tt_1v80_27C).
      - minor

@@ -187,7 +187,7 @@ def group_of(device, vco_name, instances, ring):
         return ring[parts[3]]
     if block == "kg_vcp":
         return "generator"
-    if block == "kg_obuf":
+    if block in ("kg_obuf", "kg_strobe"):
         return "loads"
     raise NoiseError(f"{device} lies in no known block of kg_vco")
 

@@ -17,7 +17,11 @@ FATAL = re.compile(r"^(Error|ERROR|.*fatal|.*could not find a valid modelname|.*
 
 
 def header_lines():
-    """Model and corner lines that the signoff command hands to a command bench."""
+    """Model and corner lines that the signoff command hands to a command bench.
+
+    The cells are included through a copy with their parallel transistors merged (merge_parallel),
+    written beside the bench's run folder.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -25,7 +29,95 @@ def header_lines():
     for path in (header, netlist):
         if not Path(path).is_file():
             raise SimulationError(f"missing {path}")
-    return [f".include {header}", f".include {netlist}"]
+    merged = run_dir().resolve() / "cells_merged.spice"
+    merged.write_text(merge_parallel(Path(netlist).read_text()))
+    return [f".include {header}", f".include {merged}"]
+
+
+# the geometry that a merged call averages, in drain and source pairs
+AREAS = (("ad", "as"), ("pd", "ps"))
+MERGED_AWAY = ("ad", "as", "pd", "ps", "m", "mult")
+
+
+def _transistor(line):
+    """(name, [d, g, s, b], model, {param: text}) of a one-line kit transistor call, else None."""
+    words = line.split()
+    if len(words) < 6 or not words[0].lower().startswith("x") or "fet" not in words[5].lower():
+        return None
+    params = {}
+    for word in words[6:]:
+        if word.count("=") != 1:
+            return None
+        key, value = word.split("=")
+        params[key.lower()] = value
+    return words[0], words[1:5], words[5], params
+
+
+def _finger(line, following, block):
+    """(key, nets, count, areas) of a transistor call that can be merged, else None."""
+    found = _transistor(line)
+    if found is None or following.lstrip().startswith("+"):
+        return None
+    _, (drain, gate, source, body), model, params = found
+    count = params.get("m", params.get("mult", "1"))
+    if count != params.get("mult", count):
+        return None
+    try:
+        count = float(count)
+        areas = {field: float(params.get(field, "0")) for field in ("ad", "as", "pd", "ps")}
+    except ValueError:
+        return None
+    if drain.lower() > source.lower():
+        drain, source = source, drain
+        for first, second in AREAS:
+            areas[first], areas[second] = areas[second], areas[first]
+    rest = tuple(sorted((key, value.lower()) for key, value in params.items() if key not in MERGED_AWAY))
+    nets = [drain, gate, source, body]
+    return (block, model.lower(), *(net.lower() for net in nets), rest), nets, count, areas
+
+
+def merge_parallel(text):
+    """The netlist with the like transistors of each subcircuit that share all four nets merged.
+
+    An extracted layout lists every finger as its own transistor (798 in kg_ring against 281 sets).
+    Fingers of one model, width, length and further parameters whose drain and source join the
+    same two nets (either way round), on the same gate and body, become one call with m and mult
+    set to their sum, and with drain and source areas and perimeters averaged over them. The kit's
+    model multiplies every current, charge and noise by m, and junction charge is linear in area
+    and perimeter, so the merged call carries the same currents; mult sets the mismatch of a
+    Monte Carlo sample to that of the whole set. The first finger's name and place are kept, and a
+    transistor with no like neighbour keeps its line. A call with a continuation line, a value that
+    is not a number, or m unlike mult is kept as it is.
+    """
+    lines = text.splitlines()
+    block = 0
+    sets = {}
+    fingers = []
+    for index, line in enumerate(lines):
+        if line.lstrip().lower().startswith((".subckt", ".ends")):
+            block += 1
+        found = _finger(line, lines[index + 1] if index + 1 < len(lines) else "", block)
+        fingers.append(found)
+        if found is not None:
+            sets.setdefault(found[0], []).append(index)
+    out = []
+    for index, line in enumerate(lines):
+        found = fingers[index]
+        if found is None or len(sets[found[0]]) == 1:
+            out.append(line)
+            continue
+        members = sets[found[0]]
+        if index != members[0]:
+            continue
+        weights = [fingers[k][2] for k in members]
+        count = sum(weights)
+        areas = {field: sum(w * fingers[k][3][field] for w, k in zip(weights, members)) / count
+                 for field in ("ad", "as", "pd", "ps")}
+        name, _, model, params = _transistor(line)
+        kept = [f"{key}={value}" for key, value in params.items() if key not in MERGED_AWAY]
+        out.append(" ".join([name, *found[1], model, *kept, *(f"{field}={areas[field]:.6g}" for field in areas),
+                             f"m={count:g}", f"mult={count:g}"]))
+    return "\n".join(out) + "\n"
 
 
 PLACEHOLDER = re.compile(r"@([a-z_][a-z0-9_]*)@")

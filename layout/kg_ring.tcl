@@ -315,6 +315,24 @@ set sw [dict create vdd -0.665 vp -1.065 ptop -1.2 pgate -6.23 ngate -6.77 ntop 
 proc sw {name} {
     return [dict get $::sw $name]
 }
+
+# one half of a slice switch: fingers between the rail and the drain line, gate bar carried to x_gate
+proc switch_half {kind rail drain top gate width fingers c x_drain x_gate edge rail_width} {
+    set nets [alternate $rail $drain [expr {$fingers + 1}]]
+    set y0 [expr {[sw $top] - $width}]
+    lassign [strip $kind $c $y0 $width 0.15 $nets [dict create $rail [sw $rail] $drain [sw $drain]] \
+        [expr {[sw $gate] - 0.165}] [expr {[sw $gate] + 0.165}]] x1 centres
+    bar_mcon $c $x1 [sw $gate]
+    set drains {}
+    foreach net $nets xc $centres {
+        if {$net eq $drain} {lappend drains $xc}
+    }
+    segment [concat $drains [list [expr {$x_drain - $edge}] [expr {$x_drain + $edge}]]] [sw $drain]
+    via $x_drain [sw $drain] $rail_width
+    segment [list $c $x1 [expr {$x_gate - 0.23}] [expr {$x_gate + 0.23}]] [sw $gate]
+    via $x_gate [sw $gate]
+}
+
 tap nsd nsc 0.2 $row_end -0.87
 rect nwell 0 -6.1 [expr {$row_end + 0.2}] -0.28
 tap psd psc 0.2 $row_end -10.42
@@ -325,33 +343,8 @@ via $x_vss [sw vss] $rail_w
 foreach {name wp wn fingers} $switches {
     lassign [dict get $columns $name] x_vn x_vp x_a x_gp x_gn rail c
     set edge [expr {max($rail / 2.0, 0.13) + 0.1}]
-    set nets [alternate vdd vp [expr {$fingers + 1}]]
-    set y0 [expr {[sw ptop] - $wp}]
-    lassign [strip p $c $y0 $wp 0.15 $nets [dict create vdd [sw vdd] vp [sw vp]] \
-        [expr {[sw pgate] - 0.165}] [expr {[sw pgate] + 0.165}]] x1 centres
-    bar_mcon $c $x1 [sw pgate]
-    set drains {}
-    foreach net $nets xc $centres {
-        if {$net eq "vp"} {lappend drains $xc}
-    }
-    segment [concat $drains [list [expr {$x_vp - $edge}] [expr {$x_vp + $edge}]]] [sw vp]
-    via $x_vp [sw vp] $rail
-    segment [list $c $x1 [expr {$x_a - 0.23}] [expr {$x_a + 0.23}]] [sw pgate]
-    via $x_a [sw pgate]
-
-    set nets [alternate vss vn [expr {$fingers + 1}]]
-    set y0 [expr {[sw ntop] - $wn}]
-    lassign [strip n $c $y0 $wn 0.15 $nets [dict create vss [sw vss] vn [sw vn]] \
-        [expr {[sw ngate] - 0.165}] [expr {[sw ngate] + 0.165}]] x1 centres
-    bar_mcon $c $x1 [sw ngate]
-    set drains {}
-    foreach net $nets xc $centres {
-        if {$net eq "vn"} {lappend drains $xc}
-    }
-    segment [concat $drains [list [expr {$x_vn - $edge}] [expr {$x_vn + $edge}]]] [sw vn]
-    via $x_vn [sw vn] $rail
-    segment [list $c $x1 [expr {$x_vp - 0.23}] [expr {$x_vp + 0.23}]] [sw ngate]
-    via $x_vp [sw ngate]
+    switch_half p vdd vp ptop pgate $wp $fingers $c $x_vp $x_a $edge $rail
+    switch_half n vss vn ntop ngate $wn $fingers $c $x_vn $x_vp $edge $rail
 
     column m2 $x_vp [expr {[sw vp] - 0.3}] [expr {$top - 0.2}] $rail
     column m2 $x_vn [expr {[sw vn] - 0.3}] [expr {$top - 0.2}] $rail

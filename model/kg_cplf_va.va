@@ -6,6 +6,8 @@ module kg_cplf_va(vdd, vss, en, up, dn, vcn, cap, preset);
     electrical vdd, vss, en, up, dn, vcn, cap, preset;
     // shaped pump: lag, source reservoir and two slow lags of each side, in uA but the reservoirs
     electrical fast_up, store_up, slow1_up, slow2_up, fast_dn, store_dn, slow1_dn, slow2_dn;
+    // age of the present pulse of each side, one volt a nanosecond
+    electrical age_up, age_dn;
 
     parameter real icp_up = 40e-6;
     parameter real icp_dn = 40e-6;
@@ -32,8 +34,13 @@ module kg_cplf_va(vdd, vss, en, up, dn, vcn, cap, preset);
     parameter real dump = 20e-12 from (0:inf);
     parameter real refill = 1e-9 from (0:inf);
 
+    // a pulse older than boost_after passes (1 + boost) times its current until it ends
+    parameter real boost = 0.0 from [0:inf);
+    parameter real boost_after = 1.2e-9 from (0:inf);
+    parameter real age_reset = 20e-12 from (0:inf);
+
     real supply, threshold, enabled, on_up, on_dn, room_up, room_dn, closed;
-    real given_up, given_dn, out_up, out_dn;
+    real given_up, given_dn, out_up, out_dn, extra_up, extra_dn;
 
     analog begin
         supply = V(vdd, vss);
@@ -46,6 +53,19 @@ module kg_cplf_va(vdd, vss, en, up, dn, vcn, cap, preset);
         room_up = tanh(max(supply - V(vcn, vss), 0.0) / vsat);
         room_dn = tanh(max(V(vcn, vss), 0.0) / vsat);
 
+        // slope control
+        if (boost > 0.0) begin
+            I(age_up) <+ 1e-9 * ddt(V(age_up)) - on_up + (1.0 - on_up) * V(age_up) * 1e-9 / age_reset;
+            I(age_dn) <+ 1e-9 * ddt(V(age_dn)) - on_dn + (1.0 - on_dn) * V(age_dn) * 1e-9 / age_reset;
+            extra_up = boost * on_up * 0.5 * (1.0 + tanh((V(age_up) - 1e9 * boost_after) / 0.02));
+            extra_dn = boost * on_dn * 0.5 * (1.0 + tanh((V(age_dn) - 1e9 * boost_after) / 0.02));
+        end else begin
+            I(age_up) <+ V(age_up);
+            I(age_dn) <+ V(age_dn);
+            extra_up = 0.0;
+            extra_dn = 0.0;
+        end
+
         if (shape) begin
             // the reservoirs start full, so the operating point needs no .ic
             I(store_up) <+ refill * ddt(V(store_up)) - (1.0 - on_up) * (1.0 - V(store_up))
@@ -54,8 +74,10 @@ module kg_cplf_va(vdd, vss, en, up, dn, vcn, cap, preset);
                 + on_dn * V(store_dn) * refill / dump;
             given_up = 1e6 * on_up * V(store_up) / dump;
             given_dn = 1e6 * on_dn * V(store_dn) / dump;
-            I(fast_up) <+ V(fast_up) + fast_up_s * ddt(V(fast_up)) - 1e6 * current_up * on_up - kick_up * given_up;
-            I(fast_dn) <+ V(fast_dn) + fast_dn_s * ddt(V(fast_dn)) - 1e6 * current_dn * on_dn - kick_dn * given_dn;
+            I(fast_up) <+ V(fast_up) + fast_up_s * ddt(V(fast_up)) - 1e6 * current_up * (on_up + extra_up)
+                - kick_up * given_up;
+            I(fast_dn) <+ V(fast_dn) + fast_dn_s * ddt(V(fast_dn)) - 1e6 * current_dn * (on_dn + extra_dn)
+                - kick_dn * given_dn;
             I(slow1_up) <+ V(slow1_up) + slow1_up_s * ddt(V(slow1_up)) - share_up * (charge_up - kick_up) * given_up;
             I(slow1_dn) <+ V(slow1_dn) + slow1_dn_s * ddt(V(slow1_dn)) - share_dn * (charge_dn - kick_dn) * given_dn;
             I(slow2_up) <+ V(slow2_up) + slow2_up_s * ddt(V(slow2_up))
@@ -73,8 +95,8 @@ module kg_cplf_va(vdd, vss, en, up, dn, vcn, cap, preset);
             I(slow1_dn) <+ V(slow1_dn);
             I(slow2_up) <+ V(slow2_up);
             I(slow2_dn) <+ V(slow2_dn);
-            out_up = icp_up * on_up;
-            out_dn = icp_dn * on_dn;
+            out_up = icp_up * (on_up + extra_up);
+            out_dn = icp_dn * (on_dn + extra_dn);
         end
 
         if (pump) begin

@@ -3,7 +3,7 @@
 * kagelo.model, and kg_vco_va.osdi and kg_cplf_va.osdi must be loaded with pre_osdi
 
 .subckt kg_pll_model vdd vss ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3
-+ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn clock=1
++ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe clock=1
 xenable vdd vss bias_en ring_en cp_en ring_on pump_on kg_enable_model
 xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin kg_pfd_model
 ncplf vdd vss pump_on up dn vcn cap preset pumpfilter
@@ -18,6 +18,8 @@ ncplf vdd vss pump_on up dn vcn cap preset pumpfilter
 * the reference and clk_out stays low
 nosc vdd vss vcn ring_on band0 band1 band2 band3 div_p0 div_p1 div_p2 div_ext div_rst vss clk_out
 + div_clk kgm_oscillator clock={clock}
+* the model has no strobe, so it is held low
+rstrobe strobe vss 1k
 .ends
 
 * bias and ring ready t_bias after bias_en rises; a bias_en high at the operating point counts as settled
@@ -34,10 +36,12 @@ aout [ringok pumpok] [ring_on pump_on] drive
 + t_rise=10e-12 t_fall=10e-12
 .ends
 
-.subckt kg_vco_model vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in
+.subckt kg_vco_model vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe
 nosc vdd vss vcn ring_en band0 band1 band2 band3 vss vss vss vss vss vss clk_out count kgm_oscillator
 + clock=1
 rdiv clk_out div_in 10
+* the model has no strobe, so it is held low
+rstrobe strobe vss 1k
 .ends
 
 * pump with kg_cp's ports, then kg_lf's preset; pump=0 or filter=0 leaves that half to a transistor block;

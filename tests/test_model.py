@@ -117,7 +117,7 @@ def wake(tmp_path, params, band, clock=0, stop="3u"):
 
 def test_loop_locks_where_the_table_gives_sixteen_times_the_reference(tmp_path):
     params = model.ModelParams.typical()
-    wave = wake(tmp_path, params, 3)
+    wave = wake(tmp_path, params, 8)
     time, level = wave["time"], params.vdd / 2
     ref = crossings(time, wave["ref"], level)
     div = crossings(time, wave["div_clk"], level)
@@ -125,8 +125,8 @@ def test_loop_locks_where_the_table_gives_sixteen_times_the_reference(tmp_path):
     nearest = div[np.searchsorted(div, last - 10e-9)]
     assert np.max(np.abs(nearest - last)) < 50e-12
 
-    # vcn settles where the table reads 800 MHz in band 3
-    grid, row = np.array(params.grid_v), np.array(params.table_hz[3])
+    # vcn settles where the table reads 800 MHz in band 8
+    grid, row = np.array(params.grid_v), np.array(params.table_hz[8])
     vlock = np.interp(800e6, row, grid)
     assert wave["vcn"][-1] == pytest.approx(vlock, abs=3e-3)
     assert wave["lockwin"][-1] > level

@@ -170,6 +170,30 @@ def test_ring_groups_follow_the_connections():
         noise.ring_groups(RING.replace("kg_ring", "kg_other"), [5, 6, 7])
 
 
+VCO = """
+.subckt kg_vco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe
+xring vdd vss vcn vcp ring_en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 kg_ring
+xvcp vdd vss ring_en vcn vcp kg_vcp
+xout vdd vss p0 clk_out kg_obuf
+xstrobe vdd vss p2 p4 strobe kg_strobe
+xextra vdd vss p1 spare kg_other
+.ends kg_vco
+"""
+
+
+def test_vco_devices_fall_into_their_blocks():
+    instances = noise.vco_instances(VCO)
+    ring = {"xmain": "main"}
+    device = "m.xvco.{}.msky130_fd_pr__nfet_01v8"
+    assert noise.group_of(device.format("xring.xmain"), "xvco", instances, ring) == "main"
+    assert noise.group_of(device.format("xvcp.xm1"), "xvco", instances, ring) == "generator"
+    assert noise.group_of(device.format("xout.xm3"), "xvco", instances, ring) == "loads"
+    assert noise.group_of(device.format("xstrobe.xm8"), "xvco", instances, ring) == "loads"
+    assert noise.group_of(device.format("xout.xm3").replace("xvco", "xpfd"), "xvco", instances, ring) is None
+    with pytest.raises(noise.NoiseError):
+        noise.group_of(device.format("xextra.xm1"), "xvco", instances, ring)
+
+
 def test_jitter_needs_the_whole_band():
     frequency = np.logspace(5, 7, 50)
     with pytest.raises(noise.NoiseError):

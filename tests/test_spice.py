@@ -1,3 +1,7 @@
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from kagelo import spice
@@ -45,3 +49,73 @@ def test_fill_refuses_a_missing_or_unused_field():
 def test_fill_needs_a_title_line():
     with pytest.raises(spice.SimulationError):
         spice.fill("v1 a 0 @volts@\n", {"volts": 1})
+
+
+RING = """* two subcircuits
+.subckt one a b g vss
+X0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=0.84 l=0.23
+X1 b g a vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=3 as=0.1 ps=1 w=0.84 l=0.23
+X2 a g b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.84 l=0.23
+X3 a b b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.84 l=0.23
+X4 a g b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.5 l=0.23
+.ends
+.subckt two a b g vss
+X0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.84 l=0.23
+.ends
+"""
+
+
+def test_merge_parallel_joins_like_fingers_either_way_round():
+    lines = spice.merge_parallel(RING).splitlines()
+    merged = [line for line in lines if " m=3 " in line + " "]
+    assert len(merged) == 1
+    words = dict(word.split("=") for word in merged[0].split()[6:])
+    assert merged[0].split()[:6] == ["X0", "a", "g", "b", "vss", "sky130_fd_pr__nfet_01v8"]
+    # drain on a: 0.1, 0.1 (X1's source) and 0.2; source on b: 0.2, 0.3 and 0.2
+    assert float(words["ad"]) == pytest.approx(0.4 / 3, rel=1e-5)
+    assert float(words["as"]) == pytest.approx(0.7 / 3, rel=1e-5)
+    assert words["m"] == words["mult"] == "3"
+
+
+def test_merge_parallel_keeps_unlike_and_other_blocks():
+    lines = spice.merge_parallel(RING).splitlines()
+    # another gate, another width, and the same nets in another subcircuit stay as they were
+    for kept in (RING.splitlines()[5], RING.splitlines()[6], RING.splitlines()[9]):
+        assert kept in lines
+    assert len([line for line in lines if line.startswith("X")]) == 4
+
+
+def test_merge_parallel_leaves_continued_and_odd_calls():
+    text = (".subckt one a b g vss\n"
+            "X0 a g b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.23 m=2 mult=1\n"
+            "X1 a g b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.23\n"
+            "+ ad=0.1\n"
+            "X2 a g b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.23 ad={a}\n"
+            ".ends\n")
+    assert spice.merge_parallel(text) == text
+
+
+def test_merged_fingers_carry_the_same_current(tmp_path, monkeypatch):
+    """Three fingers against their merged call in the kit's model, at one bias point."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        pytest.fail("PDK_ROOT is not set")
+    models = Path(kit) / "sky130A" / "libs.tech" / "combined"
+    cell = (".subckt pair d g s vss\n"
+            "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.1 as=0.24 ps=2.3 w=0.84 l=0.23\n"
+            "X1 s g d vss sky130_fd_pr__nfet_01v8 ad=0.24 pd=2.3 as=0.12 ps=1.1 w=0.84 l=0.23\n"
+            "X2 d g s vss sky130_fd_pr__nfet_01v8 ad=0.24 pd=2.3 as=0.24 ps=2.3 w=0.84 l=0.23\n"
+            ".ends\n")
+    currents = []
+    for name, text in (("fingers", cell), ("merged", spice.merge_parallel(cell))):
+        deck = "\n".join([f"* {name}", f".lib {models / 'sky130.lib.spice'} tt", text,
+                          "vd d 0 1.1", "vg g 0 0.9", "vs s 0 0", "x1 d g s 0 pair",
+                          ".control", "op", "print -i(vd)", ".endc", ".end", ""])
+        (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        monkeypatch.setenv("HOME", str(tmp_path))
+        log = spice.run(deck, name, tmp_path)
+        found = re.findall(r"-i\(vd\)\s*=\s*([-+0-9.eE]+)", log)
+        assert found, log[-500:]
+        currents.append(float(found[-1]))
+    assert currents[0] > 1e-5
+    assert currents[1] == pytest.approx(currents[0], rel=1e-6)

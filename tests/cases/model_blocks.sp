@@ -13,9 +13,10 @@ vrelease rst 0 pwl(0 @vdd@ 50n @vdd@ 50.1n 0)
 vopen open 0 pwl(0 0 50n 0 50.1n @vdd@)
 xpfd vdd 0 ref div_clk open rst up upb dn dnb lockwin kg_pfd_model
 xcplf vdd 0 open up upb dn dnb off off off off vcn off kg_cplf_model
-xvco vdd 0 vcn off on @bits@ clk_out div_in kg_vco_model
+xvco vdd 0 vcn off on @bits@ clk_out div_in strobe kg_vco_model
 xdiv vdd 0 div_in rst p0 p1 p2 ext div_clk kg_div_model
 cout clk_out 0 100f
+cstrobe strobe 0 100f
 cdiv div_clk 0 10f
 .ic v(vcn)=@vstart@ v(xcplf.cap)=@vstart@
 .control

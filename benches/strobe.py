@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kagelo import model, spice, strobe  # noqa: E402
+
+VCO = ROOT / "spice" / "kg_vco.spice"
+DECK = ROOT / "benches" / "strobe.sp"
+TARGET = 800e6
+# second point of the band's curve, on the side of the target
+CURVE_STEP = 0.12
+FREQUENCY_TOLERANCE = 0.01
+
+# the drawn ring's vcp line settles about 12 ns after the enable at ss_1v71_m40C
+SETTLE = 14e-9
+CYCLES = 8
+# 100 steps a cycle read within 0.02 deg of 200 at tt_1v80_27C and ss_1v71_m40C
+STEPS = 100
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def lock_point(header, folder, vdd):
+    """Band that the loop's search picks at the preset voltage, and the control voltage for TARGET in it."""
+    preset = model.measure_preset(header, folder / "preset", vdd)
+
+    def ring(points, name):
+        return model.measure_oscillator(header, folder / "ring", vdd, points, name=name, vco=VCO)
+
+    sessions = iter(("search", "bracket"))
+    band, seen = model.closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), TARGET)
+    other = preset + (CURVE_STEP if seen[band] < TARGET else -CURVE_STEP)
+    reached = ring([(band, other)], "curve")[0]
+    return band, model.lock_voltage([preset, other], [seen[band], reached], TARGET)
+
+
+def run(header, folder, vdd, band, vcn):
+    step = 1.0 / (STEPS * TARGET)
+    stop = SETTLE + (CYCLES + 1.5) / TARGET
+    values = {"header": list(header), "vco": VCO, "vcn": f"{vcn:.5f}",
+              "bands": [f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4)],
+              "step": f"{step * 1e12:.3f}p", "stop": f"{stop * 1e9:.3f}n"}
+    spice.run(spice.fill(DECK, values), "strobe", folder)
+    return strobe.read(folder / "strobe.txt")
+
+
+def plot(path, wave, after, period):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    shown = (wave["time"] >= after) & (wave["time"] <= after + 2 * period)
+    time = (wave["time"][shown] - after) * 1e9
+    figure, axes = plt.subplots(figsize=(5.6, 3.0), dpi=90)
+    axes.plot(time, wave["clk_out"][shown], label="clk_out")
+    axes.plot(time, wave["strobe"][shown], label="strobe")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(f"kg_vco outputs, {os.environ.get('SIGNOFF_CORNER', '')}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    folder = spice.run_dir().resolve()
+    header = spice.header_lines()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    band, vcn = lock_point(header, folder, vdd)
+    found_cpu = spice.children_cpu()
+    wave = run(header, folder, vdd, band, vcn)
+    found = strobe.figures(wave["time"], wave["clk_out"], wave["strobe"], vdd, after=SETTLE, cycles=CYCLES)
+    if abs(found["frequency_mhz"] * 1e6 / TARGET - 1) > FREQUENCY_TOLERANCE:
+        raise BenchError(f"the strobe run ran at {found['frequency_mhz']:.1f} MHz in band {band} at {vcn:.4f} V")
+    plot(folder / "strobe.png", wave, SETTLE, 1e-6 / found["frequency_mhz"])
+
+    figures = {**found, "band": band, "vlock_v": vcn, "search_cpu_s": found_cpu, "cpu_s": spice.children_cpu()}
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"strobe bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,36 @@
+* kg_vco quarter-cycle strobe against clk_out at the lock voltage
+@header@
+.include @vco@
+vsupply vdd 0 {vdd}
+vground vss 0 0
+* kg_vco leaves vbp unused, so it is tied off here instead of biased
+rbias vdd vbp 1k
+venable enable 0 pwl(0 0 1n 0 1.1n {vdd})
+renable enable ring_en 1k
+vcontrol control 0 @vcn@
+rcontrol control vcn 1k
+cfilter vcn vss 0.66p
+@bands@
+xvco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe kg_vco
+
+* both outputs drive the same load
+cout clk_out vss 100f
+cstrobe strobe vss 100f
+
+* the first divider cell loads the divider buffer
+xdivider vdd vss div_in vss vss vss fout modout vss kg_div23
+cdivider fout vss 5f
+
+.options method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+option klu
+option reltol=1e-4
+* the band sections' inner nodes float in standby, which stalls the operating point
+option rshunt=1e12
+tran @step@ @stop@ 0 @step@
+wrdata strobe.txt v(clk_out) v(strobe)
+.endc
+.end
