@@ -1,14 +1,14 @@
 Kagelo datasheet
 ================
 
-Kagelo is an integer-N charge-pump PLL for the DRAM controller PHY of a low-power SoC on SKY130 (sky130A). It multiplies a 50 MHz reference by N = 11 to 16 and gives 550 to 800 MHz into 100 fF, at 1.8 V ±5 % from -40 to 105 °C. Between memory bursts it sleeps with the reference gated at its input and the bias, pump and ring off, and it wakes into lock from its kept band code and divide ratio.
+Kagelo is an integer-N charge-pump PLL for the DRAM controller PHY of a low-power SoC on SKY130 (sky130A). It multiplies a 50 MHz reference by N = 11 to 16 and gives 550 to 800 MHz into 100 fF, with a strobe output a quarter cycle later, at 1.8 V ±5 % from -40 to 105 °C. Between memory bursts it sleeps with the reference gated at its input and the bias, pump and ring off, and it wakes into lock from its kept band code and divide ratio.
 
 Function
 --------
 
 The oscillator is a seven-stage negative-skewed ring. Each stage's main inverter takes its PMOS gate from three stages back and its NMOS gate from the previous stage. An auxiliary inverter on the node three stages back drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node, so the pass pair adds a one-way current that leads the node and raises the frequency as Vcn rises. A four-bit band code switches binary-weighted slices, each with its auxiliary inverter, pass pair, main-inverter slice and its own supply and ground switches, beside an always-on unit slice, so every band tunes over the control window of 0.5 to 1.2 V.
 
-A TSPC phase-frequency detector with a matched reference gate drives a cascode current-steering pump of about 25 µA into a passive filter (R about 16 kΩ in series with C1 of 23 pF, shunted by C2). kg_bias sets the pump current as Vgs/R with units of the filter's own resistor, so the loop gain holds over corners. A chain of four TSPC 2/3 cells divides the ring's output back to the reference. The control logic kg_ctrl sequences wake-up, searches the band, detects lock and loss of lock, and holds the registers.
+A TSPC phase-frequency detector with a matched reference gate drives a cascode current-steering pump of about 25 µA into a passive filter (R about 25 kΩ in series with C1 of 23 pF, shunted by C2). kg_bias sets the pump current as Vgs/R with units of the filter's own resistor, so the loop gain holds over corners. A chain of four TSPC 2/3 cells divides the ring's output back to the reference. The control logic kg_ctrl sequences wake-up, searches the band, detects lock and loss of lock, and holds the registers.
 
 .. code-block:: text
 
@@ -17,6 +17,7 @@ A TSPC phase-frequency detector with a matched reference gate drives a cascode c
              [twin]──►  ▲  └─lockwin               ▲ preset   └► kg_vcp ─Vcp─►  ▲   │
                ▲        │                      kg_bias                          │   └► kg_obuf ─► kg_div (4 × kg_div23)
                └────────┴──────────────────────── div_clk ◄──────────────────────────────────────────┘
+    kg_ring nodes p2, p4 ──► kg_strobe ──► strobe (100 fF)
     kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 
 Ports
@@ -120,13 +121,82 @@ A band search runs on a cold start, on cal_start, on an accepted DIV write, when
 
 The lock window is about 1 ns for either sign of phase error. Lock is asserted after 16 consecutive cycles in the window and dropped, with lol set, after 4 consecutive cycles out of it.
 
+Quarter-cycle strobe
+--------------------
+
+strobe is clk_out delayed by a quarter of its period, so that a DDR PHY can sample data at the centre of each unit interval. kg_strobe makes it from the ring nodes p2 and p4, which lie 38.6 deg before and 12.9 deg after the quarter at tt_1v80_27C. It is kg_obuf with its first stage split into a p2 half and a p4 half, weighted three to one towards p4 by always-on rail devices and followed by kg_obuf's output stage, so that strobe and clk_out have the same delay over the corners. Every ring node carries two buffer inputs, so all fourteen ring edges see the same load. The phase error is measured at 800 MHz with both outputs into 100 fF, as the worst edge of 8 cycles, and must stay within 5.4 deg, 3 % of the 625 ps unit interval.
+
+.. list-table:: Strobe phase at 800 MHz (strobe bench, sign-off run of the CI run)
+   :header-rows: 1
+
+   * - Corner
+     - Phase error
+     - Rising, falling edge
+     - Strobe duty
+     - clk_out duty
+   * - tt_1v80_27C
+     - 0.86 deg (3.0 ps)
+     - -0.86, +0.50 deg
+     - 40.9 %
+     - 40.5 %
+   * - ss_1v71_m40C
+     - 2.40 deg (8.3 ps)
+     - -2.31, +0.35 deg
+     - 35.3 %
+     - 34.5 %
+   * - ff_1v89_105C
+     - 2.40 deg (8.3 ps)
+     - +2.40, -0.68 deg
+     - 41.7 %
+     - 42.6 %
+
+The strobe's duty cycle follows clk_out's and misses the stretch row of 48 to 52 % by the same margin.
+
 Integration
 -----------
 
 - Supply: one 1.8 V ±5 % rail for the analog top and the logic. The bias current moves by 20 to 30 % per volt of supply (bias bench), so the rail should be the PHY's regulated supply.
 - Reference: 50 MHz, CMOS levels, through a source impedance of about 50 Ω. Its own phase noise adds to the jitter inside the loop bandwidth (see the noise budget).
-- Load: clk_out drives 100 fF. A larger load lowers the duty cycle further.
+- Load: clk_out and strobe each drive 100 fF. A larger load lowers the duty cycle further and, if the two loads differ, moves the strobe's phase.
 - The vcn pin is for test and must not be loaded in use.
+
+Integration views
+-----------------
+
+The IP is delivered with an xschem symbol (views/kagelo.sym) and a behavioural model (views/kagelo_model.sv) for the SoC's own simulation. Both carry the thirteen pins of the port table that leave the IP, and the connections between kg_ctrl and kg_pll stay inside. The symbol is marked as a primitive, so a netlist that uses it calls kagelo and defines nothing in its place.
+
+The model is the module kagelo. It holds the real kg_ctrl, and its analog part follows the logic bench's loop model with the values at tt_1v80_27C. The oscillator reads the band table at vcn, the divider counts the oscillator's edges, the three-state detector drives the pump into the filter, and lockwin comes from the detector's own phase error. Once locked, clk_out runs at exactly N times the reference with a duty cycle of 40.5 %, and strobe follows it by a quarter of its present period. In standby the model gives no clock, and its supply_current (a real inside the model) reads 0. Awake it reads the loop bench's power at 800 MHz in every state. The outputs are unknown unless vdd is 1 and vss is 0, and vcn is a real port. The model has no jitter, no supply or temperature dependence and no other corner.
+
+.. list-table:: Model against the logic bench (the logic bench run that tests/cases/views_logic_reference.json was written from, and the model in Icarus)
+   :header-rows: 1
+   :widths: 34 26 20 20
+
+   * - Sequence
+     - Time
+     - Logic bench
+     - Model
+   * - cold start
+     - reset to lock
+     - 7.58 µs
+     - 7.62 µs
+   * - DIV written with 11 while locked
+     - write to lock
+     - 7.84 µs
+     - 7.80 µs
+   * - DIV written with 16 in standby
+     - wake to lock
+     - 7.50 µs
+     - 7.54 µs
+   * - wake
+     - wake to lock
+     - 0.66 µs
+     - 0.68 µs
+   * - no band reaches 800 MHz
+     - loop closed to cal_fail
+     - 4.01 µs
+     - 4.01 µs
+
+The band codes, DIV reads, STATUS values and search counts are the same in every case, and the times must agree within 0.1 µs (tests/test_views.py).
 
 Results
 -------
@@ -146,44 +216,44 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - Bench
    * - range_low, band 0 at Vcn 0.5 V
      - ≤ 550 MHz
-     - 231.6
-     - 156.7
-     - 326.9
+     - 229.6
+     - 155.4
+     - 323.9
      - extracted
      - vco
    * - range_high, band 15 at Vcn 1.2 V
      - ≥ 800 MHz
-     - 1311.9
-     - 996.5
-     - 1614.5
+     - 1305.3
+     - 989.8
+     - 1606.9
      - extracted
      - vco
    * - band_overlap
      - ≥ 10 %
-     - 43.9
+     - 43.8
      - 50.9
      - 34.5
      - extracted
      - vco
    * - loop_bandwidth, N = 16
      - 1.5 to 4.5 MHz
-     - 2.56
-     - 2.54
-     - 2.12
-     - model
+     - 2.83
+     - 3.10
+     - 2.11
+     - model with kg_cp's measured charge
      - model
    * - phase_margin, N = 16
      - ≥ 55°
-     - 66.4
-     - 67.9
-     - 63.0
-     - model
+     - 67.5
+     - 65.5
+     - 67.6
+     - model with kg_cp's measured charge
      - model
    * - static_phase_error, worst of 10 mismatch samples
      - ≤ 150 ps
-     - 97.4
-     - 92.8
-     - 94.0
+     - 98.0
+     - 92.4
+     - 94.6
      - schematic
      - pfdcp
    * - lock on transistors, N = 16
@@ -195,14 +265,14 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - -51.48
-     - -50.22
-     - -56.98
+     - -49.74
+     - -47.36
+     - -56.22
      - extracted
      - loop
-   * - power at 800 MHz
+   * - power at 800 MHz, clk_out and strobe into 100 fF each
      - ≤ 9 mW
-     - 5.05
+     - 5.55
      -
      -
      - extracted
@@ -216,15 +286,15 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - loop
    * - model_agreement
      - ≤ 20 %
-     - 11.1
-     - 10.7
-     - 14.7
+     - 8.9
+     - 13.0
+     - 8.3
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
      - ≤ 15 ps rms
      -
-     - 2.34
+     - 2.62
      -
      - extracted ring, model loop
      - noise
@@ -237,16 +307,16 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - standby
    * - relock_time
      - ≤ 2 µs
-     - 0.87
-     - 1.27
-     - 1.11
+     - 0.69
+     - 0.61
+     - 0.97
      - model with kg_ctrl
      - wake
    * - cold_start with band search (stretch)
      - ≤ 20 µs
-     - 7.75
-     - 8.17
-     - 7.99
+     - 7.57
+     - 7.49
+     - 7.85
      - model with kg_ctrl
      - wake
    * - logic failures, cases, unknown outputs after reset
@@ -263,20 +333,92 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      -
      - routed kg_ctrl
      - flow
+   * - strobe phase error against 90° (the project's own row)
+     - ≤ 5.4°
+     - 0.86
+     - 2.40
+     - 2.40
+     - extracted ring
+     - strobe
+   * - strobe duty cycle into 100 fF (the project's own row, stretch, unmet)
+     - 48 to 52 %
+     - 40.9
+     - 35.3
+     - 41.7
+     - extracted ring
+     - strobe
    * - kg_ring alone, band 15 at 1.2 V
      - ≥ 800 MHz
-     - 1313.5
-     - 999.0
-     - 1616.0
+     - 1305.9
+     - 993.8
+     - 1606.1
      - extracted
      - ring
 
-The ring's phase noise at ss_1v71_m40C is -104.5 dBc/Hz at 1 MHz with a flicker corner of 1981 kHz. Of the jitter, the ring gives 49.9 %, the filter resistor 28.9 %, the pump 19.8 % and the reference 1.4 %.
+The ring's phase noise at ss_1v71_m40C is -104.5 dBc/Hz at 1 MHz with a flicker corner of 2044 kHz. Of the jitter, the ring gives 36.7 %, the filter resistor 31.2 %, the pump 30.9 % and the reference 1.3 %, with the loop's gain taken from kg_cp's measured charge.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row held, and only the stretch row of the strobe's duty cycle was missed, as at the three corners.
+
+.. list-table:: Crossings (make crossings on the sources of this release, one run each, no mismatch)
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_1v71_105C
+     - ff_1v89_m40C
+     - ff_1v71_105C
+     - ss_1v71_m40C_rlow
+     - ff_1v89_105C_rhigh
+   * - vco (extracted)
+     - fmin, fmax (MHz), overlap (%)
+     - 193.5, 1027.1, 42.1
+     - 283.8, 1696.9, 43.8
+     - 291.8, 1444.8, 31.1
+     - 155.4, 989.8, 50.9
+     - 323.9, 1606.9, 34.5
+   * - ring (extracted)
+     - fmax (MHz)
+     - 1027.6
+     - 1702.2
+     - 1444.0
+     - 993.8
+     - 1606.1
+   * - model (kg_cp's measured charge)
+     - bandwidth (MHz), margin (deg)
+     - 1.99, 67.5
+     - 3.26, 67.1
+     - 1.91, 67.2
+     - 3.41, 66.7
+     - 2.02, 68.4
+   * - bias
+     - Icp (µA), ready (ns), kick decay
+     - 22.3, 41.9, 0.13
+     - 37.7, 25.4, 0.16
+     - 29.1, 29.7, 0.10
+     - 36.9, 37.9, 0.17
+     - 22.7, 34.4, 0.12
+   * - pfdcp
+     - static phase error, no mismatch (ps)
+     - 75.6
+     - 45.3
+     - 62.3
+     - 37.2
+     - 72.6
+   * - strobe
+     - phase error (deg), duty (%)
+     - 2.42, 38.9
+     - 1.67, 41.5
+     - 2.02, 41.3
+     - 2.40, 35.3
+     - 2.40, 41.7
 
 Area
 ----
 
-kg_ring is 57.4 × 106.8 µm (6125 µm²) with its guard ring, and the routed kg_ctrl has a core of 17237 µm² (758 cells, 8607 µm²). The other blocks are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needs about 0.042 mm², or about 0.030 mm² with the MIM capacitors placed over the logic.
+kg_ring is 57.4 × 106.8 µm (6125 µm²) with its guard ring, and the routed kg_ctrl has a core of 17237 µm² (758 cells, 8607 µm²). The other blocks, kg_strobe among them, are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needs about 0.042 mm², or about 0.030 mm² with the MIM capacitors placed over the logic.
 
 Plots
 -----
@@ -289,6 +431,9 @@ Plots
 
 .. image:: img/phase_noise.png
    :alt: phase noise by source at ss_1v71_m40C
+
+.. image:: img/strobe.png
+   :alt: clk_out and strobe at 800 MHz, tt_1v80_27C
 
 .. image:: img/ring_layout.png
    :alt: layout of kg_ring

@@ -363,7 +363,7 @@ Benches over the CPU budget
    make check took 162 CPU minutes in the CI run of the schematic ring. One attempt at the vco, wake, pfdcp and standby benches, each cut checked against the figures before it at the three corners, read kg_lf's preset voltage from its own short run, scaled the ring's start-up allowance with the corner, took 20 instead of 30 steps a cycle for the mode checks (the node phases moved by 0.04 of a fourteenth of a period at most, against the check's 0.5), bisected the divider's reach once, and started pfdcp's drift search from a guessed slope for each process with KLU. pfdcp fell from about 4 to 2 CPU minutes a corner, vco by about a fifth, and the figures stayed within their tolerances. The loop bench's settling run at 250 ps steps with reltol 1e-4 and the model bench brought those two to about 4 and 1.1 minutes a corner on the schematic ring. The extracted ring then raised every bench that holds it (loop 10 to 11, vco 6 to 8, noise 7 minutes a corner), and `signoff run` took about 105 CPU minutes in the CI run of the release.
 
 Extracted ring simulated finger by finger
-   Magic lists every finger of the drawn ring as its own transistor, 798 against the schematic's 477 calls, and the kit's model is evaluated once for each, so the extracted ring cost about 2.5 times the device evaluations it needs. The second attempt at the budget merges, in the copy of the cells that every bench includes, the fingers of one subcircuit that share model, size and all four nets into one call with m and mult set to their count (281 calls in kg_ring), averaging the drain and source areas. The kit's model multiplies currents, charges and noise by m and junction charge is linear in area, so the change is exact. The ring bench gave 1313.46 MHz at tt_1v80_27C both ways, in 7.4 instead of 18.8 CPU seconds, and a unit test compares three fingers with their merged call in the kit's model. At tt_1v80_27C the vco bench fell from about 7 to 2.8 CPU minutes, loop from 10.4 to 6.3, wake from 4.1 to 2.2, model from 2.7 to 1.6, and noise at ss_1v71_m40C from 7.2 to 2.8, with every figure unchanged in its printed digits.
+   Magic lists every finger of the drawn ring as its own transistor, 798 against the schematic's 477 calls, and the kit's model is evaluated once for each, so the extracted ring cost about 2.5 times the device evaluations it needs. The second attempt at the budget merges, in the copy of the cells that every bench includes, the fingers of one subcircuit that share model, size and all four nets into one call with m and mult set to their count (281 calls in kg_ring), averaging the drain and source areas. The kit's model multiplies currents, charges and noise by m and junction charge is linear in area, so the change is exact. The ring bench gave 1313.46 MHz at tt_1v80_27C both ways, in 7.4 instead of 18.8 CPU seconds, and a unit test compares three fingers with their merged call in the kit's model. At tt_1v80_27C the vco bench fell from about 7 to 2.8 CPU minutes, loop from 10.4 to 6.3, wake from 4.1 to 2.2, model from 2.7 to 1.6, and noise at ss_1v71_m40C from 7.2 to 2.8, with every figure unchanged in its printed digits. In the clean-clone CI run that followed, with the strobe bench and the later loop release added, `signoff run` took about 74 CPU minutes (make check 76.7), within the 100 allowed.
 
 kg_ring layout
 --------------
