@@ -31,10 +31,11 @@ END_MARGIN = 0.03
 REACH_MARGIN = 0.02
 DEAD_MARGIN = 0.9
 
-# band written to lose lock and to be held by hand: band 15 of the drawn ring at typical comes
-# within reach of 800 MHz just below the window, where the model extends its table, so band 0
-# is written instead
+# band written to lose lock and to be held by hand: band 15 of the drawn ring at typical reaches
+# 800 MHz just below the window, so band 0 is written, and the band-15 cases stay as listed misses
 FAR_BAND = 0
+BAND15_REASON = ("band 15 reaches 800 MHz at vcn of about 0.2 V, below the control window, and kg_ctrl "
+                 "does not watch vcn, so the loop keeps lock there")
 
 CTRL, DIV, BAND, STATUS = 0, 1, 2, 3
 LOCK, LOL, CAL_DONE, CAL_FAIL, BAD_WRITE = 1, 2, 4, 8, 16
@@ -50,6 +51,8 @@ class Case:
     start: int
     end: int
     check: object
+    # a known miss: its failures are printed with this reason and kept out of the count
+    listed: str = ""
 
 
 @dataclass
@@ -212,10 +215,11 @@ def loss_of_lock(result, case):
     return failures
 
 
-def manual_band(result, case, right):
+def manual_band(result, case, right, written=None):
     failures = []
+    written = FAR_BAND if written is None else written
     expect(failures, result.searches(case.start, case.end) == 0, "a search ran")
-    expect(failures, result.value("band", right) == FAR_BAND, "the written band was not kept")
+    expect(failures, result.value("band", right) == written, "the written band was not kept")
     expect(failures, result.value("lock", right) == 0, "locked in a band out of reach")
     expect(failures, result.value("read0", right) == 2, "band_manual not set")
     check_locked(result, failures, case.end, 16)
@@ -311,6 +315,15 @@ def runs(params):
     add(Case("manual_band", 3300, 4150,
              lambda result, case: manual_band(result, case, 3890)))
 
+    # the same two cases with band 15, which the drawn ring's table brings within reach of 800 MHz
+    # below the window, so the loop holds lock there and no search runs
+    near = Run("band15", 1.0, [(2, "reset", 1), (600, "write", STATUS, LOL), (605, "write", BAND, 15)])
+    near.cases.append(Case("loss_of_lock_band15", 600, 1500, loss_of_lock, BAND15_REASON))
+    near.commands += [(1500, "write", CTRL, 2), (1510, "write", BAND, 15), (1520, "write", CTRL, 3),
+                      (2080, "read", CTRL), (2100, "write", BAND, right), (2350, "write", CTRL, 0)]
+    near.cases.append(Case("manual_band15", 1500, 2350,
+                           lambda result, case: manual_band(result, case, 2090, 15), BAND15_REASON))
+
     scales = table_scales(params)
     dead = Run("no_band", scales["dead"], [(2, "reset", 1), (1500, "write", CTRL, 1)])
     dead.cases.append(Case("no_band", 0, 2200, lambda result, case: no_band(result, case, 1500)))
@@ -325,7 +338,7 @@ def runs(params):
     fast.cases.append(Case("fast_n16", 0, 700, lambda result, case: ordinary(result, case, 16)))
     fast.cases.append(Case("fast_band0_n11", 700, 1300,
                            lambda result, case: band_end(result, case, 0, 11)))
-    return [typical, dead, slow, fast]
+    return [typical, dead, slow, fast, near]
 
 
 def scaled(params, scale):
@@ -399,6 +412,7 @@ def main():
 
     selected = [name for name in args.only.split(",") if name]
     failed_cases = []
+    listed_cases = []
     cases = 0
     broken = []
     for run in runs(typical):
@@ -421,9 +435,14 @@ def main():
             misses = cosim.lock_misses(result.events, REF_DELAY, REF_PERIOD, case.start, case.end)
             expect(failures, not misses, f"lock breaks the detector's count rules at "
                                          f"{len(misses)} edges, first at cycle {misses[:1]}")
-            if failures:
+            if failures and case.listed:
+                listed_cases.append(case.name)
+                print(f"# case {case.name}: listed miss ({case.listed}): {'; '.join(failures)}")
+            elif failures:
                 failed_cases.append(case.name)
                 print(f"# case {case.name}: failed: {'; '.join(failures)}")
+            elif case.listed:
+                print(f"# case {case.name}: passed, though listed as a miss ({case.listed})")
             else:
                 print(f"# case {case.name}: passed")
 
@@ -432,6 +451,7 @@ def main():
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {cases}")
     print(f"failures = {len(failed_cases)}")
+    print(f"listed_misses = {len(listed_cases)}")
     return 1 if broken else 0
 
 

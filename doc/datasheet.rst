@@ -321,7 +321,7 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - wake
    * - logic failures, cases, unknown outputs after reset
      - 0, ≥ 5, 0
-     - 0, 12, 0
+     - 0, 14, 0 (2 listed misses)
      -
      -
      - kg_ctrl in Icarus

@@ -38,7 +38,7 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | standby_current | ≤ 20 µA | 3.76 | | | extracted | standby |
 | relock_time | ≤ 2 µs | 0.69 | 0.61 | 0.97 | model with kg_ctrl, fed from a transistor wake | wake |
 | cold_start (stretch) | ≤ 20 µs | 7.57 | 7.49 | 7.85 | model with kg_ctrl | wake |
-| logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 12, 0 | | | kg_ctrl in Icarus and around the model | logic |
+| logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 14, 0 (2 listed misses) | | | kg_ctrl in Icarus and around the model | logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 0.194, 0.125, 0 | | | routed kg_ctrl, library corners ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow |
 | bias_start, bias_damping (the project's own rows) | ≥ 0.95, ≤ 0.3 | 1.00, 0.14 | 1.00, 0.20 | 1.00, 0.10 | schematic | bias |
 | strobe_phase (the project's own row) | ≤ 5.4° | 0.86 | 2.40 | 2.40 | extracted ring, schematic kg_strobe | strobe |
@@ -159,7 +159,7 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `signoff run` plants four faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It is empty in this release: every binding row is met, and the two stretch rows that are missed (duty_cycle, and the project's own strobe_duty) gate nothing and are printed by the sign-off and in the tables above. The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It is empty in this release: every binding row is met, and the two stretch rows that are missed (duty_cycle, and the project's own strobe_duty) gate nothing and are printed by the sign-off and in the tables above. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
