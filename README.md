@@ -63,7 +63,7 @@ Other figures of the same runs:
 | fast-lock study in the model: relock (µs), gain over the relock without it | 0.65, 1.06 | 0.61, 1.00 | 0.67, 1.45 | wake |
 | kg_ctrl: cells, cell area (µm²), core area (µm²) | 758, 8607, 17237 | | | flow |
 
-The noise bench's estimate at ss (extracted ring at 800 MHz in band 14, impulse sensitivity from kicks in one transient, device noise from .noise, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width, 10 kHz to 25 MHz) gives L(1 MHz) = -104.5 dBc/Hz with a flicker corner of 2044 kHz, well above the 300 kHz that the plan aimed at with its longer control devices (DR-5), and its shares of the jitter are ring 36.7 %, filter resistor 31.2 %, pump 30.9 % and reference 1.3 %. Of the ring's share, the auxiliary inverters give 57.9 % and the main inverters 35.3 %. It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the CI run: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe, strobe bench at tt) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
+The noise bench's estimate at ss (extracted ring at 800 MHz in band 14, impulse sensitivity from kicks in one transient, device noise from .noise, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width, 10 kHz to 25 MHz) gives L(1 MHz) = -104.5 dBc/Hz with a flicker corner of 2044 kHz, well above the 300 kHz that the plan aimed at with its longer control devices (DR-5), and its shares of the jitter are ring 36.7 %, filter resistor 31.2 %, pump 30.9 % and reference 1.3 %. Of the ring's share, the auxiliary inverters give 57.9 % and the main inverters 35.3 %. It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the first clean-clone CI run of these sources, whose figures equal this one's: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe, strobe bench at tt) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
 
 kg_cp passes only 17 to 21 µA a second of pulse width, about 0.7 of its dc current, because its cascode sources hold back much of each pulse's charge. The filter resistor was therefore raised from the plan's 16 to 25 kΩ with C1 and C2 kept, which centres the loop with the measured pump between 1.5 and 4.5 MHz over the corners and the crossings (design notes, Loop bandwidth with the pump's measured charge).
 
@@ -90,23 +90,23 @@ CPU minutes a corner, one thread each, from the cpu_s that each bench prints in 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 3.2 | 3.2 | 3.0 |
-| pfdcp (10 mismatch samples) | 2.2 | 2.6 | 2.2 |
-| model | 1.7 | 1.6 | 1.6 |
-| wake | 2.4 | 2.8 | 2.7 |
-| loop | 8.1 | 8.0 | 8.0 |
-| noise | | 3.3 | |
-| strobe | 0.9 | 1.0 | 0.9 |
-| bias | 0.2 | 0.2 | 0.3 |
+| vco | 3.0 | 3.0 | 2.8 |
+| pfdcp (10 mismatch samples) | 1.9 | 2.3 | 2.1 |
+| model | 1.6 | 1.7 | 1.6 |
+| wake | 2.4 | 2.3 | 2.3 |
+| loop | 7.8 | 7.5 | 7.8 |
+| noise | | 2.9 | |
+| strobe | 1.0 | 1.0 | 1.0 |
+| bias | 0.2 | 0.2 | 0.2 |
 | standby | 0.4 | | |
-| logic (no corner) | 1.1 | | |
-| flow (no corner) | 5.0 | | |
+| logic (no corner) | 1.5 | | |
+| flow (no corner) | 4.7 | | |
 
-From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` took 987 s (16.5 minutes) of wall time and `make check` 76.7 CPU minutes (4423 s user, 177 s system), of which the build, the tests and Yosys take about 3. The spec checks of kagelo took 669 s and its three faults 243 s of wall time, and kagelo_ring took about 25 s. Both configurations ended SIGNOFF PASS. The benches above add up to about 66.5 CPU minutes and the faults (standby at tt, the model bench at three corners, the logic bench) to about 7, so `signoff run` took about 74 CPU minutes, within the 100 allowed. CI was not timed on 2 cores, where about 77 CPU minutes need about 40 minutes, well inside the 120-minute stop.
+From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` took 976 s (16.3 minutes) of wall time and `make check` 74.1 CPU minutes (4258 s user, 187 s system), of which the build, the tests and Yosys take about 3. The spec checks of kagelo took 648 s and its three faults 254 s of wall time, and kagelo_ring took about 27 s. Both configurations ended SIGNOFF PASS. The benches above add up to about 63 CPU minutes and the faults (standby at tt, the model bench at three corners, the logic bench) to about 8, so `signoff run` took about 71 CPU minutes, within the 100 allowed. Two earlier clean-clone runs of this session's sources, before the logic bench's last change, took 987 and 988 s and 76.7 and 72.7 CPU minutes, with the same figures but logic_cases. CI was not timed on 2 cores, where about 75 CPU minutes need about 40 minutes, well inside the 120-minute stop.
 
 The budget was met at the second attempt (design notes, Extracted ring simulated finger by finger): every bench includes the cells through a copy in which the extracted ring's parallel fingers are merged, which cut the benches that hold the ring by 40 to 60 % in single runs at tt_1v80_27C. The CI run before it took 109.5 CPU minutes for make check.
 
-`signoff run --release` was run on both configurations in the CI clone after the CI run, and both ended SIGNOFF PASS (kagelo: lock, spec and faults; kagelo_ring: lock, DRC, LVS, extraction, spec and the layout fault), with every figure the same as in the CI run. The project's pending list is empty, so nothing stands against the release.
+`signoff run --release` was run on both configurations in the clone of the first of those runs, and both ended SIGNOFF PASS (kagelo: lock, spec and faults; kagelo_ring: lock, DRC, LVS, extraction, spec and the layout fault), with every figure the same as in that run. The project's pending list is empty, so nothing stands against the release.
 
 ## How the design departs from the plan
 
