@@ -37,6 +37,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 HOST = RTL / "bench" / "kg_ctrl_cosim.sv"
 HOST_TOP = "kg_ctrl_cosim"
+COMMANDS = RTL / "bench" / "kg_commands.sv"
 
 # the host's output vector, most significant bit first
 HOST_PINS = ("ref_en", "bias_en", "cp_en", "ring_en", "preset", "div_rst",
@@ -84,7 +85,7 @@ def compile_design(output, top, sources, parameters=None):
 
 def compile_host(output, commands="commands.txt", events="events.txt"):
     """kg_ctrl with its register host, compiled for d_cosim."""
-    sources = [HOST] + design_sources()
+    sources = [HOST, COMMANDS] + design_sources()
     return compile_design(output, HOST_TOP, sources,
                           {"COMMANDS": str(commands), "EVENTS": str(events)})
 

@@ -167,7 +167,7 @@ def write_reference(folder, path=REFERENCE):
 
 def compile_bench(folder, scale, stop_cycle, model_file=MODEL):
     vvp = Path(folder) / "model.vvp"
-    design = [BENCH, model_file] + cosim.design_sources()
+    design = [BENCH, cosim.COMMANDS, model_file] + cosim.design_sources()
     return cosim.compile_design(vvp, BENCH_TOP, design, {
         "COMMANDS": "commands.txt",
         "EVENTS": "events.txt",

@@ -3,8 +3,8 @@
 // COMMANDS and EVENTS have the formats of kg_ctrl_cosim, so a run of this bench and a run
 // of the logic bench are read by the same code
 module kagelo_model_tb #(
-    parameter string COMMANDS = "commands.txt",
-    parameter string EVENTS = "events.txt",
+    parameter COMMANDS = "commands.txt",
+    parameter EVENTS = "events.txt",
     parameter real TABLE_SCALE = 1.0,
     parameter int STOP_CYCLE = 1000
 );
@@ -18,11 +18,10 @@ module kagelo_model_tb #(
     logic       vdd = 1'b1;
     logic       vss = 1'b0;
     logic       ref_clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       standby = 1'b0;
-    logic       reg_we = 1'b0;
-    logic [1:0] reg_addr = 2'd3;
-    logic [7:0] reg_wdata = 8'd0;
+    logic       rst_n, standby, reg_we;
+    logic [1:0] reg_addr;
+    logic [7:0] reg_wdata;
+    int         cycle;
     logic       lock;
     logic [7:0] reg_rdata;
     logic       clk_out;
@@ -40,75 +39,11 @@ module kagelo_model_tb #(
         end
     end
 
-    // command table
-    int   count = 0;
-    int   next = 0;
-    int   cycle = 0;
-    int   at[LIMIT];
-    int   operation[LIMIT];
-    int   address[LIMIT];
-    int   data[LIMIT];
-    int   events;
-    logic reading = 1'b0;
+    kg_commands #(.COMMANDS(COMMANDS), .EVENTS(EVENTS), .LIMIT(LIMIT), .NAME("kagelo_model_tb")) master (.*);
 
-    initial begin
-        int    file;
-        int    fields;
-        string line;
-        string name;
-
-        events = $fopen(EVENTS, "w");
-        file = $fopen(COMMANDS, "r");
-        if (file == 0 || events == 0) begin
-            $display("kagelo_model_tb: cannot open %s or %s", COMMANDS, EVENTS);
-            $finish;
-        end
-        while (!$feof(file) && count < LIMIT) begin
-            line = "";
-            void'($fgets(line, file));
-            address[count] = 0;
-            data[count] = 0;
-            fields = $sscanf(line, "%d %s %d %d", at[count], name, address[count], data[count]);
-            if (fields >= 2) begin
-                operation[count] = name == "reset" ? 1 : name == "standby" ? 2
-                                 : name == "write" ? 3 : name == "read" ? 4 : 0;
-                count++;
-            end
-        end
-        $fclose(file);
-        $fdisplay(events, "0.000 commands %0d", count);
-    end
-
-    always @(posedge ref_clk) begin
-        if (cycle % 256 == 0)
-            $fdisplay(events, "%0.3f cycle %0d", $realtime, cycle);
-        if (reading)
-            $fdisplay(events, "%0.3f read%0d %0d", $realtime, reg_addr, reg_rdata);
-
-        reg_we <= 1'b0;
-        reg_addr <= 2'd3;
-        reading <= 1'b0;
-        while (next < count && at[next] <= cycle) begin
-            case (operation[next])
-                1: rst_n <= address[next] != 0;
-                2: standby <= address[next] != 0;
-                3: begin
-                    reg_we <= 1'b1;
-                    reg_addr <= 2'(address[next]);
-                    reg_wdata <= 8'(data[next]);
-                end
-                4: begin
-                    reg_addr <= 2'(address[next]);
-                    reading <= 1'b1;
-                end
-                default: $fdisplay(events, "%0.3f unknown_command %0d", $realtime, next);
-            endcase
-            next++;
-        end
-        cycle <= cycle + 1;
+    always @(posedge ref_clk)
         if (cycle == STOP_CYCLE + 1)
             finish();
-    end
 
     // event log as the logic bench's host writes it
     logic [7:0] status = 8'hff;
@@ -117,28 +52,28 @@ module kagelo_model_tb #(
     always @(posedge ref_clk) begin
         if (reg_addr == 2'd3 && !reg_we && rst_n && reg_rdata !== status) begin
             status <= reg_rdata;
-            $fdisplay(events, "%0.3f status %0d", $realtime, reg_rdata);
+            $fdisplay(master.events, "%0.3f status %0d", $realtime, reg_rdata);
         end
         if ((dut.lockwin === 1'b1) != window) begin
             window <= dut.lockwin === 1'b1;
-            $fdisplay(events, "%0.3f window %0d", $realtime, dut.lockwin === 1'b1);
+            $fdisplay(master.events, "%0.3f window %0d", $realtime, dut.lockwin === 1'b1);
         end
     end
 
     always @(lock)
         if (lock === 1'b0 || lock === 1'b1)
-            $fdisplay(events, "%0.3f lock %0d", $realtime, lock);
+            $fdisplay(master.events, "%0.3f lock %0d", $realtime, lock);
 
     always @(dut.band)
-        $fdisplay(events, "%0.3f band %0d", $realtime, dut.band);
+        $fdisplay(master.events, "%0.3f band %0d", $realtime, dut.band);
 
     wire [5:0] enables = {dut.ref_en, dut.bias_en, dut.cp_en, dut.ring_en, dut.preset, dut.div_rst};
 
     always @(enables)
-        $fstrobe(events, "%0.3f enables %0d", $realtime, enables);
+        $fstrobe(master.events, "%0.3f enables %0d", $realtime, enables);
 
     always @(dut.div_ext, dut.div_p)
-        $fdisplay(events, "%0.3f ratio %0d", $realtime, dut.div_ext ? 8 + dut.div_p : 16);
+        $fdisplay(master.events, "%0.3f ratio %0d", $realtime, dut.div_ext ? 8 + dut.div_p : 16);
 
     // checks of the model's outputs, one reference cycle at a time
     int   edges = 0;
@@ -224,8 +159,8 @@ module kagelo_model_tb #(
     end
 
     task automatic finish();
-        $fflush(events);
-        $fclose(events);
+        $fflush(master.events);
+        $fclose(master.events);
         $display("check locked_clock %0d %0d", windows, window_misses);
         $display("check standby %0d %0d", sleep_cycles, sleep_misses);
         $display("check known_outputs %0d %0d", known_cycles, unknown);
