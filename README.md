@@ -102,7 +102,7 @@ CPU minutes a corner, one thread each, from the cpu_s that each bench prints in 
 | logic (no corner) | 1.5 | | |
 | flow (no corner) | 4.7 | | |
 
-From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` took 976 s (16.3 minutes) of wall time and `make check` 74.1 CPU minutes (4258 s user, 187 s system), of which the build, the tests and Yosys take about 3. The spec checks of kagelo took 648 s and its three faults 254 s of wall time, and kagelo_ring took about 27 s. Both configurations ended SIGNOFF PASS. The benches above add up to about 63 CPU minutes and the faults (standby at tt, the model bench at three corners, the logic bench) to about 8, so `signoff run` took about 71 CPU minutes, within the 100 allowed. Two earlier clean-clone runs of this session's sources, before the logic bench's last change, took 987 and 988 s and 76.7 and 72.7 CPU minutes, with the same figures but logic_cases. CI was not timed on 2 cores, where about 75 CPU minutes need about 40 minutes, well inside the 120-minute stop.
+From a clean clone with an empty HOME, on this 8-core machine, the CI run of the sources with the logic bench's listed misses took 976 s (16.3 minutes) of wall time in `.ci/run` and 74.1 CPU minutes in `make check` (4258 s user, 187 s system), of which the build, the tests and Yosys take about 3. The spec checks of kagelo took 648 s and its three faults 254 s of wall time, and kagelo_ring took about 27 s. Both configurations ended SIGNOFF PASS. The benches above add up to about 63 CPU minutes and the faults (standby at tt, the model bench at three corners, the logic bench) to about 8, so `signoff run` took about 71 CPU minutes, within the 100 allowed. Two earlier clean-clone runs of this session's sources, before the logic bench's last change, took 987 and 988 s and 76.7 and 72.7 CPU minutes, with the same figures but logic_cases, and a run after the README's update took 928 s and 73.0 CPU minutes. CI was not timed on 2 cores, where about 75 CPU minutes need about 40 minutes, well inside the 120-minute stop.
 
 The budget was met at the second attempt (design notes, Extracted ring simulated finger by finger): every bench includes the cells through a copy in which the extracted ring's parallel fingers are merged, which cut the benches that hold the ring by 40 to 60 % in single runs at tt_1v80_27C. The CI run before it took 109.5 CPU minutes for make check.
 
