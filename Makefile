@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := kg_bias kg_ring kg_vcp kg_pfd kg_cp kg_lf kg_div23 kg_obuf kg_strobe
+LEAVES := kg_bias kg_reg kg_ring kg_vcp kg_pfd kg_cp kg_lf kg_div23 kg_obuf kg_odrv kg_strobe
 NETLISTS := $(patsubst %,build/sch/%.spice,$(LEAVES))
 OSDI := build/osdi/kg_vco_va.osdi build/osdi/kg_cplf_va.osdi
 CONFIG := signoff/kagelo.toml
@@ -37,16 +37,24 @@ build/osdi/%.osdi: model/%.va
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the whole loop on transistors at every corner, one thread each, about an hour of CPU a corner
-.PHONY: loop-full
+# the long loop runs through the sign-off command, one corner a process, each with its log in build/
+LONG := runs/kagelo_long.toml
+LONG_CORNERS ?= tt_1v80_27C ss_1v71_m40C ff_1v89_105C
+.PHONY: loop-full loop-step
 loop-full: all
 	@mkdir -p build/loop_full
-	@pids=""; for corner in tt_1v80_27C ss_1v71_m40C ff_1v89_105C; do \
-		$(PYTHON) benches/loop.py --full --corner $$corner --folder build/loop_full/$$corner \
+	@pids=""; for corner in $(LONG_CORNERS); do \
+		signoff sim -j 1 $(LONG) loop_full --corner $$corner --out build/loop_full/$$corner \
 			> build/loop_full/$$corner.txt 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in tt_1v80_27C ss_1v71_m40C ff_1v89_105C; do \
+	for corner in $(LONG_CORNERS); do \
 		echo "$$corner"; cat build/loop_full/$$corner.txt; done; exit $$status
+
+# the supply step in the whole transistor loop at tt_1v80_27C, against the same deck without it
+loop-step: all
+	@mkdir -p build/loop_step
+	@signoff sim -j 1 $(LONG) loop_step --corner tt_1v80_27C --out build/loop_step/tt_1v80_27C \
+		> build/loop_step/tt_1v80_27C.txt 2>&1; status=$$?; cat build/loop_step/tt_1v80_27C.txt; exit $$status
 
 test: all rtl
 	$(PYTHON) -m pytest -q tests

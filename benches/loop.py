@@ -2,9 +2,9 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 from kagelo import loop, measure, model, spice  # noqa: E402
 
 BENCHES = ROOT / "benches"
-LEAVES = ("kg_bias", "kg_ring", "kg_vcp", "kg_pfd", "kg_cp", "kg_lf", "kg_div23", "kg_obuf")
 
 RATIO = 16
 TARGET = 800e6
@@ -48,18 +47,31 @@ SAMPLE_SPAN = 1 / TARGET
 # settling run and the whole transistor loop
 START_LAG = 2e-9
 SETTLE_CYCLES = 96
+# the whole loop from the preset at ss_1v71_m40C starts 16 MHz fast, and its phase error was still
+# 96 ps from its settled value after 96 cycles, with R C1 about 0.7 us, so that run has 160
+FULL_CYCLES = 160
 
 # transistor run
 STEP_LAG = 100e-12
 STEP_CYCLES = 10
 MODEL_LAG_TOLERANCE = 2e-12
 
+# supply-step runs, the whole loop on transistors from the settling run's lock
+SUPPLY_DROP = 10e-3
+SUPPLY_EDGE = 1e-9
+SUPPLY_BEFORE = 10
+SUPPLY_AFTER = 32
+# the two runs are one deck up to the step, so their edges there agree to the last digit
+SUPPLY_ALIKE = 1e-15
+
 # ring runs
-# the ring still speeds up by 0.2 to 0.5 % until about 25 ns after its enable (ss_1v71_m40C, band 7,
-# 0.88 to 0.91 V), and the drawn ring's vcp settles about 12 ns after it, so the band search reads
-# it from 14 ns and the table's points from 24 ns
+# at the enable the ring's current is a load step on kg_reg, and vreg still rises by 3.4 mV from 20 to
+# 70 ns after it (ss_1v71_m40C, band 12, 0.76 V: 798.5 MHz over the periods from 24 ns, 800.2 from
+# 36 ns, 800.8 from 60 ns, 800.9 from 70 ns); a table read from 24 ns put the transistor ring 0.3 MHz
+# above it at the lock voltage, and the transistor run's Vcn moved the wrong way. The band search
+# reads the ring from 14 ns, which only chooses the band, and the table's points from 60 ns
 RING_SETTLE = 14e-9
-RING_SETTLE_TABLE = 24e-9
+RING_SETTLE_TABLE = 60e-9
 RING_READ = 7e-9
 RING_CYCLES = 6
 RING_DRIFT = 6e-4
@@ -79,10 +91,11 @@ class BenchError(RuntimeError):
 
 def parse():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--full", action="store_true",
-                        help="run the whole loop on transistors from the preset instead of the two runs")
-    parser.add_argument("--corner", help="corner of the limits file, for a run outside the signoff command")
-    parser.add_argument("--folder", help="run folder, default $SIGNOFF_DIR")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--full", action="store_true",
+                      help="run the whole loop on transistors from the preset voltage instead of the two runs")
+    mode.add_argument("--supply-step", action="store_true",
+                      help="after the settling run, the whole loop on transistors with and without a supply step")
     parser.add_argument("--blocks", action="store_true",
                         help="settle with kg_vco_model and kg_div_model in place of the model oscillator's own divider")
     parser.add_argument("--ring-shift", type=float, default=0.0,
@@ -90,46 +103,13 @@ def parse():
     return parser.parse_args()
 
 
-def corner_header(name, folder):
-    """Kit and netlist lines for a run outside the signoff command, from the limits file's corner."""
-    limits = tomllib.loads((ROOT / "signoff" / "kagelo.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    if name not in corners:
-        raise BenchError(f"unknown corner {name}; the limits file has {sorted(corners)}")
-    corner = corners[name]
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    kit = Path(pdk) / "sky130A" / "libs.tech" / "combined"
-    process = corner["process"]
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
-    rescap = {"nom": "typical"}
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    includes = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-                f"continuous/parameters_cap_{cap}.spice"]
-    includes += [f"continuous/models_{part}.spice"
-                 for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice"]
-    pair = f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}"
-    includes += [f"rescap/{pair}.spice", f"rescap/{pair}__lin.spice"]
-    lines += [f".include {kit / path}" for path in includes]
-    for path in includes:
-        if not (kit / path).is_file():
-            raise BenchError(f"missing {kit / path}")
-    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    netlists = [ROOT / "build" / "sch" / f"{leaf}.spice" for leaf in LEAVES]
-    missing = [str(path) for path in netlists if not path.is_file()]
-    if missing:
-        raise BenchError(f"missing {', '.join(missing)}; run make netlists")
-    lines += [f".include {path}" for path in netlists]
-
-    # the kit's models need the simulator's compatibility mode, which ngspice reads from the
-    # home folder before the deck, and the model's block runs work in folders of their own
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    os.environ["HOME"] = str(folder.resolve())
-    return lines, float(corner["vdd"]), name
+@dataclass
+class Plan:
+    delay: float
+    first: float
+    vcn: float
+    c1: float
+    held: dict | None
 
 
 @dataclass
@@ -144,14 +124,10 @@ class Closed:
 
 class Bench:
     def __init__(self, args):
-        self.folder = (Path(args.folder) if args.folder else spice.run_dir()).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        if args.corner:
-            self.header, self.vdd, self.corner = corner_header(args.corner, self.folder)
-        else:
-            self.header = spice.header_lines()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.folder = spice.run_dir().resolve()
+        self.header = spice.header_lines()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.cpu = {}
         self.ring_shift = args.ring_shift
 
@@ -370,8 +346,7 @@ def model_oscillator(nodes):
 
 def filter_node():
     """The C1 node of kg_lf: the node apart from vcn and the rails that holds most MIM area."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None
-    text = netlist.read_text() if netlist else (ROOT / "build" / "sch" / "kg_lf.spice").read_text()
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     match = re.search(r"^\.subckt\s+kg_lf\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise BenchError("kg_lf not found in the netlist")
@@ -396,8 +371,7 @@ def pump_nodes():
     They hold charge from one pump pulse to the next, so a run started from the operating point
     has them at their idle voltages instead of their values in lock.
     """
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None
-    text = netlist.read_text() if netlist else (ROOT / "build" / "sch" / "kg_cp.spice").read_text()
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     match = re.search(r"^\.subckt\s+kg_cp\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise BenchError("kg_cp not found in the netlist")
@@ -441,31 +415,32 @@ class Loop:
         self.pump = pump_nodes() if kind != "model" else []
         self.saves = ["ref", "div_clk", "vcn", "clk_out", self.filter]
         if kind == "transistor":
-            self.saves += ["xpll.up", "xpll.dn"]
+            self.saves += ["xpll.up", "xpll.dn", "lockwin"]
         self.saves += self.pump
 
-    def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply, held):
+    def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply, held, source="{vdd}"):
         saves = " ".join(f"v({name})" for name in self.saves) + (" i(vsup)" if supply else "")
         start = {"vcn": vcn, self.filter: c1, **(held or {})}
         ring = RING_START + self.bench.ring_shift / TARGET
         return {"levels": self.levels, "top": self.top, "osdi": self.osdi, "cell": self.cell,
-                "band_bits": bits(self.band), "ref_delay": ref_delay, "ref_high": REF_PERIOD / 2 - 80e-12,
-                "ref_period": REF_PERIOD, "t_ring": ring, "t_ring_done": ring + EDGE,
-                "t_release": RELEASE, "t_release_done": RELEASE + EDGE, "t_open": t_open,
-                "t_open_done": t_open + EDGE,
-                "start": " ".join(f"v({node})={value:.5f}" for node, value in start.items()), "stop": stop, "max_step": self.max_step, "reltol": self.reltol, "saves": saves, "data": data}
+                "band_bits": bits(self.band), "supply": source, "ref_delay": ref_delay,
+                "ref_high": REF_PERIOD / 2 - 80e-12, "ref_period": REF_PERIOD, "t_ring": ring,
+                "t_ring_done": ring + EDGE, "t_release": RELEASE, "t_release_done": RELEASE + EDGE,
+                "t_open": t_open, "t_open_done": t_open + EDGE,
+                "start": " ".join(f"v({node})={value:.5f}" for node, value in start.items()), "stop": stop,
+                "max_step": self.max_step, "reltol": self.reltol, "saves": saves, "data": data}
 
     def read(self, data, supply):
-        names = ["ref", "div", "vcn", "clk", "c1"] + (["up", "dn"] if self.kind == "transistor" else [])
+        names = ["ref", "div", "vcn", "clk", "c1"] + (["up", "dn", "lockwin"] if self.kind == "transistor" else [])
         names += self.pump + (["isup"] if supply else [])
         return spice.read_wrdata(self.bench.folder / data, names)
 
-    def run(self, name, part, vcn, c1, lag, cycles, supply=False, held=None):
-        """Trial run to the first divided edge, then the run with a reference edge `lag` ahead of it.
+    def plan(self, name, part, vcn, c1, lag, held=None):
+        """Trial run to the first divided edge, and the start that puts a reference edge `lag` ahead of it.
 
         The reference gate stays shut until just before that edge and the pump has nothing to pass
-        until then, so the ring and divider run the same way in both runs and only the reference
-        source moves. held gives the starting voltages of further nodes.
+        until then, so the ring and divider run the same way in the trial and in every run of the
+        plan, and only the reference source moves. held gives the starting voltages of further nodes.
         """
         level = self.bench.level()
         guess = REF_EARLIEST + 1e-9
@@ -485,18 +460,26 @@ class Loop:
             raise BenchError(f"{name}: no divided edge within {TRIAL_SPAN * 1e9:.0f} ns of the release")
         refs = loop.edges(wave["time"], wave["ref"], level)
         delay, first = loop.reference_start(refs, guess, REF_PERIOD, divided[0], lag, REF_EARLIEST)
+        return Plan(delay, first, vcn, c1, held)
 
-        stop = first + cycles * REF_PERIOD + REF_PERIOD / 8
-        values = self.deck(delay, first - REF_PERIOD / 4, vcn, c1, stop, f"{name}.txt", supply, held)
+    def closed(self, name, part, plan, cycles, supply=False, source="{vdd}"):
+        """The run of a plan for `cycles` reference cycles from its first reference edge."""
+        level = self.bench.level()
+        stop = plan.first + cycles * REF_PERIOD + REF_PERIOD / 8
+        values = self.deck(plan.delay, plan.first - REF_PERIOD / 4, plan.vcn, plan.c1, stop, f"{name}.txt", supply,
+                           plan.held, source)
         self.bench.run("loop_pll.sp", values, name, part)
         wave = self.read(f"{name}.txt", supply)
         refs = loop.edges(wave["time"], wave["ref"], level)
-        refs = refs[(refs > first - REF_PERIOD / 2) & (refs < stop - REF_PERIOD / 16)]
-        if refs.size != cycles + 1 or abs(refs[0] - first) > 50e-12:
+        refs = refs[(refs > plan.first - REF_PERIOD / 2) & (refs < stop - REF_PERIOD / 16)]
+        if refs.size != cycles + 1 or abs(refs[0] - plan.first) > 50e-12:
             raise BenchError(f"{name}: {refs.size} reference edges from {refs[0] * 1e9:.3f} ns, "
-                             f"{cycles + 1} from {first * 1e9:.3f} ns planned")
+                             f"{cycles + 1} from {plan.first * 1e9:.3f} ns planned")
         return Closed(wave, refs, loop.edges(wave["time"], wave["div"], level),
-                      loop.edges(wave["time"], wave["clk"], level), first, stop)
+                      loop.edges(wave["time"], wave["clk"], level), plan.first, stop)
+
+    def run(self, name, part, vcn, c1, lag, cycles, supply=False, held=None):
+        return self.closed(name, part, self.plan(name, part, vcn, c1, lag, held), cycles, supply)
 
 
 # figures
@@ -623,15 +606,18 @@ def plot(settling, step, folder, title):
 
 
 def cpu_lines(bench):
-    for part in ("ring", "divider", "filter", "pump", "settling", "transistor", "model", "full"):
+    for part in ("ring", "divider", "filter", "pump", "settling", "transistor", "model", "full", "step"):
         if part in bench.cpu:
             print(f"# cpu {part} {bench.cpu[part] / 60:.2f} min")
     print(f"cpu_s = {sum(bench.cpu.values()):.1f}")
 
 
-def full_loop(bench, band, vlock):
+def full_loop(bench, band, preset):
+    """The whole loop on transistors from kg_lf's preset voltage on vcn and C1, as the sequencer
+    leaves them when it opens the loop, with the first reference edge START_LAG ahead of the
+    first divided edge."""
     whole = Loop(bench, "transistor", band)
-    run = whole.run("full", "full", vlock, vlock, START_LAG, SETTLE_CYCLES, supply=True)
+    run = whole.run("full", "full", preset, preset, START_LAG, FULL_CYCLES, supply=True)
     figures = settling_figures(run)
     window = run.refs[-LOCK_CYCLES - 1:]
     inside = run.outputs[(run.outputs >= window[0]) & (run.outputs < window[-1])]
@@ -640,7 +626,8 @@ def full_loop(bench, band, vlock):
     duty = measure.duty(run.wave["time"], run.wave["clk"], bench.level(), after=window[0])
     plot(run, None, bench.folder, f"{bench.corner}, band {band}, whole loop on transistors")
 
-    print("# whole loop on transistors from the preset; every figure comes from this one run")
+    print(f"# whole loop on transistors from the preset voltage {preset:.3f} V on vcn and C1 and a 2 ns phase error; "
+          "every figure comes from this one run")
     print(f"# last 16 counts {figures['counts'].tolist()}")
     print(f"# last 16 phase errors (ps) {np.round(figures['errors'][-LOCK_CYCLES - 1:] * 1e12, 1).tolist()}")
     print(f"locked = {figures['locked']}")
@@ -652,6 +639,132 @@ def full_loop(bench, band, vlock):
     print(f"duty_pct = {duty:.2f}")
     cpu_lines(bench)
     return 0 if spur is not None else 1
+
+
+class Shift(NamedTuple):
+    peak: float
+    peak_time: float
+    end: float
+    time: np.ndarray
+    shift: np.ndarray
+
+
+def supply_shift(still, stepped, at, ratio=RATIO):
+    """clk_out's rising edges of the stepped run against the run without the step (positive: late).
+
+    Edges are matched by count from the start, and the runs must agree before `at`. Returns the
+    largest shift after the step with its sign and time, the mean shift of the last `ratio` edges,
+    and each edge's time after the step and shift. A largest shift in the last quarter of the time
+    after the step means that the run ended before the excursion had passed.
+    """
+    try:
+        still = np.asarray(still, dtype=float)
+        stepped = np.asarray(stepped, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"edge times are not numbers: {error}") from error
+    if still.ndim != 1 or stepped.ndim != 1:
+        raise BenchError("edge times must be 1-d arrays")
+    if not (np.all(np.isfinite(still)) and np.all(np.isfinite(stepped))):
+        raise BenchError("an edge time is not a finite number")
+    if np.any(np.diff(still) <= 0) or np.any(np.diff(stepped) <= 0):
+        raise BenchError("edge times must rise")
+    count = min(still.size, stepped.size)
+    still, shift = still[:count], stepped[:count] - still[:count]
+    before = still < at
+    if not before.any():
+        raise BenchError("no clk_out edge before the step")
+    if np.max(np.abs(shift[before])) > SUPPLY_ALIKE:
+        raise BenchError(f"the runs differ by {np.max(np.abs(shift[before])) * 1e12:.3g} ps before the step")
+    time, shift = still[~before] - at, shift[~before]
+    if time.size < 2 * ratio:
+        raise BenchError(f"{time.size} clk_out edges after the step in both runs, {2 * ratio} wanted")
+    worst = int(np.argmax(np.abs(shift)))
+    if time[worst] > 0.75 * time[-1]:
+        raise BenchError(f"the largest shift comes {time[worst] * 1e9:.0f} ns after the step in a run that ends "
+                         f"{time[-1] * 1e9:.0f} ns after it, so the run is too short")
+    return Shift(float(shift[worst]), float(time[worst]), float(np.mean(shift[-ratio:])), time, shift)
+
+
+def window_flags(time, lockwin, refs, level):
+    """lockwin of each reference cycle, read SAMPLE_LEAD before the next reference edge."""
+    refs = np.asarray(refs, dtype=float)
+    if refs.size < 2:
+        raise BenchError("at least two reference edges wanted")
+    return loop.samples_before(time, lockwin, refs[1:], SAMPLE_LEAD) > level
+
+
+def cycle_shift(refs, time, shift):
+    """Mean shift of the edges inside each reference cycle that holds any."""
+    inside = np.digitize(time, refs) - 1
+    return [float(np.mean(shift[inside == k])) for k in range(refs.size - 1) if np.any(inside == k)]
+
+
+def supply_source(vdd, at, drop):
+    return f"pwl(0 {vdd:.6g} {at:.9e} {vdd:.6g} {at + SUPPLY_EDGE:.9e} {vdd - drop:.6g})"
+
+
+def supply_step(bench, band, settled):
+    whole = Loop(bench, "transistor", band)
+    plan = whole.plan("step", "step", settled["vcn"], settled["c1"], settled["settled"], settled["pump"])
+    at = plan.first + SUPPLY_BEFORE * REF_PERIOD
+    cycles = SUPPLY_BEFORE + SUPPLY_AFTER
+    runs = {name: whole.closed(name, "step", plan, cycles, source=supply_source(bench.vdd, at, drop))
+            for name, drop in (("still", 0.0), ("stepped", SUPPLY_DROP))}
+
+    figures = {}
+    for name, run in runs.items():
+        time = run.wave["time"]
+        figures[name] = {
+            "errors": loop.phase_errors(run.refs, run.divided),
+            "vcn": loop.samples_before(time, run.wave["vcn"], run.refs, SAMPLE_LEAD, SAMPLE_SPAN),
+            "flags": window_flags(time, run.wave["lockwin"], run.refs, bench.level()),
+            "counts": loop.cycle_counts(run.refs, run.outputs)}
+    still, stepped = figures["still"], figures["stepped"]
+    if abs(runs["stepped"].refs[SUPPLY_BEFORE] - at) > 50e-12:
+        raise BenchError(f"the step at {at * 1e9:.3f} ns is not on the reference edge at "
+                         f"{runs['stepped'].refs[SUPPLY_BEFORE] * 1e9:.3f} ns")
+
+    # lock before the step, the same in both runs
+    errors = still["errors"][:SUPPLY_BEFORE + 1]
+    if not (np.all(still["counts"][:SUPPLY_BEFORE] == RATIO) and np.all(np.abs(errors) <= WINDOW)
+            and np.all(still["flags"][SUPPLY_BEFORE // 2:SUPPLY_BEFORE])):
+        raise BenchError(f"the loop is not locked before the step: counts {still['counts'][:SUPPLY_BEFORE].tolist()}, "
+                         f"phase errors {np.round(errors * 1e12, 1).tolist()} ps, "
+                         f"lockwin {still['flags'][:SUPPLY_BEFORE].astype(int).tolist()}")
+    if not np.all(stepped["counts"] == RATIO):
+        raise BenchError(f"the stepped run counts {stepped['counts'].tolist()}")
+
+    shift = supply_shift(runs["still"].outputs, runs["stepped"].outputs, at)
+    np.savetxt(bench.folder / "step_shift.txt", np.column_stack([shift.time, shift.shift]),
+               header="time_after_step_s shift_s", fmt="%.9e")
+    first = still["vcn"][0]
+
+    print(f"# settling run ends at vcn {settled['vcn']:.4f} V, c1 {settled['c1']:.4f} V, "
+          f"phase error {settled['settled'] * 1e12:.1f} ps")
+    print(f"# whole loop on transistors from the settling run's lock, {SUPPLY_BEFORE} reference cycles, then vdd "
+          f"{SUPPLY_DROP * 1e3:.0f} mV lower through a {SUPPLY_EDGE * 1e9:.0f} ns edge on the reference edge at "
+          f"{at * 1e9:.1f} ns and {SUPPLY_AFTER} cycles more; the same deck without the step beside it")
+    for name in ("still", "stepped"):
+        print(f"# {name} run phase errors (ps) {np.round(figures[name]['errors'] * 1e12, 1).tolist()}")
+    for name in ("still", "stepped"):
+        print(f"# {name} run vcn (mV from {first:.4f} V) {np.round((figures[name]['vcn'] - first) * 1e3, 3).tolist()}")
+    for name in ("still", "stepped"):
+        print(f"# {name} run lockwin {figures[name]['flags'].astype(int).tolist()}")
+    print(f"# stepped less still, phase error (ps) {np.round((stepped['errors'] - still['errors']) * 1e12, 2).tolist()}")
+    print(f"# stepped less still, vcn (mV) {np.round((stepped['vcn'] - still['vcn']) * 1e3, 3).tolist()}")
+    refs = runs["still"].refs[SUPPLY_BEFORE:] - at
+    print(f"# clk_out shift (ps), mean of each reference cycle after the step "
+          f"{np.round(np.array(cycle_shift(refs, shift.time, shift.shift)) * 1e12, 2).tolist()}")
+    print("# step_peak_ps is the largest shift of a clk_out rising edge against the run without the step")
+    print("# (positive: late), step_peak_ns its time after the step, step_end_ps the mean shift of the last")
+    print("# 16 edges, step_window_misses the cycles after the step with lockwin low in the stepped run")
+    print(f"step_peak_ps = {shift.peak * 1e12:.2f}")
+    print(f"step_peak_ns = {shift.peak_time * 1e9:.1f}")
+    print(f"step_end_ps = {shift.end * 1e12:.2f}")
+    print(f"step_span_ns = {shift.time[-1] * 1e9:.1f}")
+    print(f"step_window_misses = {int(np.count_nonzero(~stepped['flags'][SUPPLY_BEFORE:]))}")
+    cpu_lines(bench)
+    return 0
 
 
 def millivolts(values):
@@ -674,7 +787,7 @@ def main():
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     if args.full:
-        return full_loop(bench, band, vlock)
+        return full_loop(bench, band, preset)
 
     # settling run: model oscillator and divider at this corner, the other blocks on transistors
     grid, rows = table(band, volts, freqs, seen)
@@ -682,6 +795,8 @@ def main():
     mixed = Loop(bench, "mixed", band, params, blocks=args.blocks)
     settling = mixed.run("settling", "settling", vlock, vlock, START_LAG, SETTLE_CYCLES)
     settled = settling_figures(settling, outputs=args.blocks)
+    if args.supply_step:
+        return supply_step(bench, band, settled)
 
     # transistor run, started in lock from the settling run's filter and pump
     gain_sign = 1 if kvco > 0 else -1

@@ -3,7 +3,8 @@
 @levels@
 @top@
 
-vsup vdd 0 {vdd}
+* every block of kg_pll runs from vsup, the one source that the supply-step runs move
+vsup vdd 0 @supply@
 vbench vb 0 {vdd}
 von on 0 {vdd}
 voff off 0 0
@@ -41,6 +42,8 @@ clock lockwin 0 5f
 .control
 set num_threads=1
 set wr_singlescale
+* klu, about a third faster than the sparse solver on the ring; where klu fails an operating point
+* of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 @osdi@
 save @saves@

@@ -34,6 +34,8 @@ xpreset vdd 0 preset_vcn on kg_lf
 .control
 set num_threads=1
 set wr_singlescale
+* klu, about a third faster than the sparse solver on the ring; where klu fails an operating point
+* of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 @runs@
 .endc

@@ -13,7 +13,7 @@ xcplf vdd 0 open up upb dn dnb off off off off vcn off kg_cplf_model
 
 * tones in series on the divider's delay input, 1 V a ns; the loop stays closed at dc
 @injection@
-nosc vdd 0 vcn on @bits@ off off off off rst shift clk_out div_clk kgm_oscillator clock=0
+nosc vdd 0 vcn on @bits@ off off off off rst shift 0 clk_out div_clk kgm_oscillator clock=0
 cdiv div_clk 0 10f
 clock lockwin 0 5f
 .ic v(vcn)=@vlock@ v(xcplf.cap)=@vlock@

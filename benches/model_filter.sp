@@ -33,6 +33,8 @@ itestc1 vss xlf.c1 dc 0
 .control
 set num_threads=1
 set wr_singlescale
+* klu, about a third faster than the sparse solver on the ring; where klu fails an operating point
+* of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 option rshunt=1e12
 op

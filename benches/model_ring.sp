@@ -22,6 +22,8 @@ cdivider fout vss 5f
 .control
 set num_threads=1
 set wr_singlescale
+* klu, about a third faster than the sparse solver on the ring; where klu fails an operating point
+* of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 option reltol=1e-3
 * the band sections' inner nodes float in standby, which stalls the operating point

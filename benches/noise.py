@@ -19,8 +19,12 @@ PERIOD = 20e-9
 
 # ring runs at 100 steps a cycle; the kicks' shifts are differences between stretches of the same run
 STEP = 12.5e-12
-SETTLE = 24e-9
-FIRST_KICK = 36e-9
+
+# with kg_vcp and kg_reg starting beside it, the ring's period at ss_1v71_m40C is still 8 ps long at
+# 24 ns and within 0.01 ps only from about 55 ns, so the fit starts at 60 ns; an unsettled first
+# stretch skews every kick's shift
+SETTLE = 60e-9
+FIRST_KICK = 72e-9
 
 # kicked stage node, and the frozen points of its cycle
 NODE = 3
@@ -207,7 +211,7 @@ def ring_source():
     return "extracted ring" if re.search(r"^\* kg_ring, extracted", text, re.M) else "schematic"
 
 
-def plot(path, frequency, free, outputs):
+def plot(path, frequency, free, outputs, parts):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -216,6 +220,8 @@ def plot(path, frequency, free, outputs):
     axes.semilogx(frequency, noise.dbc(free), "k:", label="ring, free-running")
     for name, value in outputs.items():
         axes.semilogx(frequency, noise.dbc(value), label=name)
+    for name, value in parts.items():
+        axes.semilogx(frequency, noise.dbc(value), "--", label=name)
     axes.semilogx(frequency, noise.dbc(sum(outputs.values())), "k", lw=2, label="total in loop")
     axes.axvspan(LOW, HIGH, color="0.93", zorder=0)
     axes.set_xlabel("offset (Hz)")
@@ -294,13 +300,15 @@ def main():
     white = sum(rate[0] for rate in rates.values())
     flicker = sum(rate[1] for rate in rates.values())
     at_1mhz = float(noise.dbc(noise.phase_noise(1e6, white, flicker)))
-    plot(folder / "phase_noise.png", np.logspace(3, 8, 300),
-         noise.phase_noise(np.logspace(3, 8, 300), white, flicker),
-         noise.output_noise(np.logspace(3, 8, 300), systems, {
-             "ring": noise.phase_noise(np.logspace(3, 8, 300), white, flicker),
-             "pump": pump_white + pump_flicker / np.logspace(3, 8, 300),
-             "resistor": np.full(300, noise.resistor_density(blocks["r"], temperature)),
-             "reference": noise.reference_density(np.logspace(3, 8, 300), REFERENCE_FLOOR, REFERENCE_CLOSE)}))
+    span = np.logspace(3, 8, 300)
+    free_span = noise.phase_noise(span, white, flicker)
+    in_loop = noise.output_noise(span, systems, {
+        "ring": free_span,
+        "pump": pump_white + pump_flicker / span,
+        "resistor": np.full(span.size, noise.resistor_density(blocks["r"], temperature)),
+        "reference": noise.reference_density(span, REFERENCE_FLOOR, REFERENCE_CLOSE)})
+    regulator_part = in_loop["ring"] * noise.phase_noise(span, *rates["regulator"]) / free_span
+    plot(folder / "phase_noise.png", span, free_span, in_loop, {"regulator, part of ring": regulator_part})
 
     print("# random jitter and phase noise are estimates: the ring's sensitivity from charge kicks in one "
           "transient, device noise from .noise at frozen points of the cycle, the loop from python-control")
@@ -310,6 +318,7 @@ def main():
           + ", ".join(f"{r:.3f}" for r in kicked["ratios"]) + " times the shift")
     for phase, value in sorted(zip(kicked["phases"], kicked["sensitivity"])):
         print(f"# isf {phase:.3f} cycle: {value * 1e-15 * 1e3:+.3f} mrad/fC")
+    print("# kg_reg's noise reaches the ring through vreg, so share_regulator_pct is a part of share_ring_pct")
     for group, (phases, w, k) in frozen.items():
         print(f"# {group}: {w.shape[0]} devices, white {np.mean(w.sum(0)):.3e} A2/Hz, flicker K "
               f"{np.mean(k.sum(0)):.3e} A2 (cycle means into p{NODE}); "
@@ -322,6 +331,7 @@ def main():
         "share_pump_pct": 100 * powers["pump"] / jitter ** 2,
         "share_resistor_pct": 100 * powers["resistor"] / jitter ** 2,
         "share_reference_pct": 100 * powers["reference"] / jitter ** 2,
+        "share_regulator_pct": 100 * ring_powers["regulator"] / jitter ** 2,
         **{f"ring_{group}_pct": 100 * value / powers["ring"] for group, value in ring_powers.items()},
         "ring_mhz": carrier / 1e6,
         "band": band,

@@ -5,7 +5,9 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vcontrol vcn 0 @vcn@
 @bands@
-xvco vdd vss vcn vdd vdd band0 band1 band2 band3 clk_out div_in strobe kg_vco
+xbias vdd vss vdd vbp vbn vbpc vbnc kg_bias
+cwvbp vbp vss 10f
+xvco vdd vss vcn vbp vdd band0 band1 band2 band3 clk_out div_in strobe kg_vco
 cout clk_out vss 100f
 cstrobe strobe vss 100f
 cdivider div_in vss 3f

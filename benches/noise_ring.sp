@@ -9,7 +9,9 @@ vcontrol control 0 @vcn@
 rcontrol control vcn 1k
 cfilter vcn vss 0.66p
 @bands@
-xvco vdd vss vcn vdd ring_en band0 band1 band2 band3 clk_out div_in strobe kg_vco
+xbias vdd vss vdd vbp vbn vbpc vbnc kg_bias
+cwvbp vbp vss 10f
+xvco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe kg_vco
 cout clk_out vss 100f
 cstrobe strobe vss 100f
 * the first divider cell loads the buffer
@@ -22,6 +24,8 @@ cdivider fout vss 5f
 .control
 set num_threads=1
 set wr_singlescale
+* klu, about a third faster than the sparse solver on the ring; where klu fails an operating point
+* of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 option reltol=1e-4
 * the band sections' inner nodes float in standby, which stalls the operating point

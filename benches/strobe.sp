@@ -3,8 +3,8 @@
 .include @vco@
 vsupply vdd 0 {vdd}
 vground vss 0 0
-* kg_vco leaves vbp unused, so it is tied off here instead of biased
-rbias vdd vbp 1k
+xbias vdd vss vdd vbp vbn vbpc vbnc kg_bias
+cwvbp vbp vss 10f
 venable enable 0 pwl(0 0 1n 0 1.1n {vdd})
 renable enable ring_en 1k
 vcontrol control 0 @vcn@
@@ -26,6 +26,8 @@ cdivider fout vss 5f
 .control
 set num_threads=1
 set wr_singlescale
+* klu, about a third faster than the sparse solver on the ring; where klu fails an operating point
+* of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 option reltol=1e-4
 * the band sections' inner nodes float in standby, which stalls the operating point

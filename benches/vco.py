@@ -17,7 +17,7 @@ WINDOW = (0.5, 1.2)
 GRID = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-9, 0.1), 3)
 HALF_WIDTH = 0.05
 NODES = [f"p{index}" for index in range(vco.STAGES)]
-COLUMNS = NODES + ["vcn", "idd"]
+COLUMNS = NODES + ["vcn", "idd", "ibias", "vreg"]
 
 # the operating point is the standby state, so a short record of it is enough for the rail check
 STANDBY_NS = 0.5
@@ -83,7 +83,8 @@ def run_lines(name, step, stop, enable_at, vdd, bands, control, supply=None):
     rail = supply or [(0.0, vdd)]
     lines.append(f"alter @vring[pwl] = {pwl(rail + [(1.0, rail[-1][1])])}")
     lines.append(f"tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p")
-    lines.append(f"wrdata {name}.txt " + " ".join(f"v(xvco.{node})" for node in NODES) + " v(vcn) i(vring)")
+    lines.append(f"wrdata {name}.txt " + " ".join(f"v(xvco.{node})" for node in NODES)
+                 + " v(vcn) i(vring) i(vbiasmeter) v(xvco.vreg)")
     return lines
 
 
@@ -119,11 +120,13 @@ def read(folder, name):
     return wave["time"], [wave[node] for node in NODES], wave
 
 
-def at_rails(time, nodes, enable_at, vdd):
+def at_rails(time, nodes, enable_at, rail):
+    """True when every node sits within 5 % of ground or of the ring's own supply (kg_reg's vreg) in standby."""
     before = time < enable_at
     if not np.any(before):
         raise vco.VcoError("no sample in standby")
-    return all(np.all((node[before] < 0.05 * vdd) | (node[before] > 0.95 * vdd)) for node in nodes)
+    top = float(np.mean(rail[before]))
+    return all(np.all((node[before] < 0.05 * top) | (node[before] > 0.95 * top)) for node in nodes)
 
 
 def modes_hold(time, nodes, vdd, since, until=None, cycles=CHECK_CYCLES):
@@ -160,7 +163,7 @@ def analyse_ramp(folder, name, band, enable_at, planned, vdd):
 
     mode_starts, good = vco.cycle_modes(time, nodes, level)
     settled = mode_starts >= starts[0]
-    mode = at_rails(time, nodes, enable_at, vdd) and bool(np.all(good[settled][:-1]))
+    mode = at_rails(time, nodes, enable_at, wave["vreg"]) and bool(np.all(good[settled][:-1]))
     return control, frequency / 1e6, mode
 
 
@@ -174,7 +177,9 @@ def cycle_power(folder, name, band, vdd, control_point):
         raise vco.VcoError(f"band {band}: too few cycles near {control_point:.3f} V for power")
     first, last = edges[near[0]], edges[near[-1] + 1]
     inside = (time >= first) & (time <= last)
-    return -vdd * np.trapezoid(wave["idd"][inside], time[inside]) / (last - first) * 1e3
+    # kg_bias's own current is left out, so the figure is kg_vco's
+    supply = wave["idd"][inside] - wave["ibias"][inside]
+    return -vdd * np.trapezoid(supply, time[inside]) / (last - first) * 1e3
 
 
 def divides_at(folder, frequency_mhz):
@@ -317,9 +322,9 @@ def main():
 
     held, changed = [], []
     for each in range(BANDS):
-        time, nodes, _ = read(folder, f"mode{each}")
+        time, nodes, wave = read(folder, f"mode{each}")
         enable_at, change = changes[each]
-        held.append(at_rails(time, nodes, enable_at, vdd) and modes_hold(time, nodes, vdd, enable_at, change))
+        held.append(at_rails(time, nodes, enable_at, wave["vreg"]) and modes_hold(time, nodes, vdd, enable_at, change))
         changed.append(modes_hold(time, nodes, vdd, change))
 
     time, nodes, _ = read(folder, "push")
@@ -330,9 +335,9 @@ def main():
         raise vco.VcoError("too few cycles either side of the supply step")
     pushing = (1.0 / np.mean(np.diff(after)) - 1.0 / np.mean(np.diff(before))) / 1e6 / (2 * PUSH_STEP)
 
-    time, nodes, _ = read(folder, "rail")
+    time, nodes, wave = read(folder, "rail")
     rail_frequency = measure.frequency(time, nodes[0], 0.5 * vdd, after=enable_at, cycles=CHECK_CYCLES) / 1e6
-    rail_mode = at_rails(time, nodes, enable_at, vdd) and modes_hold(time, nodes, vdd, enable_at)
+    rail_mode = at_rails(time, nodes, enable_at, wave["vreg"]) and modes_hold(time, nodes, vdd, enable_at)
 
     highest = max(at_preset[-1], rail_frequency)
     # one step halfway to twice the highest frequency: the divider must run above the ring, and the

@@ -5,8 +5,10 @@
 vsupply vdd 0 {vdd}
 vring vddr 0 pwl(0 {vdd} 1 {vdd})
 vground vss 0 0
-* kg_vco leaves vbp unused, so it is tied off here instead of biased
-rbias vdd vbp 1k
+* kg_bias on the ring's supply, as in kg_pll, with its current read apart from kg_vco's
+vbiasmeter vddr vddb 0
+xbias vddb vss vddb vbp vbn vbpc vbnc kg_bias
+cwvbp vbp vss 10f
 
 * enable, band code and control through source impedances
 venable enable 0 pwl(0 0 1 0)
@@ -34,7 +36,9 @@ cdivider fout vss 5f
 .control
 set num_threads=1
 set wr_singlescale
-option klu
+* the sparse solver: klu fails the operating points of some of this bench's sessions on kg_reg
+* (the pushing session at tt_1v80_27C and ff_1v89_105C, the curves at ss_1v71_m40C), and a
+* second run on the sparse solver would cost more than klu saves
 * reltol 1e-3 is enough for frequency at 40 steps a cycle, and 1e-4 costs several times the CPU
 option reltol=1e-3
 @runs@

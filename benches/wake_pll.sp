@@ -44,6 +44,8 @@ clock lockwin 0 5f
 .control
 set num_threads=1
 set wr_singlescale
+* klu, about a third faster than the sparse solver on the ring; where klu fails an operating point
+* of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 save @saves@
 tran 5p @stop@ 0 @max_step@

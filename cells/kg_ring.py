@@ -11,27 +11,33 @@ SIZES = {
     "main_n": 0.84,
     "aux_p": 0.84,
     "aux_n": 0.5,
-    "pass_n": 0.45,
+    "pass_n": 0.55,
     "pass_p": 0.42,
     "pass_l": 0.5,
     "pass_p_l": 0.15,
-    "main_l": 0.23,
+    "main_l": 0.16,
     "switch_p": 8.0,
     "switch_n": 4.0,
     "unit": 3.5,
     "main_n_model": "nfet_01v8",
     "pass_n_model": "nfet_03v3_nvt",
+    "gate_p_model": "pfet_01v8_lvt",
+    "gate_p_w": 4.0,
+    "gate_p_l": 0.35,
+    "gate_n_w": 2.0,
 }
 
 REASONS = {
-    "main_p": "main pmos, gate three stages back (negative skew), 0.23 um long to set the range against the drawn ring's wiring",
+    "main_p": "main pmos, gate three stages back (negative skew), main_l long like the other inverter devices",
+    "main_l": "length of the main and auxiliary inverters, 0.16 um: from a 0.89 x vdd rail the 0.97 V threshold of a 0.23 um pfet at ss_1v71_m40C left band 15 at 1.2 V near 725 MHz; at 0.16 um it reaches 1069 MHz and 800 MHz falls in band 12 at 0.81 V. 0.15 um cut the overlap of bands 0 and 1 at ff_1v89_105C to 14 %, 0.17 um put 800 MHz in band 14 at ss, and the pmos alone at 0.15 um (nmos at 0.23) left band 0 at tt_1v80_27C in a slow auxiliary-loop mode after a held start",
     "main_n": "main nmos from the previous stage, twice the auxiliary nmos so the fundamental mode wins over the auxiliary loop",
     "aux_p": "auxiliary inverter on p(i-3), drives the source side of the pass pair",
     "aux_n": "auxiliary nmos",
-    "pass_n": "native pass nmos on vcn, conducts over the whole window at every corner, long for flicker",
+    "pass_n": "native pass nmos on vcn, conducts over the whole window at every corner, long for flicker; 0.55 um wide (0.45 before) so that with the shorter inverters bands 0 and 1 still overlap by 20 % at ff_1v89_105C (18 % at 0.45)",
     "pass_p": "pass pmos on vcp, one minimum device in every slice, because a long or wide one loads the node as it turns on and the frequency dips",
     "switch_p": "slice supply switch for all seven stages, wide so the top band is not limited",
     "switch_n": "slice ground switch for all seven stages",
+    "gate_p": "pmos of the switch that puts vcn on a bit's native pass gates (gn), low-Vt at its minimum 0.35 um length: from a 0.89 x vdd rail at ss_1v71_m40C the nmos of the switch passes vcn only up to about 0.7 V and a standard pmos (0.80 V threshold) only from about 0.85 V, and in that gap the gn lines lagged a moving vcn and the band slices went flat near 0.8 V; pfet_01v8_lvt (0.47 V) closes the gap; 4 um with a 2 um nmos (2 and 1 um before) so that, from the regulated rail, the gn lines follow vcn within about 30 ns of the enable at ss_1v71_m40C; off, it leaks some tens of pA from vcn at ff_1v89_105C",
 }
 
 
@@ -119,8 +125,11 @@ def schematic(sizes):
     for bit in range(BITS):
         x = 700 + 400 * bit
         sheet.text(x + 40, -850, f"vcn and vcp onto bit {bit}'s pass gates, rails when off")
-        sheet.mos(x, -800, f"Mgn{bit}a", "nfet_01v8", f"gn{bit}", f"swn{bit}", "vcn", 1)
-        sheet.mos(x + 100, -800, f"Mgn{bit}b", "pfet_01v8", f"gn{bit}", f"swp{bit}", "vcn", 2)
+        if bit == 0:
+            sheet.text(x + 40, -890, REASONS["gate_p"])
+        sheet.mos(x, -800, f"Mgn{bit}a", "nfet_01v8", f"gn{bit}", f"swn{bit}", "vcn", sizes["gate_n_w"])
+        sheet.mos(x + 100, -800, f"Mgn{bit}b", sizes["gate_p_model"], f"gn{bit}", f"swp{bit}", "vcn",
+                  sizes["gate_p_w"], sizes["gate_p_l"])
         sheet.mos(x + 200, -800, f"Mgn{bit}c", "nfet_01v8", f"gn{bit}", f"swp{bit}", "vss", 0.42)
         sheet.mos(x, -650, f"Mgp{bit}a", "nfet_01v8", f"gp{bit}", f"swn{bit}", "vcp", 1)
         sheet.mos(x + 100, -650, f"Mgp{bit}b", "pfet_01v8", f"gp{bit}", f"swp{bit}", "vcp", 2)
@@ -161,6 +170,8 @@ def schematic(sizes):
             if node == 0:
                 what = "unit slice, always on" if suffix == "u" else f"band slice, weight {weight}"
                 sheet.text(x0 + 40, y0 - 50, what)
+                if suffix == "u":
+                    sheet.text(x0 + 40, y0 - 90, REASONS["main_l"])
                 for key, dy, dx in (("switch_p", 0, -300), ("main_p", 150, 0), ("aux_p", 150, 200),
                                     ("main_n", 300, 0), ("pass_n", 150, 400), ("pass_p", 300, 400),
                                     ("switch_n", 420, -300)):

@@ -8,16 +8,17 @@ Function
 
 The oscillator is a seven-stage negative-skewed ring. Each stage's main inverter takes its PMOS gate from three stages back and its NMOS gate from the previous stage. An auxiliary inverter on the node three stages back drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node, so the pass pair adds a one-way current that leads the node and raises the frequency as Vcn rises. A four-bit band code switches binary-weighted slices, each with its auxiliary inverter, pass pair, main-inverter slice and its own supply and ground switches, beside an always-on unit slice, so every band tunes over the control window of 0.5 to 1.2 V.
 
-A TSPC phase-frequency detector with a matched reference gate drives a cascode current-steering pump of about 25 µA into a passive filter (R about 25 kΩ in series with C1 of 23 pF, shunted by C2). kg_bias sets the pump current as Vgs/R with units of the filter's own resistor, so the loop gain holds over corners. A chain of four TSPC 2/3 cells divides the ring's output back to the reference. The control logic kg_ctrl sequences wake-up, searches the band, detects lock and loss of lock, and holds the registers.
+A TSPC phase-frequency detector with a matched reference gate drives a cascode current-steering pump of about 25 µA into a passive filter (R about 25 kΩ in series with C1 of 23 pF, shunted by C2). kg_bias sets the pump current as Vgs/R with units of the filter's own resistor, so the loop gain holds over corners. The ring, its Vcp generator and its buffers run from vreg, about 0.89 × vdd, which kg_reg regulates against a reference of vdd filtered with a time constant of about 100 µs, so a step of vdd reaches the ring only as slowly as the loop tracks it (row supply_step). A chain of four TSPC 2/3 cells divides the ring's output back to the reference. The control logic kg_ctrl sequences wake-up, searches the band, detects lock and loss of lock, and holds the registers.
 
 .. code-block:: text
 
              ref_en                      kg_pll
-    ref ──►[gate]──► kg_pfd ──up/dn──► kg_cp ──► kg_lf ──Vcn──┬──────────► kg_ring ──► kg_obuf ──► clk_out (100 fF)
+    ref ──►[gate]──► kg_pfd ──up/dn──► kg_cp ──► kg_lf ──Vcn──┬──────────► kg_ring ──► kg_odrv ──► clk_out (100 fF)
              [twin]──►  ▲  └─lockwin               ▲ preset   └► kg_vcp ─Vcp─►  ▲   │
-               ▲        │                      kg_bias                          │   └► kg_obuf ─► kg_div (4 × kg_div23)
+               ▲        │                      kg_bias ──vbp──► kg_reg ──vreg───┘   └► kg_obuf ─► kg_div (4 × kg_div23)
                └────────┴──────────────────────── div_clk ◄──────────────────────────────────────────┘
     kg_ring nodes p2, p4 ──► kg_strobe ──► strobe (100 fF)
+    vreg supplies kg_ring, kg_vcp, kg_obuf, kg_odrv and kg_strobe; the other blocks run from vdd
     kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 
 Ports
@@ -216,44 +217,58 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - Bench
    * - range_low, band 0 at Vcn 0.5 V
      - ≤ 550 MHz
-     - 229.6
-     - 155.4
-     - 323.9
+     - 295.2
+     - 174.9
+     - 449.5
      - extracted
      - vco
    * - range_high, band 15 at Vcn 1.2 V
      - ≥ 800 MHz
-     - 1305.3
-     - 989.8
-     - 1606.9
+     - 1609.5
+     - 1050.7
+     - 2132.8
      - extracted
      - vco
    * - band_overlap
      - ≥ 10 %
-     - 43.8
-     - 50.9
-     - 34.5
+     - 36.0
+     - 42.7
+     - 20.7
      - extracted
      - vco
    * - loop_bandwidth, N = 16
      - 1.5 to 4.5 MHz
-     - 2.83
-     - 3.10
-     - 2.11
+     - 2.04
+     - 2.25
+     - 1.67
      - model with kg_cp's measured charge
      - model
    * - phase_margin, N = 16
      - ≥ 55°
-     - 67.5
-     - 65.5
+     - 67.7
      - 67.6
+     - 66.4
      - model with kg_cp's measured charge
      - model
+   * - supply_step, 10 mV drop of vdd in lock (the project's own row)
+     - ≤ 25 ps
+     - 10.0
+     - 22.2
+     - 6.6
+     - model driven by the extracted ring on kg_reg
+     - model
+   * - kg_reg ready after the bias enable, load step settling (the project's own rows)
+     - ≤ 160 ns, ≤ 100 ns
+     - 110.0, 35.9
+     - 152.7, 33.1
+     - 97.0, 38.6
+     - schematic
+     - reg
    * - static_phase_error, worst of 10 mismatch samples
      - ≤ 150 ps
-     - 98.0
-     - 92.4
-     - 94.6
+     - 73.3
+     - 66.1
+     - 64.2
      - schematic
      - pfdcp
    * - lock on transistors, N = 16
@@ -265,58 +280,58 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - -49.74
-     - -47.36
-     - -56.22
+     - -53.23
+     - -50.27
+     - -59.26
      - extracted
      - loop
    * - power at 800 MHz, clk_out and strobe into 100 fF each
      - ≤ 9 mW
-     - 5.55
+     - 6.73
      -
      -
      - extracted
      - loop
    * - duty_cycle into 100 fF (stretch, unmet)
      - 48 to 52 %
-     - 40.5
-     - 34.5
-     - 42.6
+     - 43.2
+     - 40.2
+     - 44.9
      - extracted
      - loop
    * - model_agreement
      - ≤ 20 %
-     - 8.9
-     - 13.0
-     - 8.3
+     - 7.6
+     - 17.8
+     - 8.4
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
      - ≤ 15 ps rms
      -
-     - 2.62
+     - 7.52
      -
      - extracted ring, model loop
      - noise
    * - standby_current
      - ≤ 20 µA
-     - 3.76
+     - 5.41
      -
      -
      - extracted
      - standby
    * - relock_time
      - ≤ 2 µs
-     - 0.69
+     - 1.05
      - 0.61
-     - 0.97
+     - 1.29
      - model with kg_ctrl
      - wake
    * - cold_start with band search (stretch)
      - ≤ 20 µs
-     - 7.57
+     - 7.95
      - 7.49
-     - 7.85
+     - 8.15
      - model with kg_ctrl
      - wake
    * - logic failures, cases, unknown outputs after reset
@@ -335,34 +350,36 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - flow
    * - strobe phase error against 90° (the project's own row)
      - ≤ 5.4°
-     - 0.86
-     - 2.40
-     - 2.40
+     - 2.01
+     - 4.53
+     - 4.70
      - extracted ring
      - strobe
    * - strobe duty cycle into 100 fF (the project's own row, stretch, unmet)
      - 48 to 52 %
+     - 43.6
      - 40.9
-     - 35.3
-     - 41.7
+     - 43.4
      - extracted ring
      - strobe
    * - kg_ring alone, band 15 at 1.2 V
      - ≥ 800 MHz
-     - 1305.9
-     - 993.8
-     - 1606.1
+     - 1956.8
+     - 1435.1
+     - 2438.9
      - extracted
      - ring
 
-The ring's phase noise at ss_1v71_m40C is -104.5 dBc/Hz at 1 MHz with a flicker corner of 2044 kHz. Of the jitter, the ring gives 36.7 %, the filter resistor 31.2 %, the pump 30.9 % and the reference 1.3 %, with the loop's gain taken from kg_cp's measured charge.
+The ring's phase noise at ss_1v71_m40C is -92.9 dBc/Hz at 1 MHz with a flicker corner of 288 kHz. Of the jitter, the ring gives 94.2 % (kg_reg's noise on vreg 80.4 % of the whole), the pump 2.9 %, the filter resistor 2.8 % and the reference 0.1 %, with the loop's gain taken from kg_cp's measured charge.
+
+Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 57.6 and 8.6 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 10.0, 22.2 and 6.6 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.9 ps, 24 ns after the step (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row held, and only the stretch row of the strobe's duty cycle was missed, as at the three corners.
+These crossings were run on the previous release, before kg_reg, kg_odrv and the ring's new sizes, and not again on this one, so they describe that design. Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row held, and only the stretch row of the strobe's duty cycle was missed, as at the three corners.
 
-.. list-table:: Crossings (make crossings on the sources of this release, one run each, no mismatch)
+.. list-table:: Crossings (make crossings on the sources of the previous release, one run each, no mismatch)
    :header-rows: 1
 
    * - Bench
@@ -418,7 +435,7 @@ Each block's shortest bench was run once at the corners beside the three above t
 Area
 ----
 
-kg_ring is 57.4 × 106.8 µm (6125 µm²) with its guard ring, and the routed kg_ctrl has a core of 17237 µm² (758 cells, 8607 µm²). The other blocks, kg_strobe among them, are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needs about 0.042 mm², or about 0.030 mm² with the MIM capacitors placed over the logic.
+kg_ring is 54.8 × 106.8 µm (5856 µm²) with its guard ring, and the routed kg_ctrl has a core of 17237 µm² (758 cells, 8607 µm²). The other blocks, kg_strobe among them, are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needed about 0.042 mm² before the regulator. kg_reg, not drawn yet, adds about 0.021 mm² (its 20 pF reference filter and 10 pF decoupling capacitor are MOS capacitors of 3600 µm², with the native follower, the amplifier and the resistor strips), so the IP needs about 0.063 mm², or about 0.050 mm² with the MIM capacitors placed over the logic.
 
 Plots
 -----

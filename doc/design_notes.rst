@@ -424,3 +424,69 @@ Magic DRC blind inside cells
 Report lines read as zero
    A slack printed as INF crashed the flow bench outside its error handling, and violation rows were counted through internal timer calls. Every figure must now appear once and be a number, each check section must be present once, and any row in it that is not a violation fails the bench.
 
+
+kg_reg and the regulated ring
+-----------------------------
+
+Unless a bench is named, the figures come from block decks of kg_reg with kg_bias and a resistor of the ring's size (560 Ohm), or of kg_vco on kg_reg at the lock point, run outside the project's benches.
+
+Native follower alone followed the drain
+   A native nfet_03v3_nvt follower with its gate on vdd (0.5 um, 200 to 600 um wide, 2.5 to 3 mA) moved its source by 13 to 69 % of a step on its drain (69 % at ff_1v89_105C, where it sat in triode 0.08 V below vdd), and at 0.9 um by 5 to 9 % with a drop of 0.42 to 0.47 V. A 5 V native at 1 to 2 um rejected the drain to 0.1 to 1.3 % but dropped 0.42 to 0.59 V. The pushing of the unregulated ring (0.56 to 1.03 GHz/V) allows about 2 % at ss_1v71_m40C, so the follower is driven by an error amplifier whose loop takes out the drain's share up to tens of MHz.
+
+Pmos pass device against the ring's load
+   A pmos pass at 0.15 to 0.3 V of headroom is in or near triode at 3 mA (gds 1 to 10 mS against the ring's 4 mS), and its high output impedance also lowers the ring's gain at MHz: a vcn step changes the ring's current, about 1.5 mA/V, and through a 250 Ohm rail that cancels about half of Kvco inside the loop's bandwidth. The follower's 1/gm of about 12 Ohm keeps that under 3 %, which is why the output device is a follower.
+
+Ring too slow on the regulated rail
+   At 0.1 V below vdd the ring of the release lost 14 % at ss_1v71_m40C, and 800 MHz needed band 15 at 1.13 V. The main and auxiliary inverters are now 0.16 um long (0.23 before), whose pfet threshold at -40 C falls from 0.97 to about 0.8 V, the native pass devices 0.55 um wide so that bands 0 and 1 still overlap by 20 % at ff_1v89_105C, and 800 MHz falls in band 12 at ss_1v71_m40C. 0.15 um cut the ff overlap to 14 % and 0.17 um left 800 MHz in band 14. The vco bench ran each variant with the ring group on a source at 0.89 x vdd, in a copy of the project.
+
+Flat stretch from the gn switch
+   On the lower rail the top bands went flat between vcn 0.8 and 0.9 V at ss_1v71_m40C (smallest slope -11 MHz/V). The switch that puts vcn on a bit's native pass gates passes vcn through its nmos only up to about 0.7 V and through a standard pmos only from about 0.85 V, and between the two the gn lines lagged the ramp. Ideal vcp sources showed that kg_vcp was not the cause. The pmos of that switch is now pfet_01v8_lvt at 0.35 um, and the smallest slope reads 83 MHz/V at ss_1v71_m40C (vco bench).
+
+Ring reads before the lines settled
+   With the ring on kg_reg at ss_1v71_m40C vcp took 40 to 50 ns and the gn lines about 36 ns to settle after the enable, against the 14 and 24 ns at which the loop bench reads its ring, and the bench stopped on a drifting point. kg_vcp has six units (three before), so vcp settles within 24 ns, and the gn switch is 4 um of lvt pmos with a 2 um nmos (2 and 1 um before), which leaves 0.03 % of drift between 36 and 43 ns.
+
+Single-stage amplifier near the rail
+   A five-transistor amplifier driving the follower's gate directly must swing to about 0.1 V below vdd, where its lvt pmos loads have 7 to 30 kOhm of output resistance. The loop gain was 13 to 19 and the dc rejection 2 to 3 %. The amplifier is now two stages with a pmos source follower from the second stage up to the gate, so the stages sit near mid-rail (loop gain 270 to 2000 at dc).
+
+Amplifier output tracking vdd
+   With an nmos input pair and a pmos mirror the first stage's output moved by 1.2 to 1.7 times a step of vdd with the loop open, so the loop had to correct more than the step itself. The input pair is lvt pmos with an nmos mirror, so the first stage's output is referred to ground, and the level shifter's well is tied to its source so that vdd does not reach the gate through its body.
+
+Level shifter's source in triode
+   The level shifter's current source sits 0.1 to 0.3 V below vdd, and a standard pmos there was in triode and coupled vdd into the follower's gate (about 20 % of a 1 ns step). It is an lvt pmos in weak inversion from its own diode, with 2 pF at the follower's gate.
+
+Slow and ringing start
+   With the second stage and the gate parked at vdd the Miller capacitor kicked the second stage's node up by 0.8 V when the first stage started, and vreg took 150 to 280 ns with dips to 0.9 V. The second stage's node and the first stage's output are now held near their working levels from taps of the reference chain until the loop starts, the follower's gate is parked at vdd, and the level shifter pulls only once a ready detector sees its current source biased. vreg then settled within 1 mV in 76, 117 and 55 ns at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C (reg bench ready_ns); with the reference chain moved for the input pair's headroom (below) it takes 110, 153 and 97 ns (reg bench, signoff sim at each corner), within the 160 ns of the sequencer's preset time but with only 7 ns to spare at ss_1v71_m40C, where the bias chain takes about 30 ns and the ready detector about 90 ns of it.
+
+Operating point that no method found
+   Beside kg_bias, the first kg_reg took its bias as a mirror of vbp, and the vco bench's operating points failed in some bands. KLU then failed dynamic gmin, true gmin and source stepping alike, and ngspice ran the transient from the last iterate, with vreg at 0.87 V and the ring stopped. kg_reg now biases itself through 150 kOhm when it sees vbp pulled low, every deck that holds kg_vco uses the sparse solver (which converged in every case that KLU failed), and a log line "source stepping failed" voids the run. The sparse solver cost about a third more CPU on the ring decks (a 206 ns transistor loop run at tt_1v80_27C: 128 against 84 s on KLU, with the same edges to 1e-5 ps), so the decks ask for KLU again, and a deck that fails on KLU is run once more on the sparse solver.
+
+res_xhigh_po in a failed operating point
+   In one failed operating point the reference chain of res_xhigh_po settled at 366 and 486 V. That resistor's body is a behavioural element whose resistance falls and turns negative at a few hundred volts across a long device, so a series chain has false solutions. The chain is res_high_po, and only the filter resistor, whose node has no other dc path, is res_xhigh_po.
+
+Wake left vreg high for the filter's time constant
+   As the input pair's tail rose at wake it put its charge on ref through the pair's gate, and vreg settled 3 to 15 mV above its dc value, to recover only with the filter's 100 us. A 55 fF capacitor from gob, which falls at the same moment, takes the charge back, and the offset is -0.5, -1.8 and -1.3 mV at the three corners.
+
+Amplifier noise dominated the jitter
+   With 40 uA in the first stage the regulator set 75 nV/rtHz on vreg at 1 MHz at ss_1v71_m40C, which through the ring's 1.49 GHz/V was 98 % of the jitter (24.7 ps, noise bench). Most of it came from the first stage's nmos mirror, then the input pair. The tail is 170 uA, the pair four times wider, the mirror degenerated by 2 kOhm (gm R about 4) and the Miller capacitor four times larger, which brought vreg's noise to 23 nV/rtHz at 1 MHz at ss_1v71_m40C (58 at ff_1v89_105C, where the bias chain's flicker leads). Longer bias devices took ff to 46 nV/rtHz but slowed the bias so much that kg_reg started after 140 ns, so they were not kept. With the input pair's headroom mended (below) vreg's noise at 1 MHz is 20.4, 17.9 and 23.3 nV/rtHz at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C (.noise of kg_reg with kg_bias at its loaded operating point). The noise bench at ss_1v71_m40C gives 7.52 ps of random jitter, of which the regulator is 80 % (signoff sim of the noise bench at ss_1v71_m40C); the release without kg_reg gave 2.62 ps.
+
+Supply-step model run cost
+   The loop model drawing clk_out at reltol 1e-8 wrote 2.4 million points for 5.5 us. The supply step reads the divided clock's edges, which move by the same time as clk_out's, with clk_out not drawn. At reltol 1e-6 a rising and a falling step differed by 6 %, and at 1e-8 they agree within 2 %.
+
+Input pair near triode at the fast corner
+   With the reference at 0.52 x vdd and vreg at 1.67 V the lvt input pair at ff_1v89_105C sat with about 0.1 V across drain and source, and fb settled 9.5 mV below ref, so vreg was 19 mV low and its noise at 1 MHz 58 nV/rtHz. The reference chain now taps ref at 0.45 x vdd, the feedback divider doubles it (R7 7.2 um, R8 7.4 um), and the offset is under 0.3 mV at the three corners with a loop gain of 500 to 1250, a crossover of 45 to 80 MHz and 60 to 107 deg of margin (ac runs of the opened loop on kg_reg with kg_bias and the ring's resistor).
+
+Trapezoidal ringing in the drift deck
+   The reg bench's 400 us drift deck and the model bench's reference-filter deck run with steps of up to 200 ns. With the trapezoidal rule vreg rang from point to point after the supply step, and the fit of one exponential to the filter's tail failed its residual check. Both decks use gear, which is damped at those steps.
+
+clk_out short of the rail at the slow corner
+   On vreg the clk_out stage of kg_obuf (4 and 2 um) reached only 0.99 V of 1.52 V into 100 fF at ss_1v71_m40C, and the duty read 19 %. clk_out now has its own driver kg_odrv, a taper of 0.84/0.42, 2/1, 5/2.5 and 14/7 um, and the strobe's output stage is the same taper after its split first stage. The loop bench reads 43.2, 40.2 and 44.9 % duty at tt, ss and ff (signoff sim of the loop bench at each corner); the duty rows are RV-8's and the next work. The strobe's phase error is 2.0, 4.5 and 4.7 deg at the three corners (signoff sim of the strobe bench), against 5.4, which leaves less margin than the release's 2.4 deg.
+
+Supply-step loop runs at reltol 1e-7
+   The loop model's two supply-step runs (with and without the step) cost about 54 s each at tt_1v80_27C for 6.6 us. At reltol 1e-7 a rising and a falling step still differed by more than 4 % at some edges, and the unit test that compares them failed, so the runs stay at 1e-8 and are cut to 2.4 us instead (0.4 us of lock before the step and 2 us after it): the largest movement comes within 50 ns of the step, and the reference filter's tail then holds the shift nearly flat (5.7 to 6.8 ps from 1.3 to 5.1 us after an 8.8 ps peak at tt_1v80_27C, 5.0 to 5.2 ps after 6.2 ps at ff_1v89_105C).
+
+Ring read before vreg had settled
+   At the ring enable the ring's current is a load step on kg_reg, and vreg still rose by 3.4 mV from 20 to 70 ns after it at ss_1v71_m40C (band 12 at 0.76 V: 798.5 MHz over the periods from 24 ns, 800.2 from 36 ns, 800.8 from 60 ns and 800.9 from 70 ns). The loop bench read its table from 24 ns (36 ns for a drifting point), so at the lock voltage the transistor ring ran about 0.3 MHz above the table, and its transistor run's Vcn moved the wrong way (model_agreement 69 %, locked 0). The table is now read from 60 ns, and the loop bench gives 7.6, 17.9 and 8.4 % of model agreement and lock at tt, ss and ff (signoff sim at each corner). The model bench's supply-step runs read the ring's own frequency from 40 to 80 ns, and at ss_1v71_m40C the two halves of that window differed by 3e-4 against the 2e-4 allowed, so the bench stopped; they now read it from 70 ns and step at 110 ns. The tail itself is kg_reg's: after the reg bench's load step vreg is within 2 mV after 15 ns but needs about 40 ns for the last 0.1 mV. In the product the ring starts while the preset holds Vcn, long before lock, so only the benches see it.
+
+
+Whole loop from the preset short of lock at the slow corner
+   make loop-full first ran the whole transistor loop from the preset voltage for 96 reference cycles, as the settling run does from the lock voltage. At ss_1v71_m40C the preset (0.806 V) sits 48 mV above the lock voltage in band 12, so the ring starts about 16 MHz fast; the phase error swung to about -1.7 ns and came back with the filter's R C1 of about 0.7 us, and after 96 cycles it was still -186 ps, 96 ps from its settled value, so locked read 0 (tt_1v80_27C and ff_1v89_105C locked in 1.22 and 1.20 us). The whole-loop run now lasts 160 cycles.

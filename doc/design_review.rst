@@ -223,3 +223,43 @@ The drawn ring, its extraction and the loop figures read again on it were gone t
      - Loop bench power_mw, vco bench power_800_mw (sign-off run).
 
 The layout fault (every pass pmos gate of a slice drawn onto its Vcn line) is caught by LVS of kagelo_ring, and Magic DRC stays clean on it.
+
+Review of the release
+---------------------
+
+The released design (every binding row met, SIGNOFF PASS on both configurations) was reviewed from the netlists, the benches' waveforms and decks of the review's own at tt_1v80_27C and ss_1v71_m40C on the extracted ring, with the specification and the plan. The whole loop on transistors was run at the three corners through the sign-off command with the extracted ring. RV-7 and RV-11 are answered in this release; RV-8 to RV-10 are the next work and nothing in this release answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-7
+     - The ring's supply pushing at 800 MHz (562, 1026 and 375 MHz/V at tt, ss and ff) was larger than its control gain (434, 428 and 367 MHz/V). In the loop bench's transistor deck at tt, started in lock, a 10 mV drop of vdd at a reference edge moved clk_out by up to 481 ps against the same run without the step; the loop function gave 503, 787 and 406 ps at the three corners. A PHY's supply moves by several mV when a burst starts.
+     - serious
+     - kg_reg, a regulator with an error amplifier and a native NMOS follower, supplies kg_ring, kg_vcp, kg_obuf, kg_odrv and kg_strobe from vdd through vreg; its reference is a divider of vdd filtered by 20 pF through about 4 MOhm (about 100 us), so vreg follows a step of vdd only as slowly as the loop tracks. The project's own row supply_step (at most 25 ps at every corner) is read from the loop model driven by the ring's measured frequency offset on kg_reg.
+     - supply_step in the model bench at the three corners (sign-off run); reg_ready and reg_settle in the reg bench; pushing_mhz_v in the vco bench; the transistor loop with the step at tt_1v80_27C (make loop-step, recorded in the README); the fault with kg_reg's filter capacitor drawn to vdd (sign-off faults).
+   * - RV-8
+     - Duty of clk_out (40.5, 34.5 and 42.6 % at the release) and the strobe's falling edge 117 and 192 ps early at tt and ss, because the strobe row reads it against clk_out's falling edge.
+     - serious
+     - The next work. This release only replaced clk_out's output stage by kg_odrv, which drives 100 fF from vreg to the full swing at ss (kg_obuf's stage reached 0.99 V of 1.52 V there).
+     - Not covered yet: the duty rows stay the stretch rows duty_cycle and strobe_duty, unmet.
+   * - RV-9
+     - The node between each steering switch and its cascode in kg_cp floats while its switch is open, so a pulse's charge arrives late and equal up and down pulses leave +1.15 fC a cycle.
+     - moderate
+     - The next work.
+     - Not covered yet.
+   * - RV-10
+     - The lock window (64 to 108 % of an 800 MHz period) keeps lock asserted while the clock slides by 480 ps.
+     - moderate
+     - The next work.
+     - Not covered yet.
+   * - RV-11
+     - make loop-full stopped at its first ring run on an unknown subcircuit, and mended as it was it would have simulated the schematic ring.
+     - moderate
+     - make loop-full runs the loop bench's whole-loop mode through the sign-off command (a configuration that only the long targets use, which includes the sign-off's cells and corners) with the extracted ring.
+     - make loop-full at the three corners, recorded in the README.

@@ -1,13 +1,14 @@
 import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from kagelo import spice
 from kagelo.loop import phase_errors
-from kagelo.measure import crossings
+from kagelo.measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "kg_model.spice"
@@ -776,9 +777,14 @@ def reference_lines(name, plus, minus, edges, vdd, period, ramp=50e-12):
     for edge in edges:
         points += [(edge - ramp / 2, 0.0), (edge, vdd / 2 + 1e-3), (edge + ramp / 2, vdd),
                    (edge + period / 2 - ramp / 2, vdd), (edge + period / 2 + ramp / 2, 0.0)]
+    return pwl_lines(name, plus, minus, points, "{:.6e} {:.4g}")
+
+
+def pwl_lines(name, plus, minus, points, form):
+    """A PWL voltage source over (time, value) points, six to a continuation line, each written with form."""
     lines = [f"{name} {plus} {minus} pwl("]
     for first in range(0, len(points), 6):
-        lines.append("+ " + " ".join(f"{t:.6e} {v:.4g}" for t, v in points[first:first + 6]))
+        lines.append("+ " + " ".join(form.format(t, v) for t, v in points[first:first + 6]))
     lines.append("+ )")
     return lines
 
@@ -857,3 +863,317 @@ def margin_from(tones, gain):
     at = np.interp(np.log(crossover), x, phase[k:k + 2])
     at = (at + 360.0) % 360.0 - 360.0
     return crossover, float(180.0 + at)
+
+
+# clk_out after a supply step, from the ring's frequency offset on the push input
+
+# kg_vco_va's push scale
+PUSH_HZ_PER_V = 1e6
+SUPPLY_PERIOD = 20e-9
+SUPPLY_START = 10e-9
+SUPPLY_RELEASE_EDGE = 2
+SUPPLY_MAX_STEP = 100e-12
+SUPPLY_RISE = 1e-12
+# the runs are the same deck up to the step, so their edges there must agree within a femtosecond
+SUPPLY_ALIKE = 1e-15
+SUPPLY_LOCK_CYCLES = 10
+SUPPLY_LATE_MARGIN = 1.01
+
+
+class SupplyStep(NamedTuple):
+    peak: float
+    time: np.ndarray
+    shift: np.ndarray
+
+
+def offset_samples(offset_time, offset_hz):
+    """offset_time and offset_hz as float arrays, after checking that they describe one offset."""
+    try:
+        time = np.asarray(offset_time, dtype=float)
+        value = np.asarray(offset_hz, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"the offset is not numbers: {error}") from error
+    if time.ndim != 1 or time.shape != value.shape or time.size == 0:
+        raise ModelError(f"offset_time and offset_hz must be equal 1-d arrays, not {time.shape} and {value.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ModelError("the offset holds a sample that is not a finite number")
+    if time[0] < 0 or np.any(np.diff(time) <= 0):
+        raise ModelError("offset_time must start at 0 or later and rise at every sample")
+    return time, value
+
+
+def push_lines(name, plus, minus, at, offset_time, offset_hz, scale=1.0):
+    """A PWL source for the push input, zero up to the step at `at` and then the samples times scale.
+
+    A first sample at the step itself is reached SUPPLY_RISE before it, so that the offset jumps on the step.
+    """
+    time, value = offset_samples(offset_time, offset_hz)
+    points = [(0.0, 0.0), (at - SUPPLY_RISE if time[0] == 0 else at, 0.0)]
+    points += [(at + t, scale * v / PUSH_HZ_PER_V) for t, v in zip(time, value)]
+    return pwl_lines(name, plus, minus, points, "{:.9e} {:.6e}")
+
+
+def edge_shift(still, pushed, at):
+    """Edge-by-edge shift of the pushed run's clk_out against the run without the step (positive: late).
+
+    Edges are matched by count from the start. Before `at` the runs must agree, and the largest
+    shift after it, with its sign, must come before the last quarter of the edges, or the run
+    ended before the excursion had passed.
+    """
+    still = np.asarray(still, dtype=float)
+    pushed = np.asarray(pushed, dtype=float)
+    if still.ndim != 1 or pushed.ndim != 1:
+        raise ModelError("edge times must be 1-d arrays")
+    count = min(still.size, pushed.size)
+    if not (np.all(np.isfinite(still[:count])) and np.all(np.isfinite(pushed[:count]))):
+        raise ModelError("an edge time is not a finite number")
+    if np.any(np.diff(still) <= 0) or np.any(np.diff(pushed) <= 0):
+        raise ModelError("edge times must rise")
+    still, shift = still[:count], pushed[:count] - still[:count]
+    before = still < at
+    if not before.any():
+        raise ModelError("no clk_out edge before the step")
+    if np.max(np.abs(shift[before])) > SUPPLY_ALIKE:
+        raise ModelError(f"the runs differ by {np.max(np.abs(shift[before])) * 1e12:.3g} ps before the step")
+    edges, shift = still[~before], shift[~before]
+    if edges.size < 8:
+        raise ModelError(f"{edges.size} clk_out edges after the step in both runs, 8 wanted")
+    worst = int(np.argmax(np.abs(shift)))
+    # the reference filter's tail holds the shift nearly flat for many microseconds, so a late
+    # sample only counts when it lies clearly above the earlier ones
+    late = int(0.75 * edges.size)
+    if np.max(np.abs(shift[late:])) > SUPPLY_LATE_MARGIN * np.max(np.abs(shift[:late])):
+        raise ModelError(f"the largest shift comes at {(edges[worst] - at) * 1e9:.0f} ns of "
+                         f"{(edges[-1] - at) * 1e9:.0f} ns after the step, so the run ends too soon")
+    return SupplyStep(float(shift[worst]), edges - at, shift)
+
+
+def supply_step(params, band, vlock, offset_time, offset_hz, folder, settle=1.5e-6, after=3e-6):
+    """clk_out's movement in the loop model at n = 16 when the oscillator's frequency moves by offset_hz.
+
+    offset_hz(offset_time) is the ring's frequency offset in Hz against the time after the step, and
+    it holds its last value beyond the last sample. The loop starts in lock with vcn and C1 at vlock
+    and the divider released on a reference edge. The offset begins on the first reference edge
+    `settle` or more after the release, and the run ends `after` past the step. The same deck runs
+    again with the offset at zero and the same breakpoints. Returns a SupplyStep with the largest
+    shift of the divided clock's rising edges against that run, in seconds with its sign (positive
+    when late), the time of each edge after the step and the shift of each edge. The divided clock is
+    the oscillator's phase over n, so its edges move by the same time as clk_out's, and the model
+    runs without drawing clk_out, which costs about ten times the CPU.
+    """
+    time, value = offset_samples(offset_time, offset_hz)
+    if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
+        raise ModelError(f"band must be 0 to {BANDS - 1}, not {band!r}")
+    if not (settle > 0 and after > 0):
+        raise ModelError("settle and after must be positive")
+    if time[-1] > after:
+        raise ModelError(f"the offset's last sample at {time[-1] * 1e6:.3g} us lies beyond the run's "
+                         f"{after * 1e6:.3g} us after the step")
+    folder = Path(folder)
+    latency = params.div_start / params.frequency(band, vlock) + params.t_div
+    released = SUPPLY_START + SUPPLY_RELEASE_EDGE * SUPPLY_PERIOD
+    release = released - latency
+    at = SUPPLY_START + SUPPLY_PERIOD * np.ceil((released + settle - SUPPLY_START) / SUPPLY_PERIOD - 1e-9)
+    stop = at + after
+    ref_edges = SUPPLY_START + SUPPLY_PERIOD * np.arange(int(stop / SUPPLY_PERIOD) + 2)
+    values = {
+        "model": model_lines(params),
+        "osdi": osdi_lines(),
+        "vdd": params.vdd,
+        "reference": reference_lines("vref", "src", "0", ref_edges, params.vdd, SUPPLY_PERIOD),
+        "release": f"{release:.6e}",
+        "release_end": f"{release + 0.1e-9:.6e}",
+        "bits": " ".join("on" if band >> bit & 1 else "off" for bit in range(4)),
+        "vlock": f"{vlock:.5f}",
+        "stop": f"{stop:.6e}",
+        "step": f"{SUPPLY_MAX_STEP:.4e}",
+    }
+    edges = {}
+    for name, scale in (("still", 0.0), ("pushed", 1.0)):
+        values.update(push=push_lines("vpush", "push", "0", at, time, value, scale), data=f"{name}.txt")
+        _run(spice.fill(BENCHES / "model_supply.sp", values), name, folder)
+        wave = _wave(folder, f"{name}.txt", ["div_clk"])
+        divided = crossings(wave["time"], wave["div_clk"], params.vdd / 2, "rise")
+        edges[name] = divided
+        last = ref_edges[ref_edges < at][-SUPPLY_LOCK_CYCLES:]
+        try:
+            errors = phase_errors(last, divided)
+        except MeasureError as error:
+            raise ModelError(f"the {name} run: {error}") from error
+        if np.max(np.abs(errors)) > params.window_s:
+            raise ModelError(f"the {name} run is not locked at the step: the divided edge is "
+                             f"{np.max(np.abs(errors)) * 1e9:.2f} ns off the reference")
+    return edge_shift(edges["still"], edges["pushed"], at)
+
+
+# the ring's frequency after the supply step, on transistors
+
+SUPPLY_DROP = 10e-3
+SUPPLY_EDGE = 1e-9
+# the ring starts at 1 ns on a regulator already settled with the bias; its load step leaves a tail
+# on vreg that still speeds the ring up by 3e-4 between 40-60 ns and 60-80 ns at ss_1v71_m40C (band
+# 12, 0.76 V) and has died out by 70 ns, so the ring's own frequency is read from 70 ns and the step
+# comes at 110 ns
+SUPPLY_RING_SETTLED = 70e-9
+SUPPLY_RING_AT = 110e-9
+SUPPLY_RING_AFTER = 60e-9
+# the run with vdd lower from the start only needs its frequency once the ring has settled
+SUPPLY_RING_LOWERED = 100e-9
+SUPPLY_RING_STEP = 25e-12
+SUPPLY_SMOOTH = 4
+SUPPLY_END_CYCLES = 16
+# the two halves of a settled ring's steady window agree within 2e-4 (0.16 MHz at 800 MHz), against
+# final offsets of several MHz; single cycles alternate by up to 1.4e-3 with the divider's state and
+# the 25 ps steps, so only means are compared
+SUPPLY_STEADY = 2e-4
+# kg_reg alone, for its reference filter's time constant
+SUPPLY_REG_AT = 1e-6
+SUPPLY_REG_STOP = 400e-6
+SUPPLY_REG_MAX_STEP = 200e-9
+SUPPLY_REG_FIT_FROM = 5e-6
+SUPPLY_TAIL_POINTS = 40
+# the largest movement comes within 50 ns of the step at every corner; the reference filter's tail
+# then holds the shift below it (tt_1v80_27C: 6.1 and 6.6 ps at 1.3 and 2.6 us after a 10.0 ps peak,
+# ss_1v71_m40C: 8.4 and 11.1 ps after 22.2 ps), so 2 us shows the peak, and edge_shift stops the bench
+# if the last quarter rises above it. The loop starts in lock at the lock voltage and is locked
+# (SUPPLY_LOCK_CYCLES) 0.4 us after the release; the run without the step takes out what is left
+# of its start.
+SUPPLY_AFTER = 2e-6
+SUPPLY_SETTLE = 0.4e-6
+
+
+class SupplyResponse(NamedTuple):
+    time: np.ndarray
+    offset: np.ndarray
+    final: float
+    tau: float
+
+
+def _rising_edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ModelError("edge times must be a 1-d array")
+    if not np.all(np.isfinite(edges)):
+        raise ModelError("an edge time is not a finite number")
+    if np.any(np.diff(edges) <= 0):
+        raise ModelError("edge times must rise")
+    return edges
+
+
+def steady_frequency(edges, since, until):
+    """Mean frequency of the cycles that start at or after `since` and end before `until`.
+
+    There must be SUPPLY_END_CYCLES of them, and the means of their two halves must agree within
+    SUPPLY_STEADY, or the ring has not settled.
+    """
+    edges = _rising_edges(edges)
+    if not 0 <= since < until:
+        raise ModelError("the steady window must start at 0 or later and end after it starts")
+    inside = (edges[:-1] >= since) & (edges[1:] < until)
+    if np.count_nonzero(inside) < SUPPLY_END_CYCLES:
+        raise ModelError(f"{np.count_nonzero(inside)} steady cycles, {SUPPLY_END_CYCLES} wanted")
+    frequency = 1.0 / np.diff(edges)[inside]
+    mean = float(np.mean(frequency))
+    half = frequency.size // 2
+    if abs(np.mean(frequency[half:]) - np.mean(frequency[:half])) > SUPPLY_STEADY * mean:
+        raise ModelError("the ring's frequency still moves in its steady window")
+    return mean
+
+
+def frequency_offset(stepped, since, at, smooth=SUPPLY_SMOOTH):
+    """Per-cycle frequency of the stepped run less its own steady frequency over [since, at).
+
+    Returns the time after `at` at which each cycle ends and the offset in Hz, as a running mean over
+    `smooth` cycles.
+    """
+    stepped = _rising_edges(stepped)
+    base = steady_frequency(stepped, since, at)
+    offset = 1.0 / np.diff(stepped) - base
+    ends = stepped[1:]
+    after = ends > at
+    if np.count_nonzero(after) < smooth + SUPPLY_END_CYCLES:
+        raise ModelError(f"{np.count_nonzero(after)} cycles after the step, "
+                         f"{smooth + SUPPLY_END_CYCLES} wanted")
+    offset = np.convolve(offset, np.ones(smooth) / smooth, mode="full")[:offset.size]
+    return ends[after] - at, offset[after]
+
+
+def fit_exponential(time, value):
+    """(final, step, tau) of value = final - step * exp(-time / tau), by least squares."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
+        raise ModelError("an exponential needs at least 8 samples in equal 1-d arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise ModelError("the samples must be finite and in rising time")
+    span = time[-1] - time[0]
+    guess = [value[-1], value[-1] - value[0], span / 3]
+
+    def residual(x):
+        return x[0] - x[1] * np.exp(-(time - time[0]) / x[2]) - value
+
+    fit = least_squares(residual, guess, bounds=([-np.inf, -np.inf, span / 1e3], [np.inf, np.inf, span * 1e3]))
+    scale = max(np.ptp(value), 1e-12)
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.05 * scale:
+        raise ModelError("the samples do not follow one exponential")
+    final, step, tau = fit.x
+    return float(final), float(step * np.exp(time[0] / tau)), float(tau)
+
+
+def tail_offset(response, after=SUPPLY_AFTER, points=SUPPLY_TAIL_POINTS):
+    """The measured offset, then an exponential from its last cycles' mean to the final offset.
+
+    The transistor run is short against the reference filter, so beyond it the offset moves as
+    the filter does, with the time constant measured on kg_reg alone.
+    """
+    time, offset = offset_samples(response.time, response.offset)
+    if not (response.tau > 0 and np.isfinite(response.final)):
+        raise ModelError("the tail needs a positive time constant and a finite final offset")
+    if after <= time[-1]:
+        raise ModelError("the tail must reach past the measured offset")
+    end = float(np.mean(offset[-SUPPLY_END_CYCLES:]))
+    later = time[-1] + np.geomspace(1e-9, after - time[-1], points)
+    tail = end + (response.final - end) * (1.0 - np.exp(-(later - time[-1]) / response.tau))
+    return np.concatenate([time, later]), np.concatenate([offset, tail])
+
+
+def supply_response(header, folder, vdd, band, vlock, vco=ROOT / "spice" / "kg_vco.spice"):
+    """SupplyResponse of kg_vco at (band, vlock) to a SUPPLY_DROP step of vdd with a SUPPLY_EDGE edge.
+
+    Two runs of one session: the step at SUPPLY_RING_AT, read against the same run's own frequency
+    from SUPPLY_RING_SETTLED to the step, and a run with vdd lower by the drop from the start, whose
+    regulator and reference have settled there, for the final offset. kg_reg alone gives the
+    reference filter's time constant.
+    """
+    folder = Path(folder)
+    stop = SUPPLY_RING_AT + SUPPLY_RING_AFTER
+    at, edge = SUPPLY_RING_AT, SUPPLY_RING_AT + SUPPLY_EDGE
+    supplies = {"stepped": f"pwl(0 {vdd} {at:.4e} {vdd} {edge:.4e} {vdd - SUPPLY_DROP} 1 {vdd - SUPPLY_DROP})",
+                "lowered": f"pwl(0 {vdd - SUPPLY_DROP} {at:.4e} {vdd - SUPPLY_DROP} 1 {vdd - SUPPLY_DROP})"}
+    runs = []
+    for name, supply in supplies.items():
+        end = SUPPLY_RING_LOWERED if name == "lowered" else stop
+        runs += [f"alter @vsupply[pwl] = [ {supply[4:-1]} ]",
+                 f"tran {SUPPLY_RING_STEP * 1e12:.1f}p {end * 1e9:.2f}n 0 {SUPPLY_RING_STEP * 1e12:.1f}p",
+                 f"wrdata {name}.txt v(clk_out)", "destroy all"]
+    bands = [f"vband{bit} bandin{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+    bands += [f"rband{bit} bandin{bit} band{bit} 1k" for bit in range(4)]
+    text = _deck("model_supply_ring.sp", {"header": list(header), "vco": vco, "vcn": f"{vlock:.5f}",
+                                          "bands": bands, "runs": runs})
+    _run(text, "supply_ring", folder)
+    edges = {}
+    for name in supplies:
+        wave = _wave(folder, f"{name}.txt", ["clk_out"])
+        edges[name] = crossings(wave["time"], wave["clk_out"], vdd / 2, "rise")
+    time, offset = frequency_offset(edges["stepped"], SUPPLY_RING_SETTLED, at)
+    final = (steady_frequency(edges["lowered"], SUPPLY_RING_SETTLED, SUPPLY_RING_LOWERED)
+             - steady_frequency(edges["stepped"], SUPPLY_RING_SETTLED, at))
+
+    values = {"header": list(header), "at": f"{SUPPLY_REG_AT:.4e}", "at_end": f"{SUPPLY_REG_AT + SUPPLY_EDGE:.4e}",
+              "drop": f"{SUPPLY_DROP}", "load_l": "1.5", "stop": f"{SUPPLY_REG_STOP:.4e}",
+              "max_step": f"{SUPPLY_REG_MAX_STEP:.4e}"}
+    _run(_deck("model_supply_reg.sp", values), "supply_reg", folder)
+    wave = _wave(folder, "reg.txt", ["vreg"])
+    keep = wave["time"] >= SUPPLY_REG_AT + SUPPLY_REG_FIT_FROM
+    _, _, tau = fit_exponential(wave["time"][keep] - SUPPLY_REG_AT, wave["vreg"][keep])
+    return SupplyResponse(time, offset, float(final), tau)

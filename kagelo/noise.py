@@ -10,7 +10,7 @@ BOLTZMANN = 1.380649e-23
 
 # ring device groups; the first three repeat in every stage, the rest are shared by the seven stages
 STAGE_GROUPS = ("main", "auxiliary", "pass")
-SHARED_GROUPS = ("switches", "generator", "loads")
+SHARED_GROUPS = ("switches", "generator", "loads", "regulator")
 GROUPS = STAGE_GROUPS + SHARED_GROUPS
 STAGES = 7
 
@@ -49,11 +49,27 @@ def read_raw(path):
     return {name: values[:, k] for k, name in enumerate(names)}
 
 
+def _noise_part(name):
+    """(device, part) of an ngspice noise vector name, part total or flicker, else None.
+
+    A transistor is onoise.m.PATH.MODEL with .1overf for its flicker part, a resistor
+    onoise_r.PATH with _1overf; a resistor's _thermal part is left out, as the total holds it.
+    """
+    match = re.fullmatch(r"onoise\.(m\.[^ ]+?\.m[^.]+)(\.1overf)?", name)
+    if match:
+        return match.group(1), "flicker" if match.group(2) else "total"
+    match = re.fullmatch(r"onoise_r\.([^ ]+?)(_1overf|_thermal)?", name)
+    if match and match.group(2) != "_thermal":
+        return f"r.{match.group(1)}", "flicker" if match.group(2) else "total"
+    return None
+
+
 def device_noise(raw):
     """Per device, the input-referred total and flicker noise current densities (A^2/Hz) at each frequency.
 
     ngspice gives each device's share of the output noise density in V/sqrt(Hz); the input
     transfer is the ratio of the output and input spectra, the same for every device.
+    Transistors are named m.PATH.MODEL and resistors r.PATH.
     """
     for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
         if name not in raw:
@@ -64,11 +80,11 @@ def device_noise(raw):
     scale = (referred / output) ** 2
     devices = {}
     for name, value in raw.items():
-        match = re.fullmatch(r"onoise\.(m\.[^ ]+?\.m[^.]+)(\.1overf)?", name)
-        if not match:
+        found = _noise_part(name)
+        if found is None:
             continue
-        entry = devices.setdefault(match.group(1), {})
-        entry["flicker" if match.group(2) else "total"] = value ** 2 * scale
+        entry = devices.setdefault(found[0], {})
+        entry[found[1]] = value ** 2 * scale
     if not devices:
         raise NoiseError("noise output has no device contributions")
     for name, entry in devices.items():
@@ -176,9 +192,10 @@ def vco_instances(vco_text):
 
 
 def group_of(device, vco_name, instances, ring):
-    """Group of an ngspice noise device name such as m.xvco.xring.xmmp3u.msky130_fd_pr__pfet_01v8."""
+    """Group of a device name of device_noise, such as m.xvco.xring.xmmp3u.msky130_fd_pr__pfet_01v8
+    or r.xvco.xreg.xr7.rbody, or None for a device outside kg_vco."""
     parts = device.split(".")
-    if len(parts) < 4 or parts[0] != "m" or parts[1] != vco_name:
+    if len(parts) < 4 or parts[0] not in ("m", "r") or parts[1] != vco_name:
         return None
     block = instances.get(parts[2])
     if block == "kg_ring":
@@ -187,8 +204,10 @@ def group_of(device, vco_name, instances, ring):
         return ring[parts[3]]
     if block == "kg_vcp":
         return "generator"
-    if block in ("kg_obuf", "kg_strobe"):
+    if block in ("kg_obuf", "kg_odrv", "kg_strobe"):
         return "loads"
+    if block == "kg_reg":
+        return "regulator"
     raise NoiseError(f"{device} lies in no known block of kg_vco")
 
 

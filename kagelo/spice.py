@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -13,7 +14,7 @@ class SimulationError(RuntimeError):
 
 
 FATAL = re.compile(r"^(Error|ERROR|.*fatal|.*could not find a valid modelname|.*no such vector"
-                   r"|.*Simulation interrupted|.*timestep too small|.*singular matrix)", re.I)
+                   r"|.*Simulation interrupted|.*timestep too small|.*singular matrix|.*source stepping failed)", re.I)
 
 
 def header_lines():
@@ -151,13 +152,37 @@ def run_dir():
     return path
 
 
+KLU_LINE = "option klu"
+SPARSE_LINE = "option sparse"
+
+
 def run(deck_text, name, folder=None, timeout_steps=None):
     """Run one batch ngspice session on a single thread and return its log.
 
-    Any error line in the log voids the run, so a silent failure can't pass as a figure.
+    Any error line in the log voids the run, so a silent failure can't pass as a figure. A deck
+    that asks for klu with a line of its own and fails is run once more with the sparse solver,
+    which converged on every operating point of the ring on kg_reg that klu failed; the failed
+    deck and log are kept beside it as NAME_klu.sp and NAME_klu.log, and the second run is judged
+    as the first would have been.
     """
     folder = Path(folder or run_dir()).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    lines = deck_text.splitlines()
+    try:
+        return _run_once(deck_text, name, folder)
+    except SimulationError as error:
+        if KLU_LINE not in (line.strip().lower() for line in lines):
+            raise
+        for suffix in (".sp", ".log"):
+            failed = folder / f"{name}{suffix}"
+            if failed.exists():
+                failed.replace(folder / f"{name}_klu{suffix}")
+        print(f"# {name}: klu failed ({error}); run again with the sparse solver", file=sys.stderr)
+        sparse = "\n".join(SPARSE_LINE if line.strip().lower() == KLU_LINE else line for line in lines) + "\n"
+        return _run_once(sparse, name, folder)
+
+
+def _run_once(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)

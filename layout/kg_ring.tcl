@@ -49,6 +49,7 @@ set kinds {
     n {ndiff ndc {}}
     p {pdiff pdc {}}
     nv {mvndiff mvndc nnfet}
+    pl {pdiff pdc pfetlvt}
 }
 
 proc length {fingers l} {
@@ -120,13 +121,13 @@ proc alternate {first second count} {
 # sizes from cells/kg_ring.py: slice, fingers, main and auxiliary pmos and main nmos, auxiliary nmos, pass nmos
 # (per finger, um); the unit slice of weight 3.5 has three fingers
 set slices {
-    u 3 0.98 0.585 0.525 0.8
-    0 1 0.84 0.5 0.45 0.4
-    1 2 0.84 0.5 0.45 0.5
-    2 4 0.84 0.5 0.45 0.8
-    3 8 0.84 0.5 0.45 1.2
+    u 3 0.98 0.585 0.64 0.8
+    0 1 0.84 0.5 0.55 0.4
+    1 2 0.84 0.5 0.55 0.5
+    2 4 0.84 0.5 0.55 0.8
+    3 8 0.84 0.5 0.55 1.2
 }
-set main_l 0.23
+set main_l 0.16
 set pass_l 0.5
 set pass_p_l 0.15
 set pass_p_w 0.42
@@ -365,9 +366,19 @@ set blocks [list enable [list \
 for {set bit 0} {$bit < 4} {incr bit} {
     set wide [expr {2 + 2 * $bit}]
     lappend blocks $bit [list \
-        p [list 2 {swp vdd} band 2 {vdd swp} en [expr {0.84 * $wide}] {swn vdd} swp 2 {gn vcn} swp 2 {gp vcp} swp 0.84 {gp vdd} swn] \
-        n [list 2 {swp nd} band 2 {nd vss} en [expr {0.42 * $wide}] {swn vss} swp 1 {gn vcn} swn 0.42 {gn vss} swp 1 {gp vcp} swn] \
+        p [list 2 {swp vdd} band 2 {vdd swp} en [expr {0.84 * $wide}] {swn vdd} swp 4 {gn vcn} swp 2 {gp vcp} swp 0.84 {gp vdd} swn] \
+        n [list 2 {swp nd} band 2 {nd vss} en [expr {0.42 * $wide}] {swn vss} swp 2 {gn vcn} swn 0.42 {gn vss} swp 1 {gp vcp} swn] \
         links {swp swn gn gp band}]
+}
+
+# the pmos that puts vcn on a bit's gn line is pfet_01v8_lvt at its minimum length (gate_p in cells/kg_ring.py),
+# every other logic strip is a standard device of 0.15 um
+set gate_p_l 0.35
+proc shape {side nets} {
+    if {$side eq "p" && $nets eq {gn vcn}} {
+        return [list pl $::gate_p_l]
+    }
+    return [list $side 0.15]
 }
 
 # nets through the channel: (name, points from above, roles of the logic links from below)
@@ -408,7 +419,7 @@ foreach {name block} $blocks {
     foreach side {p n} {
         set span -0.3
         foreach {w nets gate} [dict get $block $side] {
-            set span [expr {$span + 1.03}]
+            set span [expr {$span + [length 1 [lindex [shape $side $nets] 1]] + 0.3}]
         }
         set width [expr {max($width, $span)}]
     }
@@ -541,7 +552,8 @@ foreach {name block} $placed {
                 set levels $n_levels
                 set y [lg ng.$gate]
             }
-            lassign [strip $side $x $y0 $w 0.15 $nets $levels [expr {$y - 0.165}] [expr {$y + 0.165}]] x1
+            lassign [shape $side $nets] kind l
+            lassign [strip $kind $x $y0 $w $l $nets $levels [expr {$y - 0.165}] [expr {$y + 0.165}]] x1
             bar_mcon $x $x1 $y
             set x [expr {$x1 + 0.3}]
         }

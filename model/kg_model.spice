@@ -16,7 +16,29 @@ ncplf vdd vss pump_on up dn vcn cap preset pumpfilter
 
 * the divider is the oscillator's own phase over n, so without clock=1 the time step follows
 * the reference and clk_out stays low
-nosc vdd vss vcn ring_on band0 band1 band2 band3 div_p0 div_p1 div_p2 div_ext div_rst vss clk_out
+nosc vdd vss vcn ring_on band0 band1 band2 band3 div_p0 div_p1 div_p2 div_ext div_rst vss vss clk_out
++ div_clk kgm_oscillator clock={clock}
+* the model has no strobe, so it is held low
+rstrobe strobe vss 1k
+.ends
+
+* kg_pll_model with the oscillator's push input on a last port, which takes a frequency offset
+* against vss, and tests/test_supply.py keeps the two bodies alike
+.subckt kg_pll_push_model vdd vss ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3
++ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe push clock=1
+xenable vdd vss bias_en ring_en cp_en ring_on pump_on kg_enable_model
+xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin kg_pfd_model
+ncplf vdd vss pump_on up dn vcn cap preset pumpfilter
+.model pumpfilter kg_cplf_va icp_up={kgm_icp_up} icp_dn={kgm_icp_dn} r={kgm_r} c1={kgm_c1} c2={kgm_c2}
++ preset_v={kgm_preset_v} preset_ohms={kgm_preset_ohms}
++ shape={kgm_shape} current_up={kgm_current_up} current_dn={kgm_current_dn} fast_up_s={kgm_fast_up}
++ fast_dn_s={kgm_fast_dn} charge_up={kgm_charge_up} charge_dn={kgm_charge_dn} kick_up={kgm_kick_up}
++ kick_dn={kgm_kick_dn} share_up={kgm_share_up} share_dn={kgm_share_dn} slow1_up_s={kgm_slow1_up}
++ slow1_dn_s={kgm_slow1_dn} slow2_up_s={kgm_slow2_up} slow2_dn_s={kgm_slow2_dn}
+
+* the divider is the oscillator's own phase over n, so without clock=1 the time step follows
+* the reference and clk_out stays low
+nosc vdd vss vcn ring_on band0 band1 band2 band3 div_p0 div_p1 div_p2 div_ext div_rst vss push clk_out
 + div_clk kgm_oscillator clock={clock}
 * the model has no strobe, so it is held low
 rstrobe strobe vss 1k
@@ -37,7 +59,7 @@ aout [ringok pumpok] [ring_on pump_on] drive
 .ends
 
 .subckt kg_vco_model vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe
-nosc vdd vss vcn ring_en band0 band1 band2 band3 vss vss vss vss vss vss clk_out count kgm_oscillator
+nosc vdd vss vcn ring_en band0 band1 band2 band3 vss vss vss vss vss vss vss clk_out count kgm_oscillator
 + clock=1
 rdiv clk_out div_in 10
 * the model has no strobe, so it is held low

@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module kg_vco_va(vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext, rst, shift, out, div);
-    inout vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext, rst, shift, out, div;
-    electrical vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext, rst, shift, out, div;
+module kg_vco_va(vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext, rst, shift, push, out, div);
+    inout vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext, rst, shift, push, out, div;
+    electrical vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext, rst, shift, push, out, div;
     electrical control, count;
 
     // tuning table: frequency of each band at the rising control voltages v0 .. v(points - 1)
@@ -41,7 +41,7 @@ module kg_vco_va(vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext,
     real supply, threshold, on, hold, x, xa, xb, t, fband, freq, ratio, rate;
     real w0, w1, w2, w3, w4, w5, w6, w7;
     real phase, lag, level, gate, half, ahead, bound;
-    integer code, word, s;
+    integer code, word, s, hertz;
 
     analog begin
         supply = V(vdd, vss);
@@ -112,6 +112,11 @@ module kg_vco_va(vdd, vss, vcn, en, band0, band1, band2, band3, p0, p1, p2, ext,
             14: fband = w0 * f14_0 + w1 * f14_1 + w2 * f14_2 + w3 * f14_3 + w4 * f14_4 + w5 * f14_5 + w6 * f14_6 + w7 * f14_7;
             default: fband = w0 * f15_0 + w1 * f15_1 + w2 * f15_2 + w3 * f15_3 + w4 * f15_4 + w5 * f15_5 + w6 * f15_6 + w7 * f15_7;
         endcase
+
+        // push adds 1 MHz a volt to the table, in whole hertz. The integer keeps push out of the jacobian,
+        // so that a run with push on vss repeats the run without the terminal bit for bit.
+        hertz = 1e6 * V(push, vss);
+        fband = fband + hertz;
 
         // smooth floor keeps the frequency positive below the table
         freq = on * 0.5 * (fband + sqrt(fband * fband + 4.0 * fmin * fmin));

@@ -36,7 +36,7 @@ def test_model_lines_inline_the_boosted_model():
     params = model.ModelParams.typical()
     lines = fastlock.model_lines(params, 2.0)
     assert not any(line.startswith(".include") and "kg_model" in line for line in lines)
-    assert sum("boost=2 boost_after=" in line for line in lines) == 2
+    assert sum("boost=2 boost_after=" in line for line in lines) == 3
     assert any(line.startswith(".param kgm_icp_up=") for line in lines)
 
 

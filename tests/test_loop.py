@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,10 @@ import pytest
 
 from kagelo import loop, spice
 from kagelo.measure import MeasureError
+
+spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).parents[1] / "benches" / "loop.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 PERIOD = 1.25e-9
 REF = 16 * PERIOD
@@ -262,3 +267,78 @@ def test_cpu_into_adds_child_time():
         pass
     assert seconds["ring"] > 1.0
     assert seconds["model"] == pytest.approx(0.0, abs=1e-3)
+
+
+def stepped_edges(shift, at_edge, edges=600):
+    """Edges at 800 MHz from 10 ns, and the same edges with `shift` added from edge at_edge on."""
+    still = 10e-9 + PERIOD * np.arange(edges)
+    moved = still.copy()
+    moved[at_edge:] += shift[:edges - at_edge]
+    return still, moved, still[at_edge] - PERIOD / 2
+
+
+def hump(size, rise, count):
+    x = np.arange(count) / rise
+    return size * x * np.exp(1 - x)
+
+
+def test_supply_shift_known_answer():
+    shift = hump(25e-12, 120, 500) + 3e-12
+    still, moved, at = stepped_edges(shift, 100)
+    found = bench.supply_shift(still, moved, at)
+    assert found.peak == pytest.approx(28e-12, rel=1e-6)
+    assert found.peak_time == pytest.approx(120 * PERIOD + PERIOD / 2)
+    assert found.end == pytest.approx(np.mean(shift[-16:]), rel=1e-9)
+    assert found.time.size == found.shift.size == 500
+    # the stepped run may end an edge early
+    assert bench.supply_shift(still, moved[:-1], at).peak == pytest.approx(28e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(-30e-12, 20e-12), (-20e-12, 30e-12)])
+def test_supply_shift_keeps_the_larger_side_and_its_sign(low, high):
+    shift = np.zeros(500)
+    shift[60], shift[150] = low, high
+    still, moved, at = stepped_edges(shift, 100)
+    found = bench.supply_shift(still, moved, at)
+    assert found.peak == pytest.approx(low if abs(low) > abs(high) else high, rel=1e-9)
+    assert found.peak_time == pytest.approx((60 if abs(low) > abs(high) else 150) * PERIOD + PERIOD / 2)
+
+
+def test_supply_shift_fails_a_peak_in_the_last_quarter():
+    shift = hump(25e-12, 420, 500)
+    still, moved, at = stepped_edges(shift, 100)
+    with pytest.raises(bench.BenchError, match="too short"):
+        bench.supply_shift(still, moved, at)
+
+
+def test_supply_shift_fails_runs_that_differ_before_the_step():
+    still, moved, at = stepped_edges(hump(25e-12, 120, 500), 100)
+    moved[:100] += 1e-13
+    with pytest.raises(bench.BenchError, match="before the step"):
+        bench.supply_shift(still, moved, at)
+
+
+def test_supply_shift_rejects_bad_input():
+    still, moved, at = stepped_edges(hump(25e-12, 120, 500), 100)
+    with pytest.raises(bench.BenchError):
+        bench.supply_shift(still, moved, still[0] - 1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.supply_shift(still, moved[:110], at)
+    with pytest.raises(bench.BenchError):
+        bench.supply_shift(still, np.where(np.arange(600) == 300, np.nan, moved), at)
+    with pytest.raises(bench.BenchError):
+        bench.supply_shift(still, moved[::-1], at)
+    with pytest.raises(bench.BenchError):
+        bench.supply_shift(still, ["edge"] * 600, at)
+
+
+def test_window_flags_read_each_cycle_before_the_next_edge():
+    refs = 10e-9 + np.arange(6) * REF
+    time = np.linspace(0, refs[-1] + 1e-9, 20001)
+    # low through the third cycle, high again from 1.5 ns after the fourth edge
+    lockwin = np.where((time > refs[2] + 1.5e-9) & (time < refs[3] + 1.5e-9), 0.0, 1.8)
+    assert bench.window_flags(time, lockwin, refs, 0.9).tolist() == [True, True, False, True, True]
+    with pytest.raises(bench.BenchError):
+        bench.window_flags(time, lockwin, refs[:1], 0.9)
+    with pytest.raises(MeasureError):
+        bench.window_flags(time[:10], lockwin[:10], refs, 0.9)

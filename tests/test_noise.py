@@ -66,6 +66,9 @@ def test_isf_weighting():
     assert stage == pytest.approx((7 * 4e24 * 1e-23, 7 * 4e24 * 1e-16))
     shared = noise.ring_coefficients((grid, flat), {"switches": (points, white, flicker)})["switches"]
     assert shared == pytest.approx((49 * 4e24 * 1e-23, 49 * 4e24 * 1e-16))
+    # the regulator's rail drives all seven stages at once, as the switches do
+    rail = noise.ring_coefficients((grid, flat), {"regulator": (points, white, flicker)})["regulator"]
+    assert rail == pytest.approx(shared)
     # a sensitivity with no mean takes up no flicker from a steady source
     odd = 2e12 * np.sin(2 * np.pi * grid)
     assert noise.ring_coefficients((grid, odd), {"main": (points, white, flicker)})["main"][1] < 1e-6
@@ -133,6 +136,38 @@ def test_device_noise_is_referred_to_the_node(tmp_path):
         noise.device_noise(noise.read_raw(path))
 
 
+def test_resistor_noise_is_read(tmp_path):
+    frequency = np.array([1e4, 1e5, 1e6])
+    transistor, resistor = np.array([3e-6, 1e-6, 4e-7]), np.array([4e-6, 2e-6, 3e-7])
+    output = np.hypot(transistor, resistor)
+    values = {"frequency": frequency, "inoise_spectrum": output / 1e5,
+              "onoise.m.xvco.xreg.xm27.msky130_fd_pr__nfet_03v3_nvt": transistor,
+              "onoise.m.xvco.xreg.xm27.msky130_fd_pr__nfet_03v3_nvt.1overf": transistor * 0.5,
+              "onoise_r.xvco.xreg.xr7.rbody": resistor,
+              "onoise_r.xvco.xreg.xr7.rbody_1overf": resistor * 0.6,
+              "onoise_r.xvco.xreg.xr7.rbody_thermal": resistor * 0.8,
+              "onoise_spectrum": output}
+    path = tmp_path / "frozen.raw"
+    path.write_text(raw_text(values))
+    devices = noise.device_noise(noise.read_raw(path))
+    assert set(devices) == {"m.xvco.xreg.xm27.msky130_fd_pr__nfet_03v3_nvt", "r.xvco.xreg.xr7.rbody"}
+    entry = devices["r.xvco.xreg.xr7.rbody"]
+    white, flicker = noise.white_and_flicker(frequency, entry["total"], entry["flicker"], 1e5)
+    assert white == pytest.approx(0.64 * 4e-22)
+    assert flicker == pytest.approx(0.36 * 4e-22 * 1e5)
+
+    # a resistor without its flicker part, or one left out of the sum, is caught
+    del values["onoise_r.xvco.xreg.xr7.rbody_1overf"]
+    path.write_text(raw_text(values))
+    with pytest.raises(noise.NoiseError, match="lacks"):
+        noise.device_noise(noise.read_raw(path))
+    del values["onoise_r.xvco.xreg.xr7.rbody"]
+    del values["onoise_r.xvco.xreg.xr7.rbody_thermal"]
+    path.write_text(raw_text(values))
+    with pytest.raises(noise.NoiseError, match="add up"):
+        noise.device_noise(noise.read_raw(path))
+
+
 def test_missing_or_garbled_noise_output_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "frozen_0.raw")
@@ -174,8 +209,10 @@ VCO = """
 .subckt kg_vco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe
 xring vdd vss vcn vcp ring_en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 kg_ring
 xvcp vdd vss ring_en vcn vcp kg_vcp
-xout vdd vss p0 clk_out kg_obuf
+xout vdd vss p0 clk_out kg_odrv
+xdiv vdd vss p4 div_in kg_obuf
 xstrobe vdd vss p2 p4 strobe kg_strobe
+xreg vdd vss vbp vreg kg_reg
 xextra vdd vss p1 spare kg_other
 .ends kg_vco
 """
@@ -188,10 +225,27 @@ def test_vco_devices_fall_into_their_blocks():
     assert noise.group_of(device.format("xring.xmain"), "xvco", instances, ring) == "main"
     assert noise.group_of(device.format("xvcp.xm1"), "xvco", instances, ring) == "generator"
     assert noise.group_of(device.format("xout.xm3"), "xvco", instances, ring) == "loads"
+    assert noise.group_of(device.format("xdiv.xm3"), "xvco", instances, ring) == "loads"
     assert noise.group_of(device.format("xstrobe.xm8"), "xvco", instances, ring) == "loads"
     assert noise.group_of(device.format("xout.xm3").replace("xvco", "xpfd"), "xvco", instances, ring) is None
-    with pytest.raises(noise.NoiseError):
+    with pytest.raises(noise.NoiseError, match="no known block"):
         noise.group_of(device.format("xextra.xm1"), "xvco", instances, ring)
+
+
+def test_regulator_devices_form_their_own_group():
+    instances = noise.vco_instances(VCO)
+    ring = {"xmain": "main"}
+    assert noise.group_of("m.xvco.xreg.xm27.msky130_fd_pr__nfet_03v3_nvt", "xvco", instances, ring) == "regulator"
+    assert noise.group_of("r.xvco.xreg.xr7.rbody", "xvco", instances, ring) == "regulator"
+    assert noise.group_of("r.xvco.xreg.xc2.rs1", "xvco", instances, ring) == "regulator"
+    # kg_bias lies outside kg_vco and is no source of the ring
+    assert noise.group_of("r.xbias.xr1_0.rbody", "xvco", instances, ring) is None
+    assert noise.group_of("m.xbias.xm1.msky130_fd_pr__pfet_01v8", "xvco", instances, ring) is None
+    with pytest.raises(noise.NoiseError, match="no known block"):
+        noise.group_of("r.xvco.xextra.xr1.rbody", "xvco", instances, ring)
+    with pytest.raises(noise.NoiseError, match="not a transistor"):
+        noise.group_of("r.xvco.xring.xr1.rbody", "xvco", instances, ring)
+    assert "regulator" in noise.SHARED_GROUPS and "regulator" in noise.GROUPS
 
 
 def test_jitter_needs_the_whole_band():

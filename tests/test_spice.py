@@ -119,3 +119,45 @@ def test_merged_fingers_carry_the_same_current(tmp_path, monkeypatch):
         currents.append(float(found[-1]))
     assert currents[0] > 1e-5
     assert currents[1] == pytest.approx(currents[0], rel=1e-6)
+
+
+def test_an_operating_point_that_no_method_finds_voids_the_run():
+    for line in ("Warning: source stepping failed", "Note: Starting source stepping"):
+        assert bool(spice.FATAL.match(line)) == ("failed" in line)
+
+
+KLU_DECK = """* divider with klu
+v1 a 0 dc 1
+r1 a b 1k
+r2 b 0 1k
+.control
+option klu
+op
+let half = v(b)
+print half
+.endc
+.end
+"""
+
+
+def test_a_deck_that_asks_for_klu_runs_on_it(tmp_path):
+    log = spice.run(KLU_DECK, "klu", tmp_path)
+    assert "Using KLU" in log
+    assert spice.values(log)["half"] == pytest.approx(0.5)
+    assert not (tmp_path / "klu_klu.log").exists()
+
+
+def test_a_failed_klu_deck_runs_again_on_the_sparse_solver_and_still_fails(tmp_path):
+    deck = KLU_DECK.replace("r2 b 0 1k", "r2 b 0 nosuchmodel")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, "bad", tmp_path)
+    assert "option klu" in (tmp_path / "bad_klu.sp").read_text()
+    assert "option sparse" in (tmp_path / "bad.sp").read_text()
+    assert "Using KLU" not in (tmp_path / "bad.log").read_text()
+
+
+def test_a_failed_deck_without_klu_runs_once(tmp_path):
+    deck = KLU_DECK.replace("option klu\n", "").replace("r2 b 0 1k", "r2 b 0 nosuchmodel")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, "bad", tmp_path)
+    assert not (tmp_path / "bad_klu.sp").exists()
