@@ -69,7 +69,7 @@ SUPPLY_ALIKE = 1e-15
 # 70 ns after it (ss_1v71_m40C, band 12, 0.76 V: 798.5 MHz over the periods from 24 ns, 800.2 from
 # 36 ns, 800.8 from 60 ns, 800.9 from 70 ns); a table read from 24 ns put the transistor ring 0.3 MHz
 # above it at the lock voltage, and the transistor run's Vcn moved the wrong way. The band search
-# reads the ring from 14 ns, which only chooses the band, and the table's points from 60 ns
+# (the model's, from 14 ns) only chooses the band, and the table's points are read from 60 ns
 RING_SETTLE = 14e-9
 RING_SETTLE_TABLE = 60e-9
 RING_READ = 7e-9
@@ -192,28 +192,18 @@ def ring_session(bench, points, name, settle=RING_SETTLE, again=True, preset=Non
 
 
 def find_band(bench):
-    """Binary search from the MSB at the preset voltage, then the closer of two neighbours."""
-    seen = {}
-    preset = None
+    """The band closest to 800 MHz at kg_lf's preset voltage, by the model's search (kagelo.model,
+    closest_band): the same decks as the model, wake and noise benches run, so that inside a
+    sign-off run they are simulated once (kagelo.spice, run)."""
+    preset = model.measure_preset(bench.header, bench.folder / "preset", bench.vdd)
+    sessions = iter(("search", "bracket"))
 
-    def at_preset(band):
-        nonlocal preset
-        if band not in seen:
-            preset, (seen[band],) = ring_session(bench, [(band, None)], f"band{band:02d}", preset=preset)
-        return seen[band]
+    def ring(bands):
+        with spice.cpu_into(bench.cpu, "ring"):
+            return model.measure_oscillator(bench.header, bench.folder / "ring", bench.vdd,
+                                            [(band, preset) for band in bands], name=next(sessions))
 
-    band = 0
-    for bit in (3, 2, 1, 0):
-        if at_preset(band | 1 << bit) <= TARGET:
-            band |= 1 << bit
-    if at_preset(band) < TARGET and band < 15:
-        other = band + 1
-    elif at_preset(band) > TARGET and band > 0:
-        other = band - 1
-    else:
-        other = band
-    if abs(at_preset(other) - TARGET) < abs(at_preset(band) - TARGET):
-        band = other
+    band, seen = model.closest_band(ring, TARGET)
     return band, preset, seen
 
 

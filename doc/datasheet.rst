@@ -96,7 +96,7 @@ Registers
 Sequences
 ---------
 
-Standby is entered while standby is high. The reference is gated, the pump, ring and bias are disabled, and every internal gate rests at a rail. Lock, its counters and the search are cleared, and the band code and divide ratio stay in their registers. A two-flop synchroniser and the register clock gate on the ungated reference are the only logic that runs, and the register clock gate opens for reg_we.
+Standby is entered while standby is high. The reference is gated, the pump, ring, bias and kg_reg are disabled (kg_reg keeps its reference filter at the divider's level, so vreg is ready at the next wake without charging it), and every internal gate rests at a rail. Lock, its counters and the search are cleared, and the band code and divide ratio stay in their registers. A two-flop synchroniser and the register clock gate on the ungated reference are the only logic that runs, and the register clock gate opens for reg_we.
 
 .. list-table:: Wake
    :header-rows: 1
@@ -108,7 +108,7 @@ Standby is entered while standby is high. The reference is gated, the pump, ring
    * - synchronise the request, open the reference into the logic
      - 2
      - 40 ns
-   * - enable the bias, preset C1 and Vcn from the divider
+   * - enable the bias and kg_reg (vreg within 1 mV in 97 to 153 ns over the corners), preset C1 and Vcn from the divider
      - 8
      - 160 ns
    * - release the preset and, on one reference edge, the divider and the detector; enable the pump; open the reference into the detector half a cycle later, while it is low

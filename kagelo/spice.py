@@ -1,6 +1,9 @@
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from contextlib import contextmanager
@@ -164,9 +167,115 @@ def run(deck_text, name, folder=None, timeout_steps=None):
     which converged on every operating point of the ring on kg_reg that klu failed; the failed
     deck and log are kept beside it as NAME_klu.sp and NAME_klu.log, and the second run is judged
     as the first would have been.
+
+    Inside a sign-off run a deck that another bench of the same run has already simulated, the same
+    text with the same contents behind every project file it names, is not simulated again: its log
+    and output files are copied in (see run_cache).
     """
     folder = Path(folder or run_dir()).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    cache = run_cache()
+    if cache is None:
+        return _run_solvers(deck_text, name, folder)
+    key = deck_key(deck_text)
+    cache.mkdir(parents=True, exist_ok=True)
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        entry = cache / key
+        if entry.is_dir():
+            return _from_cache(entry, deck_text, name, folder)
+        before = _listing(folder)
+        text = _run_solvers(deck_text, name, folder)
+        after = _listing(folder)
+        own = {f"{name}.sp", f"{name}.log", f"{name}_klu.sp", f"{name}_klu.log"}
+        outputs = [file for file, stamp in after.items() if before.get(file) != stamp and file not in own]
+        partial = cache / f"{key}.part{os.getpid()}"
+        shutil.rmtree(partial, ignore_errors=True)
+        (partial / "files").mkdir(parents=True)
+        for file in outputs:
+            shutil.copy2(folder / file, partial / "files" / file)
+        (partial / "log.txt").write_text(text)
+        (partial / "source.txt").write_text(f"{folder / name}.sp\n")
+        partial.rename(entry)
+        return text
+
+
+def run_cache():
+    """The folder of decks already simulated in this sign-off run, or None outside one.
+
+    A bench of a sign-off run works in OUT/spec/BENCH/CORNER, and each run starts from an empty
+    OUT, so the folder OUT/spice_cache never outlives the run. Fault copies have an OUT of their own.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    path = Path(folder).resolve()
+    if len(path.parents) < 3 or path.parents[1].name != "spec":
+        return None
+    return path.parents[2] / "spice_cache"
+
+
+_DIGESTS = {}
+PATH = re.compile(r"(?<![\w.~-])(/[\w.+\-/]+)")
+
+
+def _digest(path, seen=()):
+    """Content digest of a project file, with the project files it names digested in turn."""
+    stat = path.stat()
+    memo = (str(path), stat.st_mtime_ns, stat.st_size)
+    if memo not in _DIGESTS:
+        data = path.read_bytes()
+        try:
+            text = data.decode()
+        except UnicodeDecodeError:
+            digest = hashlib.sha256(data).hexdigest()
+        else:
+            digest = hashlib.sha256(_normal(text, seen + (str(path),)).encode()).hexdigest()
+        _DIGESTS[memo] = digest
+    return _DIGESTS[memo]
+
+
+def _normal(text, seen=()):
+    """text with each existing project file it names replaced by that file's digest.
+
+    Files of the kit stay named by their paths, as they do not change within a run.
+    """
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    def replace(match):
+        name = match.group(1)
+        path = Path(name)
+        if name.startswith(kit) or name in seen or not path.is_file():
+            return name
+        return f"<{_digest(path, seen)}>"
+
+    return PATH.sub(replace, text)
+
+
+def deck_key(deck_text):
+    """Digest of a deck as ngspice sees it: its text, the project files it names, and the .spiceinit."""
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+    extra = init.read_text() if init.is_file() else ""
+    return hashlib.sha256((_normal(deck_text) + "\n" + extra).encode()).hexdigest()
+
+
+def _listing(folder):
+    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size) for path in folder.iterdir() if path.is_file()}
+
+
+def _from_cache(entry, deck_text, name, folder):
+    for file in (entry / "files").iterdir():
+        shutil.copy2(file, folder / file.name)
+    (folder / f"{name}.sp").write_text(deck_text)
+    text = (entry / "log.txt").read_text()
+    (folder / f"{name}.log").write_text(text)
+    source = (entry / "source.txt").read_text().strip()
+    (folder / f"{name}.cached").write_text(f"the same deck ran as {source}; its log and outputs are copies\n")
+    print(f"# {name}: the same deck ran as {source}; its log and outputs are copied", file=sys.stderr)
+    return text
+
+
+def _run_solvers(deck_text, name, folder):
     lines = deck_text.splitlines()
     try:
         return _run_once(deck_text, name, folder)

@@ -161,3 +161,51 @@ def test_a_failed_deck_without_klu_runs_once(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(deck, "bad", tmp_path)
     assert not (tmp_path / "bad_klu.sp").exists()
+
+
+CACHE_DECK = """* divider from an included value
+.include {include}
+v1 a 0 dc 1
+r1 a b 1k
+r2 b 0 {{rlow}}
+.control
+op
+let half = v(b)
+print half
+wrdata half.txt v(b)
+.endc
+.end
+"""
+
+
+def cached_run(tmp_path, monkeypatch, bench, value):
+    folder = tmp_path / "out" / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    include = folder / "values.spice"
+    include.write_text(f".param rlow={value}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    log = spice.run(CACHE_DECK.format(include=include), "divider", folder)
+    return folder, spice.values(log)["half"]
+
+
+def test_a_deck_run_twice_in_a_sign_off_run_is_simulated_once(tmp_path, monkeypatch):
+    first, half = cached_run(tmp_path, monkeypatch, "one", "1k")
+    second, again = cached_run(tmp_path, monkeypatch, "two", "1k")
+    assert half == again == pytest.approx(0.5)
+    assert not (first / "divider.cached").exists()
+    assert str(first / "divider.sp") in (second / "divider.cached").read_text()
+    assert (second / "half.txt").read_text() == (first / "half.txt").read_text()
+
+
+def test_a_changed_included_file_is_simulated_again(tmp_path, monkeypatch):
+    cached_run(tmp_path, monkeypatch, "one", "1k")
+    second, half = cached_run(tmp_path, monkeypatch, "two", "3k")
+    assert half == pytest.approx(0.75)
+    assert not (second / "divider.cached").exists()
+
+
+def test_no_cache_outside_a_sign_off_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert spice.run_cache() is None
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert spice.run_cache() is None

@@ -74,7 +74,18 @@ kg_cp passes only 17 to 21 µA a second of pulse width, about 0.7 of its dc curr
 
 ### Whole loop on transistors
 
-`make loop-full` runs the loop bench's whole-loop mode through `signoff sim` on `runs/kagelo_long.toml`, which includes the sign-off configuration, so the ring is the extraction and the other blocks the sign-off's netlists: every block on transistors, vcn and C1 started at kg_lf's preset voltage and the first reference edge 2 ns ahead of the first divided edge, for 160 reference cycles (3.2 µs). LOOPFULL
+`make loop-full` runs the loop bench's whole-loop mode through `signoff sim` on `runs/kagelo_long.toml`, which includes the sign-off configuration, so the ring is the extraction and the other blocks the sign-off's netlists: every block on transistors, vcn and C1 started at kg_lf's preset voltage and the first reference edge 2 ns ahead of the first divided edge, for 160 reference cycles (3.2 µs). All three corners locked (`make loop-full` on the sources of this release, one run each, about 24 CPU minutes a corner):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock voltage (V) | 5, 0.897 | 12, 0.758 | 2, 0.937 |
+| locked over the last 16 cycles | yes | yes | yes |
+| settling to ±100 ps of the settled error (µs) | 1.22 | 2.80 | 1.20 |
+| reference spur (dBc) | -49.9 | -52.4 | -51.9 |
+| supply power (mW) | 6.72 | 5.55 | 8.03 |
+| clk_out duty (%) | 43.3 | 40.2 | 44.9 |
+
+At ss_1v71_m40C the preset sits 48 mV above the lock voltage, so the ring starts about 16 MHz fast, and the phase error comes back from about -1.7 ns with the filter's R·C1 of about 0.7 µs; a first run of 96 cycles ended 96 ps from the settled error and read unlocked (design notes, Whole loop from the preset short of lock at the slow corner). The sequencer's own wake and cold start run on the model in the wake bench (relock_time and cold_start above).
 
 `make loop-step` runs the loop bench's settling run, then the whole loop on transistors at tt_1v80_27C from that lock, twice from the same deck: once with vdd dropped by 10 mV (1 ns edge) at a reference edge and once without. clk_out's largest movement against the run without the step was +12.85 ps, 23.8 ns after the step, and +0.98 ps over the last 16 edges, 641 ns after it, with lockwin high in every cycle (about 26 CPU minutes). The model bench's supply_step at tt_1v80_27C, from the loop model driven by the ring's measured frequency on kg_reg, gives +10.0 ps about 40 ns after the step, so the model reads 2.9 ps (22 %) below the transistor loop and its peak comes later. The model's run moves only the ring group's supply, while in the transistor loop the step also reaches kg_cp, kg_pfd, kg_div and kg_bias, which run from vdd; which of these makes the difference was not separated. Both are within the 25 ps of the row, and the model's worst corner (ss_1v71_m40C, 22.2 ps) has not been checked on transistors.
 
