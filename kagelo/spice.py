@@ -230,6 +230,8 @@ def _digest(path, seen=()):
         except UnicodeDecodeError:
             digest = hashlib.sha256(data).hexdigest()
         else:
+            # comment lines (the sign-off's netlist names its bench in one) do not reach ngspice
+            text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
             digest = hashlib.sha256(_normal(text, seen + (str(path),)).encode()).hexdigest()
         _DIGESTS[memo] = digest
     return _DIGESTS[memo]

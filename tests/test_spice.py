@@ -182,7 +182,7 @@ def cached_run(tmp_path, monkeypatch, bench, value):
     folder = tmp_path / "out" / "spec" / bench / "tt"
     folder.mkdir(parents=True)
     include = folder / "values.spice"
-    include.write_text(f".param rlow={value}\n")
+    include.write_text(f"* written for bench {bench}\n.param rlow={value}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     log = spice.run(CACHE_DECK.format(include=include), "divider", folder)
     return folder, spice.values(log)["half"]
