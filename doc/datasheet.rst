@@ -231,9 +231,9 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - vco
    * - band_overlap
      - ≥ 10 %
-     - 36.0
+     - 35.9
      - 42.7
-     - 20.7
+     - 20.8
      - extracted
      - vco
    * - loop_bandwidth, N = 16
@@ -280,9 +280,9 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - -53.23
-     - -50.27
-     - -59.26
+     - -52.42
+     - -50.23
+     - -59.19
      - extracted
      - loop
    * - power at 800 MHz, clk_out and strobe into 100 fF each
@@ -301,9 +301,9 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - loop
    * - model_agreement
      - ≤ 20 %
-     - 7.6
-     - 17.8
-     - 8.4
+     - 8.8
+     - 15.2
+     - 9.6
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
@@ -372,7 +372,7 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
 
 The ring's phase noise at ss_1v71_m40C is -92.9 dBc/Hz at 1 MHz with a flicker corner of 288 kHz. Of the jitter, the ring gives 94.2 % (kg_reg's noise on vreg 80.4 % of the whole), the pump 2.9 %, the filter resistor 2.8 % and the reference 0.1 %, with the loop's gain taken from kg_cp's measured charge.
 
-Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 57.6 and 8.6 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 10.0, 22.2 and 6.6 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.9 ps, 24 ns after the step (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
+Through kg_reg the ring's supply pushing at 800 MHz is 19.6, 57.6 and 8.6 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 10.0, 22.2 and 6.6 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.9 ps, 24 ns after the step (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
 
 Crossings
 ---------

@@ -13,7 +13,7 @@ Kagelo is a 550 to 800 MHz integer-N charge-pump PLL for the DRAM controller PHY
  kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 ```
 
-Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner. kg_reg supplies the ring group from vdd through the rail vreg (about 0.89 × vdd): a two-stage error amplifier with an lvt PMOS input pair drives a native NMOS follower (nfet_03v3_nvt, 3000 µm) through a PMOS level shifter, against a reference of 0.45 × vdd filtered by 20 pF through about 4 MΩ of res_xhigh_po. vreg therefore follows a step of vdd only with the filter's time constant of about 100 µs, far slower than the loop tracks, and the ring's pushing at 800 MHz falls from 375 to 1026 MHz/V to a few tens. kg_reg turns off with the bias, and its filter is held at the divider's level through standby, so it is ready at every wake without charging it.
+Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner. kg_reg supplies the ring group from vdd through the rail vreg (about 0.89 × vdd): a two-stage error amplifier with an lvt PMOS input pair drives a native NMOS follower (nfet_03v3_nvt, 3000 µm) through a PMOS level shifter, against a reference of 0.45 × vdd filtered by 20 pF through about 4 MΩ of res_xhigh_po. vreg therefore follows a step of vdd only with the filter's time constant of about 100 µs, far slower than the loop tracks, and the ring's pushing at 800 MHz falls from 375 to 1026 MHz/V to 9 to 58. kg_reg turns off with the bias, and its filter is held at the divider's level through standby, so it is ready at every wake without charging it.
 
 Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). clk_out is driven by kg_odrv, a four-stage taper sized for 100 fF from vreg at the slow corner. kg_strobe interpolates between the ring nodes p2 and p4, three to one, through a copy of kg_obuf's path, and every ring node carries two buffer inputs so that all fourteen edges see the same load. kg_ring is drawn in Magic by `layout/kg_ring.tcl` (`layout/kg_ring.mag`, 54.8 × 106.8 µm), and every bench that holds the ring simulates its extraction. The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
 
@@ -25,17 +25,17 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 |---|---|---|---|---|---|---|
 | range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 295.2 | 174.9 | 449.5 | extracted | vco |
 | range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1609.5 | 1050.7 | 2132.8 | extracted | vco |
-| band_overlap | ≥ 10 % | 36.0 | 42.7 | 20.7 | extracted | vco |
-| tuning_slope (the project's own row) | > 0 MHz/V | 111.6 | 82.5 | 120.7 | extracted | vco |
+| band_overlap | ≥ 10 % | 35.9 | 42.7 | 20.8 | extracted | vco |
+| tuning_slope (the project's own row) | > 0 MHz/V | 110.2 | 82.5 | 131.7 | extracted | vco |
 | loop_bandwidth | 1.5 to 4.5 MHz | 2.04 | 2.25 | 1.67 | model with kg_cp's measured charge, on the extracted ring | model |
 | phase_margin | ≥ 55° | 67.7 | 67.6 | 66.4 | model with kg_cp's measured charge, on the extracted ring | model |
 | supply_step (the project's own row) | ≤ 25 ps | 10.0 | 22.2 | 6.6 | model driven by the extracted ring's measured frequency on kg_reg | model |
 | static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 73.3 | 66.1 | 64.2 | schematic | pfdcp |
 | lock_typical, lock_corners | locked | yes | yes | yes | extracted and model | loop, two runs |
-| reference_spur | ≤ -35 dBc | -53.23 | -50.27 | -59.26 | extracted | loop, transistor run |
+| reference_spur | ≤ -35 dBc | -52.42 | -50.23 | -59.19 | extracted | loop, transistor run |
 | power at 800 MHz | ≤ 9 mW | 6.73 | | | extracted | loop, transistor run |
 | duty_cycle (stretch, unmet) | 48 to 52 % | 43.2 | 40.2 | 44.9 | extracted | loop, transistor run |
-| model_agreement | ≤ 20 % | 7.6 | 17.8 | 8.4 | model against extracted | loop, model run against transistor run |
+| model_agreement | ≤ 20 % | 8.8 | 15.2 | 9.6 | model against extracted | loop, model run against transistor run |
 | random_jitter (estimate) | ≤ 15 ps rms | | 7.52 | | extracted ring, model loop | noise |
 | standby_current | ≤ 20 µA | 5.41 | | | extracted | standby |
 | relock_time | ≤ 2 µs | 1.05 | 0.61 | 1.29 | model with kg_ctrl, fed from a transistor wake | wake |
@@ -57,12 +57,12 @@ Other figures of the same runs:
 | Icp up dc (µA), kg_cp's charge a second of up pulse (µA), R (kΩ) | 25.5, 19.5, 25.1 | 24.1, 20.7, 27.4 | 26.7, 19.3, 22.6 | model |
 | generator pole (MHz), Icp·R·Kvco over its design value with the dc and the measured current | 2941, 1.32, 0.94 | 857, 1.37, 1.05 | 3448, 1.10, 0.76 | model |
 | bandwidth (MHz) and margin (deg) with a pump that passes its dc current (gate nothing) | 3.06, 66.2 | 3.19, 65.5 | 2.50, 67.2 | model |
-| band 0 and band 15 at the preset voltage (MHz), preset voltage (V) | 359, 1438, 0.850 | 211, 910, 0.806 | 525, 1936, 0.856 | vco |
-| supply pushing at 800 MHz through kg_reg (MHz/V; 562, 1026 and 375 without it at the release), kg_vco power at 800 MHz with the strobe unloaded (mW) | 19.4, 6.48 | 57.6, 5.38 | 8.6, 7.76 | vco |
+| band 0 and band 15 at the preset voltage (MHz), preset voltage (V) | 358, 1438, 0.850 | 211, 910, 0.806 | 525, 1936, 0.856 | vco |
+| supply pushing at 800 MHz through kg_reg (MHz/V; 562, 1026 and 375 without it at the release), kg_vco power at 800 MHz with the strobe unloaded (mW) | 19.6, 6.48 | 57.6, 5.38 | 8.6, 7.74 | vco |
 | vreg (V), its load step: undershoot (mV) and settling to 1 mV (ns), kg_reg in standby (µA), vreg after a wake against its dc value (mV) | 1.594, 145.8, 35.9, 1.64, +1.26 | 1.515, 124.7, 33.1, 1.46, -1.43 | 1.673, 164.9, 38.6, 2.52, +1.34 | reg |
 | fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco |
 | divider correct up to (MHz), margin over the highest frequency reached | 2157, 50 % | 1485, 50 % | 2904, 50 % | vco (a lower bound, bisected once above) |
-| settling time from the 2 ns start to ±100 ps (µs) | 1.52 | 1.52 | 1.30 | loop, settling run |
+| settling time from the 2 ns start to ±100 ps (µs) | 1.52 | 1.50 | 1.30 | loop, settling run |
 | bias: pump current (µA), ready after the enable (ns), supply sensitivity (%/V) | 29.0, 30.1, 23.9 | 27.7, 42.5, 29.7 | 30.3, 28.3, 19.8 | bias |
 | strobe: phase error (ps), rising and falling edge against 90° (deg) | 7.0, +0.61, +1.85 | 15.8, +1.22, +4.18 | 16.3, +4.60, -0.90 | strobe |
 | fast-lock study in the model: relock (µs), gain over the relock without it | 0.61, 1.72 | 0.61, 1.00 | 0.81, 1.59 | wake |
@@ -108,27 +108,29 @@ The crossings below were run on the sources of the previous release, before kg_r
 
 ## CPU time and CI
 
-CPU minutes a corner, one thread each, from the cpu_s that each bench prints in the clean-clone CI run, in which `signoff run` kept every core of the 8-core machine busy (an ngspice run's CPU time grows with the load on the machine):
+CPU minutes a corner, one thread each, from the cpu_s that each bench prints in the clean-clone CI run of this release, in which `signoff run` kept every core of the 8-core machine busy (an ngspice run's CPU time grows with the load on the machine). A bench that found a deck already simulated by another bench of the same sign-off run copied its outputs and counts none of its CPU time (below):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 3.0 | 3.0 | 2.8 |
-| pfdcp (10 mismatch samples) | 1.9 | 2.3 | 2.1 |
-| model | 1.6 | 1.7 | 1.6 |
-| wake | 2.4 | 2.3 | 2.3 |
-| loop | 7.8 | 7.5 | 7.8 |
-| noise | | 2.9 | |
-| strobe | 1.0 | 1.0 | 1.0 |
-| bias | 0.2 | 0.2 | 0.2 |
-| standby | 0.4 | | |
-| logic (no corner) | 1.5 | | |
-| flow (no corner) | 4.7 | | |
+| bias | 0.3 | 0.3 | 0.3 |
+| flow (no corner) | 6.0 |  |  |
+| loop | 12.1 | 11.7 | 12.0 |
+| model | 3.3 | 5.1 | 6.0 |
+| noise |  | 5.5 |  |
+| pfdcp (10 mismatch samples) | 2.4 | 2.7 | 3.0 |
+| reg | 0.2 | 0.2 | 0.2 |
+| standby | 0.5 |  |  |
+| strobe | 0.5 | 0.5 | 0.6 |
+| vco | 9.5 | 12.0 | 9.3 |
+| wake | 4.7 | 2.3 | 2.5 |
 
-From a clean clone with an empty HOME, on this 8-core machine, the CI run of the sources with the logic bench's listed misses took 976 s (16.3 minutes) of wall time in `.ci/run` and 74.1 CPU minutes in `make check` (4258 s user, 187 s system), of which the build, the tests and Yosys take about 3. The spec checks of kagelo took 648 s and its three faults 254 s of wall time, and kagelo_ring took about 27 s. Both configurations ended SIGNOFF PASS. The benches above add up to about 63 CPU minutes and the faults (standby at tt, the model bench at three corners, the logic bench) to about 8, so `signoff run` took about 71 CPU minutes, within the 100 allowed. Two earlier clean-clone runs of this session's sources, before the logic bench's last change, took 987 and 988 s and 76.7 and 72.7 CPU minutes, with the same figures but logic_cases, and a run after the README's update took 928 s and 73.0 CPU minutes. CI was not timed on 2 cores, where about 75 CPU minutes need about 40 minutes, well inside the 120-minute stop.
+From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` took 1809 s (30.1 minutes) of wall time and `make check` 146.7 CPU minutes (8499 s user, 303 s system), of which the build, the tests and Yosys take about 3. The spec checks of kagelo took 1158 s and its five faults 521 s of wall time, and kagelo_ring took about 30 s. Both configurations ended SIGNOFF PASS. The benches above add up to 113.9 CPU minutes, and the faults (standby at tt, the model bench at three corners twice, the logic bench) make up most of the rest, so `signoff run` took about 144 CPU minutes against the 100 allowed. CI was not timed on 2 cores.
 
-The budget was met at the second attempt (design notes, Extracted ring simulated finger by finger): every bench includes the cells through a copy in which the extracted ring's parallel fingers are merged, which cut the benches that hold the ring by 40 to 60 % in single runs at tt_1v80_27C. The CI run before it took 109.5 CPU minutes for make check.
+**The time budget is not shown met.** This run took 1809 s of wall time, over the 30 minutes allowed on 8 cores, and about 144 CPU minutes in `signoff run`, over the 100 allowed. The machine ran slower in it than in the first clean-clone run of these sources two hours before: the vco bench, whose decks and code are the same in both, took 9.5, 12.0 and 9.3 CPU minutes at tt, ss and ff against 6.6, 7.5 and 6.1, and every bench rose alike, so the two runs cannot be compared for the cache's saving. The first run, without the cache, took 1353 s and about 110 CPU minutes in `signoff run`, also over the budget. The budget stays open until a run on this machine shows it met; the next costs to cut are the loop bench's trial run before its transistor run (about a third of that run, 6 to 7 CPU minutes over the corners) and the model bench's supply step, which the two faults on phase_margin and supply_step rerun at every corner.
 
-`signoff run --release` was run on both configurations in the clone of the first of those runs, and both ended SIGNOFF PASS (kagelo: lock, spec and faults; kagelo_ring: lock, DRC, LVS, extraction, spec and the layout fault), with every figure the same as in that run. The project's pending list is empty, so nothing stands against the release.
+Inside one sign-off run, a deck that another bench has already simulated, with the same text and the same contents behind every project file that it names (kit files by their paths, comment lines left out), is not simulated again: `kagelo/spice.py` (run) copies its log and output files into the second bench's folder beside a NAME.cached file that names the first run, under a lock, so two benches never run the same deck at once. The cache lives in the sign-off run's own output folder, which each run empties first, and a fault's copy has its own, so a changed netlist is always simulated. In this run the wake and noise benches took the model bench's band search, curve, filter, detector and divider runs, and the loop and strobe benches its band search.
+
+The first clean-clone CI run of these sources, before the cache, took 1353 s of wall time and 113.7 CPU minutes in `make check` (6557 s user, 263 s system), with the same verdicts (design notes, CPU budget of the sign-off run with kg_reg).
 
 ## How the design departs from the plan
 
@@ -186,7 +188,7 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `signoff run` plants five faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on supply_step), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It is empty in this release: every binding row is met, and the two stretch rows that are missed (duty_cycle, and the project's own strobe_duty) gate nothing and are printed by the sign-off and in the tables above. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds one row of the project's own, budget:time, because the last clean-clone CI run was over the time budget (CPU time and CI above); every binding row is met, and the two stretch rows that are missed (duty_cycle, and the project's own strobe_duty) gate nothing and are printed by the sign-off and in the tables above. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
