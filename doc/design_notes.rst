@@ -495,4 +495,4 @@ CPU budget of the sign-off run with kg_reg
    The first clean-clone CI run of these sources (SIGNOFF PASS on both configurations) took 1353 s of wall time and 113.7 CPU minutes in make check, about 110 of them in `signoff run`, against the 100 allowed: kg_reg adds device evaluations to every ring run, the loop bench reads its table 60 ns after the ring enable, and the model bench, which the faults on phase_margin and supply_step each rerun at the three corners, gained the supply step (about 100 of its 217 CPU seconds). That run already had two savings: the ring decks ask for KLU (about a third faster on the transistor loop), except the vco bench's, whose operating points KLU failed at every corner in some session, so that the sparse rerun cost more than KLU saved (in a trial sign-off run its ss_1v71_m40C run took 1163 s against about 450 on the sparse solver alone), and the supply step's loop runs were cut from 3.6 to 2.4 us. After it, inside one sign-off run a deck that another bench has already simulated, with the same text and the same contents behind every project file it names, is not simulated again (kagelo/spice.py, run): the wake and noise benches take the model bench's band search, curve, filter, detector and divider runs, and the loop and strobe benches its band search, for which the strobe bench now receives every cell's netlist as the model bench does. A second clean-clone CI run with the cache (SIGNOFF PASS on both configurations) took 1809 s and 146.7 CPU minutes in make check, but on a slower machine: the vco bench, the same in both runs and untouched by the cache, took 9.5, 12.0 and 9.3 CPU minutes at tt, ss and ff against 6.6, 7.5 and 6.1. The budget is not shown met and stands on signoff/pending as budget:time.
 
 Deck cache that never matched
-   The first CI run with the deck cache copied nothing: every bench's netlist from the sign-off command begins with a comment that names the bench, so the digest of the included netlist differed between the model, wake, loop and strobe benches although the circuits were the same. The digest of an included file now leaves out its comment lines, and in the next clean-clone CI run 46 decks had been taken from the cache 15 minutes into the spec checks (counted once, not at the end).
+   The first CI run with the deck cache copied nothing: every bench's netlist from the sign-off command begins with a comment that names the bench, so the digest of the included netlist differed between the model, wake, loop and strobe benches although the circuits were the same. The digest of an included file now leaves out its comment lines, and in the next clean-clone CI run the spec checks took 46 decks from the cache (NAME.cached files counted after the run).
