@@ -128,6 +128,8 @@ From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` took 18
 
 **The time budget is not shown met.** This run took 1809 s of wall time, over the 30 minutes allowed on 8 cores, and about 144 CPU minutes in `signoff run`, over the 100 allowed. The machine ran slower in it than in the first clean-clone run of these sources two hours before: the vco bench, whose decks and code are the same in both, took 9.5, 12.0 and 9.3 CPU minutes at tt, ss and ff against 6.6, 7.5 and 6.1, and every bench rose alike, so the two runs cannot be compared for the cache's saving. The first run, without the cache, took 1353 s and about 110 CPU minutes in `signoff run`, also over the budget. The budget stays open until a run on this machine shows it met; the next costs to cut are the loop bench's trial run before its transistor run (about a third of that run, 6 to 7 CPU minutes over the corners) and the model bench's supply step, which the two faults on phase_margin and supply_step rerun at every corner.
 
+A third clean-clone CI run of the same code (commit 086c9b1, `.ci/run` with an empty HOME, this machine, SIGNOFF PASS on both configurations) took 1340 s (22.3 minutes) of wall time, within the 30 minutes, and 109.6 CPU minutes in `make check` (6313 s user, 263 s system), so about 107 CPU minutes in `signoff run`: still over the 100 allowed. The table above is from the second run.
+
 Inside one sign-off run, a deck that another bench has already simulated, with the same text and the same contents behind every project file that it names (kit files by their paths, comment lines left out), is not simulated again: `kagelo/spice.py` (run) copies its log and output files into the second bench's folder beside a NAME.cached file that names the first run, under a lock, so two benches never run the same deck at once. The cache lives in the sign-off run's own output folder, which each run empties first, and a fault's copy has its own, so a changed netlist is always simulated. In this run the wake and noise benches took the model bench's band search, curve, filter, detector and divider runs, and the loop and strobe benches its band search.
 
 The first clean-clone CI run of these sources, before the cache, took 1353 s of wall time and 113.7 CPU minutes in `make check` (6557 s user, 263 s system), with the same verdicts (design notes, CPU budget of the sign-off run with kg_reg).
