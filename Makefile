@@ -59,9 +59,13 @@ loop-step: all
 test: all rtl
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and a failure of the first does not hide the second
+# every configuration runs, and a failure of the first does not hide the second. At most six
+# simulations at once: an ngspice run's CPU time grows with the load on the machine, and on 8 cores
+# the sign-off run of kagelo took 113.2 CPU minutes in 20.8 minutes with eight at once and 93.6 in
+# 28.1 minutes with four (README, CPU time and CI)
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 6 ]; then n=6; fi; echo $$n)
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 check: test signoff
 

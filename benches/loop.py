@@ -37,6 +37,12 @@ RELEASE = 180e-9
 # the same charge comes out of C1 (about 4 mV at ss_1v71_m40C), so a transistor run whose trial
 # shows C1 lower than this at the release starts again from that much higher
 C1_DROP = 0.5e-3
+# the step run finds that drop from a preview of the ring's start instead of a whole trial: the band
+# slices' lines are charged within about 15 ns, and from then on vcn takes back through R what C1
+# gives, so two samples of vcn and C1 (40 and 60 ns) give the ratio of the capacitance on vcn to C1
+# and the common voltage both settle to (at ss_1v71_m40C 0.93 pF on vcn to 23 pF, and 3.28 mV of drop
+# from the samples against 3.27 mV from a trial to the release)
+PREVIEW = (40e-9, 60e-9)
 REF_EARLIEST = 2e-9
 TRIAL_SPAN = 26e-9
 SAMPLE_LEAD = 200e-12
@@ -383,11 +389,13 @@ def pump_nodes():
 class Loop:
     """One kind of closed loop: transistor (kg_pll), mixed (model oscillator and divider) or model."""
 
-    def __init__(self, bench, kind, band, params=None, blocks=False):
+    def __init__(self, bench, kind, band, params=None, blocks=False, preview=False):
         self.bench = bench
         self.kind = kind
         self.band = band
         self.blocks = blocks
+        # preview: a transistor run whose start is raised by the drop that a short run predicts (PREVIEW)
+        self.preview = preview and kind == "transistor"
         levels = [f".include {ROOT / 'spice' / name}" for name in ("kg_div.spice", "kg_vco.spice", "kg_pll.spice")]
         self.osdi = []
         self.top = []
@@ -435,14 +443,21 @@ class Loop:
         level = self.bench.level()
         guess = REF_EARLIEST + 1e-9
         far = RELEASE + TRIAL_SPAN + 1e-9
+        # C1 is to be back at its starting voltage at the release
+        aim = c1
+        if self.preview:
+            drop = self.predicted_drop(name, part, guess, far, vcn, c1, held)
+            print(f"# {name}: the preview puts C1's drop by the release at {drop * 1e3:.2f} mV, "
+                  "so the trial starts that much higher")
+            vcn, c1 = vcn + drop, c1 + drop
         for attempt in range(2):
             values = self.deck(guess, far, vcn, c1, RELEASE + TRIAL_SPAN, f"{name}_trial.txt", False, held)
             self.bench.run("loop_pll.sp", values, f"{name}_trial", part)
             wave = self.read(f"{name}_trial.txt", False)
-            drop = c1 - float(np.interp(RELEASE, wave["time"], wave["c1"]))
+            drop = aim - float(np.interp(RELEASE, wave["time"], wave["c1"]))
             if self.kind != "transistor" or abs(drop) < C1_DROP or attempt:
                 break
-            print(f"# {name}: C1 fell {drop * 1e3:.2f} mV by the release, so the run starts that much higher")
+            print(f"# {name}: C1 was {drop * 1e3:.2f} mV short at the release, so the run starts that much higher")
             vcn, c1 = vcn + drop, c1 + drop
         divided = loop.edges(wave["time"], wave["div"], level)
         divided = divided[divided > RELEASE]
@@ -451,6 +466,31 @@ class Loop:
         refs = loop.edges(wave["time"], wave["ref"], level)
         delay, first = loop.reference_start(refs, guess, REF_PERIOD, divided[0], lag, REF_EARLIEST)
         return Plan(delay, first, vcn, c1, held)
+
+    def predicted_drop(self, name, part, guess, far, vcn, c1, held):
+        """C1's drop by the release, from vcn and C1 at the two PREVIEW times of a short run.
+
+        Between the samples C1 gives what vcn's node takes back, so their ratio is the capacitance on
+        vcn over C1's, and charge conservation gives the voltage that both settle to.
+        """
+        values = self.deck(guess, far, vcn, c1, PREVIEW[-1] + SAMPLE_SPAN, f"{name}_preview.txt", False, held)
+        self.bench.run("loop_pll.sp", values, f"{name}_preview", part)
+        wave = self.read(f"{name}_preview.txt", False)
+        time = wave["time"]
+
+        def mean(node, at):
+            inside = (time > at - SAMPLE_SPAN) & (time <= at)
+            if np.count_nonzero(inside) < 4:
+                raise BenchError(f"{name}: too few preview samples before {at * 1e9:.0f} ns")
+            return float(np.mean(wave[node][inside]))
+
+        (vcn_a, c1_a), (vcn_b, c1_b) = [(mean("vcn", at), mean("c1", at)) for at in PREVIEW]
+        if vcn_b - vcn_a < 1e-3 or c1_a - c1_b < 0:
+            raise BenchError(f"{name}: no recovery of vcn in the preview ({vcn_a:.5f} to {vcn_b:.5f} V, "
+                             f"C1 {c1_a:.5f} to {c1_b:.5f} V)")
+        ratio = (c1_a - c1_b) / (vcn_b - vcn_a)
+        settled = (c1_b + ratio * vcn_b) / (1 + ratio)
+        return c1 - settled
 
     def closed(self, name, part, plan, cycles, supply=False, source="{vdd}"):
         """The run of a plan for `cycles` reference cycles from its first reference edge."""
@@ -790,8 +830,9 @@ def main():
 
     # transistor run, started in lock from the settling run's filter and pump
     gain_sign = 1 if kvco > 0 else -1
-    step = Loop(bench, "transistor", band).run("transistor", "transistor", settled["vcn"], settled["c1"],
-                                               STEP_LAG, STEP_CYCLES, supply=True, held=settled["pump"])
+    step = Loop(bench, "transistor", band, preview=True).run("transistor", "transistor", settled["vcn"],
+                                                             settled["c1"], STEP_LAG, STEP_CYCLES, supply=True,
+                                                             held=settled["pump"])
     stepped = step_figures(step, settled["settled"], gain_sign, bench.vdd)
 
     # model run from the transistor run's first phase error and filter, with its detector delays;

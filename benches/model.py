@@ -138,13 +138,6 @@ def main():
     gain = open_loop(shaped, band, vlock, tones_around(crossover_pump), folder / "open_pump")
     cross_sim, pm = model.margin_from(tones_around(crossover_pump), gain)
 
-    # supply step: the ring's frequency after vdd drops, on transistors, then the loop model driven by it
-    supply = model.supply_response(header, folder / "supply", vdd, band, vlock)
-    offset_time, offset_hz = model.tail_offset(supply)
-    step = model.supply_step(shaped, band, vlock, offset_time, offset_hz, folder / "supply_loop",
-                             settle=model.SUPPLY_SETTLE, after=model.SUPPLY_AFTER)
-    early = supply.offset[supply.time < 20e-9]
-
     for code in sorted(info["seen"]):
         print(f"# band {code}: {info['seen'][code] / 1e6:.1f} MHz at the preset voltage {info['preset']:.3f} V")
     row = np.array(params.table_hz[band])
@@ -161,13 +154,6 @@ def main():
     for side, shape in shapes.items():
         print(f"# pump {side}: {shape.current * 1e6:.2f} uA through {shape.fast * 1e9:.2f} ns, "
               f"{shape.charge * 1e15:.2f} fC a pulse, fit within {misses[side]:.1%}")
-    print(f"# supply step of {model.SUPPLY_DROP * 1e3:.0f} mV: the ring's offset (MHz) "
-          + ", ".join(f"{t * 1e9:.0f} ns {f / 1e6:+.3f}" for t, f in zip(supply.time[::8], supply.offset[::8])))
-    print(f"# supply step: clk_out moves (ps) "
-          + ", ".join(f"{t * 1e9:.0f} ns {d * 1e12:+.1f}" for t, d in zip(step.time[::64], step.shift[::64])))
-    print("# supply_step_ps is the largest movement of clk_out in the loop model driven by the ring's measured "
-          "offset, then by an exponential with the reference filter's time constant towards the offset with "
-          "vdd lower from the start")
     print("# bw_mhz and pm_deg come from the loop with the pump's measured shape, bw_ideal_mhz and "
           "pm_ideal_deg from the same loop with a pump that passes its dc current exactly during each pulse")
     figures = {
@@ -208,13 +194,6 @@ def main():
         "preset_kohm": params.preset_ohms / 1e3,
         "preset_c1_kohm": info["preset_c1_ohms"] / 1e3,
         "preset_vcn_kohm": info["preset_vcn_ohms"] / 1e3,
-        "supply_step_ps": abs(step.peak) * 1e12,
-        "supply_step_signed_ps": step.peak * 1e12,
-        "supply_peak_us": float(step.time[np.argmax(np.abs(step.shift))]) * 1e6,
-        "supply_early_mhz": float(early[np.argmax(np.abs(early))]) / 1e6 if early.size else float("nan"),
-        "supply_end_mhz": float(np.mean(supply.offset[-model.SUPPLY_END_CYCLES:])) / 1e6,
-        "supply_final_mhz": supply.final / 1e6,
-        "supply_tau_us": supply.tau * 1e6,
         "measure_cpu_s": measured,
         "cpu_s": spice.children_cpu(),
     }

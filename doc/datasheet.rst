@@ -256,7 +256,7 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - 22.2
      - 6.6
      - model driven by the extracted ring on kg_reg
-     - model
+     - supply
    * - kg_reg ready after the bias enable, load step settling (the project's own rows)
      - ≤ 160 ns, ≤ 100 ns
      - 110.0, 35.9

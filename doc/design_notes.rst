@@ -496,3 +496,18 @@ CPU budget of the sign-off run with kg_reg
 
 Deck cache that never matched
    The first CI run with the deck cache copied nothing: every bench's netlist from the sign-off command begins with a comment that names the bench, so the digest of the included netlist differed between the model, wake, loop and strobe benches although the circuits were the same. The digest of an included file now leaves out its comment lines, and in the next clean-clone CI run the spec checks took 46 decks from the cache (NAME.cached files counted after the run).
+
+Step run started with vcn and C1 held
+   C1 falls 2.3 to 3.9 mV when the ring enable charges the band slices' control lines, so the loop bench's step run needs two trial runs of 206 ns at every corner before its run of about 400 ns: the first finds the drop, the second the first divided edge from the raised start. To save the second, the step run was tried with the ring enabled in its operating point (one ring node held low there, so that it starts at once) and with vcn and C1 held at the settling run's C1 voltage through ideal switches until 40 to 100 ns, released at 80 to 180 ns. Without the switches the ring's start kicked vcn about 6 mV up at ss_1v71_m40C, which put 0.4 mV on C1 and model_agreement at 23 to 31 %. With them, model_agreement read 19.6 to 23.8 % at ss_1v71_m40C (20.5 % with the release at 180 ns as in the bench, 21.5 % with the standby start and the same hold), 9.8 to 10.9 % at tt_1v80_27C and 7.4 to 9.8 % at ff_1v89_105C, against 15.2, 8.8 and 9.6 % with the bench's start (signoff sim of the loop bench, one run a variant and corner). In the bench's start vcn is still recovering from the enable dip at the release, 0.06 mV below C1 at ss_1v71_m40C, and its transistor Vcn ends the step run about 0.1 mV higher than in the held runs, nearer the model's, whose Vcn falls back more slowly than the transistors' in every variant. The bench's start was kept, and the CPU went elsewhere; model_agreement at ss_1v71_m40C is to be read again with a held start when kg_cp's floating steering nodes (RV-9) are gone.
+
+Supply step in a bench of its own
+   The faults on phase_margin and supply_step each reran the whole model bench at the three corners. In a signoff sim of that bench at tt_1v80_27C it took 207 CPU seconds, of which the supply step's ring and loop runs took 80, the loop-response runs 12 and the decks that the sign-off run shares with other benches (band search, curve, filter, detector, divider, pump) 115. supply_step now comes from the supply bench, which takes the model bench's band search, curve, filter, detector, divider and pump decks from the sign-off run's cache, so the fault on phase_margin no longer reruns the supply step and the fault on supply_step no longer reruns the loop responses. supply_step reads 9.99 ps at tt_1v80_27C in either bench (signoff sim of the supply bench against the model bench of the sign-off run). Every ngspice session now writes its own CPU time beside its log (NAME.cpu), which is how these parts were counted.
+
+CPU time that grows with the machine's load
+   The same vco bench at tt_1v80_27C took 289 CPU seconds in a signoff sim on a nearly idle machine and 539 to 651 inside sign-off runs that kept eight simulations going on the 8-core machine; the curves session alone took 171 s by itself and 392 s inside a run. The kagelo sign-off run of the same sources took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (`signoff run -j 4`), so `make signoff` runs at most six at once. An earlier kagelo sign-off run of these sources before the supply bench, in the same session, took 137.9 CPU minutes and 31.3 minutes, so the machine's own speed varies too.
+
+Faults that reran decks they do not reach
+   A fault's copy had a deck cache of its own, and a deck's key digested every included file whole, so the fault on kg_lf's resistor reran the band search and curve of the ring, which never calls kg_lf, at every corner. A deck's key now covers only the subcircuits that the deck reaches from its own lines, with the project files that it includes read in, and a fault's copy uses the cache of its sign-off run: a deck that reaches the planted cell has a new key and is simulated, and one that does not is the same simulation as without the fault. Unit tests build a key with a changed cell that the deck does not call (same key), with a changed cell that it calls through another (new key), and from a fault's run folder (the sign-off run's cache).
+
+Loop bench's second trial run
+   The step run's first trial run only measured C1's drop by the release (2.3 to 3.9 mV) and the second, from the start raised by it, found the first divided edge. A preview of the first 60 ns now gives the drop: between 40 and 60 ns C1 gives what vcn's node takes back through R, so the two samples give the ratio of the capacitance on vcn to C1 and the voltage that both settle to. At ss_1v71_m40C the preview gave 3.26 mV against 3.27 mV from the trial, and at tt_1v80_27C 3.89 against 3.91. The one trial then starts from the raised voltage, and a C1 still 0.5 mV or more short of its starting voltage at the release starts the run once more from that much higher, as before.

@@ -242,7 +242,7 @@ The released design (every binding row met, SIGNOFF PASS on both configurations)
      - The ring's supply pushing at 800 MHz (562, 1026 and 375 MHz/V at tt, ss and ff) was larger than its control gain (434, 428 and 367 MHz/V). In the loop bench's transistor deck at tt, started in lock, a 10 mV drop of vdd at a reference edge moved clk_out by up to 481 ps against the same run without the step; the loop function gave 503, 787 and 406 ps at the three corners. A PHY's supply moves by several mV when a burst starts.
      - serious
      - kg_reg, a regulator with an error amplifier and a native NMOS follower, supplies kg_ring, kg_vcp, kg_obuf, kg_odrv and kg_strobe from vdd through vreg; its reference is a divider of vdd filtered by 20 pF through about 4 MOhm (about 100 us), so vreg follows a step of vdd only as slowly as the loop tracks. The project's own row supply_step (at most 25 ps at every corner) is read from the loop model driven by the ring's measured frequency offset on kg_reg.
-     - supply_step in the model bench at the three corners (sign-off run); reg_ready and reg_settle in the reg bench; pushing_mhz_v in the vco bench; the transistor loop with the step at tt_1v80_27C (make loop-step, recorded in the README); the fault with kg_reg's filter capacitor drawn to vdd (sign-off faults).
+     - supply_step in the supply bench at the three corners (sign-off run); reg_ready and reg_settle in the reg bench; pushing_mhz_v in the vco bench; the transistor loop with the step at tt_1v80_27C (make loop-step, recorded in the README); the fault with kg_reg's filter capacitor drawn to vdd (sign-off faults).
    * - RV-8
      - Duty of clk_out (40.5, 34.5 and 42.6 % at the release) and the strobe's falling edge 117 and 192 ps early at tt and ss, because the strobe row reads it against clk_out's falling edge.
      - serious

@@ -165,7 +165,7 @@ def run(deck_text, name, folder=None, timeout_steps=None):
     Any error line in the log voids the run, so a silent failure can't pass as a figure. A deck
     that asks for klu with a line of its own and fails is run once more with the sparse solver,
     which converged on every operating point of the ring on kg_reg that klu failed; the failed
-    deck and log are kept beside it as NAME_klu.sp and NAME_klu.log, and the second run is judged
+    deck, log and CPU time are kept beside it as NAME_klu.sp, .log and .cpu, and the second run is judged
     as the first would have been.
 
     Inside a sign-off run a deck that another bench of the same run has already simulated, the same
@@ -187,7 +187,7 @@ def run(deck_text, name, folder=None, timeout_steps=None):
         before = _listing(folder)
         text = _run_solvers(deck_text, name, folder)
         after = _listing(folder)
-        own = {f"{name}.sp", f"{name}.log", f"{name}_klu.sp", f"{name}_klu.log"}
+        own = {f"{name}.sp", f"{name}.log", f"{name}.cpu", f"{name}_klu.sp", f"{name}_klu.log", f"{name}_klu.cpu"}
         outputs = [file for file, stamp in after.items() if before.get(file) != stamp and file not in own]
         partial = cache / f"{key}.part{os.getpid()}"
         shutil.rmtree(partial, ignore_errors=True)
@@ -204,7 +204,10 @@ def run_cache():
     """The folder of decks already simulated in this sign-off run, or None outside one.
 
     A bench of a sign-off run works in OUT/spec/BENCH/CORNER, and each run starts from an empty
-    OUT, so the folder OUT/spice_cache never outlives the run. Fault copies have an OUT of their own.
+    OUT, so the folder OUT/spice_cache never outlives the run. A fault's copy works in
+    OUT/faults/NAME/run/spec/BENCH/CORNER and uses the same folder: a deck's key covers every
+    subcircuit that the deck reaches (deck_key), so a deck that reaches the planted fault is always
+    simulated, and one that does not is the same simulation as in the run without the fault.
     """
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -212,11 +215,21 @@ def run_cache():
     path = Path(folder).resolve()
     if len(path.parents) < 3 or path.parents[1].name != "spec":
         return None
-    return path.parents[2] / "spice_cache"
+    out = path.parents[2]
+    if len(out.parents) >= 3 and out.parents[1].name == "faults" and out.name == "run":
+        return out.parents[2] / "spice_cache"
+    return out / "spice_cache"
 
 
 _DIGESTS = {}
+_EXPANDED = {}
 PATH = re.compile(r"(?<![\w.~-])(/[\w.+\-/]+)")
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)['\"]?\s*$", re.I)
+TOKEN = re.compile(r"[\s=(),{}'\"]+")
+
+
+def _kit():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 def _digest(path, seen=()):
@@ -242,7 +255,7 @@ def _normal(text, seen=()):
 
     Files of the kit stay named by their paths, as they do not change within a run.
     """
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = _kit()
 
     def replace(match):
         name = match.group(1)
@@ -254,11 +267,77 @@ def _normal(text, seen=()):
     return PATH.sub(replace, text)
 
 
+def _expanded(text, seen=()):
+    """The lines of text without comments, each .include of a project file replaced by its lines."""
+    kit = _kit()
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        name = match.group(1) if match else ""
+        path = Path(name)
+        if match and not name.startswith(kit) and name not in seen and path.is_file():
+            stat = path.stat()
+            memo = (name, stat.st_mtime_ns, stat.st_size)
+            if memo not in _EXPANDED:
+                _EXPANDED[memo] = _expanded(path.read_text(errors="replace"), seen + (name,))
+            lines += _EXPANDED[memo]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _circuit(lines):
+    """The lines outside subcircuits, and each subcircuit's definitions by lower-case name."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    top, blocks, current = [], {}, None
+    for line in joined:
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".subckt" and current is None and len(words) > 1:
+            name, current = words[1].lower(), [line]
+        elif current is not None:
+            current.append(line)
+            if word == ".ends":
+                blocks.setdefault(name, []).append("\n".join(current))
+                current = None
+        else:
+            top.append(line)
+    if current is not None:
+        raise SimulationError(f"subcircuit {name} has no .ends")
+    return top, blocks
+
+
+def _reached(texts, blocks):
+    """Names of the subcircuits named in texts, and in turn in their definitions."""
+    todo = [word for text in texts for word in TOKEN.split(text.lower()) if word in blocks]
+    found = set()
+    while todo:
+        name = todo.pop()
+        if name in found:
+            continue
+        found.add(name)
+        todo += [word for text in blocks[name] for word in TOKEN.split(text.lower()) if word in blocks]
+    return found
+
+
 def deck_key(deck_text):
-    """Digest of a deck as ngspice sees it: its text, the project files it names, and the .spiceinit."""
+    """Digest of a deck as ngspice sees it: its own lines with the project files that it includes
+    read in, every subcircuit that it reaches, the other project files that it names (by content),
+    and the .spiceinit. A subcircuit that the deck never calls leaves the key alone, so a deck whose
+    circuit does not reach a changed cell keeps its key."""
+    top, blocks = _circuit(_expanded(deck_text))
+    reached = sorted(_reached(top, blocks))
+    text = "\n".join(top + [definition for name in reached for definition in blocks[name]])
     init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
     extra = init.read_text() if init.is_file() else ""
-    return hashlib.sha256((_normal(deck_text) + "\n" + extra).encode()).hexdigest()
+    return hashlib.sha256((_normal(text) + "\n" + extra).encode()).hexdigest()
 
 
 def _listing(folder):
@@ -284,7 +363,7 @@ def _run_solvers(deck_text, name, folder):
     except SimulationError as error:
         if KLU_LINE not in (line.strip().lower() for line in lines):
             raise
-        for suffix in (".sp", ".log"):
+        for suffix in (".sp", ".log", ".cpu"):
             failed = folder / f"{name}{suffix}"
             if failed.exists():
                 failed.replace(folder / f"{name}_klu{suffix}")
@@ -297,9 +376,12 @@ def _run_once(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
+    before = children_cpu()
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
                             cwd=folder, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # the session's own CPU time beside its log, for the time budget (README, CPU time and CI)
+    (folder / f"{name}.cpu").write_text(f"cpu_s = {children_cpu() - before:.2f}\n")
     text = log.read_text(errors="replace") if log.exists() else ""
     text += result.stdout
     bad = [line for line in text.splitlines() if FATAL.match(line.strip())]

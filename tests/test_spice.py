@@ -209,3 +209,54 @@ def test_no_cache_outside_a_sign_off_run(tmp_path, monkeypatch):
     assert spice.run_cache() is None
     monkeypatch.delenv("SIGNOFF_DIR")
     assert spice.run_cache() is None
+
+
+CELLS = """\
+* cells written for this test
+.subckt leaf a b
+r1 a b {value}
+.ends leaf
+.subckt pair a b
+xleaf a b leaf
++ m=1
+.ends pair
+.subckt other a b
+r1 a b {other}
+.ends other
+"""
+
+KEY_DECK = """\
+* key of a deck that calls pair
+.include {cells}
+v1 in 0 1
+x1 in 0 pair
+.end
+"""
+
+
+def deck_key_with(tmp_path, value="1k", other="1k"):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.format(value=value, other=other))
+    return spice.deck_key(KEY_DECK.format(cells=cells))
+
+
+def test_a_cell_that_the_deck_does_not_reach_leaves_its_key(tmp_path):
+    assert deck_key_with(tmp_path, other="2k") == deck_key_with(tmp_path, other="1k")
+
+
+def test_a_cell_that_the_deck_reaches_through_another_changes_its_key(tmp_path):
+    assert deck_key_with(tmp_path, value="2k") != deck_key_with(tmp_path, value="1k")
+
+
+def test_a_subcircuit_without_ends_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt leaf a b\nr1 a b 1k\n")
+    with pytest.raises(spice.SimulationError):
+        spice.deck_key(KEY_DECK.format(cells=cells))
+
+
+def test_a_fault_copy_shares_the_cache_of_its_sign_off_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out" / "faults" / "one" / "run" / "spec" / "model" / "tt"))
+    assert spice.run_cache() == (tmp_path / "out" / "spice_cache").resolve()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out" / "spec" / "model" / "tt"))
+    assert spice.run_cache() == (tmp_path / "out" / "spice_cache").resolve()

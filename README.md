@@ -29,7 +29,7 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | tuning_slope (the project's own row) | > 0 MHz/V | 110.2 | 82.5 | 131.7 | extracted | vco |
 | loop_bandwidth | 1.5 to 4.5 MHz | 2.04 | 2.25 | 1.67 | model with kg_cp's measured charge, on the extracted ring | model |
 | phase_margin | ≥ 55° | 67.7 | 67.6 | 66.4 | model with kg_cp's measured charge, on the extracted ring | model |
-| supply_step (the project's own row) | ≤ 25 ps | 10.0 | 22.2 | 6.6 | model driven by the extracted ring's measured frequency on kg_reg | model |
+| supply_step (the project's own row) | ≤ 25 ps | 10.0 | 22.2 | 6.6 | model driven by the extracted ring's measured frequency on kg_reg | supply |
 | static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 73.3 | 66.1 | 64.2 | schematic | pfdcp |
 | lock_typical, lock_corners | locked | yes | yes | yes | extracted and model | loop, two runs |
 | reference_spur | ≤ -35 dBc | -52.42 | -50.23 | -59.19 | extracted | loop, transistor run |
@@ -87,7 +87,7 @@ kg_cp passes only 17 to 21 µA a second of pulse width, about 0.7 of its dc curr
 
 At ss_1v71_m40C the preset sits 48 mV above the lock voltage, so the ring starts about 16 MHz fast, and the phase error comes back from about -1.7 ns with the filter's R·C1 of about 0.7 µs; a first run of 96 cycles ended 96 ps from the settled error and read unlocked (design notes, Whole loop from the preset short of lock at the slow corner). The sequencer's own wake and cold start run on the model in the wake bench (relock_time and cold_start above).
 
-`make loop-step` runs the loop bench's settling run, then the whole loop on transistors at tt_1v80_27C from that lock, twice from the same deck: once with vdd dropped by 10 mV (1 ns edge) at a reference edge and once without. clk_out's largest movement against the run without the step was +12.85 ps, 23.8 ns after the step, and +0.98 ps over the last 16 edges, 641 ns after it, with lockwin high in every cycle (about 26 CPU minutes). The model bench's supply_step at tt_1v80_27C, from the loop model driven by the ring's measured frequency on kg_reg, gives +10.0 ps about 40 ns after the step, so the model reads 2.9 ps (22 %) below the transistor loop and its peak comes later. The model's run moves only the ring group's supply, while in the transistor loop the step also reaches kg_cp, kg_pfd, kg_div and kg_bias, which run from vdd; which of these makes the difference was not separated. Both are within the 25 ps of the row, and the model's worst corner (ss_1v71_m40C, 22.2 ps) has not been checked on transistors.
+`make loop-step` runs the loop bench's settling run, then the whole loop on transistors at tt_1v80_27C from that lock, twice from the same deck: once with vdd dropped by 10 mV (1 ns edge) at a reference edge and once without. clk_out's largest movement against the run without the step was +12.85 ps, 23.8 ns after the step, and +0.98 ps over the last 16 edges, 641 ns after it, with lockwin high in every cycle (about 26 CPU minutes). The supply bench's supply_step at tt_1v80_27C, from the loop model driven by the ring's measured frequency on kg_reg, gives +10.0 ps about 40 ns after the step, so the model reads 2.9 ps (22 %) below the transistor loop and its peak comes later. The model's run moves only the ring group's supply, while in the transistor loop the step also reaches kg_cp, kg_pfd, kg_div and kg_bias, which run from vdd; which of these makes the difference was not separated. Both are within the 25 ps of the row, and the model's worst corner (ss_1v71_m40C, 22.2 ps) has not been checked on transistors.
 
 ### Area
 
