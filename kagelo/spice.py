@@ -225,6 +225,7 @@ _DIGESTS = {}
 _EXPANDED = {}
 PATH = re.compile(r"(?<![\w.~-])(/[\w.+\-/]+)")
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)['\"]?\s*$", re.I)
+RELATIVE = re.compile(r"^\s*(?:\.inc(?:lude)?|\.lib|pre_osdi|osdi)\s+['\"]?(?!/)", re.I | re.M)
 TOKEN = re.compile(r"[\s=(),{}'\"]+")
 
 
@@ -337,6 +338,11 @@ def deck_key(deck_text):
     text = "\n".join(top + [definition for name in reached for definition in blocks[name]])
     init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
     extra = init.read_text() if init.is_file() else ""
+    # the .spiceinit names the project's root (a fault's copy has its own) as ngspice's source path,
+    # which only a relative file name would reach; every file that these decks name is absolute, and
+    # a deck that names one relatively keeps the root in its key
+    if not RELATIVE.search(text):
+        extra = extra.replace(f"'{Path.cwd()}'", "'<project>'")
     return hashlib.sha256((_normal(text) + "\n" + extra).encode()).hexdigest()
 
 

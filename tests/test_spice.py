@@ -260,3 +260,15 @@ def test_a_fault_copy_shares_the_cache_of_its_sign_off_run(tmp_path, monkeypatch
     assert spice.run_cache() == (tmp_path / "out" / "spice_cache").resolve()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out" / "spec" / "model" / "tt"))
     assert spice.run_cache() == (tmp_path / "out" / "spice_cache").resolve()
+
+
+def test_the_project_root_in_the_spiceinit_leaves_the_key_alone(tmp_path, monkeypatch):
+    keys = []
+    for root in ("one", "two"):
+        (tmp_path / root).mkdir()
+        (tmp_path / root / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{tmp_path / root}' )\n")
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / root))
+        monkeypatch.chdir(tmp_path / root)
+        keys.append((deck_key_with(tmp_path), spice.deck_key(".title relative\n.include cells.spice\n")))
+    assert keys[0][0] == keys[1][0]
+    assert keys[0][1] != keys[1][1]
