@@ -177,7 +177,7 @@ def run(deck_text, name, folder=None, timeout_steps=None):
     cache = run_cache()
     if cache is None:
         return _run_solvers(deck_text, name, folder)
-    key = deck_key(deck_text)
+    key = deck_key(deck_text, folder)
     cache.mkdir(parents=True, exist_ok=True)
     with open(cache / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -226,7 +226,7 @@ _EXPANDED = {}
 PATH = re.compile(r"(?<![\w.~-])(/[\w.+\-/]+)")
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)['\"]?\s*$", re.I)
 RELATIVE = re.compile(r"^\s*(?:\.inc(?:lude)?|\.lib|pre_osdi|osdi)\s+['\"]?(?!/)", re.I | re.M)
-TOKEN = re.compile(r"[\s=(),{}'\"]+")
+TOKEN = re.compile(r"[\s=(),{}\[\]'\"]+")
 
 
 def _kit():
@@ -328,11 +328,12 @@ def _reached(texts, blocks):
     return found
 
 
-def deck_key(deck_text):
+def deck_key(deck_text, folder=None):
     """Digest of a deck as ngspice sees it: its own lines with the project files that it includes
     read in, every subcircuit that it reaches, the other project files that it names (by content),
-    and the .spiceinit. A subcircuit that the deck never calls leaves the key alone, so a deck whose
-    circuit does not reach a changed cell keeps its key."""
+    the .spiceinit, and the contents of the files in folder (where the deck runs) that it names
+    relatively, such as a co-simulation's compiled logic. A subcircuit that the deck never calls
+    leaves the key alone, so a deck whose circuit does not reach a changed cell keeps its key."""
     top, blocks = _circuit(_expanded(deck_text))
     reached = sorted(_reached(top, blocks))
     text = "\n".join(top + [definition for name in reached for definition in blocks[name]])
@@ -343,7 +344,13 @@ def deck_key(deck_text):
     # a deck that names one relatively keeps the root in its key
     if not RELATIVE.search(text):
         extra = extra.replace(f"'{Path.cwd()}'", "'<project>'")
-    return hashlib.sha256((_normal(text) + "\n" + extra).encode()).hexdigest()
+    local = []
+    if folder is not None:
+        for word in sorted(set(TOKEN.split(text)) - {""}):
+            path = Path(folder) / word
+            if "/" not in word and path.is_file():
+                local.append(f"{word} <{hashlib.sha256(path.read_bytes()).hexdigest()}>")
+    return hashlib.sha256("\n".join([_normal(text), extra] + local).encode()).hexdigest()
 
 
 def _listing(folder):

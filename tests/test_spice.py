@@ -272,3 +272,11 @@ def test_the_project_root_in_the_spiceinit_leaves_the_key_alone(tmp_path, monkey
         keys.append((deck_key_with(tmp_path), spice.deck_key(".title relative\n.include cells.spice\n")))
     assert keys[0][0] == keys[1][0]
     assert keys[0][1] != keys[1][1]
+
+
+def test_a_file_that_the_deck_names_in_its_folder_is_part_of_the_key(tmp_path):
+    deck = '* co-simulation\n.model logic d_cosim simulation="ivlng" sim_args=["host.vvp"]\n.end\n'
+    (tmp_path / "host.vvp").write_text("first build\n")
+    first = spice.deck_key(deck, tmp_path)
+    (tmp_path / "host.vvp").write_text("patched build\n")
+    assert spice.deck_key(deck, tmp_path) != first
