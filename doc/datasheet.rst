@@ -280,8 +280,8 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - -52.42
-     - -50.23
+     - -52.40
+     - -50.13
      - -59.19
      - extracted
      - loop
@@ -302,7 +302,7 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
    * - model_agreement
      - ≤ 20 %
      - 8.8
-     - 15.2
+     - 15.6
      - 9.6
      - model against extracted
      - loop

@@ -492,7 +492,7 @@ Whole loop from the preset short of lock at the slow corner
    make loop-full first ran the whole transistor loop from the preset voltage for 96 reference cycles, as the settling run does from the lock voltage. At ss_1v71_m40C the preset (0.806 V) sits 48 mV above the lock voltage in band 12, so the ring starts about 16 MHz fast; the phase error swung to about -1.7 ns and came back with the filter's R C1 of about 0.7 us, and after 96 cycles it was still -186 ps, 96 ps from its settled value, so locked read 0 (tt_1v80_27C and ff_1v89_105C locked in 1.22 and 1.20 us). The whole-loop run now lasts 160 cycles.
 
 CPU budget of the sign-off run with kg_reg
-   The first clean-clone CI run of these sources (SIGNOFF PASS on both configurations) took 1353 s of wall time and 113.7 CPU minutes in make check, about 110 of them in `signoff run`, against the 100 allowed: kg_reg adds device evaluations to every ring run, the loop bench reads its table 60 ns after the ring enable, and the model bench, which the faults on phase_margin and supply_step each rerun at the three corners, gained the supply step (about 100 of its 217 CPU seconds). That run already had two savings: the ring decks ask for KLU (about a third faster on the transistor loop), except the vco bench's, whose operating points KLU failed at every corner in some session, so that the sparse rerun cost more than KLU saved (in a trial sign-off run its ss_1v71_m40C run took 1163 s against about 450 on the sparse solver alone), and the supply step's loop runs were cut from 3.6 to 2.4 us. After it, inside one sign-off run a deck that another bench has already simulated, with the same text and the same contents behind every project file it names, is not simulated again (kagelo/spice.py, run): the wake and noise benches take the model bench's band search, curve, filter, detector and divider runs, and the loop and strobe benches its band search, for which the strobe bench now receives every cell's netlist as the model bench does. A second clean-clone CI run with the cache (SIGNOFF PASS on both configurations) took 1809 s and 146.7 CPU minutes in make check, but on a slower machine: the vco bench, the same in both runs and untouched by the cache, took 9.5, 12.0 and 9.3 CPU minutes at tt, ss and ff against 6.6, 7.5 and 6.1. The budget is not shown met and stands on signoff/pending as budget:time.
+   The first clean-clone CI run of these sources (SIGNOFF PASS on both configurations) took 1353 s of wall time and 113.7 CPU minutes in make check, about 110 of them in `signoff run`, against the 100 allowed: kg_reg adds device evaluations to every ring run, the loop bench reads its table 60 ns after the ring enable, and the model bench, which the faults on phase_margin and supply_step each rerun at the three corners, gained the supply step (about 100 of its 217 CPU seconds). That run already had two savings: the ring decks ask for KLU (about a third faster on the transistor loop), except the vco bench's, whose operating points KLU failed at every corner in some session, so that the sparse rerun cost more than KLU saved (in a trial sign-off run its ss_1v71_m40C run took 1163 s against about 450 on the sparse solver alone), and the supply step's loop runs were cut from 3.6 to 2.4 us. After it, inside one sign-off run a deck that another bench has already simulated, with the same text and the same contents behind every project file it names, is not simulated again (kagelo/spice.py, run): the wake and noise benches take the model bench's band search, curve, filter, detector and divider runs, and the loop and strobe benches its band search, for which the strobe bench now receives every cell's netlist as the model bench does. A second clean-clone CI run with the cache (SIGNOFF PASS on both configurations) took 1809 s and 146.7 CPU minutes in make check, but on a slower machine: the vco bench, the same in both runs and untouched by the cache, took 9.5, 12.0 and 9.3 CPU minutes at tt, ss and ff against 6.6, 7.5 and 6.1. The budget was not shown met and stood on signoff/pending as budget:time until it was met (CPU time that grows with the machine's load, below).
 
 Deck cache that never matched
    The first CI run with the deck cache copied nothing: every bench's netlist from the sign-off command begins with a comment that names the bench, so the digest of the included netlist differed between the model, wake, loop and strobe benches although the circuits were the same. The digest of an included file now leaves out its comment lines, and in the next clean-clone CI run the spec checks took 46 decks from the cache (NAME.cached files counted after the run).
@@ -504,10 +504,10 @@ Supply step in a bench of its own
    The faults on phase_margin and supply_step each reran the whole model bench at the three corners. In a signoff sim of that bench at tt_1v80_27C it took 207 CPU seconds, of which the supply step's ring and loop runs took 80, the loop-response runs 12 and the decks that the sign-off run shares with other benches (band search, curve, filter, detector, divider, pump) 115. supply_step now comes from the supply bench, which takes the model bench's band search, curve, filter, detector, divider and pump decks from the sign-off run's cache, so the fault on phase_margin no longer reruns the supply step and the fault on supply_step no longer reruns the loop responses. supply_step reads 9.99 ps at tt_1v80_27C in either bench (signoff sim of the supply bench against the model bench of the sign-off run). Every ngspice session now writes its own CPU time beside its log (NAME.cpu), which is how these parts were counted.
 
 CPU time that grows with the machine's load
-   The same vco bench at tt_1v80_27C took 289 CPU seconds in a signoff sim on a nearly idle machine and 539 to 651 inside sign-off runs that kept eight simulations going on the 8-core machine; the curves session alone took 171 s by itself and 392 s inside a run. The kagelo sign-off run of the same sources took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (`signoff run -j 4`), so `make signoff` runs at most six at once. An earlier kagelo sign-off run of these sources before the supply bench, in the same session, took 137.9 CPU minutes and 31.3 minutes, so the machine's own speed varies too.
+   The same vco bench at tt_1v80_27C took 289 CPU seconds in a signoff sim on a nearly idle machine and 539 to 651 inside sign-off runs that kept eight simulations going on the 8-core machine; the curves session alone took 171 s by itself and 392 s inside a run. The kagelo sign-off run of the same sources took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (`signoff run -j 4`), so `make signoff` runs at most six at once. An earlier kagelo sign-off run of these sources before the supply bench, on the same day, took 137.9 CPU minutes and 31.3 minutes, so the machine's own speed varies too. With at most six at once, the supply bench, the loop bench's preview and the faults' copies sharing the deck cache, the clean-clone CI run of commit a94d6a4 took 1405 s of wall time and 95.4 CPU minutes in make check, about 92 of them in signoff run (README, CPU time and CI), and budget:time left signoff/pending.
 
 Faults that reran decks they do not reach
-   A fault's copy had a deck cache of its own, and a deck's key digested every included file whole, so the fault on kg_lf's resistor reran the band search and curve of the ring, which never calls kg_lf, at every corner. A deck's key now covers only the subcircuits that the deck reaches from its own lines, with the project files that it includes read in, and a fault's copy uses the cache of its sign-off run: a deck that reaches the planted cell has a new key and is simulated, and one that does not is the same simulation as without the fault. Unit tests build a key with a changed cell that the deck does not call (same key), with a changed cell that it calls through another (new key), and from a fault's run folder (the sign-off run's cache).
+   A fault's copy had a deck cache of its own, and a deck's key digested every included file whole, so the fault on kg_lf's resistor reran the band search and curve of the ring, which never calls kg_lf, at every corner. A deck's key now covers only the subcircuits that the deck reaches from its own lines, with the project files that it includes read in, and a fault's copy uses the cache of its sign-off run: a deck that reaches the planted cell has a new key and is simulated, and one that does not is the same simulation as without the fault. Unit tests build a key with a changed cell that the deck does not call (same key), with a changed cell that it calls through another (new key), and from a fault's run folder (the sign-off run's cache). The fault's copy also writes its own project root into the .spiceinit as ngspice's source path, which only a relative file name would reach, so the key leaves that root out when every file that the deck names is absolute; in the first clean-clone CI run with the shared cache the faults' copies had found none of the sign-off run's decks for that reason. In the next, the logic fault's co-simulation decks were taken from the sign-off run's cache: they load the compiled logic as host.vvp from their own run folder, by a relative name that the key did not read, so the planted search bug in kg_ctrl was not simulated in them. That run was stopped, and the key now includes the contents of every file in the deck's run folder that the deck names (a unit test changes host.vvp and gets a new key).
 
 Loop bench's second trial run
-   The step run's first trial run only measured C1's drop by the release (2.3 to 3.9 mV) and the second, from the start raised by it, found the first divided edge. A preview of the first 60 ns now gives the drop: between 40 and 60 ns C1 gives what vcn's node takes back through R, so the two samples give the ratio of the capacitance on vcn to C1 and the voltage that both settle to. At ss_1v71_m40C the preview gave 3.26 mV against 3.27 mV from the trial, and at tt_1v80_27C 3.89 against 3.91. The one trial then starts from the raised voltage, and a C1 still 0.5 mV or more short of its starting voltage at the release starts the run once more from that much higher, as before.
+   The step run's first trial run only measured C1's drop by the release (2.3 to 3.9 mV) and the second, from the start raised by it, found the first divided edge. A preview of the first 60 ns now gives the drop: between 40 and 60 ns C1 gives what vcn's node takes back through R, so the two samples give the ratio of the capacitance on vcn to C1 and the voltage that both settle to. At ss_1v71_m40C the preview gave 3.26 mV against 3.27 mV from the trial, and at tt_1v80_27C 3.89 against 3.91. The one trial then starts from the raised voltage, and a C1 still 0.5 mV or more short of its starting voltage at the release starts the run once more from that much higher, as before. With the preview the loop bench read model_agreement 8.77, 15.62 and 9.61 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 8.75, 15.24 and 9.6 % with two trials (signoff sim at each corner, and the sign-off run before), and its transistor runs took about a fifth less CPU. make loop-full and make loop-step keep the two trials and were not run again.

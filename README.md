@@ -32,10 +32,10 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | supply_step (the project's own row) | ≤ 25 ps | 10.0 | 22.2 | 6.6 | model driven by the extracted ring's measured frequency on kg_reg | supply |
 | static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 73.3 | 66.1 | 64.2 | schematic | pfdcp |
 | lock_typical, lock_corners | locked | yes | yes | yes | extracted and model | loop, two runs |
-| reference_spur | ≤ -35 dBc | -52.42 | -50.23 | -59.19 | extracted | loop, transistor run |
+| reference_spur | ≤ -35 dBc | -52.40 | -50.13 | -59.19 | extracted | loop, transistor run |
 | power at 800 MHz | ≤ 9 mW | 6.73 | | | extracted | loop, transistor run |
 | duty_cycle (stretch, unmet) | 48 to 52 % | 43.2 | 40.2 | 44.9 | extracted | loop, transistor run |
-| model_agreement | ≤ 20 % | 8.8 | 15.2 | 9.6 | model against extracted | loop, model run against transistor run |
+| model_agreement | ≤ 20 % | 8.8 | 15.6 | 9.6 | model against extracted | loop, model run against transistor run |
 | random_jitter (estimate) | ≤ 15 ps rms | | 7.52 | | extracted ring, model loop | noise |
 | standby_current | ≤ 20 µA | 5.41 | | | extracted | standby |
 | relock_time | ≤ 2 µs | 1.05 | 0.61 | 1.29 | model with kg_ctrl, fed from a transistor wake | wake |
@@ -108,31 +108,30 @@ The crossings below were run on the sources of the previous release, before kg_r
 
 ## CPU time and CI
 
-CPU minutes a corner, one thread each, from the cpu_s that each bench prints in the clean-clone CI run of this release, in which `signoff run` kept every core of the 8-core machine busy (an ngspice run's CPU time grows with the load on the machine). A bench that found a deck already simulated by another bench of the same sign-off run copied its outputs and counts none of its CPU time (below):
+`make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile), because an ngspice run's CPU time grows with the load on the machine: on this 8-core machine the kagelo sign-off run of the same sources took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (design notes, CPU time that grows with the machine's load).
+
+From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` of commit a94d6a4 took 1405 s (23.4 minutes) of wall time and 95.4 CPU minutes in `make check` (5436 s user, 289 s system), of which the build, the tests and Yosys take about 3. So `signoff run` of both configurations took about 92 CPU minutes, within the 100 allowed, and CI stayed within the 30 minutes. The spec checks of kagelo took 896 s and its five faults 419 s of wall time, and both configurations ended SIGNOFF PASS (the lock check reads N/A in a clean clone, which has no copy of the locked limits beside it; it passed in the sign-off runs of the working checkout). CI was not timed on 2 cores, where `make signoff` runs two simulations at once. The machine's own speed varies: a kagelo sign-off run of the sources before the supply bench took 137.9 CPU minutes and 31.3 minutes with eight at once on the same day, and the same vco bench at tt_1v80_27C took from 289 to 651 CPU seconds across that day's runs.
+
+CPU minutes a corner in that run, one thread each, from the cpu_s that each bench prints; a bench that found a deck already simulated by another bench of the same sign-off run copied its outputs and counts none of its CPU time (below). They add up to 80.3 CPU minutes, and the benches that the faults reran 8.2:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| bias | 0.3 | 0.3 | 0.3 |
-| flow (no corner) | 6.0 |  |  |
-| loop | 12.1 | 11.7 | 12.0 |
-| model | 3.3 | 5.1 | 6.0 |
-| noise |  | 5.5 |  |
-| pfdcp (10 mismatch samples) | 2.4 | 2.7 | 3.0 |
-| reg | 0.2 | 0.2 | 0.2 |
-| standby | 0.5 |  |  |
-| strobe | 0.5 | 0.5 | 0.6 |
-| vco | 9.5 | 12.0 | 9.3 |
-| wake | 4.7 | 2.3 | 2.5 |
+| bias | 0.2 | 0.1 | 0.1 |
+| flow (no corner) | 4.2 |  |  |
+| loop | 8.0 | 7.9 | 7.7 |
+| model | 2.1 | 2.1 | 2.4 |
+| noise |  | 3.8 |  |
+| pfdcp (10 mismatch samples) | 1.6 | 2.0 | 1.8 |
+| reg | 0.1 | 0.1 | 0.1 |
+| standby | 0.4 |  |  |
+| strobe | 0.3 | 0.3 | 0.3 |
+| supply | 1.7 | 1.5 | 1.6 |
+| vco | 7.5 | 8.3 | 7.0 |
+| wake | 2.6 | 2.6 | 1.9 |
 
-From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` took 1809 s (30.1 minutes) of wall time and `make check` 146.7 CPU minutes (8499 s user, 303 s system), of which the build, the tests and Yosys take about 3. The spec checks of kagelo took 1158 s and its five faults 521 s of wall time, and kagelo_ring took about 30 s. Both configurations ended SIGNOFF PASS. The benches above add up to 113.9 CPU minutes, and the faults (standby at tt, the model bench at three corners twice, the logic bench) make up most of the rest, so `signoff run` took about 144 CPU minutes against the 100 allowed. CI was not timed on 2 cores.
+Inside one sign-off run, a deck that another bench has already simulated is not simulated again: `kagelo/spice.py` (run) copies its log and output files into the second bench's folder beside a NAME.cached file that names the first run, under a lock, so two benches never run the same deck at once. A deck's key covers its own lines with the project files that it includes read in, every subcircuit that it reaches from them (a cell that the deck never calls leaves the key alone), the contents of the other project files that it names and of the files in its run folder that it names (the co-simulation's compiled logic), and the .spiceinit without the project's root. The cache lives in the sign-off run's own output folder, which each run empties first, and a fault's copy uses the same one, so a deck that reaches the planted fault has a new key and is simulated, and one that does not is the same simulation as without the fault. In this run the spec checks took 70 decks from the cache and the faults' copies 28: the wake, noise and supply benches take the model bench's band search, curve, filter, detector, divider and pump runs, the loop and strobe benches its band search, the fault on kg_lf's resistor the ring's band search and curve and the detector, divider and pump runs at every corner, and the fault on kg_reg's filter the preset, detector and divider runs at every corner and the pump run at one. Each ngspice session writes its own CPU time beside its log (NAME.cpu).
 
-**The time budget is not shown met.** This run took 1809 s of wall time, over the 30 minutes allowed on 8 cores, and about 144 CPU minutes in `signoff run`, over the 100 allowed. The machine ran slower in it than in the first clean-clone run of these sources two hours before: the vco bench, whose decks and code are the same in both, took 9.5, 12.0 and 9.3 CPU minutes at tt, ss and ff against 6.6, 7.5 and 6.1, and every bench rose alike, so the two runs cannot be compared for the cache's saving. The first run, without the cache, took 1353 s and about 110 CPU minutes in `signoff run`, also over the budget. The budget stays open until a run on this machine shows it met; the next costs to cut are the loop bench's trial run before its transistor run (about a third of that run, 6 to 7 CPU minutes over the corners) and the model bench's supply step, which the two faults on phase_margin and supply_step rerun at every corner.
-
-A third clean-clone CI run of the same code (commit 086c9b1, `.ci/run` with an empty HOME, this machine, SIGNOFF PASS on both configurations) took 1340 s (22.3 minutes) of wall time, within the 30 minutes, and 109.6 CPU minutes in `make check` (6313 s user, 263 s system), so about 107 CPU minutes in `signoff run`: still over the 100 allowed. The table above is from the second run.
-
-Inside one sign-off run, a deck that another bench has already simulated, with the same text and the same contents behind every project file that it names (kit files by their paths, comment lines left out), is not simulated again: `kagelo/spice.py` (run) copies its log and output files into the second bench's folder beside a NAME.cached file that names the first run, under a lock, so two benches never run the same deck at once. The cache lives in the sign-off run's own output folder, which each run empties first, and a fault's copy has its own, so a changed netlist is always simulated. In this run the wake and noise benches took the model bench's band search, curve, filter, detector and divider runs, and the loop and strobe benches its band search.
-
-The first clean-clone CI run of these sources, before the cache, took 1353 s of wall time and 113.7 CPU minutes in `make check` (6557 s user, 263 s system), with the same verdicts (design notes, CPU budget of the sign-off run with kg_reg).
+An earlier clean-clone CI run of these sources (commit 77f14c8, before the faults' copies shared the cache) took 1297 s of wall time and 87.4 CPU minutes in `make check` (4962 s user, 285 s system), also SIGNOFF PASS on both configurations. The runs before this release's CPU work, with eight simulations at once, took 1340 to 1809 s and 109.6 to 146.7 CPU minutes in `make check` (design notes, CPU budget of the sign-off run with kg_reg).
 
 ## How the design departs from the plan
 
@@ -182,7 +181,7 @@ The design needs these tools on the PATH: ngspice 45 with OpenVAF and its XSPICE
 | `make logic` | the logic bench |
 | `make views` | the IP's xschem symbol netlisted in batch mode and compiled with the behavioural model, then the model against the logic bench's figures (`tests/test_views.py`) |
 | `make views-reference` | rewrites `tests/cases/views_logic_reference.json` from a logic bench run (`LOGIC_RUN=`), after a change of kg_ctrl, the logic bench or the model's typical values |
-| `make check` | the tests: `make rtl`, pytest on the measurement code, then `signoff run` of `signoff/kagelo.toml` and `signoff/kagelo_ring.toml` |
+| `make check` | the tests: `make rtl`, pytest on the measurement code, then `signoff run` of `signoff/kagelo.toml` and `signoff/kagelo_ring.toml`, with at most six simulations at once |
 
 A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff sim signoff/kagelo.toml BENCH --corner NAME`, whose configuration calls the project's Python.
 
@@ -190,7 +189,7 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `signoff run` plants five faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on supply_step), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds one row of the project's own, budget:time, because the last clean-clone CI run was over the time budget (CPU time and CI above); every binding row is met, and the two stretch rows that are missed (duty_cycle, and the project's own strobe_duty) gate nothing and are printed by the sign-off and in the tables above. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It is empty: the time budget, which stood there until this release, was met in the last clean-clone CI run (CPU time and CI above); every binding row is met, and the two stretch rows that are missed (duty_cycle, and the project's own strobe_duty) gate nothing and are printed by the sign-off and in the tables above. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
