@@ -38,7 +38,15 @@ BAND15_REASON = ("band 15 reaches 800 MHz at vcn of about 0.2 V, below the contr
                  "does not watch vcn, so the loop keeps lock there")
 
 CTRL, DIV, BAND, STATUS = 0, 1, 2, 3
-LOCK, LOL, CAL_DONE, CAL_FAIL, BAD_WRITE = 1, 2, 4, 8, 16
+LOCK, LOL, CAL_DONE, CAL_FAIL, BAD_WRITE, CLK_GOOD = 1, 2, 4, 8, 16, 32
+
+# reference slides: the review's 480 ps, wider than the clock-good window and narrower than the
+# lock window, and 100 ps, narrower than both
+SLIDE = 480e-12
+NUDGE = 100e-12
+# goodwin reaches kg_ctrl's count two edges late and must be out for two edges, so clk_good falls
+# by the fifth edge after a slide that leaves the window at once
+GOOD_DROP_CYCLES = 5
 
 
 class BenchError(RuntimeError):
@@ -61,6 +69,8 @@ class Run:
     scale: float
     commands: list
     cases: list = field(default_factory=list)
+    # (cycle, seconds): the reference moves this much later from that edge on
+    slides: list = field(default_factory=list)
 
     @property
     def stop_cycle(self):
@@ -129,8 +139,10 @@ def check_search(result, failures, start, end, ratio, searches=1):
 
 def check_locked(result, failures, end, ratio=None):
     expect(failures, result.value("lock", end) == 1, "not locked at the end")
+    expect(failures, result.value("clk_good", end) == 1, "clk_good low at the end")
     status = result.status(end)
     expect(failures, status & CAL_FAIL == 0, "cal_fail set")
+    expect(failures, status & CLK_GOOD, "clk_good not set in STATUS")
     if ratio is not None:
         frequency = result.frequency(end)
         target = ratio * REF_FREQUENCY
@@ -268,6 +280,44 @@ def ordinary(result, case, ratio):
     return failures
 
 
+def quiet_lock(result, case):
+    failures = ordinary(result, case, 16)
+    good = result.first("clk_good", 1, case.start, case.end)
+    expect(failures, good is not None, "clk_good never rose")
+    if good is not None:
+        fell = [event.time for event in result.events if event.name == "clk_good"
+                and good < event.time <= result.time(case.end)]
+        expect(failures, not fell, "clk_good fell in a quiet lock")
+        locked = result.first("lock", 1, case.start, case.end)
+        if locked is not None:
+            print(f"# quiet lock: clk_good {(good - locked) * 1e9:.0f} ns after lock")
+    return failures
+
+
+def slide(result, case, at, drops):
+    failures = []
+    expect(failures, result.first("lock", 0, case.start, case.end) is None, "lock fell")
+    expect(failures, not result.rises(LOL, case.start, case.end), "lol set")
+    changes = [(event.time, event.value) for event in result.events if event.name == "clk_good"
+               and result.time(at) < event.time <= result.time(case.end)]
+    if drops:
+        fell = [time for time, value in changes if value == 0]
+        back = [time for time, value in changes if value == 1 and fell and time > fell[0]]
+        expect(failures, fell and fell[0] <= result.time(at + GOOD_DROP_CYCLES),
+               f"clk_good did not fall within {GOOD_DROP_CYCLES} cycles of the slide")
+        expect(failures, back, "clk_good did not come back")
+        cleared = [event.time for event in result.events if event.name == "status"
+                   and result.time(at) < event.time <= result.time(case.end) and not event.value & CLK_GOOD]
+        expect(failures, cleared, "STATUS never showed clk_good low")
+        if fell and back:
+            print(f"# {case.name}: clk_good low {(fell[0] - result.time(at)) * 1e9:.0f} ns after the slide, "
+                  f"back {(back[0] - fell[0]) * 1e6:.2f} us later, lock held")
+    else:
+        expect(failures, not changes, "clk_good changed")
+    check_locked(result, failures, case.end, 16)
+    return failures
+
+
 # runs
 
 def table_scales(params):
@@ -338,12 +388,36 @@ def runs(params):
     fast.cases.append(Case("fast_n16", 0, 700, lambda result, case: ordinary(result, case, 16)))
     fast.cases.append(Case("fast_band0_n11", 700, 1300,
                            lambda result, case: band_end(result, case, 0, 11)))
-    return [typical, dead, slow, fast, near]
+    # the clock slides against the reference in lock, by more and then by less than the clock-good window
+    moved = Run("slide", 1.0, [(2, "reset", 1)], slides=[(720, SLIDE), (1120, NUDGE)])
+    moved.cases.append(Case("quiet_lock", 0, 700, quiet_lock))
+    moved.cases.append(Case("slide_480ps", 700, 1100, lambda result, case: slide(result, case, 720, True)))
+    moved.cases.append(Case("slide_100ps", 1100, 1400, lambda result, case: slide(result, case, 1120, False)))
+    return [typical, dead, slow, fast, near, moved]
 
 
 def scaled(params, scale):
     return params.with_values(table_hz=[[value * scale for value in row]
                                         for row in params.table_hz])
+
+
+def reference_lines(run, vdd):
+    """The reference source: one pulse, or one pulse for each slide, switched in the low half of a cycle."""
+    def pulse(node, delay):
+        return f"v{node} {node} 0 pulse(0 {vdd:.6g} {delay:.6g} 100p 100p 9.9n 20n)"
+
+    if not run.slides:
+        return [pulse("source", REF_DELAY)]
+    lines, names, delay = [pulse("plain", REF_DELAY)], ["v(plain)"], REF_DELAY
+    for index, (_, shift) in enumerate(run.slides):
+        delay += shift
+        lines.append(pulse(f"slid{index}", delay))
+        names.append(f"v(slid{index})")
+    choice = names[-1]
+    for index in reversed(range(len(run.slides))):
+        switch = command_time(run.slides[index][0]) - REF_PERIOD / 4
+        choice = f"(time < {switch:.6g} ? {names[index]} : {choice})"
+    return lines + [f"bsource source 0 v={choice}"]
 
 
 def simulate(run, params, folder):
@@ -364,9 +438,9 @@ def simulate(run, params, folder):
     text = spice.fill(DECK, {
         "model": model.model_lines(params),
         "vdd": f"{params.vdd:.6g}",
-        "ref_delay": f"{REF_DELAY:.6g}",
+        "reference": reference_lines(run, params.vdd),
         "clock": 0,
-        "logic": cosim.host_lines(vvp, params.vdd, "ref", "div_clk", "lockwin", outputs),
+        "logic": cosim.host_lines(vvp, params.vdd, "ref", "div_clk", "lockwin", "goodwin", outputs),
         "osdi": model.osdi_lines(),
         "step": f"{STEP:.6g}",
         "stop": f"{stop:.6g}",
@@ -434,6 +508,10 @@ def main():
             failures = case.check(result, case)
             misses = cosim.lock_misses(result.events, REF_DELAY, REF_PERIOD, case.start, case.end)
             expect(failures, not misses, f"lock breaks the detector's count rules at "
+                                         f"{len(misses)} edges, first at cycle {misses[:1]}")
+            misses = cosim.lock_misses(result.events, REF_DELAY, REF_PERIOD, case.start, case.end,
+                                       "good", "clk_good", cosim.GOOD_IN, cosim.GOOD_OUT)
+            expect(failures, not misses, f"clk_good breaks the detector's count rules at "
                                          f"{len(misses)} edges, first at cycle {misses[:1]}")
             if failures and case.listed:
                 listed_cases.append(case.name)

@@ -5,12 +5,12 @@
 vsupply vdd 0 @vdd@
 
 * reference with real edges through its source impedance
-vreference source 0 pulse(0 @vdd@ @ref_delay@ 100p 100p 9.9n 20n)
+@reference@
 rreference source ref 50
 creference ref 0 20f
 
 xpll vdd 0 ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3
-+ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe kg_pll_model clock=@clock@
++ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin goodwin vcn strobe kg_pll_model clock=@clock@
 cload clk_out 0 100f
 cstrobe strobe 0 100f
 

@@ -413,7 +413,7 @@ class Loop:
         self.pump = pump_nodes() if kind != "model" else []
         self.saves = ["ref", "div_clk", "vcn", "clk_out", self.filter]
         if kind == "transistor":
-            self.saves += ["xpll.up", "xpll.dn", "lockwin"]
+            self.saves += ["xpll.up", "xpll.dn", "lockwin", "goodwin"]
         self.saves += self.pump
 
     def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply, held, source="{vdd}"):
@@ -429,7 +429,7 @@ class Loop:
                 "max_step": self.max_step, "reltol": self.reltol, "saves": saves, "data": data}
 
     def read(self, data, supply):
-        names = ["ref", "div", "vcn", "clk", "c1"] + (["up", "dn", "lockwin"] if self.kind == "transistor" else [])
+        names = ["ref", "div", "vcn", "clk", "c1"] + (["up", "dn", "lockwin", "goodwin"] if self.kind == "transistor" else [])
         names += self.pump + (["isup"] if supply else [])
         return spice.read_wrdata(self.bench.folder / data, names)
 
@@ -596,6 +596,7 @@ def model_params(bench, band, vlock, grid, rows, latency, delay):
         r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], pole_hz=blocks["pole_hz"],
         preset_v=blocks["preset_v"], preset_ohms=blocks["preset_ohms"], t_bias=typical.t_bias,
         t_pfd=typical.t_pfd, t_reset=typical.t_reset, t_div=delay, window_s=typical.window_s,
+        good_window_s=typical.good_window_s,
         div_start=latency - 0.5, source={"table": "loop bench ring runs", "divider": "loop bench divider run",
                                          "filter": "measure_filter", "pump": "measure_pump"},
         pump_shape=shapes).check()
@@ -716,7 +717,7 @@ def supply_shift(still, stepped, at, ratio=RATIO):
 
 
 def window_flags(time, lockwin, refs, level):
-    """lockwin of each reference cycle, read SAMPLE_LEAD before the next reference edge."""
+    """lockwin (or goodwin) of each reference cycle, read SAMPLE_LEAD before the next reference edge."""
     refs = np.asarray(refs, dtype=float)
     if refs.size < 2:
         raise BenchError("at least two reference edges wanted")
@@ -748,6 +749,7 @@ def supply_step(bench, band, settled):
             "errors": loop.phase_errors(run.refs, run.divided),
             "vcn": loop.samples_before(time, run.wave["vcn"], run.refs, SAMPLE_LEAD, SAMPLE_SPAN),
             "flags": window_flags(time, run.wave["lockwin"], run.refs, bench.level()),
+            "good": window_flags(time, run.wave["goodwin"], run.refs, bench.level()),
             "counts": loop.cycle_counts(run.refs, run.outputs)}
     still, stepped = figures["still"], figures["stepped"]
     if abs(runs["stepped"].refs[SUPPLY_BEFORE] - at) > 50e-12:
@@ -780,6 +782,7 @@ def supply_step(bench, band, settled):
         print(f"# {name} run vcn (mV from {first:.4f} V) {np.round((figures[name]['vcn'] - first) * 1e3, 3).tolist()}")
     for name in ("still", "stepped"):
         print(f"# {name} run lockwin {figures[name]['flags'].astype(int).tolist()}")
+        print(f"# {name} run goodwin {figures[name]['good'].astype(int).tolist()}")
     print(f"# stepped less still, phase error (ps) {np.round((stepped['errors'] - still['errors']) * 1e12, 2).tolist()}")
     print(f"# stepped less still, vcn (mV) {np.round((stepped['vcn'] - still['vcn']) * 1e3, 3).tolist()}")
     refs = runs["still"].refs[SUPPLY_BEFORE:] - at
@@ -787,12 +790,14 @@ def supply_step(bench, band, settled):
           f"{np.round(np.array(cycle_shift(refs, shift.time, shift.shift)) * 1e12, 2).tolist()}")
     print("# step_peak_ps is the largest shift of a clk_out rising edge against the run without the step")
     print("# (positive: late), step_peak_ns its time after the step, step_end_ps the mean shift of the last")
-    print("# 16 edges, step_window_misses the cycles after the step with lockwin low in the stepped run")
+    print("# 16 edges, step_window_misses and step_good_misses the cycles after the step with lockwin and")
+    print("# goodwin low in the stepped run")
     print(f"step_peak_ps = {shift.peak * 1e12:.2f}")
     print(f"step_peak_ns = {shift.peak_time * 1e9:.1f}")
     print(f"step_end_ps = {shift.end * 1e12:.2f}")
     print(f"step_span_ns = {shift.time[-1] * 1e9:.1f}")
     print(f"step_window_misses = {int(np.count_nonzero(~stepped['flags'][SUPPLY_BEFORE:]))}")
+    print(f"step_good_misses = {int(np.count_nonzero(~stepped['good'][SUPPLY_BEFORE:]))}")
     cpu_lines(bench)
     return 0
 

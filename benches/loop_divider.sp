@@ -19,7 +19,7 @@ xdiv vdd 0 div_in div_rst off off off off div_clk kg_div
 
 * the detector is the divider's load
 cwclk div_clk 0 10f
-xpfd vdd 0 off div_clk off on up upb dn dnb lockwin kg_pfd
+xpfd vdd 0 off div_clk off on up upb dn dnb lockwin goodwin kg_pfd
 
 .options method=trap
 .control

@@ -31,11 +31,12 @@ ropen opens ref_en 1k
 * the pump is enabled from the start, because its enable kicks vcn by about 2 mV, and the
 * detector held in reset keeps it off until the release
 xpll vdd 0 ref ref_en on on ring_en off div_rst @band_bits@ off off off off
-+ clk_out div_clk lockwin vcn strobe @cell@
++ clk_out div_clk lockwin goodwin vcn strobe @cell@
 cout clk_out 0 100f
 cstrobe strobe 0 100f
 cdiv div_clk 0 10f
 clock lockwin 0 5f
+cgood goodwin 0 5f
 .ic @start@
 
 .options method=trap reltol=@reltol@

@@ -189,6 +189,8 @@ def main():
         "t_pfd_ps": params.t_pfd * 1e12,
         "t_reset_ps": params.t_reset * 1e12,
         "window_ns": params.window_s * 1e9,
+        "good_window_early_ps": info["good_early_s"] * 1e12,
+        "good_window_late_ps": info["good_late_s"] * 1e12,
         "t_div_ps": params.t_div * 1e12,
         "div_start": params.div_start,
         "preset_kohm": params.preset_ohms / 1e3,

@@ -12,9 +12,10 @@ rref src ref 50
 vrelease rst 0 pwl(0 @vdd@ @release@ @vdd@ @release_end@ 0)
 vopen open 0 pwl(0 0 @release@ 0 @release_end@ @vdd@)
 
-xpll vdd 0 ref open on open on off rst @bits@ off off off off clk_out div_clk lockwin vcn strobe kg_pll_model clock=0
+xpll vdd 0 ref open on open on off rst @bits@ off off off off clk_out div_clk lockwin goodwin vcn strobe kg_pll_model clock=0
 cdiv div_clk 0 10f
 clock lockwin 0 5f
+cgood goodwin 0 5f
 .ic v(vcn)=@vlock@ v(xpll.cap)=@vlock@
 .control
 set num_threads=1

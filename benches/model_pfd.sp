@@ -22,15 +22,16 @@ xddiv div divr drive vss driver
 * the detector drives a pump, as in the loop
 xbias vdd vss vdd vbp vbn vbpc vbnc kg_bias
 vhold hold 0 {vdd/2}
-xpfd vdd vss ref div on rst up upb dn dnb lockwin kg_pfd
+xpfd vdd vss ref div on rst up upb dn dnb lockwin goodwin kg_pfd
 clock lockwin vss 5f
+cgood goodwin vss 5f
 xcp vdd vss vdd up upb dn dnb vbp vbn vbpc vbnc hold kg_cp
 
 .control
 set num_threads=1
 set wr_singlescale
 option klu
-tran 100p @stop@ 0 100p
-wrdata pfd.txt v(ref) v(div) v(up) v(lockwin)
+tran @max_step@ @stop@ 0 @max_step@
+wrdata pfd.txt v(ref) v(div) v(up) v(lockwin) v(goodwin)
 .endc
 .end

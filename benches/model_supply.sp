@@ -15,10 +15,11 @@ vopen open 0 pwl(0 0 @release@ 0 @release_end@ @vdd@)
 * frequency offset of the ring, and the same breakpoints at zero in the run without the step
 @push@
 
-xpll vdd 0 ref open on open on off rst @bits@ off off off off clk_out div_clk lockwin vcn strobe push
+xpll vdd 0 ref open on open on off rst @bits@ off off off off clk_out div_clk lockwin goodwin vcn strobe push
 + kg_pll_push_model clock=0
 cdiv div_clk 0 10f
 clock lockwin 0 5f
+cgood goodwin 0 5f
 .ic v(vcn)=@vlock@ v(xpll.cap)=@vlock@
 .control
 set num_threads=1

@@ -55,7 +55,7 @@ vrefen ref_en 0 {{vdd}}
 vrst rst 0 0
 vpreset preset 0 0
 xbias vdd 0 en vbp vbn vbpc vbnc kg_bias
-xpfd vdd 0 ref div ref_en rst up upb dn dnb lockwin kg_pfd
+xpfd vdd 0 ref div ref_en rst up upb dn dnb lockwin goodwin kg_pfd
 xcp vdd 0 en up upb dn dnb vbp vbn vbpc vbnc vcn kg_cp
 xlf vdd 0 vcn preset kg_lf
 .ic v(vcn)={{vcn0}} v(xlf.c1)={{vcn0}}

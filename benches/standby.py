@@ -20,7 +20,7 @@ HELD = {"bias_en": 0, "cp_en": 0, "ring_en": 0, "preset": 0, "ref_en": 0, "div_r
         "band0": 1, "band1": 0, "band2": 1, "band3": 0,
         "div_p0": 0, "div_p1": 0, "div_p2": 0, "div_ext": 0}
 PLL_PORTS = ("ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3 "
-             "div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe").split()
+             "div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin goodwin vcn strobe").split()
 CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__dfrtp_1",
          "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__and2_1")
 
@@ -82,7 +82,8 @@ def deck(vdd, cells):
               f"cout clk_out 0 {OUT_LOAD}",
               f"cstrobe strobe 0 {OUT_LOAD}",
               "xload3 div_clk 0 0 vddl vddl div_clk_load sky130_fd_sc_hd__buf_1",
-              "xload4 lockwin 0 0 vddl vddl lockwin_load sky130_fd_sc_hd__buf_1", ""]
+              "xload4 lockwin 0 0 vddl vddl lockwin_load sky130_fd_sc_hd__buf_1",
+              "xload5 goodwin 0 0 vddl vddl goodwin_load sky130_fd_sc_hd__buf_1", ""]
 
     # the filter starts from the operating point, which is its settled state; a 20 ps step gives the
     # same average within 0.1% at five times the run time

@@ -206,7 +206,7 @@ def model_wake(cpu, folder, params, lines=None):
         "ref_delay": f"{REF_DELAY:.6g}",
         "ref_high": f"{REF_PERIOD / 2 - 100e-12:.6g}",
         "ref_period": f"{REF_PERIOD:.6g}",
-        "logic": cosim.host_lines(vvp, params.vdd, "ref", "div_clk", "lockwin", outputs),
+        "logic": cosim.host_lines(vvp, params.vdd, "ref", "div_clk", "lockwin", "goodwin", outputs),
         "wiring": wiring,
         "osdi": model.osdi_lines(),
         "step": f"{MODEL_STEP:.6g}",

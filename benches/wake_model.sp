@@ -13,7 +13,7 @@ creference ref 0 20f
 @wiring@
 
 xpll vdd 0 ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3
-+ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe kg_pll_model clock=0
++ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin goodwin vcn strobe kg_pll_model clock=0
 cload clk_out 0 100f
 cstrobe strobe 0 100f
 

@@ -34,11 +34,12 @@ rpump pumps cp_en @source_ohms@
 
 * band and divide ratio held from the registers
 xpll vdd 0 ref ref_en bias_en cp_en ring_en preset div_rst @band_bits@ off off off off
-+ clk_out div_clk lockwin vcn strobe kg_pll
++ clk_out div_clk lockwin goodwin vcn strobe kg_pll
 cout clk_out 0 100f
 cstrobe strobe 0 100f
 cdiv div_clk 0 10f
 clock lockwin 0 5f
+cgood goodwin 0 5f
 
 .options method=trap
 .control

@@ -511,3 +511,12 @@ Faults that reran decks they do not reach
 
 Loop bench's second trial run
    The step run's first trial run only measured C1's drop by the release (2.3 to 3.9 mV) and the second, from the start raised by it, found the first divided edge. A preview of the first 60 ns now gives the drop: between 40 and 60 ns C1 gives what vcn's node takes back through R, so the two samples give the ratio of the capacitance on vcn to C1 and the voltage that both settle to. At ss_1v71_m40C the preview gave 3.26 mV against 3.27 mV from the trial, and at tt_1v80_27C 3.89 against 3.91. The one trial then starts from the raised voltage, and a C1 still 0.5 mV or more short of its starting voltage at the release starts the run once more from that much higher, as before. With the preview the loop bench read model_agreement 8.77, 15.62 and 9.61 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 8.75, 15.24 and 9.6 % with two trials (signoff sim at each corner, and the sign-off run before), and its transistor runs took about a fifth less CPU. make loop-full and make loop-step keep the two trials and were not run again.
+
+Clock-good flop clocked across one slow inverter
+   The first clock-good flop took the third stage of the lock window's delay line (uw3, dw3) as its inverted clock and one long-channel inverter (L=0.5) after it as its clock, as the lock window's flop takes uw8 and one inverter. The two clock edges were then more than 200 ps apart at ss_1v71_m40C: the master's feedback gate opened on the early edge while its input gate was still on, and the latch held the level the up pulse had 83 ps before the tap's edge, so goodwin stayed low at every phase error. With a minimum inverter there the window was about 0 ps at ss_1v71_m40C (decks of kg_pfd and kg_cp at the three corners, run by hand). The tap now drives a long-channel inverter that sets the window, and a minimum inverter after it gives the flop both clocks one short gate apart, as the lock window's flop has them.
+
+Clock-good window read with a 100 ps step
+   The model bench's detector deck runs with steps of up to 100 ps. With that step the clock-good sweep read the early side at 186 ps at tt_1v80_27C, against 205 ps with steps of 20 ps and of 10 ps (the same deck rerun by hand). The clock-good sweep now runs with 20 ps steps, about 26 CPU seconds a corner instead of 12.
+
+Clock-good window at its limit at the slow corner
+   With the same inverter (W=0.42, L=0.25) on both sides the clock-good window read 205 and 235 ps (divided edge early and late) at tt_1v80_27C, 245 and 295 ps at ss_1v71_m40C and 175 and 195 ps at ff_1v89_105C (the model bench's clock-good deck with 20 ps steps), 5 ps inside the 300 ps row at ss_1v71_m40C. The up side samples 20 to 50 ps later than the down side at equal length, so the up side's inverter is now L=0.22. The window then reads 205/205, 245/255 and 175/175 ps at the three corners (signoff sim of the model bench, working tree of issue15-lock at 23:53 UTC).

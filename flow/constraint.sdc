@@ -31,9 +31,9 @@ set_input_delay -clock ref_clk -min 0.1 $register_inputs
 set_output_delay -clock ref_clk -max $outside [all_outputs]
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]
 
-# standby, lockwin and the reset release are asynchronous and each enters a two-flop
+# standby, lockwin, goodwin and the reset release are asynchronous and each enters a two-flop
 # synchroniser, so they get a one-period bound and no hold check
-set asynchronous [get_ports {standby lockwin rst_n}]
+set asynchronous [get_ports {standby lockwin goodwin rst_n}]
 set_input_delay -clock ref_clk 0.0 $asynchronous
 set_max_delay $period -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous

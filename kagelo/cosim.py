@@ -5,14 +5,14 @@ A bench uses it like this:
 
     vvp = cosim.compile_host(folder / "host.vvp")
     cosim.write_commands(folder / "commands.txt", [(2, "reset", 1), (400, "write", 1, 11)])
-    lines = cosim.host_lines(vvp, vdd, "ref", "div_clk", "lockwin",
+    lines = cosim.host_lines(vvp, vdd, "ref", "div_clk", "lockwin", "goodwin",
                              {pin: pin for pin in cosim.HOST_PINS})
     log = spice.run(deck, name, folder)    # ngspice must run in the vvp's folder
     cosim.check_log(log)
     events = cosim.read_events(folder / "events.txt")
 
 The host (rtl/bench/kg_ctrl_cosim.sv) holds kg_ctrl and a register master on ref_clk.
-It reads ref, div_clk and lockwin from the deck and drives the HOST_PINS nodes. Its
+It reads ref, div_clk, lockwin and goodwin from the deck and drives the HOST_PINS nodes. Its
 commands are (cycle, operation, arguments), launched on that rising reference edge,
 counted from 0:
 
@@ -22,9 +22,9 @@ counted from 0:
     read ADDRESS       one read, logged as readADDRESS
 
 Between commands the host reads STATUS. Its event log has one "time_ns name value" line
-for every change of lock, status, band, enables (STATES names them), ratio (the divide
-ratio that the pins select) and window (lockwin taken on the rising edge), for every read,
-and a cycle count every 256 cycles.
+for every change of lock, clk_good, status, band, enables (STATES names them), ratio (the
+divide ratio that the pins select), window and good (lockwin and goodwin taken on the rising
+edge), for every read, and a cycle count every 256 cycles.
 """
 
 import re
@@ -119,15 +119,15 @@ def element_lines(name, vvp, inputs, outputs, vdd, rise=100e-12, fall=100e-12):
     ]
 
 
-def host_lines(vvp, vdd, ref, div_clk, lockwin, outputs, name="ctrl"):
-    """d_cosim lines for the host: inputs ref, div_clk, lockwin; outputs in HOST_PINS order.
+def host_lines(vvp, vdd, ref, div_clk, lockwin, goodwin, outputs, name="ctrl"):
+    """d_cosim lines for the host: inputs ref, div_clk, lockwin, goodwin; outputs in HOST_PINS order.
 
     outputs maps each pin in HOST_PINS to its node in the deck.
     """
     missing = [pin for pin in HOST_PINS if pin not in outputs]
     if missing:
         raise CosimError(f"host outputs missing {missing}")
-    return element_lines(name, vvp, [ref, div_clk, lockwin],
+    return element_lines(name, vvp, [ref, div_clk, lockwin, goodwin],
                          [outputs[pin] for pin in HOST_PINS], vdd)
 
 
@@ -269,6 +269,8 @@ def best_bands(counts, target=64, tie=1.5):
 
 LOCK_IN = 16
 LOCK_OUT = 4
+GOOD_IN = 16
+GOOD_OUT = 2
 SYNC_CYCLES = 2
 
 
@@ -290,17 +292,19 @@ def by_cycle(events, name, first_edge, period, cycles, initial=0):
     return values
 
 
-def lock_misses(events, first_edge, period, start, end):
-    """Edges in start .. end - 1 at which the logged lock differs from the detector's rules.
+def lock_misses(events, first_edge, period, start, end, window="window", flag="lock",
+                cycles_in=LOCK_IN, cycles_out=LOCK_OUT):
+    """Edges in start .. end - 1 at which the logged flag differs from the detector's rules.
 
-    The rules: with the loop closed, lock rises after LOCK_IN consecutive lockwin samples
-    in the window and falls after LOCK_OUT consecutive samples out of it, each sample
+    The rules: with the loop closed, the flag rises after cycles_in consecutive samples
+    in the window and falls after cycles_out consecutive samples out of it, each sample
     taken SYNC_CYCLES edges earlier; with the loop open it is low. An edge where the loop
-    opens or closes is not compared, because standby clears lock one edge sooner.
+    opens or closes is not compared, because standby clears the flag one edge sooner.
+    lock follows lockwin (logged as window) and clk_good follows goodwin (logged as good).
     """
     cycles = end + 2
-    window = by_cycle(events, "window", first_edge, period, cycles)
-    lock = by_cycle(events, "lock", first_edge, period, cycles)
+    window = by_cycle(events, window, first_edge, period, cycles)
+    lock = by_cycle(events, flag, first_edge, period, cycles)
     enables = by_cycle(events, "enables", first_edge, period, cycles)
     closed = [False] + [STATES.get(value) == "closed" for value in enables[:-1]]
 
@@ -313,13 +317,13 @@ def lock_misses(events, first_edge, period, start, end):
             outside = 0
             if not predicted:
                 inside += 1
-                if inside == LOCK_IN:
+                if inside == cycles_in:
                     predicted, inside = 1, 0
         else:
             inside = 0
             if predicted:
                 outside += 1
-                if outside == LOCK_OUT:
+                if outside == cycles_out:
                     predicted, outside = 0, 0
         if start <= cycle < end and closed[cycle] and closed[cycle + 1]:
             if predicted != lock[cycle]:

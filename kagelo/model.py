@@ -44,6 +44,7 @@ class ModelParams:
     t_reset: float
     t_div: float
     window_s: float
+    good_window_s: float
     div_start: float = 8.0
     source: dict = field(default_factory=dict)
     # PumpShape of each side, or None for a pump whose current follows its pulse exactly
@@ -54,8 +55,8 @@ class ModelParams:
         """Values of the present design at tt_1v80_27C, for tests and the logic bench.
 
         table_hz is the vco bench's ramp table at tt_1v80_27C (one ramp a band, read at each
-        0.1 V). icp_up, icp_dn, r, c1, c2, pole_hz, preset_v, t_pfd, t_reset, t_div, window_s and
-        div_start are the model bench's figures at tt_1v80_27C, read with the functions of this
+        0.1 V). icp_up, icp_dn, r, c1, c2, pole_hz, preset_v, t_pfd, t_reset, t_div, window_s,
+        good_window_s and div_start are the model bench's figures at tt_1v80_27C, read with the functions of this
         module. preset_ohms and t_bias come from the wake bench's transistor run at tt_1v80_27C
         (C1's preset time constant over C1, and the bias ready delay).
         """
@@ -95,6 +96,7 @@ class ModelParams:
             t_reset=181e-12,
             t_div=984e-12,
             window_s=1.05e-9,
+            good_window_s=0.205e-9,
             div_start=13.5,
             source={"typical": "tt_1v80_27C, vco, model and wake bench runs"},
         )
@@ -111,7 +113,7 @@ class ModelParams:
         if not np.all(np.isfinite(table)) or np.any(table <= 0):
             raise ModelError("every table frequency must be a positive number")
         positive = ("vdd", "icp_up", "icp_dn", "r", "c1", "c2", "pole_hz", "preset_v", "preset_ohms",
-                    "t_bias", "t_pfd", "t_reset", "t_div", "window_s", "div_start")
+                    "t_bias", "t_pfd", "t_reset", "t_div", "window_s", "good_window_s", "div_start")
         for name in positive:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
@@ -203,11 +205,12 @@ def _number(value):
 
 
 def detector_delays(params):
-    """XSPICE delays of kg_pfd_model that give the measured t_pfd, t_reset and lock window."""
+    """XSPICE delays of kg_pfd_model that give the measured t_pfd, t_reset, lock window and clock-good window."""
     clock = params.t_pfd - 3 * BRIDGE - EDGE / 2
     reset = params.t_reset - 3 * BRIDGE
     window = params.window_s + clock + reset + 3 * BRIDGE
-    return clock, reset, window
+    good = params.good_window_s + clock + reset + 3 * BRIDGE
+    return clock, reset, window, good
 
 
 def model_lines(params):
@@ -216,7 +219,7 @@ def model_lines(params):
     The deck must also load the Verilog-A with the lines of osdi_lines() in its control block.
     """
     params.check()
-    clock, reset, window = detector_delays(params)
+    clock, reset, window, good = detector_delays(params)
     values = {
         "kgm_vdd": params.vdd,
         "kgm_half": params.vdd / 2,
@@ -231,6 +234,7 @@ def model_lines(params):
         "kgm_pfd_clock": clock,
         "kgm_pfd_reset": reset,
         "kgm_pfd_window": window,
+        "kgm_pfd_good": good,
         "kgm_edge": EDGE,
         "kgm_div_delay": max(params.t_div - 3 * BRIDGE - EDGE / 2, BRIDGE),
         "kgm_div_count": 1,
@@ -569,6 +573,18 @@ PFD_FIRST = 0.45e-9
 PFD_CYCLES = 24
 
 
+def detector_run(header, folder, period, delay, sweep, cycles, max_step):
+    """Waves of kg_pfd loaded by kg_cp, with the divided edge at delay and sweep later every cycle."""
+    divided = period + sweep
+    text = _deck("model_pfd.sp", {
+        "header": list(header), "start": f"{PFD_START:.4e}", "high": f"{period / 2 - 80e-12:.4e}",
+        "period": f"{period:.4e}", "delay": f"{delay:.4e}",
+        "divided_high": f"{divided / 2 - 80e-12:.4e}", "divided_period": f"{divided:.4e}",
+        "stop": f"{PFD_START + cycles * period:.4e}", "max_step": max_step})
+    _run(text, "pfd", folder)
+    return _wave(folder, "pfd.txt", ["ref", "div", "up", "lockwin", "goodwin"])
+
+
 def measure_detector(header, folder, vdd):
     """t_pfd, t_reset and the lock window of kg_pfd loaded by kg_cp.
 
@@ -576,26 +592,60 @@ def measure_detector(header, folder, vdd):
     window for a late divided edge. The model's window is symmetric, and the early side is taken
     to match (the two sides differed by about 14 ps at tt_1v80_27C).
     """
-    period = PFD_PERIOD + PFD_SWEEP
-    stop = PFD_START + PFD_CYCLES * PFD_PERIOD
-    text = _deck("model_pfd.sp", {
-        "header": list(header), "start": f"{PFD_START:.4e}", "high": f"{PFD_PERIOD / 2 - 80e-12:.4e}",
-        "period": f"{PFD_PERIOD:.4e}", "delay": f"{PFD_START + PFD_FIRST:.4e}",
-        "divided_high": f"{period / 2 - 80e-12:.4e}", "divided_period": f"{period:.4e}",
-        "stop": f"{stop:.4e}"})
-    _run(text, "pfd", folder)
-    return detector_figures(_wave(folder, "pfd.txt", ["ref", "div", "up", "lockwin"]), vdd)
+    wave = detector_run(header, folder, PFD_PERIOD, PFD_START + PFD_FIRST, PFD_SWEEP, PFD_CYCLES, "100p")
+    return detector_figures(wave, vdd)
+
+
+# the clock-good window is a few hundred ps, so the divided edge walks through it in fine steps,
+# from early to late in one run. A 100 ps time step reads the early side 19 ps narrow at
+# tt_1v80_27C; 20 ps and 10 ps agree.
+GOOD_PERIOD = 4e-9
+GOOD_STEP = 10e-12
+GOOD_REACH = 0.4e-9
+GOOD_MAX_STEP = "20p"
+
+
+def measure_good_window(header, folder, vdd):
+    """Clock-good window of kg_pfd loaded by kg_cp, for an early and for a late divided edge."""
+    cycles = int(round(2 * GOOD_REACH / GOOD_STEP)) + 4
+    wave = detector_run(header, folder, GOOD_PERIOD, PFD_START - GOOD_REACH, GOOD_STEP, cycles, GOOD_MAX_STEP)
+    return good_window_figures(wave, vdd)
+
+
+def paired_edges(wave, level, run):
+    """Rising reference edges and the divided edges' offsets from them, paired in order."""
+    ref = crossings(wave["time"], wave["ref"], level, "rise")
+    div = crossings(wave["time"], wave["div"], level, "rise")
+    count = min(ref.size, div.size)
+    if count < 10:
+        raise ModelError(f"too few edges in the {run} run")
+    return ref[:count], div[:count] - ref[:count]
+
+
+def good_window_figures(wave, vdd):
+    """Early and late clock-good window from a run whose divided edge moves from early to late."""
+    time, level = wave["time"], vdd / 2
+    ref, error = paired_edges(wave, level, "clock-good")
+    if np.any(np.diff(error) <= 0) or error[0] >= 0 or error[-1] <= 0:
+        raise ModelError("the divided edge must move from early to late")
+
+    # goodwin of each cycle, read before the next reference edge
+    samples = np.interp(ref[1:] - 0.2e-9, time, wave["goodwin"]) > level
+    error = error[:-1]
+    inside = np.nonzero(samples)[0]
+    if inside.size == 0 or inside[0] == 0 or inside[-1] == samples.size - 1:
+        raise ModelError("goodwin is not low at both ends of the run")
+    first, last = inside[0], inside[-1]
+    if not np.all(samples[first:last + 1]):
+        raise ModelError("goodwin does not open and close exactly once")
+    return {"good_early_s": float(-0.5 * (error[first - 1] + error[first])),
+            "good_late_s": float(0.5 * (error[last] + error[last + 1]))}
 
 
 def detector_figures(wave, vdd):
     """t_pfd, t_reset and window_s from a run whose divided edge lags more every cycle."""
     time, level = wave["time"], vdd / 2
-    ref = crossings(time, wave["ref"], level, "rise")
-    div = crossings(time, wave["div"], level, "rise")
-    count = min(ref.size, div.size)
-    if count < 10:
-        raise ModelError("too few edges in the detector run")
-    ref, error = ref[:count], div[:count] - ref[:count]
+    ref, error = paired_edges(wave, level, "detector")
     if np.any(error <= 0) or np.any(np.diff(error) <= 0):
         raise ModelError("the divided edge must lag more every cycle")
 
@@ -747,18 +797,20 @@ def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "
     row = [curve[v] for v in grid]
     blocks = measure_filter(header, folder / "filter", vdd, vlock, band, vco, preset)
     detector = measure_detector(header, folder / "pfd", vdd)
+    good = measure_good_window(header, folder / "good", vdd)
     divider = measure_divider(header, folder / "div", vdd)
     params = ModelParams(
         vdd=vdd, grid_v=grid, table_hz=[list(row) for _ in range(BANDS)],
         icp_up=blocks["icp_up"], icp_dn=blocks["icp_dn"], r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"],
         pole_hz=blocks["pole_hz"], preset_v=preset, preset_ohms=blocks["preset_ohms"],
         t_bias=ModelParams.typical().t_bias, t_pfd=detector["t_pfd"], t_reset=detector["t_reset"],
-        t_div=divider["t_div"], window_s=detector["window_s"], div_start=divider["div_start"],
+        t_div=divider["t_div"], window_s=detector["window_s"],
+        good_window_s=0.5 * (good["good_early_s"] + good["good_late_s"]), div_start=divider["div_start"],
         source={"bands": [band], "t_bias": "typical"},
     ).check()
     info = {"band": band, "vlock": vlock, "preset": preset, "seen": seen, "kvco": params.kvco(band, vlock),
             "preset_c1_ohms": blocks["preset_c1_ohms"], "preset_vcn_ohms": blocks["preset_vcn_ohms"],
-            **detector, **divider}
+            **detector, **good, **divider}
     return params, info
 
 

@@ -3,9 +3,9 @@
 * kagelo.model, and kg_vco_va.osdi and kg_cplf_va.osdi must be loaded with pre_osdi
 
 .subckt kg_pll_model vdd vss ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3
-+ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe clock=1
++ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin goodwin vcn strobe clock=1
 xenable vdd vss bias_en ring_en cp_en ring_on pump_on kg_enable_model
-xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin kg_pfd_model
+xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin goodwin kg_pfd_model
 ncplf vdd vss pump_on up dn vcn cap preset pumpfilter
 .model pumpfilter kg_cplf_va icp_up={kgm_icp_up} icp_dn={kgm_icp_dn} r={kgm_r} c1={kgm_c1} c2={kgm_c2}
 + preset_v={kgm_preset_v} preset_ohms={kgm_preset_ohms}
@@ -25,9 +25,9 @@ rstrobe strobe vss 1k
 * kg_pll_model with the oscillator's push input on a last port, which takes a frequency offset
 * against vss, and tests/test_supply.py keeps the two bodies alike
 .subckt kg_pll_push_model vdd vss ref ref_en bias_en cp_en ring_en preset div_rst band0 band1 band2 band3
-+ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin vcn strobe push clock=1
++ div_p0 div_p1 div_p2 div_ext clk_out div_clk lockwin goodwin vcn strobe push clock=1
 xenable vdd vss bias_en ring_en cp_en ring_on pump_on kg_enable_model
-xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin kg_pfd_model
+xpfd vdd vss ref div_clk ref_en div_rst up upb dn dnb lockwin goodwin kg_pfd_model
 ncplf vdd vss pump_on up dn vcn cap preset pumpfilter
 .model pumpfilter kg_cplf_va icp_up={kgm_icp_up} icp_dn={kgm_icp_dn} r={kgm_r} c1={kgm_c1} c2={kgm_c2}
 + preset_v={kgm_preset_v} preset_ohms={kgm_preset_ohms}
@@ -80,8 +80,9 @@ ncplf vdd vss en up dn vcn cap preset pumpfilter
 
 * three-state detector; the divided input passes a twin of the reference gate with its enable high
 * lockwin samples up at the gated reference and dn at the gated divided edge, each delayed by the
-* window plus the detector's own clock and reset delays, so it is high when the error is within window_s
-.subckt kg_pfd_model vdd vss ref div ref_en rst up upb dn dnb lockwin
+* window plus the detector's own clock and reset delays, so it is high when the error is within window_s;
+* goodwin does the same with the clock-good window good_window_s
+.subckt kg_pfd_model vdd vss ref div ref_en rst up upb dn dnb lockwin goodwin
 ain [ref div ref_en rst] [dref ddiv den drst] sense
 aone one high
 agref [dref den] gref gate
@@ -95,7 +96,12 @@ awdiv gdiv wdiv window
 aqu dup wref NULL NULL qu NULL sample
 aqd ddn wdiv NULL NULL qd NULL sample
 alock [qu qd drst] inside clean
-aout [dup dupb ddn ddnb inside] [up upb dn dnb lockwin] drive
+awgoodref gref gwref good
+awgooddiv gdiv gwdiv good
+agu dup gwref NULL NULL gu NULL sample
+agd ddn gwdiv NULL NULL gd NULL sample
+agood [gu gd drst] inside_good clean
+aout [dup dupb ddn ddnb inside inside_good] [up upb dn dnb lockwin goodwin] drive
 .model sense adc_bridge in_low={kgm_half} in_high={kgm_half} rise_delay=1e-12 fall_delay=1e-12
 .model high d_pullup load=0
 .model gate d_and rise_delay=1e-12 fall_delay=1e-12 input_load=0
@@ -104,6 +110,7 @@ aout [dup dupb ddn ddnb inside] [up upb dn dnb lockwin] drive
 .model resetdelay d_and rise_delay={kgm_pfd_reset} fall_delay=1e-12 input_load=0
 .model merge d_or rise_delay=1e-12 fall_delay=1e-12 input_load=0
 .model window d_buffer rise_delay={kgm_pfd_window} fall_delay={kgm_pfd_window} input_load=0
+.model good d_buffer rise_delay={kgm_pfd_good} fall_delay={kgm_pfd_good} input_load=0
 .model sample d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
 + rise_delay=1e-12 fall_delay=1e-12 ic=0 data_load=0 clk_load=0 set_load=0 reset_load=0
 .model clean d_nor rise_delay=1e-12 fall_delay=1e-12 input_load=0

@@ -19,7 +19,9 @@ module kg_ctrl (
     output logic [2:0] div_p,
     output logic       div_ext,
     input  logic       div_clk,
-    input  logic       lockwin
+    input  logic       lockwin,
+    input  logic       goodwin,
+    output logic       clk_good
 );
 
     logic       reset_n;
@@ -134,6 +136,16 @@ module kg_ctrl (
         .lost(lost)
     );
 
+    // clock good: the detector's narrow window, dropped after two reference cycles outside it
+    kg_lock_detect #(.IN_CYCLES(16), .OUT_CYCLES(2)) good_detector (
+        .clock(clock),
+        .reset_n(reset_n),
+        .enable(loop_closed && !asleep),
+        .lockwin(goodwin),
+        .lock(clk_good),
+        .lost()
+    );
+
     kg_regs registers (
         .clock(clock),
         .reset_n(reset_n),
@@ -146,6 +158,7 @@ module kg_ctrl (
         .band_found(found),
         .lock(lock),
         .lost(lost),
+        .clk_good(clk_good),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
         .cal_start(cal_start),

@@ -11,6 +11,7 @@ module kg_regs (
     input  logic [3:0] band_found,
     input  logic       lock,
     input  logic       lost,
+    input  logic       clk_good,
     input  logic       cal_done,
     input  logic       cal_fail,
 
@@ -96,7 +97,7 @@ module kg_regs (
             CTRL: reg_rdata = {6'b0, band_manual, 1'b0};
             DIV: reg_rdata = {3'b0, ratio};
             BAND: reg_rdata = {4'b0, band};
-            default: reg_rdata = {3'b0, bad_write, cal_fail, cal_done, lol, lock};
+            default: reg_rdata = {2'b0, clk_good, bad_write, cal_fail, cal_done, lol, lock};
         endcase
     end
 

@@ -75,7 +75,7 @@ def test_upper_case_vvp_name_is_refused():
 def test_host_outputs_must_all_be_placed():
     outputs = {pin: pin for pin in cosim.HOST_PINS if pin != "band2"}
     with pytest.raises(cosim.CosimError):
-        cosim.host_lines("host.vvp", 1.8, "ref", "div_clk", "lockwin", outputs)
+        cosim.host_lines("host.vvp", 1.8, "ref", "div_clk", "lockwin", "goodwin", outputs)
 
 
 def test_cold_start_in_ngspice_with_a_slow_divided_clock(tmp_path):
@@ -88,8 +88,8 @@ def test_cold_start_in_ngspice_with_a_slow_divided_clock(tmp_path):
     deck = "\n".join(["* kg_ctrl co-simulation probe",
                       "vref ref 0 pulse(0 1.8 5n 100p 100p 9.9n 20n)",
                       "vdiv div_clk 0 pulse(0 1.8 3n 100p 100p 10.9n 22n)",
-                      "vwin lockwin 0 1.8"]
-                     + cosim.host_lines(vvp, 1.8, "ref", "div_clk", "lockwin", outputs)
+                      "vwin lockwin 0 1.8", "vgood goodwin 0 1.8"]
+                     + cosim.host_lines(vvp, 1.8, "ref", "div_clk", "lockwin", "goodwin", outputs)
                      + [".control", "set num_threads=1", "tran 1n 15u",
                         "meas tran band3 find v(n_band3) at=14u",
                         "meas tran ref_en find v(n_ref_en) at=14u", ".endc", ".end"])
@@ -102,7 +102,8 @@ def test_cold_start_in_ngspice_with_a_slow_divided_clock(tmp_path):
         "sleep", "prepare", "search", "release", "opening", "closed"]
     assert cosim.value_at(events, "lock", 14e-6) == 1
     assert cosim.value_at(events, "read2", 15e-6) == 15
-    assert cosim.value_at(events, "status", 15e-6) == 1 + 4 + 16
+    assert cosim.value_at(events, "clk_good", 14e-6) == 1
+    assert cosim.value_at(events, "status", 15e-6) == 1 + 4 + 16 + 32
     figures = spice.values(log)
     assert figures["band3"] == pytest.approx(1.8, abs=0.01)
     assert figures["ref_en"] == pytest.approx(1.8, abs=0.01)

@@ -64,18 +64,19 @@ def detector(tmp_path, params):
     for index, offset in enumerate(OFFSETS):
         stages += [f"vdiv{index} div{index} 0 pulse(0 {params.vdd} {5e-9 + offset:.4e} 50p 50p 9.95n 20n)",
                    f"xpfd{index} vdd 0 ref div{index} on rst up{index} upb{index} dn{index} dnb{index} "
-                   f"lock{index} kg_pfd_model"]
-        vectors += [f"v(up{index})", f"v(dn{index})", f"v(lock{index})"]
+                   f"lock{index} good{index} kg_pfd_model"]
+        vectors += [f"v(up{index})", f"v(dn{index})", f"v(lock{index})", f"v(good{index})"]
     text = spice.fill(CASES / "model_pfd.sp", {
         "model": model.model_lines(params), "osdi": model.osdi_lines(), "vdd": params.vdd,
         "stages": stages, "vectors": " ".join(vectors)})
     spice.run(text, "pfd", tmp_path)
-    names = [f"{kind}{index}" for index in range(len(OFFSETS)) for kind in ("up", "dn", "lock")]
+    names = [f"{kind}{index}" for index in range(len(OFFSETS)) for kind in ("up", "dn", "lock", "good")]
     return spice.read_wrdata(tmp_path / "pfd.txt", names)
 
 
 def test_detector_delays_and_window(tmp_path):
-    params = model.ModelParams.typical().with_values(t_pfd=230e-12, t_reset=310e-12, window_s=0.7e-9)
+    params = model.ModelParams.typical().with_values(t_pfd=230e-12, t_reset=310e-12, window_s=0.7e-9,
+                                                     good_window_s=0.3e-9)
     wave = detector(tmp_path, params)
     time, level = wave["time"], params.vdd / 2
     ref = 5e-9 + 25e-12 + 20e-9 * np.arange(5)
@@ -96,6 +97,8 @@ def test_detector_delays_and_window(tmp_path):
     after = np.searchsorted(time, 60e-9)
     inside = [wave[f"lock{index}"][after] > level for index in range(len(OFFSETS))]
     assert inside == [True, True, True, False, False, False, False]
+    good = [wave[f"good{index}"][after] > level for index in range(len(OFFSETS))]
+    assert good == [True, False, False, False, False, False, False]
 
 
 def test_reset_holds_the_detector(tmp_path):
@@ -410,6 +413,31 @@ def test_detector_figures_known_answer():
     assert figures["t_reset"] == pytest.approx(0.18e-9, abs=2e-12)
     assert figures["window_s"] == pytest.approx(1.05e-9, abs=41e-12)
     assert model.detector_figures(detector_wave(window=1.4e-9), 1.8)["window_s"] == pytest.approx(1.4e-9, abs=41e-12)
+
+
+def good_wave(early=0.2e-9, late=0.25e-9, open_again=False):
+    time = np.arange(0, 360e-9, 1e-12)
+    ref = 5e-9 + 4e-9 * np.arange(84)
+    div = ref - 0.4e-9 + 10e-12 * np.arange(84)
+    wave = {"time": time, "ref": np.zeros_like(time), "div": np.zeros_like(time), "up": np.zeros_like(time),
+            "lockwin": np.zeros_like(time), "goodwin": np.zeros_like(time)}
+    for r, d in zip(ref, div):
+        wave["ref"][(time >= r) & (time < r + 2e-9)] = 1.8
+        wave["div"][(time >= d) & (time < d + 2e-9)] = 1.8
+        inside = -early < d - r < late or (open_again and abs(d - r - 0.35e-9) < 5e-12)
+        wave["goodwin"][(time >= r + 1e-9) & (time < r + 5e-9)] = 1.8 if inside else 0.0
+    return wave
+
+
+def test_good_window_figures_known_answer():
+    figures = model.good_window_figures(good_wave(), 1.8)
+    assert figures["good_early_s"] == pytest.approx(0.2e-9, abs=6e-12)
+    assert figures["good_late_s"] == pytest.approx(0.25e-9, abs=6e-12)
+
+
+def test_good_window_figures_refuse_a_second_opening():
+    with pytest.raises(model.ModelError):
+        model.good_window_figures(good_wave(open_again=True), 1.8)
 
 
 def test_detector_figures_refuse_a_stuck_lockwin():

@@ -86,6 +86,7 @@ def test_model_holds_the_loop_model_values():
               "PRESET_OHMS": typical.preset_ohms, "T_BIAS": typical.t_bias * 1e9,
               "T_PFD": typical.t_pfd * 1e9, "T_RESET": typical.t_reset * 1e9,
               "T_DIV": typical.t_div * 1e9, "WINDOW": typical.window_s * 1e9,
+              "GOOD_WINDOW": typical.good_window_s * 1e9,
               "DIV_START": typical.div_start}
     for name, value in values.items():
         assert localparam(name) == pytest.approx(value, rel=1e-9), name

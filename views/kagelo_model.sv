@@ -67,6 +67,7 @@ module kagelo #(
     localparam real T_RESET = 0.181;
     localparam real T_DIV = 0.984;
     localparam real WINDOW = 1.05;
+    localparam real GOOD_WINDOW = 0.205;
     localparam real DIV_START = 13.5;
 
     // the loop bench's power at 800 MHz, taken for every awake state
@@ -81,6 +82,8 @@ module kagelo #(
     logic       div_ext;
     logic       div_clk;
     logic       lockwin;
+    logic       goodwin;
+    logic       clk_good;
 
     assign powered = vdd === 1'b1 && vss === 1'b0;
 
@@ -103,7 +106,9 @@ module kagelo #(
         .div_p(div_p),
         .div_ext(div_ext),
         .div_clk(div_clk),
-        .lockwin(lockwin)
+        .lockwin(lockwin),
+        .goodwin(goodwin),
+        .clk_good(clk_good)
     );
 
     // enables
@@ -256,6 +261,20 @@ module kagelo #(
         dn_late <= dn;
 
     assign lockwin = !(up_late === 1'b1 || dn_late === 1'b1 || div_rst !== 1'b0);
+
+    // the same with the clock-good window
+    logic ref_good_sample, div_good_sample, up_good_late, dn_good_late;
+
+    assign #(T_PFD + T_RESET + GOOD_WINDOW) ref_good_sample = ref_gated;
+    assign #(T_PFD + T_RESET + GOOD_WINDOW) div_good_sample = div_clk;
+
+    always @(posedge ref_good_sample)
+        up_good_late <= up;
+
+    always @(posedge div_good_sample)
+        dn_good_late <= dn;
+
+    assign goodwin = !(up_good_late === 1'b1 || dn_good_late === 1'b1 || div_rst !== 1'b0);
 
     // outputs
     assign lock = powered ? ctrl_lock : 1'bx;

@@ -8,19 +8,19 @@
 //   reset LEVEL, standby LEVEL, write ADDRESS DATA, read ADDRESS
 // Between commands it reads STATUS. EVENTS gets "time_ns name value" for every change
 // of lock, status, band, enables (ref_en bias_en cp_en ring_en preset div_rst), the
-// divide ratio and lockwin as sampled on the rising edge, for every read, and the cycle
-// count every 256 cycles.
+// divide ratio, clk_good, and lockwin and goodwin as sampled on the rising edge, for
+// every read, and the cycle count every 256 cycles.
 module kg_ctrl_cosim #(
     parameter COMMANDS = "commands.txt",
     parameter EVENTS = "events.txt"
 ) (
-    input  logic [2:0]  pins_in,
+    input  logic [3:0]  pins_in,
     output logic [13:0] pins_out
 );
 
     localparam int LIMIT = 256;
 
-    logic       ref_clk, div_clk, lockwin;
+    logic       ref_clk, div_clk, lockwin, goodwin;
     logic       rst_n, standby, reg_we;
     logic [1:0] reg_addr;
     logic [7:0] reg_wdata;
@@ -31,8 +31,9 @@ module kg_ctrl_cosim #(
     logic [3:0] band;
     logic [2:0] div_p;
     logic       div_ext;
+    logic       clk_good;
 
-    assign {ref_clk, div_clk, lockwin} = pins_in;
+    assign {ref_clk, div_clk, lockwin, goodwin} = pins_in;
     assign pins_out = {ref_en, bias_en, cp_en, ring_en, preset, div_rst, band, div_p, div_ext};
 
     kg_ctrl dut (.*);
@@ -59,6 +60,21 @@ module kg_ctrl_cosim #(
             $fdisplay(master.events, "%0.3f window %0d", $realtime, lockwin === 1'b1);
             $fflush(master.events);
         end
+    end
+
+    logic good = 1'b0;
+
+    always @(posedge ref_clk) begin
+        if ((goodwin === 1'b1) != good) begin
+            good <= goodwin === 1'b1;
+            $fdisplay(master.events, "%0.3f good %0d", $realtime, goodwin === 1'b1);
+            $fflush(master.events);
+        end
+    end
+
+    always @(clk_good) begin
+        $fdisplay(master.events, "%0.3f clk_good %0d", $realtime, clk_good);
+        $fflush(master.events);
     end
 
     always @(lock) begin

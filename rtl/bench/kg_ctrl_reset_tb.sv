@@ -2,7 +2,7 @@
 
 module kg_ctrl_reset_tb;
 
-    localparam int OUTPUTS = 23;
+    localparam int OUTPUTS = 24;
     localparam int CYCLES = 600;
 
     logic       ref_clk = 1'b0;
@@ -13,6 +13,7 @@ module kg_ctrl_reset_tb;
     logic [7:0] reg_wdata = 8'd0;
     logic       div_clk = 1'b0;
     logic       lockwin = 1'b0;
+    logic       goodwin = 1'b0;
 
     logic       lock;
     logic [7:0] reg_rdata;
@@ -20,13 +21,14 @@ module kg_ctrl_reset_tb;
     logic [3:0] band;
     logic [2:0] div_p;
     logic       div_ext;
+    logic       clk_good;
 
     logic [OUTPUTS-1:0] outputs;
     logic [OUTPUTS-1:0] unknown = '0;
 
     kg_ctrl dut (.*);
 
-    assign outputs = {lock, reg_rdata, ref_en, bias_en, cp_en, ring_en, preset, div_rst,
+    assign outputs = {lock, clk_good, reg_rdata, ref_en, bias_en, cp_en, ring_en, preset, div_rst,
                       band, div_p, div_ext};
 
     always #10 ref_clk = ~ref_clk;
@@ -53,6 +55,7 @@ module kg_ctrl_reset_tb;
             @(negedge ref_clk);
             reg_addr = 2'(cycle);
             lockwin = cycle > 450;
+            goodwin = cycle > 480;
             #1 look("after reset");
         end
         $display("unknown_outputs = %0d", $countones(unknown));

@@ -10,6 +10,7 @@ module logic_unit_tb;
     logic [7:0] reg_wdata = 8'd0;
     logic       div_clk = 1'b0;
     logic       lockwin = 1'b0;
+    logic       goodwin = 1'b0;
 
     logic       lock;
     logic [7:0] reg_rdata;
@@ -17,6 +18,7 @@ module logic_unit_tb;
     logic [3:0] band;
     logic [2:0] div_p;
     logic       div_ext;
+    logic       clk_good;
 
     kg_ctrl dut (.*);
 
@@ -69,6 +71,7 @@ module logic_unit_tb;
     always @(posedge ref_clk) begin
         closed_cycles <= cp_en ? closed_cycles + 1 : 0;
         lockwin <= #2 cp_en && reachable && closed_cycles > 30 && !upset;
+        goodwin <= #2 cp_en && reachable && closed_cycles > 40 && !upset;
     end
 
     always @(posedge ref_clk) if (dut.sequencer.state == dut.sequencer.PREPARE

@@ -11,7 +11,7 @@ vref src 0 pulse(0 @vdd@ 10n 80p 80p 9.92n 20n)
 rref src ref 50
 vrelease rst 0 pwl(0 @vdd@ 50n @vdd@ 50.1n 0)
 vopen open 0 pwl(0 0 50n 0 50.1n @vdd@)
-xpfd vdd 0 ref div_clk open rst up upb dn dnb lockwin kg_pfd_model
+xpfd vdd 0 ref div_clk open rst up upb dn dnb lockwin goodwin kg_pfd_model
 xcplf vdd 0 open up upb dn dnb off off off off vcn off kg_cplf_model
 xvco vdd 0 vcn off on @bits@ clk_out div_in strobe kg_vco_model
 xdiv vdd 0 div_in rst p0 p1 p2 ext div_clk kg_div_model

@@ -9,7 +9,7 @@ vp1 p1 0 @p1@
 vp2 p2 0 @p2@
 vrelease rst 0 pwl(0 @vdd@ 20n @vdd@ 20.1n 0)
 vbias bias 0 pwl(0 0 5n 0 5.1n @vdd@)
-xpll vdd 0 off off bias off on on rst @bits@ p0 p1 p2 ext clk_out div_clk lockwin vcn strobe kg_pll_model clock=1
+xpll vdd 0 off off bias off on on rst @bits@ p0 p1 p2 ext clk_out div_clk lockwin goodwin vcn strobe kg_pll_model clock=1
 cout clk_out 0 100f
 cdiv div_clk 0 10f
 .control
