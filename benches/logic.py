@@ -40,7 +40,7 @@ BAND15_REASON = ("band 15 reaches 800 MHz at vcn of about 0.2 V, below the contr
 CTRL, DIV, BAND, STATUS = 0, 1, 2, 3
 LOCK, LOL, CAL_DONE, CAL_FAIL, BAD_WRITE, CLK_GOOD = 1, 2, 4, 8, 16, 32
 
-# reference slides: the review's 480 ps, wider than the clock-good window and narrower than the
+# reference slides: 480 ps, wider than the clock-good window and narrower than the
 # lock window, and 100 ps, narrower than both
 SLIDE = 480e-12
 NUDGE = 100e-12

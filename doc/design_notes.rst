@@ -519,4 +519,4 @@ Clock-good window read with a 100 ps step
    The model bench's detector deck runs with steps of up to 100 ps. With that step the clock-good sweep read the early side at 186 ps at tt_1v80_27C, against 205 ps with steps of 20 ps and of 10 ps (the same deck rerun by hand). The clock-good sweep now runs with 20 ps steps, about 26 CPU seconds a corner instead of 12.
 
 Clock-good window at its limit at the slow corner
-   With the same inverter (W=0.42, L=0.25) on both sides the clock-good window read 205 and 235 ps (divided edge early and late) at tt_1v80_27C, 245 and 295 ps at ss_1v71_m40C and 175 and 195 ps at ff_1v89_105C (the model bench's clock-good deck with 20 ps steps), 5 ps inside the 300 ps row at ss_1v71_m40C. The up side samples 20 to 50 ps later than the down side at equal length, so the up side's inverter is now L=0.22. The window then reads 205/205, 245/255 and 175/175 ps at the three corners (signoff sim of the model bench, working tree of issue15-lock at 23:53 UTC).
+   With the same inverter (W=0.42, L=0.25) on both sides the clock-good window read 205 and 235 ps (divided edge early and late) at tt_1v80_27C, 245 and 295 ps at ss_1v71_m40C and 175 and 195 ps at ff_1v89_105C (the model bench's clock-good deck with 20 ps steps), 5 ps inside the 300 ps row at ss_1v71_m40C. The up side samples 20 to 50 ps later than the down side at equal length, so the up side's inverter is now L=0.22. The window then reads 205/205, 245/255 and 175/175 ps at the three corners (signoff sim of the model bench at each corner, commit b38ea88).
