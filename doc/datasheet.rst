@@ -54,6 +54,9 @@ The analog top kg_pll and the logic kg_ctrl are delivered side by side. kg_ctrl'
    * - lock
      - out
      - high after 16 consecutive reference cycles inside the lock window
+   * - clk_good
+     - out
+     - high after 16 consecutive reference cycles inside the clock-good window (about 0.2 ns), low after 2 outside it
    * - reg_we, reg_addr[1:0], reg_wdata[7:0], reg_rdata[7:0]
      - in, in, in, out
      - register port on ref_clk
@@ -63,9 +66,9 @@ The analog top kg_pll and the logic kg_ctrl are delivered side by side. kg_ctrl'
    * - band[3:0], div_p[2:0], div_ext
      - kg_ctrl to kg_pll
      - band code and divider program (N = 16 with div_ext low, otherwise N = 8 + div_p)
-   * - div_clk, lockwin
+   * - div_clk, lockwin, goodwin
      - kg_pll to kg_ctrl
-     - divided clock and the detector's lock-window flag
+     - divided clock and the detector's lock-window and clock-good-window flags
    * - vcn
      - out
      - filter node, for test only

@@ -30,7 +30,7 @@ def test_symbol_pins_match_the_datasheet():
     pins, inside = symbol.datasheet_pins()
     drawn = {name: direction for name, (direction, _, _) in symbol.symbol_pins().items()}
     assert drawn == pins
-    assert len(pins) == 13
+    assert len(pins) == 14
     assert not set(drawn) & set(inside)
 
 
@@ -46,7 +46,7 @@ def test_symbol_netlists_in_xschem_and_binds_to_the_model(tmp_path):
     pins, nets = symbol.check(tmp_path)
     widths = sum(int(found.group(1)) - int(found.group(2)) + 1 if found else 1
                  for found in (re.search(r"\[(\d+):(\d+)\]$", name) for name in pins))
-    assert len(nets) == widths == 28
+    assert len(nets) == widths == 29
 
 
 def test_symbol_check_finds_a_renamed_pin(tmp_path):

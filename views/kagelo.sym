@@ -48,6 +48,9 @@ T {strobe} 125 -44 0 1 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=lock dir=out}
 L 4 130 -20 150 -20 {}
 T {lock} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=clk_good dir=out}
+L 4 130 0 150 0 {}
+T {clk_good} 125 -4 0 1 0.2 0.2 {}
 B 5 147.5 57.5 152.5 62.5 {name=reg_rdata[7:0] dir=out}
 L 4 130 60 150 60 {}
 T {reg_rdata[7:0]} 125 56 0 1 0.2 0.2 {}

@@ -12,6 +12,7 @@ module kagelo #(
     input  logic       rst_n,
     input  logic       standby,
     output logic       lock,
+    output logic       clk_good,
 
     input  logic       reg_we,
     input  logic [1:0] reg_addr,
@@ -83,7 +84,7 @@ module kagelo #(
     logic       div_clk;
     logic       lockwin;
     logic       goodwin;
-    logic       clk_good;
+    logic       ctrl_clk_good;
 
     assign powered = vdd === 1'b1 && vss === 1'b0;
 
@@ -108,7 +109,7 @@ module kagelo #(
         .div_clk(div_clk),
         .lockwin(lockwin),
         .goodwin(goodwin),
-        .clk_good(clk_good)
+        .clk_good(ctrl_clk_good)
     );
 
     // enables
@@ -278,6 +279,7 @@ module kagelo #(
 
     // outputs
     assign lock = powered ? ctrl_lock : 1'bx;
+    assign clk_good = powered ? ctrl_clk_good : 1'bx;
     assign reg_rdata = powered ? ctrl_rdata : 8'bx;
     assign clk_out = powered ? ring_clock : 1'bx;
     assign strobe = powered ? strobe_level : 1'bx;

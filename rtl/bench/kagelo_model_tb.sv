@@ -23,6 +23,7 @@ module kagelo_model_tb #(
     logic [7:0] reg_wdata;
     int         cycle;
     logic       lock;
+    logic       clk_good;
     logic [7:0] reg_rdata;
     logic       clk_out;
     logic       strobe;
