@@ -94,7 +94,7 @@ Registers
      - band[3:0], from the search or written while no search runs
    * - 3
      - STATUS
-     - bit 0 lock, bit 1 lol (sticky, write 1 to clear), bit 2 cal_done, bit 3 cal_fail, bit 4 bad_write (write 1 to clear)
+     - bit 0 lock, bit 1 lol (sticky, write 1 to clear), bit 2 cal_done, bit 3 cal_fail, bit 4 bad_write (write 1 to clear), bit 5 clk_good
 
 Sequences
 ---------
@@ -124,6 +124,8 @@ Standby is entered while standby is high. The reference is gated, the pump, ring
 A band search runs on a cold start, on cal_start, on an accepted DIV write, when lock is not detected within 4 µs of waking and when lock stays low for 4 µs with the loop closed. It holds the filter at the preset voltage with the pump off and runs a binary search from the most significant bit. Each trial waits 4 cycles and counts divided-clock edges over 64 reference cycles. After the four trials the neighbouring band is tried and the band whose count is closer to 64 is kept. If the search ends on band 0 still fast or on band 15 still slow, the loop is closed in that band. After any search, 4 µs without lock sets cal_fail and stops automatic searches until cal_start, an accepted DIV write or a new wake.
 
 The lock window is about 1 ns for either sign of phase error. Lock is asserted after 16 consecutive cycles in the window and dropped, with lol set, after 4 consecutive cycles out of it.
+
+clk_good uses a second, narrower window of the detector, taken after the third of its eight delay stages: 175 to 255 ps for either sign over the corners (model bench, three corners, working tree of the clock-good change), inside a quarter of the 1.25 ns output period and wider than the 150 ps allowed for the static phase error. It is asserted after 16 consecutive cycles in that window and dropped after 2 outside it, with no sticky flag. Because lock keeps the wide window that the lock time and the wake are budgeted on, a clock that slides by 480 ps keeps lock but drops clk_good four reference cycles later (logic bench). clk_good rises after lock and falls before it, and it is low in reset, in standby and while the loop is open.
 
 Quarter-cycle strobe
 --------------------
