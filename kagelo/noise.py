@@ -204,7 +204,7 @@ def group_of(device, vco_name, instances, ring):
         return ring[parts[3]]
     if block == "kg_vcp":
         return "generator"
-    if block in ("kg_obuf", "kg_odrv", "kg_strobe"):
+    if block in ("kg_obuf", "kg_edge", "kg_strobe"):
         return "loads"
     if block == "kg_reg":
         return "regulator"

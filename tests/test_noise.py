@@ -209,7 +209,7 @@ VCO = """
 .subckt kg_vco vdd vss vcn vbp ring_en band0 band1 band2 band3 clk_out div_in strobe
 xring vdd vss vcn vcp ring_en band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 kg_ring
 xvcp vdd vss ring_en vcn vcp kg_vcp
-xout vdd vss p0 clk_out kg_odrv
+xedge vdd vss p5 p0 p2 p6 p1 strobe_set strobe_reset clock_set clock_reset clk_out kg_edge
 xdiv vdd vss p4 div_in kg_obuf
 xstrobe vdd vss p2 p4 strobe kg_strobe
 xreg vdd vss vbp vreg kg_reg
@@ -224,10 +224,10 @@ def test_vco_devices_fall_into_their_blocks():
     device = "m.xvco.{}.msky130_fd_pr__nfet_01v8"
     assert noise.group_of(device.format("xring.xmain"), "xvco", instances, ring) == "main"
     assert noise.group_of(device.format("xvcp.xm1"), "xvco", instances, ring) == "generator"
-    assert noise.group_of(device.format("xout.xm3"), "xvco", instances, ring) == "loads"
+    assert noise.group_of(device.format("xedge.xm3"), "xvco", instances, ring) == "loads"
     assert noise.group_of(device.format("xdiv.xm3"), "xvco", instances, ring) == "loads"
     assert noise.group_of(device.format("xstrobe.xm8"), "xvco", instances, ring) == "loads"
-    assert noise.group_of(device.format("xout.xm3").replace("xvco", "xpfd"), "xvco", instances, ring) is None
+    assert noise.group_of(device.format("xedge.xm3").replace("xvco", "xpfd"), "xvco", instances, ring) is None
     with pytest.raises(noise.NoiseError, match="no known block"):
         noise.group_of(device.format("xextra.xm1"), "xvco", instances, ring)
 

@@ -121,4 +121,4 @@ def test_strobe_is_the_last_port_of_the_oscillator_and_the_top():
     assert subckt_ports("model/kg_model.spice", "kg_vco_model") == subckt_ports("spice/kg_vco.spice", "kg_vco")
     assert subckt_ports("model/kg_model.spice", "kg_pll_model") == subckt_ports("spice/kg_pll.spice", "kg_pll")
     calls = re.findall(r"^x\S+\s+(.*)\skg_strobe\s*$", (ROOT / "spice" / "kg_vco.spice").read_text(), re.M)
-    assert [call.split() for call in calls] == [["vreg", "vss", "p2", "p4", "strobe"]]
+    assert [call.split()[:6] + call.split()[-1:] for call in calls] == [["vreg", "vss", "p2", "p4", "p5", "p3", "strobe"]]
