@@ -23,6 +23,12 @@ CYCLES = 8
 # 100 steps a cycle read within 0.02 deg of 200 at tt_1v80_27C and ss_1v71_m40C
 STEPS = 100
 
+# duty of both outputs at the ends of the control window, in the band of the lock point
+WINDOW = (0.5, 1.2)
+WINDOW_CYCLES = 4
+# long enough for WINDOW_CYCLES down to half the target frequency
+WINDOW_LOWEST = 0.5 * TARGET
+
 
 class BenchError(RuntimeError):
     pass
@@ -42,14 +48,13 @@ def lock_point(header, folder, vdd):
     return band, model.lock_voltage([preset, other], [seen[band], reached], TARGET)
 
 
-def run(header, folder, vdd, band, vcn):
+def run(header, folder, vdd, band, vcn, name="strobe", stop=SETTLE + (CYCLES + 1.5) / TARGET):
     step = 1.0 / (STEPS * TARGET)
-    stop = SETTLE + (CYCLES + 1.5) / TARGET
     values = {"header": list(header), "vco": VCO, "vcn": f"{vcn:.5f}",
               "bands": [f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4)],
-              "step": f"{step * 1e12:.3f}p", "stop": f"{stop * 1e9:.3f}n"}
-    spice.run(spice.fill(DECK, values), "strobe", folder)
-    return strobe.read(folder / "strobe.txt")
+              "step": f"{step * 1e12:.3f}p", "stop": f"{stop * 1e9:.3f}n", "wave": f"{name}.txt"}
+    spice.run(spice.fill(DECK, values), name, folder)
+    return strobe.read(folder / f"{name}.txt")
 
 
 def plot(path, wave, after, period):
@@ -84,7 +89,18 @@ def main():
         raise BenchError(f"the strobe run ran at {found['frequency_mhz']:.1f} MHz in band {band} at {vcn:.4f} V")
     plot(folder / "strobe.png", wave, SETTLE, 1e-6 / found["frequency_mhz"])
 
-    figures = {**found, "band": band, "vlock_v": vcn, "search_cpu_s": found_cpu, "cpu_s": spice.children_cpu()}
+    clock_duties, strobe_duties = [found["clock_duty_pct"]], [found["duty_pct"]]
+    for end in WINDOW:
+        name = f"window_{end * 1000:.0f}mv"
+        edge = run(header, folder, vdd, band, end, name, SETTLE + (WINDOW_CYCLES + 1.5) / WINDOW_LOWEST)
+        clock_duty, strobe_duty = strobe.duties(edge["time"], edge["clk_out"], edge["strobe"], 0.5 * vdd, SETTLE)
+        print(f"# vcn {end:.2f} V: clk_out {clock_duty:.2f} %, strobe {strobe_duty:.2f} %")
+        clock_duties.append(clock_duty)
+        strobe_duties.append(strobe_duty)
+
+    figures = {**found, "clock_duty_min_pct": min(clock_duties), "clock_duty_max_pct": max(clock_duties),
+               "duty_min_pct": min(strobe_duties), "duty_max_pct": max(strobe_duties),
+               "band": band, "vlock_v": vcn, "search_cpu_s": found_cpu, "cpu_s": spice.children_cpu()}
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not a number")

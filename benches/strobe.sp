@@ -1,4 +1,4 @@
-* kg_vco quarter-cycle strobe against clk_out at the lock voltage
+* kg_vco quarter-cycle strobe against clk_out, at the lock voltage or an end of the control window
 @header@
 .include @vco@
 vsupply vdd 0 {vdd}
@@ -33,6 +33,6 @@ option reltol=1e-4
 * the band sections' inner nodes float in standby, which stalls the operating point
 option rshunt=1e12
 tran @step@ @stop@ 0 @step@
-wrdata strobe.txt v(clk_out) v(strobe)
+wrdata @wave@ v(clk_out) v(strobe)
 .endc
 .end

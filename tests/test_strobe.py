@@ -23,9 +23,9 @@ def clock_wave(time, phase_deg, frequency=FREQUENCY, duty=0.5, edge=30e-12):
     return np.interp(time, points, levels)
 
 
-def waves(strobe_phase=90.0, strobe_fall_phase=None, frequency=FREQUENCY, cycles=12):
+def waves(strobe_phase=90.0, strobe_fall_phase=None, frequency=FREQUENCY, cycles=12, clock_duty=0.5):
     time = np.linspace(0, cycles / FREQUENCY, cycles * 1000 + 1)
-    clock = clock_wave(time, 0.0)
+    clock = clock_wave(time, 0.0, duty=clock_duty)
     fall = strobe_phase + 180.0 if strobe_fall_phase is None else strobe_fall_phase
     duty = ((fall - strobe_phase) % 360.0) / 360.0
     return time, clock, clock_wave(time, strobe_phase, frequency, duty)
@@ -40,6 +40,30 @@ def test_known_quarter():
     assert found["fall_error_deg"] == pytest.approx(2.0, abs=0.05)
     assert found["duty_pct"] == pytest.approx(50.0, abs=0.1)
     assert found["frequency_mhz"] == pytest.approx(800.0, rel=1e-4)
+
+
+def test_falling_edge_is_read_against_the_clock_rising_edge():
+    time, clock, quarter = waves(90.0, clock_duty=0.405)
+    found = strobe.figures(time, clock, quarter, VDD, after=1e-9)
+    assert found["phase_error_deg"] < 0.05
+    assert found["clock_duty_pct"] == pytest.approx(40.5, abs=0.1)
+    assert found["duty_pct"] == pytest.approx(50.0, abs=0.1)
+
+    # the released strobe: its fall followed clk_out's fall a quarter period later
+    time, clock, released = waves(89.1, strobe_fall_phase=235.9, clock_duty=0.405)
+    found = strobe.figures(time, clock, released, VDD, after=1e-9)
+    assert found["rise_error_deg"] == pytest.approx(-0.9, abs=0.05)
+    assert found["fall_error_deg"] == pytest.approx(-34.1, abs=0.05)
+    assert found["phase_error_deg"] == pytest.approx(34.1, abs=0.05)
+
+
+def test_duties_of_both_outputs():
+    time, clock, quarter = waves(90.0, strobe_fall_phase=264.0, clock_duty=0.52)
+    clock_duty, strobe_duty = strobe.duties(time, clock, quarter, VDD / 2, after=1e-9)
+    assert clock_duty == pytest.approx(52.0, abs=0.1)
+    assert strobe_duty == pytest.approx(100 * 174 / 360, abs=0.1)
+    with pytest.raises(strobe.StrobeError):
+        strobe.duties(time, clock, np.zeros_like(time), VDD / 2, after=1e-9)
 
 
 def test_early_strobe_reads_negative():
