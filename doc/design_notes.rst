@@ -511,3 +511,55 @@ Faults that reran decks they do not reach
 
 Loop bench's second trial run
    The step run's first trial run only measured C1's drop by the release (2.3 to 3.9 mV) and the second, from the start raised by it, found the first divided edge. A preview of the first 60 ns now gives the drop: between 40 and 60 ns C1 gives what vcn's node takes back through R, so the two samples give the ratio of the capacitance on vcn to C1 and the voltage that both settle to. At ss_1v71_m40C the preview gave 3.26 mV against 3.27 mV from the trial, and at tt_1v80_27C 3.89 against 3.91. The one trial then starts from the raised voltage, and a C1 still 0.5 mV or more short of its starting voltage at the release starts the run once more from that much higher, as before. With the preview the loop bench read model_agreement 8.77, 15.62 and 9.61 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 8.75, 15.24 and 9.6 % with two trials (signoff sim at each corner, and the sign-off run before), and its transistor runs took about a fifth less CPU. make loop-full and make loop-step keep the two trials and were not run again.
+
+Clock edges from ring phases
+----------------------------
+
+kg_edge builds clk_out and kg_strobe builds the strobe from ring phases. In each cell a set edge and a reset edge are interpolated from two or three ring nodes, each edge starts a pulse term (the NOR of the edge and the complement of the other output's next edge, a quarter period later), the two terms set and reset a NOR latch, and a taper of 3/1, 7.5/2.5 and 21/7 um drives 100 fF. The entries below come from decks of the duty path on the strobe bench's cells, with the band and Vcn of the strobe bench's lock point at each corner, unless a bench is named.
+
+Set edge from one or two ring nodes
+   With clk_out's set edge taken from p0 alone, or interpolated from two nodes, its reset edge (p6 and p1) came 184 to 168 deg after it over ss_1v71_m40C, tt_1v80_27C and ff_1v89_105C, because the ring's rising and falling node edges differ in slew and the difference moves with the corner. The set interpolator now weighs p5, p0, p0 and p2, which lie symmetric about p0's rising edge, and the set-to-reset spacing read 180.3, 180.6 and 180.2 deg at ss, tt and ff.
+
+Pulse terms that fired again while p0 was high
+   In the first forms each interpolating gate's own output was the pulse, ended through a terminating device by the other output's edge, and a pulse term fired again while p0 was still high. Each term is now a NOR gate of its interpolated edge and the complement of the other output's next edge, so it lasts a quarter period and cannot fire again before the next cycle.
+
+Edge-only mixer
+   An output node driven only at the edges (an nmos on the set pulse, a pmos on the reset pulse, and a weak keeper between them) was tried in place of the latch and was not kept. The experiment kept no figures of it.
+
+Integrating current-unit interpolator
+   The first interpolator summed four current units (a switch and a long pmos each) from the weighted ring nodes onto a small capacitor, which an nmos reset once a cycle. Its node lost swing at ss_1v71_m40C. The interpolators are now inverting gates with one branch for each input, in which an always-on rail device of 0.3 um length in series with each input device sets that input's weight.
+
+Heavy early half held back by its input
+   The strobe's reset edge interpolates p3 (three units, early) and p5 (one unit). With kg_obuf's 0.84/0.42 um input devices on p3 the heavy early half was limited by its 0.42 um nmos rather than by its rail. Its input devices are 0.74/0.52 um, which keeps the gate area, and so the load on p3, equal to that of every other input on the ring.
+
+Sizes swept at tt only
+   Two sizes were swept at tt_1v80_27C until the figures landed: the rails of clk_out's reset interpolator (p6 1.7 units, p1 2.3 units of 0.42 um) and the strobe's p3 input devices (0.74/0.52 um). They partly cancel a fixed offset of the latch, whose reset path is one gate longer than its set path, so they are tuned at one corner and not by construction. They held at ss_1v71_m40C and ff_1v89_105C on the strobe bench, and each duty figure there is read at the lock point and at both ends of the control window (0.5 and 1.2 V) in the lock point's band:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - clk_out duty (%)
+        - strobe duty (%)
+        - Rising edge error (deg)
+        - Falling edge error (deg)
+      * - tt_1v80_27C
+        - 49.02 to 49.66
+        - 50.39 to 50.96
+        - -1.22
+        - +1.07
+      * - ss_1v71_m40C
+        - 48.77 to 49.63
+        - 48.30 to 48.70
+        - +2.41
+        - -3.87
+      * - ff_1v89_105C
+        - 49.43 to 49.90
+        - 51.06 to 51.30
+        - -2.43
+        - +1.99
+
+   The edge errors are the means over 8 cycles at 800 MHz against 90 and 270 deg of clk_out's rising edge. The worst cycle is 1.51, 4.53 and 2.49 deg (strobe bench, signoff sim at each corner, commit 8d1dd24).
+
+Strobe's falling edge at two crossings
+   At the crossings the strobe bench read the strobe's falling edge at +7.49 deg (worst cycle 7.51) at ff_1v89_m40C and at -5.88 deg (worst cycle -6.43) at ss_1v71_105C, beyond strobe_phase's 5.4 deg, while the sign-off's three corners read at most 4.53 deg and the other three crossings at most 4.15 deg (make crossings' strobe bench, signoff sim with no mismatch, commit 8d1dd24). clk_out's duty at the lock point moved the same way (50.97 and 48.36 %), so clk_out's reset edge and the strobe's, which pass through the same latch structure, move together against the set edges. This points at the latch's reset path, one gate longer than its set path, whose offset the sizes swept at tt cancel at one corner only; the two causes were not separated by a run. The duty rows hold at every crossing (clk_out 48.36 to 51.18 %, strobe 48.33 to 51.74 %). strobe_phase holds at the sign-off corners, so it is not on the pending list, which must name only rows that fail there.

@@ -146,3 +146,14 @@ def test_strobe_is_the_last_port_of_the_oscillator_and_the_top():
     assert subckt_ports("model/kg_model.spice", "kg_pll_model") == subckt_ports("spice/kg_pll.spice", "kg_pll")
     calls = re.findall(r"^x\S+\s+(.*)\skg_strobe\s*$", (ROOT / "spice" / "kg_vco.spice").read_text(), re.M)
     assert [call.split()[:6] + call.split()[-1:] for call in calls] == [["vreg", "vss", "p2", "p4", "p5", "p3", "strobe"]]
+
+
+def test_every_ring_node_carries_two_input_loads():
+    # ring inputs of each cell that kg_vco calls, by port position after vdd and vss
+    inputs = {"kg_obuf": slice(2, 3), "kg_edge": slice(2, 7), "kg_strobe": slice(2, 6)}
+    body = re.search(r"^\.subckt kg_vco .*?^\.ends", (ROOT / "spice" / "kg_vco.spice").read_text(), re.M | re.S)
+    loads = {f"p{node}": 0 for node in range(7)}
+    for words in (line.split() for line in body.group(0).splitlines() if line.startswith("x")):
+        for net in words[1:-1][inputs.get(words[-1], slice(0, 0))]:
+            loads[net] += 1
+    assert loads == {f"p{node}": 2 for node in range(7)}
