@@ -533,7 +533,7 @@ Heavy early half held back by its input
    The strobe's reset edge interpolates p3 (three units, early) and p5 (one unit). With kg_obuf's 0.84/0.42 um input devices on p3 the heavy early half was limited by its 0.42 um nmos rather than by its rail. Its input devices are 0.74/0.52 um, which keeps the gate area, and so the load on p3, equal to that of every other input on the ring.
 
 Sizes swept at tt only
-   Two sizes were swept at tt_1v80_27C until the figures landed: the rails of clk_out's reset interpolator (p6 1.7 units, p1 2.3 units of 0.42 um) and the strobe's p3 input devices (0.74/0.52 um). They partly cancel a fixed offset of the latch, whose reset path is one gate longer than its set path, so they are tuned at one corner and not by construction. They held at ss_1v71_m40C and ff_1v89_105C on the strobe bench, and each duty figure there is read at the lock point and at both ends of the control window (0.5 and 1.2 V) in the lock point's band:
+   Two sizes were swept at tt_1v80_27C until the figures landed: the rails of clk_out's reset interpolator (p6 1.7 units, p1 2.3 units of 0.42 um) and the strobe's p3 input devices (0.74/0.52 um). They partly cancel a fixed offset of the latch, whose reset path has one gate more than its set path and is still the faster of the two, so they are tuned at one corner and not by construction. They held at ss_1v71_m40C and ff_1v89_105C on the strobe bench, and each duty figure there is read at the lock point and at both ends of the control window (0.5 and 1.2 V) in the lock point's band:
 
    .. list-table::
       :header-rows: 1
@@ -562,4 +562,26 @@ Sizes swept at tt only
    The edge errors are the means over 8 cycles at 800 MHz against 90 and 270 deg of clk_out's rising edge. The worst cycle is 1.51, 4.53 and 2.49 deg (strobe bench, signoff sim at each corner, commit 8d1dd24).
 
 Strobe's falling edge at two crossings
-   At the crossings the strobe bench read the strobe's falling edge at +7.49 deg (worst cycle 7.51) at ff_1v89_m40C and at -5.88 deg (worst cycle -6.43) at ss_1v71_105C, beyond strobe_phase's 5.4 deg, while the sign-off's three corners read at most 4.53 deg and the other three crossings at most 4.15 deg (make crossings' strobe bench, signoff sim with no mismatch, commit 8d1dd24). clk_out's duty at the lock point moved the same way (50.97 and 48.36 %), so clk_out's reset edge and the strobe's, which pass through the same latch structure, move together against the set edges. This points at the latch's reset path, one gate longer than its set path, whose offset the sizes swept at tt cancel at one corner only; the two causes were not separated by a run. The duty rows hold at every crossing (clk_out 48.36 to 51.18 %, strobe 48.33 to 51.74 %). strobe_phase holds at the sign-off corners, so it is not on the pending list, which must name only rows that fail there.
+   At the crossings the strobe bench read the strobe's falling edge at +7.49 deg (worst cycle 7.51) at ff_1v89_m40C and at -5.88 deg (worst cycle -6.43) at ss_1v71_105C, beyond strobe_phase's 5.4 deg, while the sign-off's three corners read at most 4.53 deg and the other three crossings at most 4.15 deg (make crossings' strobe bench, signoff sim with no mismatch, commit 8d1dd24). The bench's lock-point deck was run again at tt_1v80_27C and at those two crossings with the cells' inner nodes written out (the same deck text and .spiceinit, commit ccf2113), and the error splits into two parts that move the same way:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Strobe's reset edge after clk_out's set edge, at the interpolators (deg)
+        - Strobe's reset path less clk_out's set path (deg)
+        - Falling edge error (deg)
+      * - tt_1v80_27C
+        - 279.3
+        - -8.3
+        - +1.0
+      * - ss_1v71_105C
+        - 273.2
+        - -9.2
+        - -6.0
+      * - ff_1v89_m40C
+        - 281.4
+        - -3.9
+        - +7.5
+
+   The interpolated reset edge moves by 8.2 deg, against 3.9 deg for the strobe's set edge (p2 and p4, inputs of kg_obuf's size), which points at the p3 half's skewed 0.74/0.52 um inputs. The latch's reset path has one gate more than its set path but is faster, because the set path's NOR gates rise through two pmos in series, and that difference moves by 5.3 deg. clk_out's duty follows the same two parts: its interpolated edges lie 184.3, 182.3 and 186.9 deg apart and its reset path is 7.3, 8.4 and 3.4 deg faster than its set path, which gives 49.2, 48.3 and 51.0 %. The duty rows hold at every crossing (clk_out 48.36 to 51.18 %, strobe 48.33 to 51.74 %). strobe_phase holds at the sign-off corners, so it is not on the pending list, which must name only rows that fail there.
