@@ -518,7 +518,7 @@ Clock edges from ring phases
 kg_edge builds clk_out and kg_strobe builds the strobe from ring phases. In each cell a set edge and a reset edge are interpolated from two or three ring nodes, each edge starts a pulse term (the NOR of the edge and the complement of the other output's next edge, a quarter period later), the two terms set and reset a NOR latch, and a taper of 3/1, 7.5/2.5 and 21/7 um drives 100 fF. The entries below come from decks of the duty path on the strobe bench's cells, with the band and Vcn of the strobe bench's lock point at each corner, unless a bench is named.
 
 Set edge from one or two ring nodes
-   With clk_out's set edge taken from p0 alone, or interpolated from two nodes, its reset edge (p6 and p1) came 184 to 168 deg after it over ss_1v71_m40C, tt_1v80_27C and ff_1v89_105C, because the ring's rising and falling node edges differ in slew and the difference moves with the corner. The set interpolator now weighs p5, p0, p0 and p2, which lie symmetric about p0's rising edge, and the set-to-reset spacing read 180.3, 180.6 and 180.2 deg at ss, tt and ff. These decks gave the devices no junction areas; in the frozen cells, with the reset weights tuned as below, the interpolated edges lie 184.3 deg apart at tt_1v80_27C (next entries).
+   With clk_out's set edge taken from p0 alone, or interpolated from two nodes, its reset edge (p6 and p1) came 184 to 168 deg after it over ss_1v71_m40C, tt_1v80_27C and ff_1v89_105C, because the ring's rising and falling node edges differ in slew and the difference moves with the corner. The set interpolator now weighs p5, p0, p0 and p2, which lie symmetric about p0's rising edge, and the set-to-reset spacing read 180.3, 180.6 and 180.2 deg at ss, tt and ff. These decks gave the devices no junction areas; in the frozen cells, with the reset weights tuned as below, the interpolated edges lie 184.3 deg apart at tt_1v80_27C (Strobe's falling edge at two crossings, below).
 
 Pulse terms that fired again while p0 was high
    In the first forms each interpolating gate's own output was the pulse, ended through a terminating device by the other output's edge, and a pulse term fired again while p0 was still high. Each term is now a NOR gate of its interpolated edge and the complement of the other output's next edge, so it lasts a quarter period and cannot fire again before the next cycle.
