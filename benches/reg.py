@@ -221,6 +221,7 @@ def main():
     print(f"supply_peak_mv = {abs(supply_peak) * 1e3:.3f}")
     print(f"supply_area_mv_ns = {supply_area * 1e12:.2f}")
     print(f"supply_1us_mv = {supply_change * 1e3:.4f}")
+    print(f"supply_hold_mv = {abs(supply_change) * 1e3:.4f}")
     print(f"drift_mv = {(settled - before) * 1e3:.3f}")
     print(f"tau_us = {tau * 1e6:.1f}")
     peak, frequency = max(peaks.values())
