@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -5,7 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kagelo import spice  # noqa: E402
-from kagelo.pfdcp import drift_per_cycle, held_voltage, search, worst  # noqa: E402
+from kagelo.pfdcp import (drift_per_cycle, held_voltage, prompt_share, pulse_charge, search,  # noqa: E402
+                          worst)
 
 PERIOD = 20e-9
 FIRST_EDGE = 5e-9
@@ -28,6 +30,13 @@ ROUNDS = 5
 # round against a start at zero
 START = -50e-12
 
+DRIVER = """\
+.subckt driver y a vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+"""
+
 NETLIST = """\
 * pfdcp static phase error
 {includes}
@@ -45,11 +54,7 @@ rref refs refr 100
 rdiv divs divr 100
 xdref ref refr vdrv 0 driver
 xddiv div divr vdrv 0 driver
-.subckt driver y a vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
+{driver}
 ven en 0 {{vdd}}
 vrefen ref_en 0 {{vdd}}
 vrst rst 0 0
@@ -64,7 +69,7 @@ xlf vdd 0 vcn preset kg_lf
 
 def deck(runs):
     includes = "\n".join(spice.header_lines())
-    text = NETLIST.format(includes=includes, first_edge=FIRST_EDGE, period=PERIOD,
+    text = NETLIST.format(includes=includes, driver=DRIVER, first_edge=FIRST_EDGE, period=PERIOD,
                           high=PERIOD / 2 - 80e-12)
     stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + TAIL
     control = [".control", "set num_threads=1", "set wr_singlescale"]
@@ -94,7 +99,104 @@ class Session:
         return drifts
 
 
+# pump pulses into an output held by an ideal source: up alone, down alone, then both at once, one
+# reference period apart; each share is the charge within PROMPT of the pulse's start (where its
+# drivers' inputs begin to move) against the charge over the whole reference period from there
+PULSE_WIDTH = 200e-12
+EDGE = 80e-12
+PROMPT = 2e-9
+LEAD = 4e-9
+PULSE_STARTS = {"up": 10e-9, "down": 30e-9, "both": 50e-9}
+PULSE_LEVELS = {"low": 0.5, "mid": 0.85, "high": 1.2}
+
+PULSES = """\
+* kg_cp pulses into a held output
+{includes}
+.options reltol=1e-4 klu
+.param vhold=0.85
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* each switch line through 100 Ohm and a kit inverter, as the clocks of the drift runs
+vupi upi 0 pwl({up})
+vupbi upbi 0 pwl({upb})
+vdni dni 0 pwl({dn})
+vdnbi dnbi 0 pwl({dnb})
+rupi upi upr 100
+rupbi upbi upbr 100
+rdni dni dnr 100
+rdnbi dnbi dnbr 100
+xdup up upr vdrv 0 driver
+xdupb upb upbr vdrv 0 driver
+xddn dn dnr vdrv 0 driver
+xddnb dnb dnbr vdrv 0 driver
+{driver}
+vhold out 0 {{vhold}}
+xbias vdd 0 en vbp vbn vbpc vbnc kg_bias
+xcp vdd 0 en up upb dn dnb vbp vbn vbpc vbnc out kg_cp
+"""
+
+
+def pulse_wave(starts, vdd, rising):
+    """PWL points of a line that sits at one rail and swings to the other for each pulse.
+
+    Each pulse's first edge begins at its start, and the width is PULSE_WIDTH between the
+    half-swing points of its edges.
+    """
+    rest, active = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [(0.0, rest)]
+    for begin in sorted(starts):
+        end = begin + PULSE_WIDTH
+        points += [(begin, rest), (begin + EDGE, active), (end, active), (end + EDGE, rest)]
+    return " ".join(f"{time:.4e} {level:g}" for time, level in points)
+
+
+def pulse_deck(vdd):
+    up = [PULSE_STARTS["up"], PULSE_STARTS["both"]]
+    down = [PULSE_STARTS["down"], PULSE_STARTS["both"]]
+    # the drivers invert, so the sources of up and dn fall for a pulse
+    text = PULSES.format(includes="\n".join(spice.header_lines()), driver=DRIVER, up=pulse_wave(up, vdd, False),
+                         upb=pulse_wave(up, vdd, True), dn=pulse_wave(down, vdd, False),
+                         dnb=pulse_wave(down, vdd, True))
+    stop = PULSE_STARTS["both"] + PERIOD
+    control = [".control", "set num_threads=1", "set wr_singlescale"]
+    for key, level in PULSE_LEVELS.items():
+        control += [f"alterparam vhold={level}", "reset", f"tran 5p {stop:.6e}",
+                    f"wrdata pulse_{key}.txt i(vhold)", "destroy all"]
+    control += [".endc", ".end", ""]
+    return text + "\n".join(control)
+
+
+def pulses():
+    folder = spice.run_dir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spice.run(pulse_deck(vdd), "pulses", folder)
+    shares = {"up": [], "down": []}
+    nets = {}
+    for key in PULSE_LEVELS:
+        wave = spice.read_wrdata(folder / f"pulse_{key}.txt", ["i"])
+        for side in ("up", "down"):
+            prompt, whole = pulse_charge(wave["time"], wave["i"], PULSE_STARTS[side], PROMPT, PERIOD, LEAD)
+            share = prompt_share(prompt, whole)
+            shares[side].append(share)
+            print(f"{side}_{key}_fc = {whole * 1e15:.3f}")
+            print(f"{side}_prompt_{key}_pct = {share:.2f}")
+        _, nets[key] = pulse_charge(wave["time"], wave["i"], PULSE_STARTS["both"], PROMPT, PERIOD, LEAD)
+        print(f"net_{key}_signed_fc = {nets[key] * 1e15:+.4f}")
+    print(f"up_prompt_pct = {min(shares['up']):.2f}")
+    print(f"down_prompt_pct = {min(shares['down']):.2f}")
+    print(f"net_low_fc = {abs(nets['low']) * 1e15:.4f}")
+    print(f"net_high_fc = {abs(nets['high']) * 1e15:.4f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pulses", action="store_true", help="charge of single pulses instead of the phase error")
+    if parser.parse_args().pulses:
+        pulses()
+        return
     folder = spice.run_dir()
     session = Session(folder)
     slope = SLOPE_GUESS.get(os.environ.get("SIGNOFF_CORNER", "")[:2], SLOPE_GUESS["tt"])

@@ -12,18 +12,23 @@ def held_voltage(v_c1, v_vcn, c1=23e-12, c2=0.66e-12):
     return (c1 * v_c1 + c2 * v_vcn) / (c1 + c2)
 
 
+def _samples(time, values, what):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError(f"time and {what} differ in length")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"non-finite {what}")
+    return time, values
+
+
 def drift_per_cycle(time, voltage, reference, level, skip=2, lead=1e-9):
     """Least-squares slope of the filter voltage in volts per reference cycle.
 
     The voltage is sampled `lead` before each rising reference edge, so every sample sits at
     the same point of the cycle, after the first `skip` edges.
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if voltage.shape != time.shape:
-        raise MeasureError("time and voltage differ in length")
-    if not np.all(np.isfinite(voltage)):
-        raise MeasureError("non-finite filter voltage")
+    time, voltage = _samples(time, voltage, "filter voltage")
     edges = crossings(time, reference, level, "rise")[skip:]
     edges = edges[(edges - lead >= time[0]) & (edges <= time[-1])]
     if edges.size < 3:
@@ -102,3 +107,30 @@ def worst(values):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no finite phase error")
     return max(values, key=abs)
+
+
+def pulse_charge(time, current, start, prompt, period, lead, gap=0.5e-9):
+    """Charge into the held output within `prompt` and within `period` of start.
+
+    The mean current over the `lead` that ends `gap` before start (leakage, and the buffer's
+    offset through the open switch) is taken off both, so only the pulse's own charge is left.
+    """
+    time, current = _samples(time, current, "output current")
+    if start - gap - lead < time[0] or start + period > time[-1]:
+        raise MeasureError("pulse window outside the run")
+
+    def integral(first, last):
+        inside = (time > first) & (time < last)
+        points = np.concatenate(([first], time[inside], [last]))
+        values = np.interp(points, time, current)
+        return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+    base = integral(start - gap - lead, start - gap) / lead
+    return integral(start, start + prompt) - base * prompt, integral(start, start + period) - base * period
+
+
+def prompt_share(prompt, whole):
+    """Prompt charge as a percentage of the whole; both must have one sign."""
+    if whole == 0 or prompt * whole < 0:
+        raise MeasureError("pulse charge of no or mixed sign")
+    return 100.0 * prompt / whole

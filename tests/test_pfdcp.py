@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from kagelo.measure import MeasureError
-from kagelo.pfdcp import drift_per_cycle, held_voltage, next_offset, search, worst
+from kagelo.pfdcp import (drift_per_cycle, held_voltage, next_offset, prompt_share, pulse_charge, search,
+                          worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -129,3 +130,64 @@ def test_search_near_zero_ignores_a_scattered_secant():
     assert estimates[0] == pytest.approx(-37e-12, abs=1e-12)
     with pytest.raises(MeasureError):
         search(evaluate_with([6e-6, 0.0, 0.0]), [-45e-12], 40e-6 / 23.66e-12, 3e-12, 3)
+
+
+def pump_current(time, start, width, current=25e-6, tail=0.0, lag=5e-9, leak=0.0):
+    """A pulse of current, plus `tail` of charge given up with time constant lag after it, on a leak."""
+    out = np.where((time >= start) & (time < start + width), current, 0.0) + leak
+    after = time >= start + width
+    out[after] += tail / lag * np.exp(-(time[after] - start - width) / lag)
+    return out
+
+
+def test_pulse_charge_prompt_and_whole():
+    time = np.linspace(0, 40e-9, 40001)
+    current = pump_current(time, 10e-9, 200e-12)
+    prompt, whole = pulse_charge(time, current, 10e-9, 2e-9, 20e-9, 4e-9)
+    assert prompt == pytest.approx(5e-15, rel=0.01)
+    assert whole == pytest.approx(5e-15, rel=0.01)
+    assert prompt_share(prompt, whole) == pytest.approx(100, abs=1)
+
+
+def test_pulse_charge_late_tail():
+    # 3 fC given up over 5 ns after the pulse: exp(-1.8/5) of it is still to come at 2 ns
+    time = np.linspace(0, 40e-9, 40001)
+    current = pump_current(time, 10e-9, 200e-12, tail=3e-15)
+    prompt, whole = pulse_charge(time, current, 10e-9, 2e-9, 20e-9, 4e-9)
+    assert whole == pytest.approx(8e-15, rel=0.01)
+    assert prompt == pytest.approx(5e-15 + 3e-15 * (1 - np.exp(-1.8 / 5)), rel=0.01)
+    assert prompt_share(prompt, whole) < 90
+
+
+def test_pulse_charge_takes_off_the_leak():
+    time = np.linspace(0, 40e-9, 40001)
+    current = pump_current(time, 10e-9, 200e-12, current=-25e-6, leak=2e-9)
+    prompt, whole = pulse_charge(time, current, 10e-9, 2e-9, 20e-9, 4e-9)
+    assert whole == pytest.approx(-5e-15, rel=0.01)
+    assert prompt_share(prompt, whole) == pytest.approx(100, abs=1)
+
+
+def test_pulse_charge_from_case_file():
+    data = np.loadtxt(CASES / "pump_pulse.txt")
+    prompt, whole = pulse_charge(data[:, 0], data[:, 1], 10e-9, 2e-9, 20e-9, 4e-9)
+    assert whole == pytest.approx(6e-15, rel=0.02)
+    assert prompt_share(prompt, whole) == pytest.approx(100 * 5.5 / 6, abs=1)
+
+
+def test_pulse_charge_bad_input():
+    time = np.linspace(0, 40e-9, 401)
+    current = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        pulse_charge(time, current[:-1], 10e-9, 2e-9, 20e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        pulse_charge(time, current, 30e-9, 2e-9, 20e-9, 4e-9)
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        pulse_charge(time, current, 10e-9, 2e-9, 20e-9, 4e-9)
+
+
+def test_prompt_share_needs_one_sign():
+    with pytest.raises(MeasureError):
+        prompt_share(1e-15, 0.0)
+    with pytest.raises(MeasureError):
+        prompt_share(-1e-15, 2e-15)
