@@ -362,10 +362,10 @@ def filter_node():
 
 
 def pump_nodes():
-    """The nodes of kg_cp one transistor away from its output (the cascodes' sources).
+    """The nodes of kg_cp one transistor away from its output (above the steering switches, and the dump node).
 
-    They hold charge from one pump pulse to the next, so a run started from the operating point
-    has them at their idle voltages instead of their values in lock.
+    A run started from the operating point has them at their idle voltages, so they are started
+    from their values in lock instead.
     """
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     match = re.search(r"^\.subckt\s+kg_cp\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)

@@ -154,89 +154,199 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l97 lab=vbp}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l98 lab=fa}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l100 lab=vdd}
-T {one bias unit a side, 6.25 uA} 240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M21 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {five bias units a side, above the tail} 240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M20_1 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l101 lab=vbp}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l102 lab=fb}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l102 lab=fa}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=M22 W=5 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l105 lab=out}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l106 lab=fa}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l107 lab=tail}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l108 lab=vss}
-T {native pair: conducts at 0.5 V in and leaves the fold 0.2 V at 1.2 V in, at ss_1v71_m40C; 0.9 um is the longest bin} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1100 0 0 0 {name=M23 W=5 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l109 lab=dump}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l110 lab=fb}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l111 lab=tail}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M24 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l113 lab=vbn}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l114 lab=tail1}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l116 lab=vss}
-T {one bias unit, 6.25 uA} 1440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M25 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l117 lab=en}
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l118 lab=tail}
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l119 lab=tail1}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l120 lab=vss}
-T {off in standby} 1740 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M26 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l121 lab=vbpc}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l122 lab=ca}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l123 lab=fa}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M20_2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l105 lab=vbp}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l106 lab=fa}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M20_3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l109 lab=vbp}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l110 lab=fa}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M20_4 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l113 lab=vbp}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l114 lab=fa}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M21 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l117 lab=vbp}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l118 lab=fb}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l120 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M21_1 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l121 lab=vbp}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l122 lab=fb}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l124 lab=vdd}
-T {fold cascodes, same as the bias} 2040 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M27 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l125 lab=vbpc}
-C {devices/lab_pin.sym} 2320 30 0 1 {name=l126 lab=dump}
-C {devices/lab_pin.sym} 2320 -30 0 1 {name=l127 lab=fb}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M21_2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l125 lab=vbp}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l126 lab=fb}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M28 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l129 lab=ca}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l130 lab=ca}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l132 lab=vss}
-T {long, so that ca against dump costs under 5 mV of offset} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M29 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l133 lab=ca}
-C {devices/lab_pin.sym} 520 170 0 1 {name=l134 lab=dump}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 520 200 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l137 lab=enb}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l138 lab=dump}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l139 lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M21_3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l129 lab=vbp}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l130 lab=fb}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=M21_4 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l133 lab=vbp}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l134 lab=fb}
+C {devices/lab_pin.sym} 520 170 0 1 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 520 200 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 200 0 0 {name=M22 W=5 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l137 lab=out}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l138 lab=fa}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l139 lab=tail}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l140 lab=vss}
-T {ties dump to out in standby, so the buffer starts there} 840 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=M31 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l141 lab=en}
-C {devices/lab_pin.sym} 1120 230 0 1 {name=l142 lab=dump}
-C {devices/lab_pin.sym} 1120 170 0 1 {name=l143 lab=out}
-C {devices/lab_pin.sym} 1120 200 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C6 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 170 0 1 {name=l145 lab=dump}
-C {devices/lab_pin.sym} 1400 230 0 1 {name=l146 lab=vss}
-T {0.5 pF: the buffer's dominant pole, and a reservoir for a lone pulse} 1440 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 200 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 170 0 1 {name=l147 lab=out}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l148 lab=vss}
-T {wire, about 30 um of met2 to the filter} 1740 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 200 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 170 0 1 {name=l149 lab=psrc}
-C {devices/lab_pin.sym} 2000 230 0 1 {name=l150 lab=vss}
-T {wire, about 10 um of met1} 2040 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 200 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2300 170 0 1 {name=l151 lab=nsrc}
-C {devices/lab_pin.sym} 2300 230 0 1 {name=l152 lab=vss}
-T {wire, about 10 um of met1} 2340 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 400 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 370 0 1 {name=l153 lab=pleg}
-C {devices/lab_pin.sym} 200 430 0 1 {name=l154 lab=vss}
-T {wire, about 5 um of met1} 240 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 400 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 370 0 1 {name=l155 lab=nleg}
-C {devices/lab_pin.sym} 500 430 0 1 {name=l156 lab=vss}
-T {wire, about 5 um of met1} 540 340 0 0 0.2 0.2 {}
+T {native pair: conducts at 0.5 V in and leaves the fold 0.2 V at 1.2 V in, at ss_1v71_m40C; 0.9 um is the longest bin} 840 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1100 200 0 0 {name=M22_1 W=5 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l141 lab=out}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l142 lab=fa}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l143 lab=tail}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1400 200 0 0 {name=M23 W=5 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l145 lab=dump}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l146 lab=fb}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l147 lab=tail}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1700 200 0 0 {name=M23_1 W=5 L=0.9 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l149 lab=dump}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l150 lab=fb}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l151 lab=tail}
+C {devices/lab_pin.sym} 1720 200 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M24 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l153 lab=vbn}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l154 lab=tail1}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=l156 lab=vss}
+T {five bias units, 31 uA, so the buffer can carry the idle side's current through a lone pulse} 2040 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M24_1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l157 lab=vbn}
+C {devices/lab_pin.sym} 2320 170 0 1 {name=l158 lab=tail1}
+C {devices/lab_pin.sym} 2320 230 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 2320 200 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M24_2 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l161 lab=vbn}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l162 lab=tail1}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l164 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M24_3 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l165 lab=vbn}
+C {devices/lab_pin.sym} 520 370 0 1 {name=l166 lab=tail1}
+C {devices/lab_pin.sym} 520 430 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M24_4 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l169 lab=vbn}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l170 lab=tail1}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M25 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l173 lab=en}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l174 lab=tail}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l175 lab=tail1}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l176 lab=vss}
+T {off in standby} 1140 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=M26 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l177 lab=vbpc}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l178 lab=ca}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l179 lab=fa}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l180 lab=vdd}
+T {fold cascodes, same as the bias} 1440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=M26_1 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 400 0 0 {name=l181 lab=vbpc}
+C {devices/lab_pin.sym} 1720 430 0 1 {name=l182 lab=ca}
+C {devices/lab_pin.sym} 1720 370 0 1 {name=l183 lab=fa}
+C {devices/lab_pin.sym} 1720 400 0 1 {name=l184 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M26_2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l185 lab=vbpc}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l186 lab=ca}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l187 lab=fa}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l188 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 400 0 0 {name=M26_3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 400 0 0 {name=l189 lab=vbpc}
+C {devices/lab_pin.sym} 2320 430 0 1 {name=l190 lab=ca}
+C {devices/lab_pin.sym} 2320 370 0 1 {name=l191 lab=fa}
+C {devices/lab_pin.sym} 2320 400 0 1 {name=l192 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M26_4 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l193 lab=vbpc}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l194 lab=ca}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l195 lab=fa}
+C {devices/lab_pin.sym} 220 600 0 1 {name=l196 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=M27 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l197 lab=vbpc}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l198 lab=dump}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l199 lab=fb}
+C {devices/lab_pin.sym} 520 600 0 1 {name=l200 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M27_1 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l201 lab=vbpc}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l202 lab=dump}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l203 lab=fb}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=M27_2 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l205 lab=vbpc}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l206 lab=dump}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l207 lab=fb}
+C {devices/lab_pin.sym} 1120 600 0 1 {name=l208 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=M27_3 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l209 lab=vbpc}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l210 lab=dump}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l211 lab=fb}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M27_4 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l213 lab=vbpc}
+C {devices/lab_pin.sym} 1720 630 0 1 {name=l214 lab=dump}
+C {devices/lab_pin.sym} 1720 570 0 1 {name=l215 lab=fb}
+C {devices/lab_pin.sym} 1720 600 0 1 {name=l216 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M28 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l217 lab=ca}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l218 lab=ca}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l220 lab=vss}
+T {long, so that ca against dump costs under 5 mV of offset} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 600 0 0 {name=M29 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 600 0 0 {name=l221 lab=ca}
+C {devices/lab_pin.sym} 2320 570 0 1 {name=l222 lab=dump}
+C {devices/lab_pin.sym} 2320 630 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 2320 600 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l225 lab=enb}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l226 lab=dump}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l227 lab=out}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l228 lab=vss}
+T {ties dump to out in standby, so the buffer starts there} 240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=M31 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l229 lab=en}
+C {devices/lab_pin.sym} 520 830 0 1 {name=l230 lab=dump}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l231 lab=out}
+C {devices/lab_pin.sym} 520 800 0 1 {name=l232 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C6 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 770 0 1 {name=l233 lab=dump}
+C {devices/lab_pin.sym} 800 830 0 1 {name=l234 lab=vss}
+T {0.5 pF: the buffer's dominant pole, and a reservoir for a lone pulse} 840 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 800 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1100 770 0 1 {name=l235 lab=out}
+C {devices/lab_pin.sym} 1100 830 0 1 {name=l236 lab=vss}
+T {wire, about 30 um of met2 to the filter} 1140 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 800 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 770 0 1 {name=l237 lab=psrc}
+C {devices/lab_pin.sym} 1400 830 0 1 {name=l238 lab=vss}
+T {wire, about 10 um of met1} 1440 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 800 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1700 770 0 1 {name=l239 lab=nsrc}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l240 lab=vss}
+T {wire, about 10 um of met1} 1740 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 800 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2000 770 0 1 {name=l241 lab=pleg}
+C {devices/lab_pin.sym} 2000 830 0 1 {name=l242 lab=vss}
+T {wire, about 5 um of met1} 2040 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 800 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2300 770 0 1 {name=l243 lab=nleg}
+C {devices/lab_pin.sym} 2300 830 0 1 {name=l244 lab=vss}
+T {wire, about 5 um of met1} 2340 740 0 0 0.2 0.2 {}
