@@ -84,7 +84,7 @@ class ModelParams:
             table_hz=[[value * 1e6 for value in row] for row in table],
             icp_up=25.53e-6,
             icp_dn=25.80e-6,
-            r=23.15e3,
+            r=25.06e3,
             c1=23.18e-12,
             c2=0.757e-12,
             pole_hz=1456e6,
