@@ -8,11 +8,11 @@ C {devices/iopin.sym} -400 -960 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -920 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -880 0 0 {name=p3 lab=vcn}
 C {devices/ipin.sym} -400 -840 0 0 {name=p4 lab=preset}
-C {sky130_fd_pr/res_high_po.sym} 200 -600 0 0 {name=R1 W=1 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -600 0 0 {name=R1 W=1 L=54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -630 0 1 {name=l1 lab=vcn}
 C {devices/lab_pin.sym} 200 -570 0 1 {name=l2 lab=c1}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l3 lab=vss}
-T {loop zero, 23 kOhm with its heads, centred on the charge that kg_cp passes during a pulse} 240 -670 0 0 0.2 0.2 {}
+T {loop zero, 18 kOhm with its heads, centred on the charge that kg_cp passes during a pulse} 240 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -600 0 0 {name=C1 model=cap_mim_m3_1 W=26.65 L=26.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -630 0 1 {name=l4 lab=c1}
 C {devices/lab_pin.sym} 520 -570 0 1 {name=l5 lab=vss}
