@@ -17,18 +17,19 @@ CYCLES = 4
 TAIL = 1e-9
 POINTS = {"low": 0.5, "mid": 0.85, "high": 1.2}
 
-# drift in volts per cycle for each second of offset, by process; the search's own secants over ten
-# samples averaged these at ss_1v71_m40C, tt_1v80_27C and ff_1v89_105C with the pump that steers after
-# its cascodes, against 1.06e6 from 25 uA into 23.66 pF, and a guess that far off costs a third round
-SLOPE_GUESS = {"ss": 1.25e6, "tt": 1.43e6, "ff": 1.65e6}
+# drift in volts per cycle for each second of offset, by process: the search's own secants over ten
+# samples at ss_1v71_m40C, tt_1v80_27C and ff_1v89_105C before kg_cp drove its switches through
+# inverters, times the 0.85 that a run at tt_1v80_27C with the output held gave with them against
+# without; a guess far off costs a third round
+SLOPE_GUESS = {"ss": 1.06e6, "tt": 1.22e6, "ff": 1.40e6}
 TOLERANCE = 3e-12
 # near zero drift the solver scatters by 1 to 2 uV, so a secant through points closer than this
 # can be off by half; the guessed slope is used there instead
 SPACING = 10e-12
 ROUNDS = 5
-# the zero-drift offsets of those samples averaged -12, -32 and -42 ps at the three points over
-# the three corners, so a start there usually saves a round against a start at zero
-START = {"low": -12e-12, "mid": -32e-12, "high": -42e-12}
+# the zero-drift offsets of those samples averaged -12, -32 and -42 ps at the three points, and the
+# drivers moved the zero at tt_1v80_27C by about +40 ps, so a start there usually saves a round
+START = {"low": 28e-12, "mid": 8e-12, "high": -2e-12}
 
 DRIVER = """\
 .subckt driver y a vdd vss
