@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l73 lab=vbpc}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l74 lab=pc}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l75 lab=psrc}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=M10 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l77 lab=gout}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l78 lab=out}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l79 lab=pc}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l80 lab=vdd}
-T {steers to out; 4 um keeps pc under 1.32 V at ss_1v71_m40C, where the cascode still has headroom} 1140 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M11 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {steers to out; 8 um keeps pc low enough at Vcn 1.2 V that the up current holds at ss_1v71_m40C} 1140 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M11 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l81 lab=gdump}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l82 lab=dump}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l83 lab=pc}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l121 lab=hout}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l122 lab=out}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l123 lab=nc}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l124 lab=vss}
-T {steers from out; half the up switch's width for a like channel charge} 2040 -60 0 0 0.2 0.2 {}
+T {steers from out; an nmos of 2 um carries 25 uA with under 30 mV at Vcn 0.5 V} 2040 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l125 lab=hdump}
 C {devices/lab_pin.sym} 2320 -30 0 1 {name=l126 lab=dump}
@@ -345,13 +345,13 @@ C {devices/lab_pin.sym} 1680 800 0 0 {name=l245 lab=vbpc}
 C {devices/lab_pin.sym} 1720 830 0 1 {name=l246 lab=dump}
 C {devices/lab_pin.sym} 1720 770 0 1 {name=l247 lab=fb}
 C {devices/lab_pin.sym} 1720 800 0 1 {name=l248 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=M28 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=M28 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l249 lab=ca}
 C {devices/lab_pin.sym} 2020 770 0 1 {name=l250 lab=ca}
 C {devices/lab_pin.sym} 2020 830 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 2020 800 0 1 {name=l252 lab=vss}
-T {long, so that ca against dump costs under 5 mV of offset} 2040 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 800 0 0 {name=M29 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4 um long, so that ca against dump costs the buffer under 3 mV} 2040 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 800 0 0 {name=M29 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 800 0 0 {name=l253 lab=ca}
 C {devices/lab_pin.sym} 2320 770 0 1 {name=l254 lab=dump}
 C {devices/lab_pin.sym} 2320 830 0 1 {name=l255 lab=vss}
