@@ -511,3 +511,40 @@ Faults that reran decks they do not reach
 
 Loop bench's second trial run
    The step run's first trial run only measured C1's drop by the release (2.3 to 3.9 mV) and the second, from the start raised by it, found the first divided edge. A preview of the first 60 ns now gives the drop: between 40 and 60 ns C1 gives what vcn's node takes back through R, so the two samples give the ratio of the capacitance on vcn to C1 and the voltage that both settle to. At ss_1v71_m40C the preview gave 3.26 mV against 3.27 mV from the trial, and at tt_1v80_27C 3.89 against 3.91. The one trial then starts from the raised voltage, and a C1 still 0.5 mV or more short of its starting voltage at the release starts the run once more from that much higher, as before. With the preview the loop bench read model_agreement 8.77, 15.62 and 9.61 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 8.75, 15.24 and 9.6 % with two trials (signoff sim at each corner, and the sign-off run before), and its transistor runs took about a fifth less CPU. make loop-full and make loop-step keep the two trials and were not run again.
+
+kg_cp with the steering after the cascodes
+------------------------------------------
+
+The pump of the release steered its sources ahead of the cascodes, and the node between each switch and its cascode had no dc path while the switch was open (RV-9). kg_cp now runs mirror, enable switch, cascode and then the steering pair, one switch to out and one to a dump node. The dump node is held at out's voltage by a folded buffer with a native input pair (nfet_03v3_nvt), biased from kg_bias's vbp, vbpc and vbn and switched off with the pump's enable. In standby a small transmission gate ties the dump node to out, so the buffer starts from out's voltage. The figures below come from signoff sim runs of the named bench on the working tree of issue15-cp between 23:35 and 00:35 UTC on the night of 23 December 2026, and from decks of kg_cp with kg_bias where no bench is named.
+
+Transmission gates at the output without a conducting window
+   The first trial put a transmission gate of 0.42 um devices on each side of both steering pairs. At ss_1v71_m40C both devices sit at 0.98 to 1.05 V of threshold with their body effect, and with Vcn at 0.5 V the dump-side gate of the up pair dropped 0.66 V (the node above the pair at 1.20 V) while carrying 25 uA. Single-type pairs are used instead, pmos on the up side and nmos on the down side. The cascode drives the pair as a current source, so the node above the pair rises until the closed switch conducts: a 4 um pmos left that node at about 1.15 V at ss_1v71_m40C for a low Vcn (the switch saturated, so the node does not move when the pair changes over), and it follows Vcn in triode near 1.2 V, where the buffer keeps both switches' far ends at one voltage.
+
+Five-transistor follower off by up to 111 mV
+   A native pair (4/0.9 um) with an lvt pmos mirror as a plain follower held the dump node +53 to -15 mV from out at tt_1v80_27C, +32 to -111 mV at ss_1v71_m40C and +89 to +20 mV at ff_1v89_105C over 0.45 to 1.25 V (dc sweeps of kg_cp with kg_bias). The output-side device is diode-connected at about 0.2 V of drain voltage while the other side's drain sits at vdd less the mirror's Vsg, so the pair's drain-induced barrier lowering sets the offset, and at 1.2 V in at ss_1v71_m40C the diode side had 0.04 V left. The pair now drives a folded stage: bias units from vbp above each side, cascodes on vbpc and a 2 um long nmos mirror, which keeps both drains of the pair near 1.45 V and holds the dump node within 4.5 mV of out over the same range at the three corners.
+
+Native devices longer than their bins
+   nfet_03v3_nvt at L = 1 um stopped ngspice with "Undefined parameter [swx_nrds]" rather than a missing model name. The kit bins that device only from 0.5 to 0.908 um, so the pair is 0.9 um long.
+
+Dump node pulled to ground at the start of the drift runs
+   With a 6.25 uA tail the pfdcp bench at ss_1v71_m40C read -516 and +647 ps in mismatch samples 2 and 10 (27 to 83 ps in the others). Their operating point had kg_pfd's up output half asserted (0.32 V), so the up current went to out while the down current was drawn from the dump node, which the buffer could feed with 6 uA only. The node started at 0.02 V and came back at about 6 mV/ns, so it was still 0.45 V low after 60 ns. The buffer now has five bias units in its tail and five on each side of its fold (31 uA), which carries the idle side's current through a lone pulse: a 20 ns one-sided pulse moves the dump node by at most 160 mV (ff_1v89_105C), and it recovers within a few ns. The same samples at ss_1v71_m40C then read 27 to 75 ps (pfdcp bench, signoff sim, working tree of issue15-cp before the switch drivers).
+
+Switch thresholds that read the detector's slow edges
+   The first loop bench runs with this pump did not hold lock at tt_1v80_27C and ss_1v71_m40C, and the transistor loop's Vcn rose about 1.36 times as far as the model's after the phase step (model_agreement 27.2 and 25.2 %). With the output held at 0.85 V and kg_pfd driving the pump from reference and divided clocks 50 ps apart at tt_1v80_27C, the net charge a cycle was -0.63, +1.20 and +3.04 fC at offsets of -50, 0 and +50 ps, a gain of 36.7 uA, while the same pump driven through kit inverters gave 27.0 uA for each second of difference in pulse width. The steering switches turn at a quarter of the swing from the far rail (the up pmos at about 0.3 V on its gate, the down nmos at about 1.3 V), and kg_pfd's pulses of about 190 ps have slow edges that do not reach the rail, so the time a switch is closed grew faster than the pulse. Each switch gate is now driven by a local inverter from the opposite phase (up through an inverter onto the out switch, upb through one onto the dump switch), which turns near mid-swing. The held-output run then gives -1.90, -0.32 and +1.22 fC, 31.2 uA against a width difference of kg_pfd's pulses that moves 1.2 times the offset, so the pump follows the detector's widths at its dc current.
+
+Filter resistor re-centred
+   With the prompt pump the model bench read 3.09, 3.26 and 2.48 MHz and 66.9, 65.4 and 67.5 deg at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C with the release's 25 kOhm (signoff sim, working tree of issue15-cp before the switch drivers), and 2.81 and 2.96 MHz, 67.5 and 66.7 deg at tt and ss with 23 kOhm. The transistor loop runs faster than the model, because kg_pfd's pulse widths move 1.2 times the phase offset, which the model's detector does not do. With 23 kOhm and the switch drivers, the loop bench's transistor run at tt_1v80_27C brought Vcn back to its start within ten cycles (-0.008 mV), so locked read 0 there too, with model_agreement at 18.1 % (30.6 % at ss_1v71_m40C). The resistor is now 18 kOhm (L = 54 um), which gives the transistor loop about the bandwidth that the release had, and the loop bench read locked 1 and 17.4 % at tt_1v80_27C. The fault on the resistor's width was moved to the new length (W = 4 um at L = 54 um, about 4.5 kOhm), and in a copy of the project with it applied the model bench at tt_1v80_27C read 1.26 MHz and 26.1 deg (signoff sim, sources of commit 604b8b6).
+
+Net charge at Vcn 1.2 V after the switch drivers
+   With the local inverters the pump bench at ss_1v71_m40C read 0.215 fC of net charge with the output held at 1.2 V (0.112 fC before them), because the up side passed 4.81 fC against 5.02 fC on the down side. Held-output decks of kg_cp with kg_bias at ss_1v71_m40C gave -0.213 fC there with the drivers as drawn, -0.238 fC with the up side's inverters doubled, -0.326 fC with them halved and -0.215 fC with the down side's doubled. The dump node's error (-2.1 mV at 1.2 V) and the up current's loss of headroom both take charge from the up side there. A buffer mirror 4 um long instead of 2 um gave -0.197 fC, and with 8 um up switches as well -0.090, -0.150 and -0.153 fC at 0.5, 0.85 and 1.2 V, and at most 0.085 fC in magnitude at tt_1v80_27C and ff_1v89_105C. Both changes were kept.
+
+Recorded attempts at lock and model agreement with the new pump
+   The model's detector passes the phase offset to the pulse widths one for one, while kg_pfd's pulses of about 190 ps change their width difference by about 1.2 times the offset, so the transistor loop's Vcn moves about 1.2 times as far as the model's after the phase step. At ss_1v71_m40C the transistor run also heads for a lock point below the settling run's. Loop bench, locked and agree_pct at tt_1v80_27C and ss_1v71_m40C:
+   1. 23 kOhm, switches driven by kg_pfd directly: 0 and 27.2 %, 0 and 25.2 %.
+   2. 23 kOhm, local switch drivers: 0 and 18.1 %, 0 and 30.6 %.
+   3. 18 kOhm, local switch drivers, 4 um up switches: 1 and 17.4 %, 0 and 34.5 % (1 and 13.1 % at ff_1v89_105C).
+   4. As 3 with 8 um up switches and the 4 um long buffer mirror (the sources of this change): 1 and 20.1 %, 0 and 37.0 %.
+   lock_corners and model_agreement stand on signoff/pending. A detector gain measured by the model bench and applied to the model's pump, or the settling run's divider on transistors at ss_1v71_m40C, were not tried.
+
+Held start read again with this pump
+   The design note on the step run started with vcn and C1 held asked for model_agreement at ss_1v71_m40C to be read again with a held start once kg_cp had no floating node. That run was not made in this change, because the loop bench's own start already misses model_agreement at ss_1v71_m40C for the reasons above.
