@@ -515,7 +515,7 @@ Loop bench's second trial run
 kg_cp with the steering after the cascodes
 ------------------------------------------
 
-The pump of the release steered its sources ahead of the cascodes, and the node between each switch and its cascode had no dc path while the switch was open (RV-9). kg_cp now runs mirror, enable switch, cascode and then the steering pair, one switch to out and one to a dump node. The dump node is held at out's voltage by a folded buffer with a native input pair (nfet_03v3_nvt), biased from kg_bias's vbp, vbpc and vbn and switched off with the pump's enable. In standby a small transmission gate ties the dump node to out, so the buffer starts from out's voltage. The figures below come from signoff sim runs of the named bench on the working tree of issue15-cp between 23:35 and 00:35 UTC on the night of 23 December 2026, and from decks of kg_cp with kg_bias where no bench is named.
+The pump of the release steered its sources ahead of the cascodes, and the node between each switch and its cascode had no dc path while the switch was open (RV-9). kg_cp now runs mirror, enable switch, cascode and then the steering pair, one switch to out and one to a dump node. The dump node is held at out's voltage by a folded buffer with a native input pair (nfet_03v3_nvt), biased from kg_bias's vbp, vbpc and vbn and switched off with the pump's enable. In standby a small transmission gate ties the dump node to out, so the buffer starts from out's voltage. The figures below come from signoff sim runs of the named bench on the working tree of issue15-cp between 23:35 on 23 December and 01:50 UTC on 24 December 2026 (the last entry's on commit daa5591), and from decks of kg_cp with kg_bias where no bench is named.
 
 Transmission gates at the output without a conducting window
    The first trial put a transmission gate of 0.42 um devices on each side of both steering pairs. At ss_1v71_m40C both devices sit at 0.98 to 1.05 V of threshold with their body effect, and with Vcn at 0.5 V the dump-side gate of the up pair dropped 0.66 V (the node above the pair at 1.20 V) while carrying 25 uA. Single-type pairs are used instead, pmos on the up side and nmos on the down side. The cascode drives the pair as a current source, so the node above the pair rises until the closed switch conducts: a 4 um pmos left that node at about 1.15 V at ss_1v71_m40C for a low Vcn (the switch saturated, so the node does not move when the pair changes over), and it follows Vcn in triode near 1.2 V, where the buffer keeps both switches' far ends at one voltage.
@@ -548,3 +548,6 @@ Recorded attempts at lock and model agreement with the new pump
 
 Held start read again with this pump
    The design note on the step run started with vcn and C1 held asked for model_agreement at ss_1v71_m40C to be read again with a held start once kg_cp had no floating node. That run was not made in this change, because the loop bench's own start already misses model_agreement at ss_1v71_m40C for the reasons above.
+
+Pump rows and the loop on the final kg_cp
+   On commit daa5591 the pump bench read 99.04, 99.14 and 98.92 % of an up pulse's charge and 99.16, 99.17 and 99.17 % of a down pulse's within 2 ns, and a net charge of 0.043, 0.075 and 0.027 fC at Vcn 0.5 V and 0.079, 0.184 and 0.025 fC at 1.2 V, at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C. The pfdcp bench's static phase error, worst of ten mismatch samples, fell from 98.0 ps (release, tt_1v80_27C) to 37.3, 51.1 and 32.5 ps. The model bench read 2.20, 2.26 and 1.90 MHz and 66.9, 68.0 and 63.2 deg. The loop bench locked at tt_1v80_27C and ff_1v89_105C (spur -59.8 and -56.4 dBc, power 6.80 mW at tt_1v80_27C, model_agreement 20.1 and 11.7 %) and did not hold lock at ss_1v71_m40C (37.0 %). The wake bench read relock in 1.15, 0.61 and 1.27 us and cold start in 8.01, 7.49 and 8.15 us. The supply bench read 9.76, 21.4 and 6.37 ps of supply_step, the noise bench 7.31 ps of random jitter at ss_1v71_m40C and the standby bench 5.41 uA at tt_1v80_27C, and the bias bench met bias_start and bias_damping (0.124, 0.176 and 0.070) at the three corners. The buffer and switch drivers cost CPU time in every deck that holds kg_cp: the pfdcp bench took 152, 200 and 156 CPU seconds a corner against 91 s for the release at tt_1v80_27C with as many search rounds, the wake bench 225 to 245 s, and the new pump bench adds about 15 s a corner.
