@@ -584,12 +584,13 @@ def model_params(bench, band, vlock, grid, rows, latency, delay):
     with spice.cpu_into(bench.cpu, "filter"):
         blocks = model.measure_filter(bench.header, bench.folder / "filter", bench.vdd, vlock, band)
     with spice.cpu_into(bench.cpu, "pump"):
-        shapes, misses = model.measure_pump(bench.header, bench.folder / "pump", bench.vdd, vlock)
+        shapes, misses, ratio = model.measure_pump(bench.header, bench.folder / "pump", bench.vdd, vlock)
     for side, shape in shapes.items():
         print(f"# pump {side}: {shape.current * 1e6:.2f} uA through {shape.fast * 1e9:.2f} ns, "
               f"{shape.charge * 1e15:.2f} fC a pulse (kick {shape.kick * 1e15:.2f} fC), "
               f"{shape.share:.2f} of the rest through {shape.slow1 * 1e9:.2f} ns and the remainder through "
               f"{shape.slow2 * 1e9:.2f} ns; fit within {misses[side]:.1%}")
+    print(f"# kg_pfd's pulses scale the pump's current by {ratio:.3f}")
     typical = model.ModelParams.typical()
     return model.ModelParams(
         vdd=bench.vdd, grid_v=grid, table_hz=rows, icp_up=blocks["icp_up"], icp_dn=blocks["icp_dn"],

@@ -127,10 +127,10 @@ def main():
     cross_ideal, pm_ideal = model.margin_from(tones_around(crossover), gain_ideal)
 
     # measured pump, which gives the gated figures
-    shapes, misses = model.measure_pump(header, folder / "pump", vdd, vlock)
+    shapes, misses, ratio = model.measure_pump(header, folder / "pump", vdd, vlock)
     shaped = params.with_values(pump_shape=shapes).check()
-    # kg_cp passes about 0.7 of its dc current during a pulse, so these tones are centred on the
-    # analysis with that current, where the tone spacing is finest
+    # the measured pump's current a second of offset differs from its dc current, so these tones are
+    # centred on the analysis with that current, where the tone spacing is finest
     current = 0.5 * (shapes["up"].current + shapes["dn"].current)
     crossover_pump, margin_pump, bandwidth_pump = loopgain.margins(**{**loop_values, "icp": current})
     response = closed_loop(shaped, band, vlock, tones_around(bandwidth_pump), folder / "closed_pump")
@@ -163,6 +163,7 @@ def main():
         "pm_ideal_deg": pm_ideal,
         "pump_up_ua": shapes["up"].current * 1e6,
         "pump_dn_ua": shapes["dn"].current * 1e6,
+        "detector_gain": ratio,
         "pump_up_fc": shapes["up"].charge * 1e15,
         "pump_dn_fc": shapes["dn"].charge * 1e15,
         "crossover_mhz": cross_sim / 1e6,

@@ -278,7 +278,7 @@ def main():
     free = sum(free_groups.values())
     # the loop's gain takes kg_cp's measured charge a second of pulse width, not its dc current,
     # as the model bench's gated figures do
-    shapes, _ = model.measure_pump(header, folder / "pump_shape", vdd, vlock)
+    shapes, _, _ = model.measure_pump(header, folder / "pump_shape", vdd, vlock)
     icp = 0.5 * (shapes["up"].current + shapes["dn"].current)
     icp_dc = 0.5 * (blocks["icp_up"] + blocks["icp_dn"])
     loop = dict(icp=icp, r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], kvco=kvco, ratio=RATIO,

@@ -33,7 +33,7 @@ def main():
     band, vlock = info["band"], info["vlock"]
     # the loop starts in lock, so the bias start-up is left out, as in the model bench
     params = params.with_values(t_bias=1e-9)
-    shapes, _ = model.measure_pump(header, folder / "pump", vdd, vlock)
+    shapes, _, _ = model.measure_pump(header, folder / "pump", vdd, vlock)
     shaped = params.with_values(pump_shape=shapes).check()
     measured = spice.children_cpu()
 

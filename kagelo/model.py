@@ -473,8 +473,9 @@ def fit_pump_shape(time, currents, starts):
 
 
 def measure_pump(header, folder, vdd, vlock):
-    """PumpShape of each side of kg_cp at vlock, from pulses of each width in PUMP_WIDTHS, and the
-    largest miss of each fit as a share of the charge."""
+    """PumpShape of each side of kg_cp at vlock, from pulses of each width in PUMP_WIDTHS, the
+    largest miss of each fit as a share of the charge, and the ratio by which kg_pfd's pulses
+    scale the shapes' currents (with_detector_gain)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines, currents = pump_lines(vdd, vlock)
@@ -492,7 +493,74 @@ def measure_pump(header, folder, vdd, vlock):
             shapes[side], misses[side] = fit_pump_shape(wave["time"], measured, starts)
         except ModelError as error:
             raise ModelError(f"pump {side} side: {error}") from error
-    return shapes, misses
+
+    # kg_pfd's pulses near lock change their widths by more than the phase offset, and the model's
+    # detector passes the offset one for one, so the difference goes into the pump's current
+    gain, _ = detector_gain(header, folder, vdd, vlock)
+    shapes, ratio = with_detector_gain(shapes, gain)
+    return shapes, misses, ratio
+
+
+GAIN_PERIOD = 20e-9
+GAIN_START = 5e-9
+GAIN_CYCLES = 3
+GAIN_OFFSET = 40e-12
+GAIN_STEP = 10e-12
+# the last cycle's charge is counted from 1 ns before its reference edge to 1 ns before the next
+GAIN_LEAD = 1e-9
+
+
+def gain_lines(vdd, vlock):
+    """kg_pfd driving kg_cp for a divided edge GAIN_OFFSET early and late, each with its own bias
+    and its output held at vlock."""
+    lines, currents = [], []
+    high = GAIN_PERIOD / 2 - 80e-12
+    for name, offset in (("early", -GAIN_OFFSET), ("late", GAIN_OFFSET)):
+        lines += [f"vref{name} refs{name} 0 pulse({vdd} 0 {GAIN_START:.4e} 80p 80p {high:.4e} {GAIN_PERIOD:.4e})",
+                  f"rref{name} refs{name} refr{name} 100",
+                  f"xdref{name} ref{name} refr{name} drive vss driver",
+                  f"vdiv{name} divs{name} 0 pulse({vdd} 0 {GAIN_START + offset:.4e} 80p 80p {high:.4e} "
+                  f"{GAIN_PERIOD:.4e})",
+                  f"rdiv{name} divs{name} divr{name} 100",
+                  f"xddiv{name} div{name} divr{name} drive vss driver",
+                  f"xbias{name} vdd vss on vbp{name} vbn{name} vbpc{name} vbnc{name} kg_bias",
+                  f"xpfd{name} vdd vss ref{name} div{name} on off up{name} upb{name} dn{name} dnb{name} "
+                  f"lockwin{name} goodwin{name} kg_pfd",
+                  f"xcp{name} vdd vss on up{name} upb{name} dn{name} dnb{name} vbp{name} vbn{name} "
+                  f"vbpc{name} vbnc{name} out{name} kg_cp",
+                  f"vhold{name} out{name} 0 {vlock:.5f}"]
+        currents.append(f"i(vhold{name})")
+    return lines, currents
+
+
+def detector_gain(header, folder, vdd, vlock):
+    """Net charge that kg_pfd and kg_cp pass into vlock for each second of phase offset, in amperes,
+    from a reference cycle with the divided edge GAIN_OFFSET early and one with it as late."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, currents = gain_lines(vdd, vlock)
+    last = GAIN_START + (GAIN_CYCLES - 1) * GAIN_PERIOD
+    stop = last + GAIN_PERIOD - GAIN_LEAD
+    text = _deck("model_gain.sp", {"header": list(header), "detectors": lines, "currents": " ".join(currents),
+                                   "stop": f"{stop:.4e}", "step": f"{GAIN_STEP:.4e}"})
+    _run(text, "gain", folder)
+    wave = _wave(folder, "gain.txt", ["early", "late"])
+    inside = wave["time"] >= last - GAIN_LEAD
+    if np.count_nonzero(inside) < 100:
+        raise ModelError("too few samples in the detector gain run's last cycle")
+    time = wave["time"][inside]
+    charge = {name: float(np.trapezoid(wave[name][inside], time)) for name in ("early", "late")}
+    gain = (charge["late"] - charge["early"]) / (2 * GAIN_OFFSET)
+    if not gain > 0:
+        raise ModelError(f"kg_pfd and kg_cp pass {gain * 1e6:.2f} uA for each second of offset")
+    return gain, charge
+
+
+def with_detector_gain(shapes, gain):
+    """Pump shapes whose width-following current gives `gain` between the two sides' mean and the
+    measured charge for each second of phase offset. The fixed charge of each pulse is kept."""
+    ratio = gain / (0.5 * (shapes["up"].current + shapes["dn"].current))
+    return {side: replace(shape, current=shape.current * ratio).check() for side, shape in shapes.items()}, ratio
 
 
 PRESET_INPUT_TOLERANCE = 1e-3
