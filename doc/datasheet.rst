@@ -54,6 +54,9 @@ The analog top kg_pll and the logic kg_ctrl are delivered side by side. kg_ctrl'
    * - lock
      - out
      - high after 16 consecutive reference cycles inside the lock window
+   * - clk_good
+     - out
+     - high after 16 consecutive reference cycles inside the clock-good window (about 0.2 ns), low after 2 outside it
    * - reg_we, reg_addr[1:0], reg_wdata[7:0], reg_rdata[7:0]
      - in, in, in, out
      - register port on ref_clk
@@ -63,9 +66,9 @@ The analog top kg_pll and the logic kg_ctrl are delivered side by side. kg_ctrl'
    * - band[3:0], div_p[2:0], div_ext
      - kg_ctrl to kg_pll
      - band code and divider program (N = 16 with div_ext low, otherwise N = 8 + div_p)
-   * - div_clk, lockwin
+   * - div_clk, lockwin, goodwin
      - kg_pll to kg_ctrl
-     - divided clock and the detector's lock-window flag
+     - divided clock and the detector's lock-window and clock-good-window flags
    * - vcn
      - out
      - filter node, for test only
@@ -91,7 +94,7 @@ Registers
      - band[3:0], from the search or written while no search runs
    * - 3
      - STATUS
-     - bit 0 lock, bit 1 lol (sticky, write 1 to clear), bit 2 cal_done, bit 3 cal_fail, bit 4 bad_write (write 1 to clear)
+     - bit 0 lock, bit 1 lol (sticky, write 1 to clear), bit 2 cal_done, bit 3 cal_fail, bit 4 bad_write (write 1 to clear), bit 5 clk_good
 
 Sequences
 ---------
@@ -121,6 +124,8 @@ Standby is entered while standby is high. The reference is gated, the pump, ring
 A band search runs on a cold start, on cal_start, on an accepted DIV write, when lock is not detected within 4 µs of waking and when lock stays low for 4 µs with the loop closed. It holds the filter at the preset voltage with the pump off and runs a binary search from the most significant bit. Each trial waits 4 cycles and counts divided-clock edges over 64 reference cycles. After the four trials the neighbouring band is tried and the band whose count is closer to 64 is kept. If the search ends on band 0 still fast or on band 15 still slow, the loop is closed in that band. After any search, 4 µs without lock sets cal_fail and stops automatic searches until cal_start, an accepted DIV write or a new wake.
 
 The lock window is about 1 ns for either sign of phase error. Lock is asserted after 16 consecutive cycles in the window and dropped, with lol set, after 4 consecutive cycles out of it.
+
+clk_good uses a second, narrower window of the detector, taken after the third of its eight delay stages: 175 to 255 ps for either sign over the corners (model bench, three corners, working tree of the clock-good change), inside a quarter of the 1.25 ns output period and wider than the 150 ps allowed for the static phase error. It is asserted after 16 consecutive cycles in that window and dropped after 2 outside it, with no sticky flag. Because lock keeps the wide window that the lock time and the wake are budgeted on, a clock that slides by 480 ps keeps lock but drops clk_good four reference cycles later (logic bench). clk_good rises after lock and falls before it, and it is low in reset, in standby and while the loop is open.
 
 Quarter-cycle strobe
 --------------------

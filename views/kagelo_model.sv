@@ -12,6 +12,7 @@ module kagelo #(
     input  logic       rst_n,
     input  logic       standby,
     output logic       lock,
+    output logic       clk_good,
 
     input  logic       reg_we,
     input  logic [1:0] reg_addr,
@@ -67,6 +68,7 @@ module kagelo #(
     localparam real T_RESET = 0.181;
     localparam real T_DIV = 0.984;
     localparam real WINDOW = 1.05;
+    localparam real GOOD_WINDOW = 0.205;
     localparam real DIV_START = 13.5;
 
     // the loop bench's power at 800 MHz, taken for every awake state
@@ -81,6 +83,8 @@ module kagelo #(
     logic       div_ext;
     logic       div_clk;
     logic       lockwin;
+    logic       goodwin;
+    logic       ctrl_clk_good;
 
     assign powered = vdd === 1'b1 && vss === 1'b0;
 
@@ -103,7 +107,9 @@ module kagelo #(
         .div_p(div_p),
         .div_ext(div_ext),
         .div_clk(div_clk),
-        .lockwin(lockwin)
+        .lockwin(lockwin),
+        .goodwin(goodwin),
+        .clk_good(ctrl_clk_good)
     );
 
     // enables
@@ -257,8 +263,23 @@ module kagelo #(
 
     assign lockwin = !(up_late === 1'b1 || dn_late === 1'b1 || div_rst !== 1'b0);
 
+    // the same with the clock-good window
+    logic ref_good_sample, div_good_sample, up_good_late, dn_good_late;
+
+    assign #(T_PFD + T_RESET + GOOD_WINDOW) ref_good_sample = ref_gated;
+    assign #(T_PFD + T_RESET + GOOD_WINDOW) div_good_sample = div_clk;
+
+    always @(posedge ref_good_sample)
+        up_good_late <= up;
+
+    always @(posedge div_good_sample)
+        dn_good_late <= dn;
+
+    assign goodwin = !(up_good_late === 1'b1 || dn_good_late === 1'b1 || div_rst !== 1'b0);
+
     // outputs
     assign lock = powered ? ctrl_lock : 1'bx;
+    assign clk_good = powered ? ctrl_clk_good : 1'bx;
     assign reg_rdata = powered ? ctrl_rdata : 8'bx;
     assign clk_out = powered ? ring_clock : 1'bx;
     assign strobe = powered ? strobe_level : 1'bx;
