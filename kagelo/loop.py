@@ -164,7 +164,9 @@ def correction(errors, vcn, settled, gain_sign):
 
     errors are the phase errors at successive reference edges (positive: divided edge late),
     settled is the error that the loop settles to, and gain_sign the sign of the oscillator's
-    gain. A late divided edge wants a faster oscillator.
+    gain. A late divided edge wants a faster oscillator. vcn's direction is read at its largest
+    excursion from the start, because after a phase step vcn returns to its start and a loop that
+    damps within the run can end a little past it.
     """
     errors = np.asarray(errors, dtype=float)
     vcn = np.asarray(vcn, dtype=float)
@@ -176,7 +178,8 @@ def correction(errors, vcn, settled, gain_sign):
     if start == 0:
         raise MeasureError("no phase step to correct")
     shrinks = bool(abs(np.mean(errors[-3:]) - settled) < abs(start))
-    right_way = bool(np.sign(vcn[-1] - vcn[0]) == np.sign(start) * gain_sign)
+    peak = vcn[np.argmax(np.abs(vcn - vcn[0]))]
+    right_way = bool(np.sign(peak - vcn[0]) == np.sign(start) * gain_sign)
     return shrinks, right_way
 
 

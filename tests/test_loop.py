@@ -194,6 +194,14 @@ def test_correction_sign():
         loop.correction(late, rising, 100e-12, 1)
 
 
+def test_correction_reads_vcn_at_its_peak():
+    late = np.array([100, 70, 40, 10, -10, -25]) * 1e-12
+    # vcn rises, comes back and ends just below its start, as a damped phase step does
+    returning = 0.80 + np.array([0.0, 1.1, 1.3, 0.8, 0.1, -0.06]) * 1e-3
+    assert loop.correction(late, returning, -20e-12, 1) == (True, True)
+    assert loop.correction(late, 1.6 - returning, -20e-12, 1) == (True, False)
+
+
 def test_reference_start():
     ref = 3e-9 + 150e-12 + np.arange(2) * 20e-9
     delay, first = loop.reference_start(ref, 3e-9, 20e-9, 31.0e-9, 100e-12, 2e-9)
