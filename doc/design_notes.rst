@@ -57,7 +57,7 @@ Cascode gate dragged 0.4 V on enable
    Enable gates on the cascode bias lines shared charge with vbnc for about 20 ns. The enable is now a series switch in each leg.
 
 No unity-gain buffer on the dump node
-   A simple buffer cannot follow 0.5 to 1.2 V at ss_1v71_m40C because of the PMOS threshold, so the pump steers into dump paths at the rails and relies on the cascodes to keep the steering nodes away from the output.
+   A simple buffer cannot follow 0.5 to 1.2 V at ss_1v71_m40C because of the PMOS threshold, so the pump steers into dump paths at the rails and relies on the cascodes to keep the steering nodes away from the output. That left the steering nodes without a dc path (RV-9). A folded buffer with a native input pair does follow the window at every corner, and kg_cp now has one (kg_cp with the steering after the cascodes, below).
 
 kg_div23 and kg_div
 -------------------
@@ -544,13 +544,22 @@ Recorded attempts at lock and model agreement with the new pump
    2. 23 kOhm, local switch drivers: 0 and 18.1 %, 0 and 30.6 %.
    3. 18 kOhm, local switch drivers, 4 um up switches: 1 and 17.4 %, 0 and 34.5 % (1 and 13.1 % at ff_1v89_105C).
    4. As 3 with 8 um up switches and the 4 um long buffer mirror (the sources of this change): 1 and 20.1 %, 0 and 37.0 %.
-   lock_corners and model_agreement stand on signoff/pending. A detector gain measured by the model bench and applied to the model's pump, or the settling run's divider on transistors at ss_1v71_m40C, were not tried.
+   lock_corners and model_agreement stood on signoff/pending after these four. A detector gain measured by the model bench and applied to the model's pump, or the settling run's divider on transistors at ss_1v71_m40C, were not tried.
 
 Held start read again with this pump
    The design note on the step run started with vcn and C1 held asked for model_agreement at ss_1v71_m40C to be read again with a held start once kg_cp had no floating node. That run was not made in this change, because the loop bench's own start already misses model_agreement at ss_1v71_m40C for the reasons above.
 
 Pump rows and the loop on the final kg_cp
    On commit daa5591 the pump bench read 99.04, 99.14 and 98.92 % of an up pulse's charge and 99.16, 99.17 and 99.17 % of a down pulse's within 2 ns, and a net charge of 0.043, 0.075 and 0.027 fC at Vcn 0.5 V and 0.079, 0.184 and 0.025 fC at 1.2 V, at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C. The pfdcp bench's static phase error, worst of ten mismatch samples, fell from 98.0 ps (release, tt_1v80_27C) to 37.3, 51.1 and 32.5 ps. The model bench read 2.20, 2.26 and 1.90 MHz and 66.9, 68.0 and 63.2 deg. The loop bench locked at tt_1v80_27C and ff_1v89_105C (spur -59.8 and -56.4 dBc, power 6.80 mW at tt_1v80_27C, model_agreement 20.1 and 11.7 %) and did not hold lock at ss_1v71_m40C (37.0 %). The wake bench read relock in 1.15, 0.61 and 1.27 us and cold start in 8.01, 7.49 and 8.15 us. The supply bench read 9.76, 21.4 and 6.37 ps of supply_step, the noise bench 7.31 ps of random jitter at ss_1v71_m40C and the standby bench 5.41 uA at tt_1v80_27C, and the bias bench met bias_start and bias_damping (0.124, 0.176 and 0.070) at the three corners. The buffer and switch drivers cost CPU time in every deck that holds kg_cp: the pfdcp bench took 152, 200 and 156 CPU seconds a corner against 91 s for the release at tt_1v80_27C with as many search rounds, the wake bench 225 to 245 s, and the new pump bench adds about 15 s a corner.
+
+Detector gain in the model
+   The model bench now runs kg_pfd driving kg_cp into an output held at the lock voltage, with the divided edge 40 ps early and 40 ps late (clocks through 100 Ohm and a kit inverter, as in the detector run), and scales both pump shapes' width-following current so that the model passes the measured charge for each second of offset. The ratio read 1.28, 1.19 and 1.33 at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, and the model bench read 2.86, 2.60 and 2.47 MHz of bandwidth and 67.4, 67.9 and 65.5 deg of margin (signoff sim of the model bench at each corner, working tree of issue15-cp after commit a11e859). The loop bench then read locked at the three corners and model_agreement 27.5, 19.5 and 10.3 % (attempt 5, against attempt 4's 20.1 and 37.0 % at tt and ss). The phase errors of the model and transistor runs agree within 6.4, 4.6 and 8.5 % (agree_errors_pct), and the first three cycles' steps agree within 1.5 ps at tt_1v80_27C, but from the fourth cycle on the transistor loop's Vcn returns to its start faster than the model's (0.085 against 0.46 mV after ten cycles at tt), so the integral path of the transistor loop is stronger than the model's by an amount that no measured block parameter gives yet. model_agreement at tt_1v80_27C stands on signoff/pending with its best figure.
+
+Vcn read at its last sample after the phase step
+   The loop bench's lock test asked that Vcn end the step run on the side of its start that the step calls for. After a phase step Vcn returns to its start, because the frequency must, and with the faster loop of the new pump the transistor run at ss_1v71_m40C ended 0.035 mV below its start after a peak of 1.3 mV (attempt 3 above), so the test read a loop of the right sign as the wrong way. The test now reads Vcn's largest excursion from its start, which a loop of the wrong sign still fails (unit test with a returning Vcn and with the same Vcn inverted). In attempt 5 the transistor run ended 0.089 mV above its start at ss_1v71_m40C and both tests give locked.
+
+Clock-good flag
+---------------
 
 Clock-good flop clocked across one slow inverter
    The first clock-good flop took the third stage of the lock window's delay line (uw3, dw3) as its inverted clock and one long-channel inverter (L=0.5) after it as its clock, as the lock window's flop takes uw8 and one inverter. The two clock edges were then more than 200 ps apart at ss_1v71_m40C: the master's feedback gate opened on the early edge while its input gate was still on, and the latch held the level the up pulse had 83 ps before the tap's edge, so goodwin stayed low at every phase error. With a minimum inverter there the window was about 0 ps at ss_1v71_m40C (decks of kg_pfd and kg_cp at the three corners, run by hand). The tap now drives a long-channel inverter that sets the window, and a minimum inverter after it gives the flop both clocks one short gate apart, as the lock window's flop has them.

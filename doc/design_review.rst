@@ -227,7 +227,7 @@ The layout fault (every pass pmos gate of a slice drawn onto its Vcn line) is ca
 Review of the release
 ---------------------
 
-The released design (every binding row met, SIGNOFF PASS on both configurations) was reviewed from the netlists, the benches' waveforms and decks of the review's own at tt_1v80_27C and ss_1v71_m40C on the extracted ring, with the specification and the plan. The whole loop on transistors was run at the three corners through the sign-off command with the extracted ring. RV-7 and RV-11 are answered in this release; RV-8 to RV-10 are the next work and nothing in this release answers them.
+The released design (every binding row met, SIGNOFF PASS on both configurations) was reviewed from the netlists, the benches' waveforms and decks of the review's own at tt_1v80_27C and ss_1v71_m40C on the extracted ring, with the specification and the plan. The whole loop on transistors was run at the three corners through the sign-off command with the extracted ring. RV-7 and RV-11 were answered in the release with kg_reg, and RV-8 to RV-10 in the release after it.
 
 .. list-table::
    :header-rows: 1
@@ -244,20 +244,20 @@ The released design (every binding row met, SIGNOFF PASS on both configurations)
      - kg_reg, a regulator with an error amplifier and a native NMOS follower, supplies kg_ring, kg_vcp, kg_obuf, kg_odrv and kg_strobe from vdd through vreg; its reference is a divider of vdd filtered by 20 pF through about 4 MOhm (about 100 us), so vreg follows a step of vdd only as slowly as the loop tracks. The project's own row supply_step (at most 25 ps at every corner) is read from the loop model driven by the ring's measured frequency offset on kg_reg.
      - supply_step in the supply bench at the three corners (sign-off run); reg_ready and reg_settle in the reg bench; pushing_mhz_v in the vco bench; the transistor loop with the step at tt_1v80_27C (make loop-step, recorded in the README); the fault with kg_reg's filter capacitor drawn to vdd (sign-off faults).
    * - RV-8
-     - Duty of clk_out (40.5, 34.5 and 42.6 % at the release) and the strobe's falling edge 117 and 192 ps early at tt and ss, because the strobe row reads it against clk_out's falling edge.
+     - Duty of clk_out (40.5, 34.5 and 42.6 % at the release) and the strobe's falling edge 117 and 192 ps early at tt and ss, because the strobe row read it against clk_out's falling edge.
      - serious
-     - The next work. This release only replaced clk_out's output stage by kg_odrv, which drives 100 fF from vreg to the full swing at ss (kg_obuf's stage reached 0.99 V of 1.52 V there).
-     - Not covered yet: the duty rows stay the stretch rows duty_cycle and strobe_duty, unmet.
+     - clk_out and the strobe are built from rising edges of the ring only, which lie exactly T/7 apart whatever the skew of rise and fall. kg_edge interpolates p5, p0, p0 and p2 for clk_out's set edge and p6 and p1 for its reset edge half a period later, kg_strobe interpolates p2 and p4 (90 deg) and p5 and p3 (270 deg), and in each cell the two edges start pulse terms that set and reset a NOR latch, followed by a taper that drives 100 fF from vreg. kg_odrv is gone. The reset interpolator's weights and the strobe's 270 deg input sizes were swept at tt_1v80_27C and held at the other corners (design notes, Clock edges from ring phases). The strobe's rising and falling edges are read against 90 and 270 deg of clk_out's rising edge.
+     - The project's own rows clock_duty_low, clock_duty_high, strobe_duty_low and strobe_duty_high (48 to 52 % at the lock point and at Vcn 0.5 and 1.2 V in its band) and strobe_phase on both edges, in the strobe bench at the three corners; the stretch row duty_cycle in the loop bench; the strobe bench at the five crossings (make crossings, README); the fault with kg_strobe's set interpolator rails drawn the wrong way round (sign-off faults). strobe_phase misses at two crossings (README, Crossings).
    * - RV-9
-     - The node between each steering switch and its cascode in kg_cp floats while its switch is open, so a pulse's charge arrives late and equal up and down pulses leave +1.15 fC a cycle.
+     - The node between each steering switch and its cascode in kg_cp floated while its switch was open, so a pulse's charge arrived late and equal up and down pulses left +1.15 fC a cycle.
      - moderate
-     - The next work.
-     - Not covered yet.
+     - kg_cp runs mirror, enable switch, cascode and then the steering pair, one switch to out and one to a dump node that a folded buffer with a native input pair holds at out's voltage, so no node is left without a dc path. Each switch is driven through a local inverter from the opposite phase, so it turns near mid-swing. kg_lf's resistor is 18 kOhm, centred on the pump's prompt charge. kg_pfd's pulses near lock change their widths by 1.19 to 1.33 times the phase offset, which the model now takes from a run of kg_pfd driving kg_cp into a held output.
+     - The project's own rows pump_up_prompt and pump_down_prompt (at least 90 % of a 200 ps pulse's charge within 2 ns) and pump_net_low and pump_net_high (at most 0.2 fC from equal up and down pulses at Vcn 0.5 and 1.2 V) in the pump bench at the three corners; static_phase_error; loop_bandwidth, phase_margin and model_agreement.
    * - RV-10
-     - The lock window (64 to 108 % of an 800 MHz period) keeps lock asserted while the clock slides by 480 ps.
+     - The lock window (64 to 108 % of an 800 MHz period) kept lock asserted while the clock slid by 480 ps.
      - moderate
-     - The next work.
-     - Not covered yet.
+     - A clock-good flag beside lock. kg_pfd samples up and dn at a tap after the third of its eight window delay stages (goodwin), and kg_ctrl asserts the pin clk_good (and STATUS bit 5) after 16 reference cycles in that window and drops it after 2 outside. Lock keeps the wide window, on which the lock time and the wake are budgeted.
+     - The project's own rows good_window_early and good_window_late (150 to 300 ps) in the model bench at the three corners; the logic bench's slides of 480 ps (clk_good drops while lock holds) and 100 ps (clk_good holds); make loop-step prints goodwin for every cycle of the supply-step run.
    * - RV-11
      - make loop-full stopped at its first ring run on an unknown subcircuit, and mended as it was it would have simulated the schematic ring.
      - moderate
