@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kagelo import model, spice, strobe  # noqa: E402
+from kagelo import measure, model, spice, strobe  # noqa: E402
 
 VCO = ROOT / "spice" / "kg_vco.spice"
 DECK = ROOT / "benches" / "strobe.sp"
@@ -57,7 +57,7 @@ def run(header, folder, vdd, band, vcn, name="strobe", stop=SETTLE + (CYCLES + 1
     return strobe.read(folder / f"{name}.txt")
 
 
-def plot(path, wave, after, period):
+def plot(path, wave, after, period, vdd):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -67,6 +67,16 @@ def plot(path, wave, after, period):
     figure, axes = plt.subplots(figsize=(5.6, 3.0), dpi=90)
     axes.plot(time, wave["clk_out"][shown], label="clk_out")
     axes.plot(time, wave["strobe"][shown], label="strobe")
+
+    # the strobe's ideal edges, 90 and 270 deg after each rising edge of clk_out
+    rising = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, "rise")
+    rising = rising[(rising >= after - period) & (rising <= after + 2 * period)]
+    for index, edge in enumerate(rising):
+        for quarter in (0.25, 0.75):
+            ideal = (edge + quarter * period - after) * 1e9
+            if 0 <= ideal <= time[-1]:
+                axes.axvline(ideal, color="gray", ls=":", lw=0.8,
+                             label="90 and 270 deg of clk_out" if index == 0 and quarter == 0.25 else None)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
     axes.grid(True, lw=0.3)
@@ -87,7 +97,7 @@ def main():
     found = strobe.figures(wave["time"], wave["clk_out"], wave["strobe"], vdd, after=SETTLE, cycles=CYCLES)
     if abs(found["frequency_mhz"] * 1e6 / TARGET - 1) > FREQUENCY_TOLERANCE:
         raise BenchError(f"the strobe run ran at {found['frequency_mhz']:.1f} MHz in band {band} at {vcn:.4f} V")
-    plot(folder / "strobe.png", wave, SETTLE, 1e-6 / found["frequency_mhz"])
+    plot(folder / "strobe.png", wave, SETTLE, 1e-6 / found["frequency_mhz"], vdd)
 
     clock_duties, strobe_duties = [found["clock_duty_pct"]], [found["duty_pct"]]
     for end in WINDOW:

@@ -8,17 +8,17 @@ Function
 
 The oscillator is a seven-stage negative-skewed ring. Each stage's main inverter takes its PMOS gate from three stages back and its NMOS gate from the previous stage. An auxiliary inverter on the node three stages back drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node, so the pass pair adds a one-way current that leads the node and raises the frequency as Vcn rises. A four-bit band code switches binary-weighted slices, each with its auxiliary inverter, pass pair, main-inverter slice and its own supply and ground switches, beside an always-on unit slice, so every band tunes over the control window of 0.5 to 1.2 V.
 
-A TSPC phase-frequency detector with a matched reference gate drives a cascode current-steering pump of about 25 µA into a passive filter (R about 25 kΩ in series with C1 of 23 pF, shunted by C2). kg_bias sets the pump current as Vgs/R with units of the filter's own resistor, so the loop gain holds over corners. The ring, its Vcp generator and its buffers run from vreg, about 0.89 × vdd, which kg_reg regulates against a reference of vdd filtered with a time constant of about 100 µs, so a step of vdd reaches the ring only as slowly as the loop tracks it (row supply_step). A chain of four TSPC 2/3 cells divides the ring's output back to the reference. The control logic kg_ctrl sequences wake-up, searches the band, detects lock and loss of lock, and holds the registers.
+A TSPC phase-frequency detector with a matched reference gate drives a cascode current-steering pump of about 26 µA into a passive filter (R about 18 kΩ in series with C1 of 23 pF, shunted by C2). The pump steers after its cascodes, into the output or into a dump node that a unity-gain buffer holds at the output's voltage, so each pulse's charge arrives within 2 ns and equal up and down pulses cancel within 0.2 fC. kg_bias sets the pump current as Vgs/R with units of the filter's own resistor, so the loop gain holds over corners. The ring, its Vcp generator and its buffers run from vreg, about 0.89 × vdd, which kg_reg regulates against a reference of vdd filtered with a time constant of about 100 µs, so a step of vdd reaches the ring only as slowly as the loop tracks it (row supply_step). A chain of four TSPC 2/3 cells divides the ring's output back to the reference. The control logic kg_ctrl sequences wake-up, searches the band, detects lock and loss of lock, and holds the registers. clk_out and strobe are built from rising edges of the ring, which lie a seventh of a period apart whatever the skew between rise and fall, so both outputs hold 48 to 52 % duty over the corners, the control window and temperature.
 
 .. code-block:: text
 
              ref_en                      kg_pll
-    ref ──►[gate]──► kg_pfd ──up/dn──► kg_cp ──► kg_lf ──Vcn──┬──────────► kg_ring ──► kg_odrv ──► clk_out (100 fF)
-             [twin]──►  ▲  └─lockwin               ▲ preset   └► kg_vcp ─Vcp─►  ▲   │
+    ref ──►[gate]──► kg_pfd ──up/dn──► kg_cp ──► kg_lf ──Vcn──┬──────────► kg_ring ──► kg_edge ──► clk_out (100 fF)
+             [twin]──►  ▲  └─lockwin, goodwin      ▲ preset   └► kg_vcp ─Vcp─►  ▲   │
                ▲        │                      kg_bias ──vbp──► kg_reg ──vreg───┘   └► kg_obuf ─► kg_div (4 × kg_div23)
                └────────┴──────────────────────── div_clk ◄──────────────────────────────────────────┘
-    kg_ring nodes p2, p4 ──► kg_strobe ──► strobe (100 fF)
-    vreg supplies kg_ring, kg_vcp, kg_obuf, kg_odrv and kg_strobe; the other blocks run from vdd
+    kg_ring nodes p2, p4 (90°), p5, p3 (270°) ──► kg_strobe ──► strobe (100 fF)
+    vreg supplies kg_ring, kg_vcp, kg_obuf, kg_edge and kg_strobe; the other blocks run from vdd
     kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 
 Ports
@@ -130,48 +130,51 @@ clk_good uses a second, narrower window of the detector, taken after the third o
 Quarter-cycle strobe
 --------------------
 
-strobe is clk_out delayed by a quarter of its period, so that a DDR PHY can sample data at the centre of each unit interval. kg_strobe makes it from the ring nodes p2 and p4, which lie 38.6 deg before and 12.9 deg after the quarter at tt_1v80_27C. It is kg_obuf with its first stage split into a p2 half and a p4 half, weighted three to one towards p4 by always-on rail devices and followed by kg_obuf's output stage, so that strobe and clk_out have the same delay over the corners. Every ring node carries two buffer inputs, so all fourteen ring edges see the same load. The phase error is measured at 800 MHz with both outputs into 100 fF, as the worst edge of 8 cycles, and must stay within 5.4 deg, 3 % of the 625 ps unit interval.
+strobe is clk_out delayed by a quarter of its period, so that a DDR PHY can sample data at the centre of each unit interval. Both outputs are built from the rising edges of the ring's nodes, which lie exactly a seventh of a period apart whatever the skew between the nodes' rise and fall (rising order p0, p2, p4, p6, p1, p3, p5). kg_edge sets clk_out on an interpolation of p5, p0, p0 and p2, centred on p0's rising edge, and resets it on an interpolation of p6 and p1, half a period later. kg_strobe sets the strobe on an interpolation of p2 and p4 (90 deg) and resets it on one of p5 and p3 (270 deg). In each cell the two interpolated edges start pulse terms that set and reset a NOR latch, each term ending on the other output's next edge, and a taper of 3/1, 7.5/2.5 and 21/7 µm drives 100 fF from vreg. Every ring node carries two input loads of kg_obuf's size, so all fourteen ring edges see the same load.
 
-.. list-table:: Strobe phase at 800 MHz (strobe bench, sign-off run of the CI run)
+The phase error is measured at 800 MHz with both outputs into 100 fF, the strobe's rising edge against 90 deg and its falling edge against 270 deg of clk_out's rising edge, as the worst edge of 8 cycles, and must stay within 5.4 deg, 3 % of the 625 ps unit interval. The duty of both outputs is read at the lock point and with Vcn at 0.5 and 1.2 V in the same band, and must stay within 48 to 52 %.
+
+.. list-table:: Strobe phase and duty at 800 MHz (strobe bench, sign-off run of the CI run)
    :header-rows: 1
 
    * - Corner
-     - Phase error
-     - Rising, falling edge
-     - Strobe duty
-     - clk_out duty
+     - Phase error, worst edge
+     - Rising, falling edge, means over 8 cycles
+     - Strobe duty, lowest and highest
+     - clk_out duty, lowest and highest
    * - tt_1v80_27C
-     - 0.86 deg (3.0 ps)
-     - -0.86, +0.50 deg
-     - 40.9 %
-     - 40.5 %
+     - 1.51 deg (5.2 ps)
+     - -1.22, +1.07 deg
+     - 50.38, 50.96 %
+     - 49.02, 49.66 %
    * - ss_1v71_m40C
-     - 2.40 deg (8.3 ps)
-     - -2.31, +0.35 deg
-     - 35.3 %
-     - 34.5 %
+     - 4.53 deg (15.7 ps)
+     - +2.41, -3.87 deg
+     - 48.30, 48.70 %
+     - 48.77, 49.63 %
    * - ff_1v89_105C
-     - 2.40 deg (8.3 ps)
-     - +2.40, -0.68 deg
-     - 41.7 %
-     - 42.6 %
+     - 2.49 deg (8.6 ps)
+     - -2.43, +1.99 deg
+     - 51.06, 51.30 %
+     - 49.43, 49.90 %
 
-The strobe's duty cycle follows clk_out's and misses the stretch row of 48 to 52 % by the same margin.
+The weights of clk_out's reset interpolator and the input sizes of the strobe's 270 deg interpolator were swept at tt_1v80_27C and hold at the other corners, where the duty stays within 48 to 52 % over the control window and at the crossings (Crossings, below). The strobe's falling edge moves more with temperature than its rising edge, and at two crossings its phase error exceeds 5.4 deg (Crossings).
 
 Integration
 -----------
 
 - Supply: one 1.8 V ±5 % rail for the analog top and the logic. The bias current moves by 20 to 30 % per volt of supply (bias bench), so the rail should be the PHY's regulated supply.
 - Reference: 50 MHz, CMOS levels, through a source impedance of about 50 Ω. Its own phase noise adds to the jitter inside the loop bandwidth (see the noise budget).
-- Load: clk_out and strobe each drive 100 fF. A larger load lowers the duty cycle further and, if the two loads differ, moves the strobe's phase.
+- Load: clk_out and strobe each drive 100 fF. A larger load slows both edges of the driven output alike, and if the two loads differ it moves the strobe's phase.
+- clk_good: use it, not lock, to qualify the clock for data transfer. It drops within four reference cycles of a slide of more than about 0.2 ns, where lock keeps its 1 ns window.
 - The vcn pin is for test and must not be loaded in use.
 
 Integration views
 -----------------
 
-The IP is delivered with an xschem symbol (views/kagelo.sym) and a behavioural model (views/kagelo_model.sv) for the SoC's own simulation. Both carry the thirteen pins of the port table that leave the IP, and the connections between kg_ctrl and kg_pll stay inside. The symbol is marked as a primitive, so a netlist that uses it calls kagelo and defines nothing in its place.
+The IP is delivered with an xschem symbol (views/kagelo.sym) and a behavioural model (views/kagelo_model.sv) for the SoC's own simulation. Both carry the fourteen pins of the port table that leave the IP, and the connections between kg_ctrl and kg_pll stay inside. The symbol is marked as a primitive, so a netlist that uses it calls kagelo and defines nothing in its place.
 
-The model is the module kagelo. It holds the real kg_ctrl, and its analog part follows the logic bench's loop model with the values at tt_1v80_27C. The oscillator reads the band table at vcn, the divider counts the oscillator's edges, the three-state detector drives the pump into the filter, and lockwin comes from the detector's own phase error. Once locked, clk_out runs at exactly N times the reference with a duty cycle of 40.5 %, and strobe follows it by a quarter of its present period. In standby the model gives no clock, and its supply_current (a real inside the model) reads 0. Awake it reads the loop bench's power at 800 MHz in every state. The outputs are unknown unless vdd is 1 and vss is 0, and vcn is a real port. The model has no jitter, no supply or temperature dependence and no other corner.
+The model is the module kagelo. It holds the real kg_ctrl, and its analog part follows the logic bench's loop model with the values at tt_1v80_27C. The oscillator reads the band table at vcn, the divider counts the oscillator's edges, the three-state detector drives the pump into the filter, and lockwin comes from the detector's own phase error. Once locked, clk_out runs at exactly N times the reference with a duty cycle of 49.2 %, and strobe follows it by a quarter of its present period. In standby the model gives no clock, and its supply_current (a real inside the model) reads 0. Awake it reads the loop bench's power at 800 MHz in every state. The outputs are unknown unless vdd is 1 and vss is 0, and vcn is a real port. The model has no jitter, no supply or temperature dependence and no other corner. Its pump and filter (25.5 µA, 25.06 kΩ) and those of the logic bench's typical loop are still the previous release's, because the model's logic reference is built on them; they are not refitted to this release's kg_cp and kg_lf (18 kΩ, and about 34 µA a second of offset with kg_pfd's gain).
 
 .. list-table:: Model against the logic bench (the logic bench run that tests/cases/views_logic_reference.json was written from, and the model in Icarus)
    :header-rows: 1
@@ -207,7 +210,7 @@ The band codes, DIV reads, STATUS values and search counts are the same in every
 Results
 -------
 
-The figures come from the sign-off run inside the clean-clone CI run of this release, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
+The figures come from the sign-off run inside the clean-clone CI run of commit 9fa6258, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
 
 .. list-table:: Results (tt_1v80_27C, ss_1v71_m40C, ff_1v89_105C)
    :header-rows: 1
@@ -222,60 +225,74 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - Bench
    * - range_low, band 0 at Vcn 0.5 V
      - ≤ 550 MHz
-     - 295.2
-     - 174.9
-     - 449.5
+     - 295.1
+     - 174.6
+     - 449.4
      - extracted
      - vco
    * - range_high, band 15 at Vcn 1.2 V
      - ≥ 800 MHz
-     - 1609.5
-     - 1050.7
-     - 2132.8
+     - 1610.3
+     - 1051.0
+     - 2135.1
      - extracted
      - vco
    * - band_overlap
      - ≥ 10 %
-     - 35.9
-     - 42.7
-     - 20.8
+     - 35.8
+     - 42.5
+     - 21.1
      - extracted
      - vco
    * - loop_bandwidth, N = 16
      - 1.5 to 4.5 MHz
-     - 2.04
-     - 2.25
-     - 1.67
-     - model with kg_cp's measured charge
+     - 2.86
+     - 2.60
+     - 2.47
+     - model with kg_cp's measured charge and kg_pfd's gain
      - model
    * - phase_margin, N = 16
      - ≥ 55°
-     - 67.7
-     - 67.6
-     - 66.4
-     - model with kg_cp's measured charge
+     - 67.4
+     - 67.9
+     - 65.5
+     - model with kg_cp's measured charge and kg_pfd's gain
      - model
    * - supply_step, 10 mV drop of vdd in lock (the project's own row)
      - ≤ 25 ps
-     - 10.0
-     - 22.2
-     - 6.6
+     - 9.8
+     - 22.8
+     - 6.8
      - model driven by the extracted ring on kg_reg
      - supply
-   * - kg_reg ready after the bias enable, load step settling (the project's own rows)
-     - ≤ 160 ns, ≤ 100 ns
-     - 110.0, 35.9
-     - 152.7, 33.1
-     - 97.0, 38.6
+   * - kg_reg ready after the bias enable, load step settling, vreg 1 µs after a 10 mV drop of vdd (the project's own rows)
+     - ≤ 160 ns, ≤ 100 ns, ≤ 1 mV
+     - 110.0, 35.9, 0.089
+     - 152.7, 33.1, 0.032
+     - 97.0, 38.6, 0.105
      - schematic
      - reg
    * - static_phase_error, worst of 10 mismatch samples
      - ≤ 150 ps
-     - 73.3
-     - 66.1
-     - 64.2
+     - 32.5
+     - 34.8
+     - 36.6
      - schematic
      - pfdcp
+   * - pump charge within 2 ns of a 200 ps pulse, up and down (the project's own rows)
+     - ≥ 90 %
+     - 99.04, 99.16
+     - 99.14, 99.17
+     - 98.92, 99.17
+     - schematic
+     - pump
+   * - net charge of equal up and down pulses at Vcn 0.5 and 1.2 V (the project's own rows)
+     - ≤ 0.2 fC
+     - 0.043, 0.079
+     - 0.075, 0.184
+     - 0.027, 0.025
+     - schematic
+     - pump
    * - lock on transistors, N = 16
      - locked
      - yes
@@ -285,36 +302,36 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - -52.40
-     - -50.13
-     - -59.19
+     - -60.34
+     - -64.56
+     - -55.92
      - extracted
      - loop
    * - power at 800 MHz, clk_out and strobe into 100 fF each
      - ≤ 9 mW
-     - 6.73
+     - 6.97
      -
      -
      - extracted
      - loop
-   * - duty_cycle into 100 fF (stretch, unmet)
+   * - duty_cycle into 100 fF, locked (stretch)
      - 48 to 52 %
-     - 43.2
-     - 40.2
-     - 44.9
+     - 49.16
+     - 48.86
+     - 49.49
      - extracted
      - loop
-   * - model_agreement
+   * - model_agreement (unmet at tt)
      - ≤ 20 %
-     - 8.8
-     - 15.6
-     - 9.6
+     - 27.5
+     - 19.5
+     - 10.3
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
      - ≤ 15 ps rms
      -
-     - 7.52
+     - 6.70
      -
      - extracted ring, model loop
      - noise
@@ -327,44 +344,58 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - standby
    * - relock_time
      - ≤ 2 µs
-     - 1.05
+     - 1.13
      - 0.61
-     - 1.29
+     - 1.27
      - model with kg_ctrl
      - wake
    * - cold_start with band search (stretch)
      - ≤ 20 µs
-     - 7.95
+     - 8.01
      - 7.49
-     - 8.15
+     - 8.13
      - model with kg_ctrl
      - wake
    * - logic failures, cases, unknown outputs after reset
      - 0, ≥ 5, 0
-     - 0, 14, 0 (2 listed misses)
+     - 0, 17, 0 (2 listed misses)
      -
      -
      - kg_ctrl in Icarus
      - logic
    * - kg_ctrl setup and hold slack, violations
      - ≥ 0, ≥ 0, 0
-     - 0.194 ns, 0.125 ns, 0
+     - 0.203 ns, 0.142 ns, 0
      -
      -
      - routed kg_ctrl
      - flow
-   * - strobe phase error against 90° (the project's own row)
+   * - clock-good window, divided edge early and late (the project's own rows)
+     - 150 to 300 ps
+     - 195, 205
+     - 235, 245
+     - 175, 175
+     - schematic
+     - model
+   * - strobe phase error, rising edge against 90° and falling edge against 270° of clk_out's rising edge (the project's own row)
      - ≤ 5.4°
-     - 2.01
+     - 1.51
      - 4.53
-     - 4.70
+     - 2.49
      - extracted ring
      - strobe
-   * - strobe duty cycle into 100 fF (the project's own row, stretch, unmet)
+   * - clk_out duty into 100 fF, lowest and highest of the lock point and Vcn 0.5 and 1.2 V (the project's own rows)
      - 48 to 52 %
-     - 43.6
-     - 40.9
-     - 43.4
+     - 49.02, 49.66
+     - 48.77, 49.63
+     - 49.43, 49.90
+     - extracted ring
+     - strobe
+   * - strobe duty into 100 fF, the same points (the project's own rows)
+     - 48 to 52 %
+     - 50.38, 50.96
+     - 48.30, 48.70
+     - 51.06, 51.30
      - extracted ring
      - strobe
    * - kg_ring alone, band 15 at 1.2 V
@@ -375,9 +406,9 @@ The figures come from the sign-off run inside the clean-clone CI run of this rel
      - extracted
      - ring
 
-The ring's phase noise at ss_1v71_m40C is -92.9 dBc/Hz at 1 MHz with a flicker corner of 288 kHz. Of the jitter, the ring gives 94.2 % (kg_reg's noise on vreg 80.4 % of the whole), the pump 2.9 %, the filter resistor 2.8 % and the reference 0.1 %, with the loop's gain taken from kg_cp's measured charge.
+The ring's phase noise at ss_1v71_m40C is -93.1 dBc/Hz at 1 MHz with a flicker corner of 305 kHz. Of the jitter, the ring gives 95.8 % (kg_reg's noise on vreg 81.9 % of the whole), the filter resistor 2.1 %, the pump 1.9 % and the reference 0.2 %, with the loop's gain taken from kg_cp's measured charge and kg_pfd's gain.
 
-Through kg_reg the ring's supply pushing at 800 MHz is 19.6, 57.6 and 8.6 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 10.0, 22.2 and 6.6 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.9 ps, 24 ns after the step (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
+Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 60.6 and 9.2 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 9.8, 22.8 and 6.8 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.9 ps, 24 ns after the step (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
 
 Crossings
 ---------
@@ -440,7 +471,7 @@ These crossings were run on the previous release, before kg_reg, kg_odrv and the
 Area
 ----
 
-kg_ring is 54.8 × 106.8 µm (5856 µm²) with its guard ring, and the routed kg_ctrl has a core of 17237 µm² (758 cells, 8607 µm²). The other blocks, kg_strobe among them, are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needed about 0.042 mm² before the regulator. kg_reg, not drawn yet, adds about 0.021 mm² (its 20 pF reference filter and 10 pF decoupling capacitor are MOS capacitors of 3600 µm², with the native follower, the amplifier and the resistor strips), so the IP needs about 0.063 mm², or about 0.050 mm² with the MIM capacitors placed over the logic.
+kg_ring is 54.8 × 106.8 µm (5856 µm²) with its guard ring, and the routed kg_ctrl has a core of 18893 µm² (845 cells, 9419 µm²). The other blocks, kg_edge and kg_strobe among them, are not drawn yet. From their device area with a factor of 4, and C1 and C2 from their MIM area at 2 fF/µm² (about 12000 µm²), the IP needed about 0.042 mm² before the regulator. kg_reg, not drawn yet, adds about 0.021 mm² (its 20 pF reference filter and 10 pF decoupling capacitor are MOS capacitors of 3600 µm², with the native follower, the amplifier and the resistor strips), so the IP needed about 0.063 mm². kg_cp's dump buffer adds about 230 µm² of devices and a 0.5 pF MIM capacitor (250 µm²), and kg_edge and kg_strobe about 26 µm² of gate area, about 0.002 mm² in all with the factor of 4, so the IP needs about 0.065 mm², or about 0.052 mm² with the MIM capacitors placed over the logic.
 
 Plots
 -----

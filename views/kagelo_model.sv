@@ -49,7 +49,7 @@ module kagelo #(
     localparam real FLOOR_MHZ = 1.0;
 
     // the loop bench's duty cycle of clk_out into 100 fF at tt
-    localparam real DUTY = 0.405;
+    localparam real DUTY = 0.492;
 
     // pump, filter and preset
     localparam real SUPPLY = 1.8;
@@ -72,7 +72,7 @@ module kagelo #(
     localparam real DIV_START = 13.5;
 
     // the loop bench's power at 800 MHz, taken for every awake state
-    localparam real ACTIVE_CURRENT = 5.55e-3 / SUPPLY;
+    localparam real ACTIVE_CURRENT = 6.97e-3 / SUPPLY;
 
     logic       powered;
     logic       ctrl_lock;

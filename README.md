@@ -4,73 +4,78 @@ Kagelo is a 550 to 800 MHz integer-N charge-pump PLL for the DRAM controller PHY
 
 ```
           ref_en                      kg_pll
- ref ──►[gate]──► kg_pfd ──up/dn──► kg_cp ──► kg_lf ──Vcn──┬──────────► kg_ring ──► kg_odrv ──► clk_out (100 fF)
-          [twin]──►  ▲  └─lockwin               ▲ preset   └► kg_vcp ─Vcp─►  ▲   │
+ ref ──►[gate]──► kg_pfd ──up/dn──► kg_cp ──► kg_lf ──Vcn──┬──────────► kg_ring ──► kg_edge ──► clk_out (100 fF)
+          [twin]──►  ▲  └─lockwin, goodwin      ▲ preset   └► kg_vcp ─Vcp─►  ▲   │
             ▲        │                      kg_bias ──vbp──► kg_reg ──vreg───┘   └► kg_obuf ─► kg_div (4 × kg_div23)
             └────────┴──────────────────────── div_clk ◄──────────────────────────────────────────┘
- kg_ring nodes p2, p4 ──► kg_strobe ──► strobe (100 fF)
- vreg supplies kg_ring, kg_vcp, kg_obuf, kg_odrv and kg_strobe; the other blocks run from vdd
+ kg_ring nodes p2, p4 (90°), p5, p3 (270°) ──► kg_strobe ──► strobe (100 fF)
+ vreg supplies kg_ring, kg_vcp, kg_obuf, kg_edge and kg_strobe; the other blocks run from vdd
  kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 ```
 
 Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner. kg_reg supplies the ring group from vdd through the rail vreg (about 0.89 × vdd): a two-stage error amplifier with an lvt PMOS input pair drives a native NMOS follower (nfet_03v3_nvt, 3000 µm) through a PMOS level shifter, against a reference of 0.45 × vdd filtered by 20 pF through about 4 MΩ of res_xhigh_po. vreg therefore follows a step of vdd only with the filter's time constant of about 100 µs, far slower than the loop tracks, and the ring's pushing at 800 MHz falls from 375 to 1026 MHz/V to 9 to 58. kg_reg turns off with the bias, and its filter is held at the divider's level through standby, so it is ready at every wake without charging it.
 
-Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). clk_out is driven by kg_odrv, a four-stage taper sized for 100 fF from vreg at the slow corner. kg_strobe interpolates between the ring nodes p2 and p4, three to one, through a copy of kg_obuf's path, and every ring node carries two buffer inputs so that all fourteen edges see the same load. kg_ring is drawn in Magic by `layout/kg_ring.tcl` (`layout/kg_ring.mag`, 54.8 × 106.8 µm), and every bench that holds the ring simulates its extraction. The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
+Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). clk_out and strobe are built from rising edges of the ring only, because the seven nodes' rising edges lie exactly a seventh of a period apart whatever the skew between rise and fall. kg_edge interpolates p5, p0, p0 and p2 for clk_out's rising edge and p6 and p1 for its falling edge half a period later, and kg_strobe interpolates p2 and p4 for the strobe's rising edge (90°) and p5 and p3 for its falling edge (270°). In each cell the two edges start pulse terms that set and reset a NOR latch, and a taper of 3/1, 7.5/2.5 and 21/7 µm drives 100 fF from vreg. Every ring node carries two input loads of kg_obuf's size, so all fourteen edges see the same load. kg_cp steers after its cascodes: mirror, enable switch, cascode, then a switch to the output and one to a dump node that a folded buffer with a native input pair holds at the output's voltage, so no node of the pump is left without a dc path and a pulse's charge arrives within 2 ns. Each switch is driven through a local inverter, so it turns near mid-swing. kg_pfd gives a second flag, goodwin, from a tap after the third of its eight window delay stages, and kg_ctrl counts it into the pin clk_good beside lock. kg_ring is drawn in Magic by `layout/kg_ring.tcl` (`layout/kg_ring.mag`, 54.8 × 106.8 µm), and every bench that holds the ring simulates its extraction. The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
 
 ## Results
 
-The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). Every figure below comes from the sign-off run of the clean-clone CI run of this release (`signoff run` of both configurations inside `.ci/run`), unless a row names another run. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics, which carry junction areas and estimated wire loads. Schematic means no ring in the bench. Model means the behavioural loop fitted at the corner from the same netlists. The datasheet (`doc/datasheet.rst`) gives the same rows for integration.
+The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). Every figure below comes from the sign-off run of the clean-clone CI run of commit 9fa6258 (`signoff run` of both configurations inside `.ci/run`), unless a row names another run; the commits after it change documents, the strobe bench's plot and the behavioural view only. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics, which carry junction areas and estimated wire loads. Schematic means no ring in the bench. Model means the behavioural loop fitted at the corner from the same netlists. The datasheet (`doc/datasheet.rst`) gives the same rows for integration.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 295.2 | 174.9 | 449.5 | extracted | vco |
-| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1609.5 | 1050.7 | 2132.8 | extracted | vco |
-| band_overlap | ≥ 10 % | 35.9 | 42.7 | 20.8 | extracted | vco |
-| tuning_slope (the project's own row) | > 0 MHz/V | 110.2 | 82.5 | 131.7 | extracted | vco |
-| loop_bandwidth | 1.5 to 4.5 MHz | 2.04 | 2.25 | 1.67 | model with kg_cp's measured charge, on the extracted ring | model |
-| phase_margin | ≥ 55° | 67.7 | 67.6 | 66.4 | model with kg_cp's measured charge, on the extracted ring | model |
-| supply_step (the project's own row) | ≤ 25 ps | 10.0 | 22.2 | 6.6 | model driven by the extracted ring's measured frequency on kg_reg | supply |
-| static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 73.3 | 66.1 | 64.2 | schematic | pfdcp |
+| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 295.1 | 174.6 | 449.4 | extracted | vco |
+| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1610.3 | 1051.0 | 2135.1 | extracted | vco |
+| band_overlap | ≥ 10 % | 35.8 | 42.5 | 21.1 | extracted | vco |
+| tuning_slope (the project's own row) | > 0 MHz/V | 118.3 | 77.5 | 145.9 | extracted | vco |
+| loop_bandwidth | 1.5 to 4.5 MHz | 2.86 | 2.60 | 2.47 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
+| phase_margin | ≥ 55° | 67.4 | 67.9 | 65.5 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
+| supply_step (the project's own row) | ≤ 25 ps | 9.8 | 22.8 | 6.8 | model driven by the extracted ring's measured frequency on kg_reg | supply |
+| static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 32.5 | 34.8 | 36.6 | schematic | pfdcp |
+| pump_up_prompt, pump_down_prompt (the project's own rows), share of a 200 ps pulse's charge within 2 ns, worst of Vcn 0.5, 0.85 and 1.2 V | ≥ 90 % | 99.04, 99.16 | 99.14, 99.17 | 98.92, 99.17 | schematic | pump |
+| pump_net_low, pump_net_high (the project's own rows), net charge of equal up and down pulses at Vcn 0.5 and 1.2 V | ≤ 0.2 fC | 0.043, 0.079 | 0.075, 0.184 | 0.027, 0.025 | schematic | pump |
 | lock_typical, lock_corners | locked | yes | yes | yes | extracted and model | loop, two runs |
-| reference_spur | ≤ -35 dBc | -52.40 | -50.13 | -59.19 | extracted | loop, transistor run |
-| power at 800 MHz | ≤ 9 mW | 6.73 | | | extracted | loop, transistor run |
-| duty_cycle (stretch, unmet) | 48 to 52 % | 43.2 | 40.2 | 44.9 | extracted | loop, transistor run |
-| model_agreement | ≤ 20 % | 8.8 | 15.6 | 9.6 | model against extracted | loop, model run against transistor run |
-| random_jitter (estimate) | ≤ 15 ps rms | | 7.52 | | extracted ring, model loop | noise |
+| reference_spur | ≤ -35 dBc | -60.34 | -64.56 | -55.92 | extracted | loop, transistor run |
+| power at 800 MHz | ≤ 9 mW | 6.97 | | | extracted | loop, transistor run |
+| duty_cycle (stretch) | 48 to 52 % | 49.16 | 48.86 | 49.49 | extracted | loop, transistor run |
+| model_agreement (unmet at tt, on the pending list) | ≤ 20 % | 27.5 | 19.5 | 10.3 | model against extracted | loop, model run against transistor run |
+| random_jitter (estimate) | ≤ 15 ps rms | | 6.70 | | extracted ring, model loop | noise |
 | standby_current | ≤ 20 µA | 5.41 | | | extracted | standby |
-| relock_time | ≤ 2 µs | 1.05 | 0.61 | 1.29 | model with kg_ctrl, fed from a transistor wake | wake |
-| cold_start (stretch) | ≤ 20 µs | 7.95 | 7.49 | 8.15 | model with kg_ctrl | wake |
-| logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 14, 0 (2 listed misses) | | | kg_ctrl in Icarus and around the model | logic |
-| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 0.194, 0.125, 0 | | | routed kg_ctrl, library corners ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow |
-| bias_start, bias_damping (the project's own rows) | ≥ 0.95, ≤ 0.3 | 1.00, 0.14 | 1.00, 0.20 | 1.00, 0.10 | schematic | bias |
+| relock_time | ≤ 2 µs | 1.13 | 0.61 | 1.27 | model with kg_ctrl, fed from a transistor wake | wake |
+| cold_start (stretch) | ≤ 20 µs | 8.01 | 7.49 | 8.13 | model with kg_ctrl | wake |
+| logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 17, 0 (2 listed misses) | | | kg_ctrl in Icarus and around the model | logic |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 0.203, 0.142, 0 | | | routed kg_ctrl, library corners ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow |
+| bias_start, bias_damping (the project's own rows) | ≥ 0.95, ≤ 0.3 | 1.00, 0.12 | 1.00, 0.18 | 1.00, 0.07 | schematic | bias |
 | reg_ready (the project's own row) | ≤ 160 ns | 110.0 | 152.7 | 97.0 | schematic kg_reg with kg_bias and the ring's load | reg |
 | reg_settle (the project's own row) | ≤ 100 ns | 35.9 | 33.1 | 38.6 | schematic kg_reg, load step between none and the ring's | reg |
-| strobe_phase (the project's own row) | ≤ 5.4° | 2.01 | 4.53 | 4.70 | extracted ring, schematic kg_strobe | strobe |
-| strobe_duty (the project's own row, stretch, unmet) | 48 to 52 % | 43.6 | 40.9 | 43.4 | extracted ring, schematic kg_strobe | strobe |
+| reg_supply_hold (the project's own row), vreg 1 µs after a 10 mV drop of vdd | ≤ 1 mV | 0.089 | 0.032 | 0.105 | schematic kg_reg with the ring's load | reg |
+| good_window_early, good_window_late (the project's own rows) | 150 to 300 ps | 195, 205 | 235, 245 | 175, 175 | schematic kg_pfd with kg_cp | model |
+| strobe_phase (the project's own row), worst of both edges | ≤ 5.4° | 1.51 | 4.53 | 2.49 | extracted ring, schematic kg_edge and kg_strobe | strobe |
+| clock_duty_low, clock_duty_high (the project's own rows), at the lock point and at Vcn 0.5 and 1.2 V | 48 to 52 % | 49.02, 49.66 | 48.77, 49.63 | 49.43, 49.90 | extracted ring, schematic kg_edge and kg_strobe | strobe |
+| strobe_duty_low, strobe_duty_high (the project's own rows), at the same points | 48 to 52 % | 50.38, 50.96 | 48.30, 48.70 | 51.06, 51.30 | extracted ring, schematic kg_edge and kg_strobe | strobe |
 | ring_top (kagelo_ring) | ≥ 800 MHz | 1956.8 | 1435.1 | 2438.9 | extracted, kg_ring alone | ring |
 
 Other figures of the same runs:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| band chosen for 800 MHz, lock voltage (V) | 5, 0.902 | 12, 0.772 | 2, 0.939 | model |
-| Icp up dc (µA), kg_cp's charge a second of up pulse (µA), R (kΩ) | 25.5, 19.5, 25.1 | 24.1, 20.7, 27.4 | 26.7, 19.3, 22.6 | model |
-| generator pole (MHz), Icp·R·Kvco over its design value with the dc and the measured current | 2941, 1.32, 0.94 | 857, 1.37, 1.05 | 3448, 1.10, 0.76 | model |
-| bandwidth (MHz) and margin (deg) with a pump that passes its dc current (gate nothing) | 3.06, 66.2 | 3.19, 65.5 | 2.50, 67.2 | model |
-| band 0 and band 15 at the preset voltage (MHz), preset voltage (V) | 358, 1438, 0.850 | 211, 910, 0.806 | 525, 1936, 0.856 | vco |
-| supply pushing at 800 MHz through kg_reg (MHz/V; 562, 1026 and 375 without it at the release), kg_vco power at 800 MHz with the strobe unloaded (mW) | 19.6, 6.48 | 57.6, 5.38 | 8.6, 7.74 | vco |
+| band chosen for 800 MHz, lock voltage (V) | 5, 0.903 | 12, 0.774 | 2, 0.939 | model |
+| Icp up dc (µA), kg_cp's charge a second of up pulse with kg_pfd's gain (µA), that gain, R (kΩ) | 26.1, 34.2, 1.28, 18.0 | 24.9, 30.4, 1.19, 19.6 | 27.2, 36.5, 1.33, 16.2 | model |
+| bandwidth (MHz) and margin (deg) with a pump that passes its dc current (gate nothing) | 2.21, 66.9 | 2.13, 67.8 | 1.90, 63.2 | model |
+| t_reset of kg_pfd (ps), lock window (ns) | 175, 1.05 | 237, 1.37 | 145, 0.89 | model |
+| band 0 and band 15 at the preset voltage (MHz), preset voltage (V) | 358, 1439, 0.850 | 211, 910, 0.806 | 524, 1937, 0.856 | vco |
+| supply pushing at 800 MHz through kg_reg (MHz/V; 562, 1026 and 375 without it), kg_vco power at 800 MHz with the outputs unloaded (mW) | 19.4, 6.64 | 60.6, 5.47 | 9.2, 7.89 | vco |
 | vreg (V), its load step: undershoot (mV) and settling to 1 mV (ns), kg_reg in standby (µA), vreg after a wake against its dc value (mV) | 1.594, 145.8, 35.9, 1.64, +1.26 | 1.515, 124.7, 33.1, 1.46, -1.43 | 1.673, 164.9, 38.6, 2.52, +1.34 | reg |
 | fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco |
-| divider correct up to (MHz), margin over the highest frequency reached | 2157, 50 % | 1485, 50 % | 2904, 50 % | vco (a lower bound, bisected once above) |
-| settling time from the 2 ns start to ±100 ps (µs) | 1.52 | 1.50 | 1.30 | loop, settling run |
-| bias: pump current (µA), ready after the enable (ns), supply sensitivity (%/V) | 29.0, 30.1, 23.9 | 27.7, 42.5, 29.7 | 30.3, 28.3, 19.8 | bias |
-| strobe: phase error (ps), rising and falling edge against 90° (deg) | 7.0, +0.61, +1.85 | 15.8, +1.22, +4.18 | 16.3, +4.60, -0.90 | strobe |
-| fast-lock study in the model: relock (µs), gain over the relock without it | 0.61, 1.72 | 0.61, 1.00 | 0.81, 1.59 | wake |
-| kg_ctrl: cells, cell area (µm²), core area (µm²) | 758, 8607, 17237 | | | flow |
+| divider correct up to (MHz), margin over the highest frequency reached | 2159, 50 % | 1485, 50 % | 2906, 50 % | vco (a lower bound, bisected once above) |
+| settling time from the 2 ns start to ±100 ps (µs) | 0.80 | 0.90 | 0.84 | loop, settling run |
+| bias: pump current (µA), ready after the enable (ns), supply sensitivity (%/V) | 29.0, 46.7, 23.9 | 27.7, 60.6, 29.7 | 30.3, 36.5, 19.8 | bias |
+| strobe: worst edge (ps), rising edge against 90° and falling edge against 270° of clk_out's rising edge, means over 8 cycles (deg) | 5.2, -1.22, +1.07 | 15.7, +2.41, -3.87 | 8.6, -2.43, +1.99 | strobe |
+| fast-lock study in the model: relock (µs), gain over the relock without it | 0.61, 1.85 | 0.61, 1.00 | 0.91, 1.40 | wake |
+| kg_ctrl: cells, cell area (µm²), core area (µm²) | 845, 9419, 18893 | | | flow |
 
-The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width, 10 kHz to 25 MHz) gives L(1 MHz) = -92.9 dBc/Hz with a flicker corner of 288 kHz, and its shares of the jitter are ring 94.2 % (of which kg_reg's noise on vreg 80.4 % of the whole), pump 2.9 %, filter resistor 2.8 % and reference 0.1 %. Of the ring's own share, kg_reg gives 85.4 %, the auxiliary inverters 10.5 % and the main inverters 3.0 %. The regulator's noise (17.9 nV/√Hz on vreg at 1 MHz at ss) through the ring's sensitivity to vreg now sets the jitter: 7.52 ps against 2.62 ps at the release without kg_reg, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of these sources: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe, strobe bench at tt) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
+The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width and kg_pfd's gain, 10 kHz to 25 MHz) gives L(1 MHz) = -93.1 dBc/Hz with a flicker corner of 305 kHz, and its shares of the jitter are ring 95.8 % (of which kg_reg's noise on vreg 81.9 % of the whole), filter resistor 2.1 %, pump 1.9 % and reference 0.2 %. Of the ring's own share, kg_reg gives 85.4 %, the auxiliary inverters 10.3 % and the main inverters 3.0 %. The regulator's noise through the ring's sensitivity to vreg sets the jitter: 6.70 ps, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of these sources: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe, strobe bench at tt) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
 
-kg_cp passes only 17 to 21 µA a second of pulse width, about 0.7 of its dc current, because its cascode sources hold back much of each pulse's charge. The filter resistor was therefore raised from the plan's 16 to 25 kΩ with C1 and C2 kept, which centres the loop with the measured pump between 1.5 and 4.5 MHz over the corners and the crossings (design notes, Loop bandwidth with the pump's measured charge).
+kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge within 2 ns and equal up and down pulses leave at most 0.18 fC, against 8.15 fC of which 2.57 fC in 2 ns and +1.15 fC at the release (RV-9). kg_pfd's pulses near lock change their widths by 1.19 to 1.33 times the phase offset, so the pump passes 30 to 37 µA for each second of offset against its dc current of 25 to 27 µA. The model bench measures that gain with kg_pfd driving kg_cp into a held output and puts it into the model's pump (design notes, Detector gain in the model). The filter resistor is 18 kΩ, centred on that charge, against the release's 25 kΩ, which made up for the late charge of the old pump. The static phase error fell from 92 to 98 ps to 33 to 37 ps. model_agreement misses at tt (27.5 % against 20 %), although the phase errors of the model and the transistor loop agree within 6.4 %, because the transistor loop's Vcn returns to its start faster than the model's from the fourth cycle after the step. It stands on the pending list with five recorded attempts (design notes, Recorded attempts at lock and model agreement with the new pump, and Detector gain in the model).
 
 ### Whole loop on transistors
 
@@ -91,7 +96,7 @@ At ss_1v71_m40C the preset sits 48 mV above the lock voltage, so the ring starts
 
 ### Area
 
-kg_ring is 54.84 × 106.79 µm = 5856 µm² with its guard ring (signoff's kg_ring.area_um2). The routed kg_ctrl has a core of 17237 µm² (8607 µm² of cells). The other blocks are not drawn, and their area is estimated here: C1 (about 23 pF) and C2 (about 0.7 pF) of cap_mim_m3_1 at 2 fF/µm² take about 12000 µm², the filter resistors (res_high_po, 25 kΩ in the loop and three 16 kΩ units in kg_bias) about 400 µm², and kg_bias, kg_cp, kg_pfd, kg_div, kg_vcp, kg_obuf and kg_strobe about 1500 µm² of device area (kg_strobe and the ring's second buffers add under 50 µm²), taken as 6000 µm² with a factor of 4 for wiring and spacing. kg_reg is not drawn either. Its decoupling and filter capacitors are MOS capacitors: C1 (20 pF, the reference filter, 2400 µm² of pfet gate), C4 (10 pF on vreg, 1200 µm² of nfet gate) and C3 (2 pF on the follower's gate, 240 µm²), beside 530 µm² of MIM (the 1 pF Miller capacitor C2 and the 55 fF C13), about 2700 µm² of transistors (the native follower 1500 µm²) and about 2600 µm² of resistor strips with their spacing (the 4 MΩ filter resistor 915 µm²). With a factor of 1.5 on the capacitors and resistors and 4 on the transistors, kg_reg takes about 0.021 mm²; kg_odrv adds under 10 µm² of devices. In all the IP needs about 0.063 mm², or about 0.050 mm² with the MIM capacitors placed over the logic.
+kg_ring is 54.84 × 106.79 µm = 5856 µm² with its guard ring (signoff's kg_ring.area_um2). The routed kg_ctrl has a core of 18893 µm² (9419 µm² of cells). The other blocks are not drawn, and their area is estimated here: C1 (about 23 pF) and C2 (about 0.7 pF) of cap_mim_m3_1 at 2 fF/µm² take about 12000 µm², the filter resistors (res_high_po, 18 kΩ in the loop and three 16 kΩ units in kg_bias) about 400 µm², and kg_bias, kg_cp, kg_pfd, kg_div, kg_vcp, kg_obuf and kg_strobe about 1500 µm² of device area (kg_strobe and the ring's second buffers add under 50 µm²), taken as 6000 µm² with a factor of 4 for wiring and spacing. kg_reg is not drawn either. Its decoupling and filter capacitors are MOS capacitors: C1 (20 pF, the reference filter, 2400 µm² of pfet gate), C4 (10 pF on vreg, 1200 µm² of nfet gate) and C3 (2 pF on the follower's gate, 240 µm²), beside 530 µm² of MIM (the 1 pF Miller capacitor C2 and the 55 fF C13), about 2700 µm² of transistors (the native follower 1500 µm²) and about 2600 µm² of resistor strips with their spacing (the 4 MΩ filter resistor 915 µm²). With a factor of 1.5 on the capacitors and resistors and 4 on the transistors, kg_reg takes about 0.021 mm². kg_cp's dump buffer adds about 230 µm² of devices and a 0.5 pF MIM capacitor (250 µm²), and kg_edge and kg_strobe about 26 µm² of gate area. In all the IP needs about 0.065 mm², or about 0.052 mm² with the MIM capacitors placed over the logic.
 
 ### Crossings
 
@@ -108,30 +113,31 @@ The crossings below were run on the sources of the previous release, before kg_r
 
 ## CPU time and CI
 
-`make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile), because an ngspice run's CPU time grows with the load on the machine: on this 8-core machine the kagelo sign-off run of the same sources took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (design notes, CPU time that grows with the machine's load).
+`make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile), because an ngspice run's CPU time grows with the load on the machine: on this 8-core machine the kagelo sign-off run of the release before took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (design notes, CPU time that grows with the machine's load).
 
-From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` of commit a94d6a4 took 1405 s (23.4 minutes) of wall time and 95.4 CPU minutes in `make check` (5436 s user, 289 s system), of which the build, the tests and Yosys take about 3. So `signoff run` of both configurations took about 92 CPU minutes, within the 100 allowed, and CI stayed within the 30 minutes. The spec checks of kagelo took 896 s and its five faults 419 s of wall time, and both configurations ended SIGNOFF PASS (the lock check reads N/A in a clean clone, which has no copy of the locked limits beside it; it passed in the sign-off runs of the working checkout). CI was not timed on 2 cores, where `make signoff` runs two simulations at once. The machine's own speed varies: a kagelo sign-off run of the sources before the supply bench took 137.9 CPU minutes and 31.3 minutes with eight at once on the same day, and the same vco bench at tt_1v80_27C took from 289 to 651 CPU seconds across that day's runs.
+From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` of commit 9fa6258 took 1461 s (24.4 minutes) of wall time and 116.7 CPU minutes in `make check` (6697 s user, 305 s system), of which the build, the tests and Yosys take about 3. So `signoff run` of both configurations took about 113 CPU minutes, over the 100 allowed, and CI stayed within the 30 minutes. The spec checks of kagelo took 1091 s and its six faults 284 s of wall time; kagelo ended SIGNOFF OPEN, its one failure (model_agreement) on the pending list, and kagelo_ring SIGNOFF PASS (the lock check reads N/A in a clean clone, which has no copy of the locked limits beside it). The time budget stands on the pending list. The CPU grew from about 92 minutes at the release before with the larger clock path (kg_edge and kg_strobe switch about a hundred more transistors at the ring's rate in every ring deck) and the pump's buffer, which made the ring decks about 15 to 40 % dearer; the fault on kg_reg's filter now reruns only the reg bench, which saved about 9 minutes. CI was not timed on 2 cores, where `make signoff` runs two simulations at once.
 
-CPU minutes a corner in that run, one thread each, from the cpu_s that each bench prints; a bench that found a deck already simulated by another bench of the same sign-off run copied its outputs and counts none of its CPU time (below). They add up to 80.3 CPU minutes, and the benches that the faults reran 8.2:
+CPU minutes a corner in that run, one thread each, from the NAME.cpu that each ngspice session writes; a deck that another bench of the same sign-off run had already simulated is copied and counts none of its CPU time (below). The flow bench's OpenROAD and Yosys time is its own cpu_s. They add up to about 113 CPU minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| bias | 0.2 | 0.1 | 0.1 |
-| flow (no corner) | 4.2 |  |  |
-| loop | 8.0 | 7.9 | 7.7 |
-| model | 2.1 | 2.1 | 2.4 |
-| noise |  | 3.8 |  |
-| pfdcp (10 mismatch samples) | 1.6 | 2.0 | 1.8 |
+| bias | 0.2 | 0.2 | 0.2 |
+| flow (no corner) | 4.8 |  |  |
+| logic (no corner) | 1.9 |  |  |
+| loop | 11.5 | 11.3 | 11.5 |
+| model | 2.8 | 2.9 | 3.1 |
+| noise |  | 3.4 |  |
+| pfdcp (10 mismatch samples) | 4.0 | 3.6 | 3.6 |
+| pump | 0.3 | 0.3 | 0.3 |
 | reg | 0.1 | 0.1 | 0.1 |
-| standby | 0.4 |  |  |
-| strobe | 0.3 | 0.3 | 0.3 |
-| supply | 1.7 | 1.5 | 1.6 |
-| vco | 7.5 | 8.3 | 7.0 |
-| wake | 2.6 | 2.6 | 1.9 |
+| standby | 0.5 |  |  |
+| strobe | 0.8 | 0.8 | 0.8 |
+| supply | 1.7 | 1.6 | 1.6 |
+| vco | 7.5 | 8.5 | 6.3 |
+| wake | 2.9 | 2.6 | 2.7 |
+| faults (strobe 4.5, logic 2.0, kg_lf resistor 1.1, kg_lf preset 0.4, kg_reg filter 0.3) | 8.3 |  |  |
 
-Inside one sign-off run, a deck that another bench has already simulated is not simulated again: `kagelo/spice.py` (run) copies its log and output files into the second bench's folder beside a NAME.cached file that names the first run, under a lock, so two benches never run the same deck at once. A deck's key covers its own lines with the project files that it includes read in, every subcircuit that it reaches from them (a cell that the deck never calls leaves the key alone), the contents of the other project files that it names and of the files in its run folder that it names (the co-simulation's compiled logic), and the .spiceinit without the project's root. The cache lives in the sign-off run's own output folder, which each run empties first, and a fault's copy uses the same one, so a deck that reaches the planted fault has a new key and is simulated, and one that does not is the same simulation as without the fault. In this run the spec checks took 70 decks from the cache and the faults' copies 28: the wake, noise and supply benches take the model bench's band search, curve, filter, detector, divider and pump runs, the loop and strobe benches its band search, the fault on kg_lf's resistor the ring's band search and curve and the detector, divider and pump runs at every corner, and the fault on kg_reg's filter the preset, detector and divider runs at every corner and the pump run at one. Each ngspice session writes its own CPU time beside its log (NAME.cpu).
-
-An earlier clean-clone CI run of these sources (commit 77f14c8, before the faults' copies shared the cache) took 1297 s of wall time and 87.4 CPU minutes in `make check` (4962 s user, 285 s system), also SIGNOFF PASS on both configurations. The runs before this release's CPU work, with eight simulations at once, took 1340 to 1809 s and 109.6 to 146.7 CPU minutes in `make check` (design notes, CPU budget of the sign-off run with kg_reg).
+Inside one sign-off run, a deck that another bench has already simulated is not simulated again: `kagelo/spice.py` (run) copies its log and output files into the second bench's folder beside a NAME.cached file that names the first run, under a lock, so two benches never run the same deck at once. A deck's key covers its own lines with the project files that it includes read in, every subcircuit that it reaches from them (a cell that the deck never calls leaves the key alone), the contents of the other project files that it names and of the files in its run folder that it names (the co-simulation's compiled logic), and the .spiceinit without the project's root. The cache lives in the sign-off run's own output folder, which each run empties first, and a fault's copy uses the same one, so a deck that reaches the planted fault has a new key and is simulated, and one that does not is the same simulation as without the fault.
 
 ## How the design departs from the plan
 
@@ -141,15 +147,17 @@ The pass NMOS of the ring is the native nfet_03v3_nvt, because nfet_01v8 is off 
 
 kg_vcp has six units of each device, because the drawn ring's control lines need vcp to settle within about 24 ns after the enable on the regulated rail (three units gave 40 to 50 ns at ss_1v71_m40C).
 
-kg_reg is the plan's regulator in the form of a low-dropout regulator with an error amplifier and a native NMOS follower (nfet_03v3_nvt) as its output device, not a follower whose gate sits on vdd through an RC: such a follower alone passed 13 to 69 % of a step on its drain to its source (design notes, kg_reg and the regulated ring). Its reference is 0.45 × vdd, filtered by 20 pF through about 4 MΩ, and vreg is about 0.89 × vdd. To keep 800 MHz within the bands at ss_1v71_m40C on the lower rail, the ring's main and auxiliary inverters are 0.16 µm long instead of 0.23, its native pass devices 0.55 µm wide, and the switch that puts vcn on a slice's native pass gates has a pfet_01v8_lvt of 4 µm beside a 2 µm nmos; the ring was redrawn and extracted again. clk_out is driven by a new leaf kg_odrv (a four-stage taper to 14/7 µm), because kg_obuf's 4/2 µm stage reached only 0.99 V into 100 fF at ss_1v71_m40C on vreg; the strobe's output stage is the same taper.
+kg_reg is the plan's regulator in the form of a low-dropout regulator with an error amplifier and a native NMOS follower (nfet_03v3_nvt) as its output device, not a follower whose gate sits on vdd through an RC: such a follower alone passed 13 to 69 % of a step on its drain to its source (design notes, kg_reg and the regulated ring). Its reference is 0.45 × vdd, filtered by 20 pF through about 4 MΩ, and vreg is about 0.89 × vdd. To keep 800 MHz within the bands at ss_1v71_m40C on the lower rail, the ring's main and auxiliary inverters are 0.16 µm long instead of 0.23, its native pass devices 0.55 µm wide, and the switch that puts vcn on a slice's native pass gates has a pfet_01v8_lvt of 4 µm beside a 2 µm nmos; the ring was redrawn and extracted again.
 
 Every deck that holds the ring asks ngspice for KLU, which ran the transistor loop about a third faster than the sparse solver with the same edges to 1e-5 ps (a 206 ns run at tt_1v80_27C: 84 against 128 CPU seconds). KLU failed some operating points of an earlier kg_reg, so a deck that fails on KLU is run once more on the sparse solver, its first deck and log kept beside it (`kagelo/spice.py`); the second run is judged as the first.
 
-The settling run of the loop bench uses the model's oscillator dividing its own phase, not kg_vco_model driving kg_div_model, because that pair cost about 7.5 CPU minutes at tt against about 4 (`benches/loop.py --blocks` keeps the pair). The model's pump takes kg_cp's charge a pulse as measured at the corner, both in the loop bench's model run and in the model bench's gated bandwidth and margin, because kg_cp passes only about 0.7 of its dc current during a pulse. The filter resistor is 25 kΩ instead of the plan's 16 kΩ, which centres the bandwidth on that charge.
+The settling run of the loop bench uses the model's oscillator dividing its own phase, not kg_vco_model driving kg_div_model, because that pair cost about 7.5 CPU minutes at tt against about 4 (`benches/loop.py --blocks` keeps the pair). The model's pump takes kg_cp's charge a pulse as measured at the corner, scaled by kg_pfd's gain near lock as measured with kg_pfd driving kg_cp, both in the loop bench's model run and in the model bench's gated bandwidth and margin. The filter resistor is 18 kΩ instead of the plan's 16 kΩ, which centres the bandwidth on that charge.
 
 Every bench includes the cells through a copy in which the extracted kg_ring's parallel fingers of one size and the same four nets are merged into one call with m and mult set to their count (798 to 281 transistors). The kit's model multiplies every current, charge and noise by m, so the copy carries the same circuit (the ring bench at tt_1v80_27C, run before the strobe added a second buffer to each node, gave 1313.46 MHz either way), at about 2.5 times less CPU time.
 
-The strobe output and kg_strobe are not in the plan. They take the quarter-cycle phase that the specification leaves to later work.
+The strobe output and kg_strobe are not in the plan. They take the quarter-cycle phase that the specification leaves to later work. The revised plan asks for 48 to 52 % duty on both outputs, and it is held by building both outputs from rising edges of the ring in kg_edge and kg_strobe, not by a duty-cycle correction loop, so nothing has to settle after a wake and nothing runs in standby.
+
+The clock-good flag is a second window in kg_pfd and a second detector in kg_ctrl beside lock (the pin clk_good and STATUS bit 5), not a narrower lock window, because the lock time, the relock and the search are budgeted on the 1 ns window. The behavioural view and the logic bench's typical loop keep the previous release's pump and filter values (25.5 µA, 25.06 kΩ), because the view's logic reference is built on them, and are not refitted to this release's kg_cp and kg_lf.
 
 kg_ctrl opens ref_en on the falling edge of the reference, half a cycle after it releases the divider and the detector, because kg_pfd latched up when its gate opened while the reference was high with more than about 150 ps of skew between the two outputs.
 
@@ -187,9 +195,9 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints the pending list, the CPU time of `make check` and its own wall time.
 
-`signoff run` plants five faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on supply_step), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
+`signoff run` plants six faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on reg_supply_hold in the reg bench, 19.4 mV against 1 mV, because every ring deck reaches kg_reg and the supply bench would rerun them all), kg_strobe's set interpolator rails drawn the wrong way round (caught on strobe_duty_high), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It is empty: the time budget, which stood there until this release, was met in the last clean-clone CI run (CPU time and CI above); every binding row is met, and the two stretch rows that are missed (duty_cycle, and the project's own strobe_duty) gate nothing and are printed by the sign-off and in the tables above. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds two rows: model_agreement, missed at tt_1v80_27C with the new pump after five recorded attempts (27.5 % against 20 %, README above and design notes), and the time budget (CPU time and CI above). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
