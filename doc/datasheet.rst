@@ -486,7 +486,7 @@ Plots
    :alt: phase noise by source at ss_1v71_m40C
 
 .. image:: img/strobe.png
-   :alt: clk_out and strobe at 800 MHz, tt_1v80_27C
+   :alt: clk_out and strobe at 800 MHz, tt_1v80_27C, with the strobe's ideal edges at 90 and 270 deg of clk_out's rising edges
 
 .. image:: img/ring_layout.png
    :alt: layout of kg_ring

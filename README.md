@@ -73,7 +73,7 @@ Other figures of the same runs:
 | fast-lock study in the model: relock (µs), gain over the relock without it | 0.61, 1.85 | 0.61, 1.00 | 0.91, 1.40 | wake |
 | kg_ctrl: cells, cell area (µm²), core area (µm²) | 845, 9419, 18893 | | | flow |
 
-The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width and kg_pfd's gain, 10 kHz to 25 MHz) gives L(1 MHz) = -93.1 dBc/Hz with a flicker corner of 305 kHz, and its shares of the jitter are ring 95.8 % (of which kg_reg's noise on vreg 81.9 % of the whole), filter resistor 2.1 %, pump 1.9 % and reference 0.2 %. Of the ring's own share, kg_reg gives 85.4 %, the auxiliary inverters 10.3 % and the main inverters 3.0 %. The regulator's noise through the ring's sensitivity to vreg sets the jitter: 6.70 ps, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of these sources: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe, strobe bench at tt) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
+The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width and kg_pfd's gain, 10 kHz to 25 MHz) gives L(1 MHz) = -93.1 dBc/Hz with a flicker corner of 305 kHz, and its shares of the jitter are ring 95.8 % (of which kg_reg's noise on vreg 81.9 % of the whole), filter resistor 2.1 %, pump 1.9 % and reference 0.2 %. Of the ring's own share, kg_reg gives 85.4 %, the auxiliary inverters 10.3 % and the main inverters 3.0 %. The regulator's noise through the ring's sensitivity to vreg sets the jitter: 6.70 ps, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of these sources: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe with the strobe's ideal points at 90° and 270° of clk_out's rising edges, from a `signoff sim` of the strobe bench at tt on commit 0bd6022, which read the same figures as the CI run) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
 
 kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge within 2 ns and equal up and down pulses leave at most 0.18 fC, against 8.15 fC of which 2.57 fC in 2 ns and +1.15 fC at the release (RV-9). kg_pfd's pulses near lock change their widths by 1.19 to 1.33 times the phase offset, so the pump passes 30 to 37 µA for each second of offset against its dc current of 25 to 27 µA. The model bench measures that gain with kg_pfd driving kg_cp into a held output and puts it into the model's pump (design notes, Detector gain in the model). The filter resistor is 18 kΩ, centred on that charge, against the release's 25 kΩ, which made up for the late charge of the old pump. The static phase error fell from 92 to 98 ps to 33 to 37 ps. model_agreement misses at tt (27.5 % against 20 %), although the phase errors of the model and the transistor loop agree within 6.4 %, because the transistor loop's Vcn returns to its start faster than the model's from the fourth cycle after the step. It stands on the pending list with five recorded attempts (design notes, Recorded attempts at lock and model agreement with the new pump, and Detector gain in the model).
 
