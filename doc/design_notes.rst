@@ -558,6 +558,12 @@ Detector gain in the model
 Vcn read at its last sample after the phase step
    The loop bench's lock test asked that Vcn end the step run on the side of its start that the step calls for. After a phase step Vcn returns to its start, because the frequency must, and with the faster loop of the new pump the transistor run at ss_1v71_m40C ended 0.035 mV below its start after a peak of 1.3 mV (attempt 3 above), so the test read a loop of the right sign as the wrong way. The test now reads Vcn's largest excursion from its start, which a loop of the wrong sign still fails (unit test with a returning Vcn and with the same Vcn inverted). In attempt 5 the transistor run ended 0.089 mV above its start at ss_1v71_m40C and both tests give locked.
 
+Fault on kg_reg's filter rerunning every ring deck
+   The planted fault with kg_reg's filter capacitor drawn to vdd was caught on supply_step, in the supply bench. Every ring deck reaches kg_reg, so its copy reran the band search, curve and supply runs at the three corners, 569 CPU seconds in a sign-off run on the machine shared with other runs. The reg bench already read vreg 1 us after a 10 mV drop of vdd against a copy without the step (0.03 to 0.11 mV), and the fault moves it by 19.2 to 19.4 mV (signoff sim of the reg bench at tt_1v80_27C and ss_1v71_m40C on a patched copy), so that figure is now the project's own row reg_supply_hold (at most 1 mV) and the fault is caught there, for about 20 CPU seconds. supply_step keeps its row in the supply bench.
+
+CPU budget with the new clock path and pump
+   The clean-clone CI run of commit 9fa6258 took about 113 CPU minutes in signoff run, against about 92 at the release before. The loop bench grew from about 8 to 11.5 CPU minutes a corner (its transistor run from 229 to 273 CPU seconds at tt_1v80_27C), the pfdcp bench's ten mismatch samples from about 1.8 to 3.7 minutes a corner with kg_cp's buffer, and the strobe fault adds 4.5 minutes, because every duty-path cell lies inside kg_vco and its copy reruns the band search at every corner. The saving from the fault on kg_reg's filter (above) did not make up for it. The time budget stands on the pending list.
+
 Clock-good flag
 ---------------
 
