@@ -562,7 +562,7 @@ Fault on kg_reg's filter rerunning every ring deck
    The planted fault with kg_reg's filter capacitor drawn to vdd was caught on supply_step, in the supply bench. Every ring deck reaches kg_reg, so its copy reran the band search, curve and supply runs at the three corners, 569 CPU seconds in a sign-off run on the machine shared with other runs. The reg bench already read vreg 1 us after a 10 mV drop of vdd against a copy without the step (0.03 to 0.11 mV), and the fault moves it by 19.2 to 19.4 mV (signoff sim of the reg bench at tt_1v80_27C and ss_1v71_m40C on a patched copy), so that figure is now the project's own row reg_supply_hold (at most 1 mV) and the fault is caught there, for about 20 CPU seconds. supply_step keeps its row in the supply bench.
 
 CPU budget with the new clock path and pump
-   The clean-clone CI run of commit 9fa6258 took about 113 CPU minutes in signoff run, against about 92 at the release before. The loop bench grew from about 8 to 11.5 CPU minutes a corner (its transistor run from 229 to 273 CPU seconds at tt_1v80_27C), the pfdcp bench's ten mismatch samples from about 1.8 to 3.7 minutes a corner with kg_cp's buffer, and the strobe fault adds 4.5 minutes, because every duty-path cell lies inside kg_vco and its copy reruns the band search at every corner. The saving from the fault on kg_reg's filter (above) did not make up for it. The time budget stands on the pending list.
+   The clean-clone CI run of commit 9fa6258 took about 113 CPU minutes in signoff run, against about 92 at the release before. The loop bench grew from about 8 to 11.5 CPU minutes a corner (its whole-loop transistor run alone 273 CPU seconds at tt_1v80_27C), the pfdcp bench's ten mismatch samples from about 1.8 to 3.7 minutes a corner with kg_cp's buffer, and the strobe fault adds 4.5 minutes, because every duty-path cell lies inside kg_vco and its copy reruns the band search at every corner. The saving from the fault on kg_reg's filter (above) did not make up for it. The time budget stands on the pending list.
 
 Clock-good flag
 ---------------
