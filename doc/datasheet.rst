@@ -413,9 +413,9 @@ Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 60.6 and 9.2 MHz/V 
 Crossings
 ---------
 
-These crossings were run on the previous release, before kg_reg, kg_odrv and the ring's new sizes, and not again on this one, so they describe that design. Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row held, and only the stretch row of the strobe's duty cycle was missed, as at the three corners.
+Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row of the specification that a bench measured held. The strobe's phase error exceeds 5.4 deg on its falling edge at ss_1v71_105C (6.43 deg) and ff_1v89_m40C (7.51 deg), and the clock-good window is 145 ps at ff_1v89_m40C, below the 150 ps of its row. The duty of both outputs stays within 48 to 52 % at every crossing. The ring's supply pushing through kg_reg reads 1456.9 MHz/V at ff_1v89_m40C and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the three corners above, and the supply step was not read at the crossings, so supply rejection at fast and cold is not established.
 
-.. list-table:: Crossings (make crossings on the sources of the previous release, one run each, no mismatch)
+.. list-table:: Crossings (make crossings on the sources of commit 9fa6258, one run each, no mismatch)
    :header-rows: 1
 
    * - Bench
@@ -427,46 +427,74 @@ These crossings were run on the previous release, before kg_reg, kg_odrv and the
      - ff_1v89_105C_rhigh
    * - vco (extracted)
      - fmin, fmax (MHz), overlap (%)
-     - 193.5, 1027.1, 42.1
-     - 283.8, 1696.9, 43.8
-     - 291.8, 1444.8, 31.1
-     - 155.4, 989.8, 50.9
-     - 323.9, 1606.9, 34.5
+     - 250.6, 1239.0, 29.1
+     - 419.1, 2351.7, 35.7
+     - 391.3, 1860.0, 11.8
+     - 174.7, 1053.3, 42.4
+     - 448.3, 2128.1, 22.0
+   * - vco (extracted)
+     - supply pushing at 800 MHz through kg_reg (MHz/V)
+     - 52.4
+     - 1456.9
+     - 22.2
+     - 16.0
+     - 248.0
    * - ring (extracted)
      - fmax (MHz)
-     - 1027.6
-     - 1702.2
-     - 1444.0
-     - 993.8
-     - 1606.1
-   * - model (kg_cp's measured charge)
+     - 1505.5
+     - 2536.0
+     - 2199.6
+     - 1435.1
+     - 2438.9
+   * - model (kg_cp's measured charge, kg_pfd's gain)
      - bandwidth (MHz), margin (deg)
-     - 1.99, 67.5
-     - 3.26, 67.1
-     - 1.91, 67.2
-     - 3.41, 66.7
-     - 2.02, 68.4
+     - 2.43, 67.9
+     - 3.72, 66.0
+     - 2.95, 66.2
+     - 2.81, 65.2
+     - 2.36, 68.2
+   * - model
+     - clock-good window, early and late (ps)
+     - 275, 285
+     - 145, 145
+     - 205, 205
+     - 235, 245
+     - 175, 175
    * - bias
      - Icp (µA), ready (ns), kick decay
-     - 22.3, 41.9, 0.13
-     - 37.7, 25.4, 0.16
-     - 29.1, 29.7, 0.10
-     - 36.9, 37.9, 0.17
-     - 22.7, 34.4, 0.12
+     - 22.3, 60.3, 0.10
+     - 37.7, 35.3, 0.14
+     - 29.1, 40.8, 0.06
+     - 36.9, 48.2, 0.18
+     - 22.7, 45.0, 0.09
    * - pfdcp
      - static phase error, no mismatch (ps)
-     - 75.6
-     - 45.3
-     - 62.3
-     - 37.2
-     - 72.6
-   * - strobe
-     - phase error (deg), duty (%)
-     - 2.42, 38.9
-     - 1.67, 41.5
-     - 2.02, 41.3
-     - 2.40, 35.3
-     - 2.40, 41.7
+     - 12.9
+     - 5.5
+     - 9.7
+     - 2.8
+     - 19.3
+   * - strobe (extracted ring)
+     - phase error, worst edge (deg), rising and falling edge means (deg)
+     - 6.43, -3.64, -5.88
+     - 7.51, +1.21, +7.49
+     - 2.55, -2.20, +2.25
+     - 4.15, +2.37, -3.75
+     - 2.60, -2.44, +1.93
+   * - strobe (extracted ring)
+     - clk_out duty, lowest and highest (%)
+     - 48.36, 48.64
+     - 50.79, 51.18
+     - 49.09, 49.41
+     - 48.79, 49.67
+     - 49.41, 49.88
+   * - strobe (extracted ring)
+     - strobe duty, lowest and highest (%)
+     - 49.41, 49.65
+     - 51.65, 51.74
+     - 50.94, 51.28
+     - 48.33, 48.74
+     - 51.04, 51.30
 
 Area
 ----

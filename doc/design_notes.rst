@@ -649,3 +649,13 @@ Strobe's falling edge at two crossings
         - +7.5
 
    The interpolated reset edge moves by 8.2 deg, against 3.9 deg for the strobe's set edge (p2 and p4, inputs of kg_obuf's size), which points at the p3 half's skewed 0.74/0.52 um inputs. The latch's reset path has one gate more than its set path but is faster, because the set path's NOR gates rise through two pmos in series, and that difference moves by 5.3 deg. clk_out's duty follows the same two parts: its interpolated edges lie 184.3, 182.3 and 186.9 deg apart and its reset path is 7.3, 8.4 and 3.4 deg faster than its set path, which gives 49.2, 48.3 and 51.0 %. The duty rows hold at every crossing (clk_out 48.36 to 51.18 %, strobe 48.33 to 51.74 %). strobe_phase holds at the sign-off corners, so it is not on the pending list, which must name only rows that fail there.
+
+Crossings of this release
+-------------------------
+
+Clock-good window at the fast, cold crossing
+   make crossings read the clock-good window at 145 ps on both sides at ff_1v89_m40C and at 275 and 285 ps at ss_1v71_105C, against 175 to 245 ps at the sign-off's corners. The tap after the third delay stage spans almost two to one over the crossings, so a window between 150 and 300 ps at every crossing needs a delay that tracks the corners less, for example a current-starved stage from kg_bias. Not done.
+
+Supply pushing through kg_reg at the fast, cold crossing
+   The vco bench at ff_1v89_m40C read 1456.9 MHz/V of supply pushing through kg_reg, and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the sign-off's corners and at the other crossings (make crossings on the sources of commit 9fa6258). In the bench's supply step vreg then follows vdd, which the supply_step row would not allow. The supply bench is not among the crossing benches and kg_reg was not run at that crossing, so the cause (dropout of the follower, the amplifier's range, or the reference) is open.
+

@@ -257,7 +257,7 @@ The released design (every binding row met, SIGNOFF PASS on both configurations)
      - The lock window (64 to 108 % of an 800 MHz period) kept lock asserted while the clock slid by 480 ps.
      - moderate
      - A clock-good flag beside lock. kg_pfd samples up and dn at a tap after the third of its eight window delay stages (goodwin), and kg_ctrl asserts the pin clk_good (and STATUS bit 5) after 16 reference cycles in that window and drops it after 2 outside. Lock keeps the wide window, on which the lock time and the wake are budgeted.
-     - The project's own rows good_window_early and good_window_late (150 to 300 ps) in the model bench at the three corners; the logic bench's slides of 480 ps (clk_good drops while lock holds) and 100 ps (clk_good holds); make loop-step prints goodwin for every cycle of the supply-step run.
+     - The project's own rows good_window_early and good_window_late (150 to 300 ps) in the model bench at the three corners; the logic bench's slides of 480 ps (clk_good drops while lock holds) and 100 ps (clk_good holds); make loop-step prints goodwin for every cycle of the supply-step run. At the crossing ff_1v89_m40C the window is 145 ps, below its row's 150 ps (README, Crossings).
    * - RV-11
      - make loop-full stopped at its first ring run on an unknown subcircuit, and mended as it was it would have simulated the schematic ring.
      - moderate

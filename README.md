@@ -100,16 +100,20 @@ kg_ring is 54.84 × 106.79 µm = 5856 µm² with its guard ring (signoff's kg_ri
 
 ### Crossings
 
-The crossings below were run on the sources of the previous release, before kg_reg, kg_odrv and the ring's new sizes, and have not been run again on these sources, so they describe that design, not this one. Each block's shortest bench was run once at the corners beside the sign-off's three that the specification's ranges allow (`make crossings`, no mismatch): ss_1v71_105C, ff_1v89_m40C, ff_1v71_105C, and ss_1v71_m40C and ff_1v89_105C with the passives at the opposite extreme (rlow, rhigh). Every row that a bench measured held, and only the stretch row strobe_duty was missed, as at the sign-off's corners. Two benches had stopped at the crossings before and were mended (design notes): the model bench's fit of kg_cp's charge at ss_1v71_105C and ff_1v89_105C_rhigh, and the vco bench's hold at the top of the window at ff_1v71_105C.
+Each block's shortest bench was run once at the corners beside the sign-off's three that the specification's ranges allow (`make crossings` on the sources of commit 9fa6258, those of the CI run, no mismatch): ss_1v71_105C, ff_1v89_m40C, ff_1v71_105C, and ss_1v71_m40C and ff_1v89_105C with the passives at the opposite extreme (rlow, rhigh). Every row of the specification that a bench measured held. Three rows of the project's own missed: strobe_phase at ss_1v71_105C (6.43°) and ff_1v89_m40C (7.51°), both on the strobe's falling edge, whose interpolated reset edge and the latch's reset path move with temperature (design notes, Strobe's falling edge at two crossings), and good_window_early and good_window_late at ff_1v89_m40C (145 ps against at least 150), where the detector's delay line is fastest. The duty of both outputs stayed within 48 to 52 % at every crossing, so it holds from -40 to 105 °C. The vco bench also read the ring's supply pushing through kg_reg at 1456.9 MHz/V at ff_1v89_m40C and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the sign-off's corners, so at those crossings vreg follows vdd in the bench's step, which the supply_step row would not allow; the supply bench, which gives supply_step, is not among the crossing benches, and the cause was not looked into. `make crossings` ends with an error because of these misses. These findings are open and stand beside the pending list, which holds only the sign-off's corners.
 
 | Bench | Figure | ss_1v71_105C | ff_1v89_m40C | ff_1v71_105C | ss_1v71_m40C_rlow | ff_1v89_105C_rhigh |
 |---|---|---|---|---|---|---|
-| vco (extracted) | fmin, fmax (MHz), overlap (%) | 193.5, 1027.1, 42.1 | 283.8, 1696.9, 43.8 | 291.8, 1444.8, 31.1 | 155.4, 989.8, 50.9 | 323.9, 1606.9, 34.5 |
-| ring (extracted) | fmax_mhz | 1027.6 | 1702.2 | 1444.0 | 993.8 | 1606.1 |
-| model (extracted ring, kg_cp's measured charge) | bw_mhz, pm_deg | 1.99, 67.5 | 3.26, 67.1 | 1.91, 67.2 | 3.41, 66.7 | 2.02, 68.4 |
-| bias | icp_ua, ready_ns, kick_decay | 22.3, 41.9, 0.13 | 37.7, 25.4, 0.16 | 29.1, 29.7, 0.10 | 36.9, 37.9, 0.17 | 22.7, 34.4, 0.12 |
-| pfdcp | phase_error_ps (no mismatch) | 75.6 | 45.3 | 62.3 | 37.2 | 72.6 |
-| strobe (extracted ring) | phase error (deg), duty (%) | 2.42, 38.9 | 1.67, 41.5 | 2.02, 41.3 | 2.40, 35.3 | 2.40, 41.7 |
+| vco (extracted) | fmin, fmax (MHz), overlap (%) | 250.6, 1239.0, 29.1 | 419.1, 2351.7, 35.7 | 391.3, 1860.0, 11.8 | 174.7, 1053.3, 42.4 | 448.3, 2128.1, 22.0 |
+| vco (extracted) | supply pushing at 800 MHz through kg_reg (MHz/V) | 52.4 | 1456.9 | 22.2 | 16.0 | 248.0 |
+| ring (extracted) | fmax (MHz) | 1505.5 | 2536.0 | 2199.6 | 1435.1 | 2438.9 |
+| model (kg_cp's measured charge, kg_pfd's gain) | bandwidth (MHz), margin (deg) | 2.43, 67.9 | 3.72, 66.0 | 2.95, 66.2 | 2.81, 65.2 | 2.36, 68.2 |
+| model | clock-good window, early and late (ps) | 275, 285 | 145, 145 | 205, 205 | 235, 245 | 175, 175 |
+| bias | Icp (µA), ready (ns), kick decay | 22.3, 60.3, 0.10 | 37.7, 35.3, 0.14 | 29.1, 40.8, 0.06 | 36.9, 48.2, 0.18 | 22.7, 45.0, 0.09 |
+| pfdcp | static phase error, no mismatch (ps) | 12.9 | 5.5 | 9.7 | 2.8 | 19.3 |
+| strobe (extracted ring) | phase error, worst edge (deg), rising and falling edge means (deg) | 6.43, -3.64, -5.88 | 7.51, +1.21, +7.49 | 2.55, -2.20, +2.25 | 4.15, +2.37, -3.75 | 2.60, -2.44, +1.93 |
+| strobe (extracted ring) | clk_out duty, lowest and highest (%) | 48.36, 48.64 | 50.79, 51.18 | 49.09, 49.41 | 48.79, 49.67 | 49.41, 49.88 |
+| strobe (extracted ring) | strobe duty, lowest and highest (%) | 49.41, 49.65 | 51.65, 51.74 | 50.94, 51.28 | 48.33, 48.74 | 51.04, 51.30 |
 
 ## CPU time and CI
 
