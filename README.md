@@ -92,7 +92,7 @@ kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge w
 
 At ss_1v71_m40C the preset sits 48 mV above the lock voltage, so the ring starts about 16 MHz fast, and the phase error comes back from about -1.7 ns with the filter's R·C1 of about 0.7 µs; a first run of 96 cycles ended 96 ps from the settled error and read unlocked (design notes, Whole loop from the preset short of lock at the slow corner). The sequencer's own wake and cold start run on the model in the wake bench (relock_time and cold_start above).
 
-`make loop-step` runs the loop bench's settling run, then the whole loop on transistors at tt_1v80_27C from that lock, twice from the same deck: once with vdd dropped by 10 mV (1 ns edge) at a reference edge and once without. clk_out's largest movement against the run without the step was +12.85 ps, 23.8 ns after the step, and +0.98 ps over the last 16 edges, 641 ns after it, with lockwin high in every cycle (about 26 CPU minutes). The supply bench's supply_step at tt_1v80_27C, from the loop model driven by the ring's measured frequency on kg_reg, gives +10.0 ps about 40 ns after the step, so the model reads 2.9 ps (22 %) below the transistor loop and its peak comes later. The model's run moves only the ring group's supply, while in the transistor loop the step also reaches kg_cp, kg_pfd, kg_div and kg_bias, which run from vdd; which of these makes the difference was not separated. Both are within the 25 ps of the row, and the model's worst corner (ss_1v71_m40C, 22.2 ps) has not been checked on transistors.
+`make loop-step` runs the loop bench's settling run, then the whole loop on transistors at tt_1v80_27C from that lock, twice from the same deck: once with vdd dropped by 10 mV (1 ns edge) at a reference edge and once without. On the sources of commit 9fa6258 clk_out's largest movement against the run without the step was +12.47 ps, 20.4 ns after the step, and -6.3 ps over the last 16 edges, 642 ns after it, with lockwin and goodwin high in every cycle of the stepped run (36 CPU minutes). The supply bench's supply_step at tt_1v80_27C, from the loop model driven by the ring's measured frequency on kg_reg, gives 9.8 ps, so the model reads 2.7 ps (21 %) below the transistor loop. The model's run moves only the ring group's supply, while in the transistor loop the step also reaches kg_cp, kg_pfd, kg_div and kg_bias, which run from vdd; which of these makes the difference was not separated. Both are within the 25 ps of the row, and the model's worst corner (ss_1v71_m40C, 22.8 ps) has not been checked on transistors. A step this small does not move the clock out of the clock-good window, so the run shows that clk_good holds through it; the logic bench shows the flag dropping on a slide of 480 ps.
 
 ### Area
 
