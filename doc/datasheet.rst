@@ -408,7 +408,7 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
 
 The ring's phase noise at ss_1v71_m40C is -93.1 dBc/Hz at 1 MHz with a flicker corner of 305 kHz. Of the jitter, the ring gives 95.8 % (kg_reg's noise on vreg 81.9 % of the whole), the filter resistor 2.1 %, the pump 1.9 % and the reference 0.2 %, with the loop's gain taken from kg_cp's measured charge and kg_pfd's gain.
 
-Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 60.6 and 9.2 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 9.8, 22.8 and 6.8 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.5 ps, 20 ns after the step, and lock and clk_good stayed asserted (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
+Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 60.6 and 9.2 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 9.8, 22.8 and 6.8 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.5 ps, 20 ns after the step, and the detector's lockwin and goodwin stayed high in every cycle (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
 
 Crossings
 ---------
