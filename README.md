@@ -79,7 +79,7 @@ kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge w
 
 ### Whole loop on transistors
 
-`make loop-full` runs the loop bench's whole-loop mode through `signoff sim` on `runs/kagelo_long.toml`, which includes the sign-off configuration, so the ring is the extraction and the other blocks the sign-off's netlists: every block on transistors, vcn and C1 started at kg_lf's preset voltage and the first reference edge 2 ns ahead of the first divided edge, for 160 reference cycles (3.2 µs). All three corners locked (`make loop-full` on the sources of this release, one run each, about 24 CPU minutes a corner):
+`make loop-full` runs the loop bench's whole-loop mode through `signoff sim` on `runs/kagelo_long.toml`, which includes the sign-off configuration, so the ring is the extraction and the other blocks the sign-off's netlists: every block on transistors, vcn and C1 started at kg_lf's preset voltage and the first reference edge 2 ns ahead of the first divided edge, for 160 reference cycles (3.2 µs). The table below is from the release before this one (`make loop-full`, one run each, about 24 CPU minutes a corner), before kg_edge, kg_strobe, the new kg_cp and the 18 kΩ filter resistor. On the sources of commit 9fa6258 `make loop-full` was run twice and has no result yet: the first run of each corner passed its 45-minute limit beside the CI run and the crossings (the limit is now 120 minutes), and the second had used 33 CPU minutes a corner in its whole-loop run and was still running when these documents were written. So the whole loop from the preset is not yet recorded on this release's sources:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
