@@ -659,3 +659,6 @@ Clock-good window at the fast, cold crossing
 Supply pushing through kg_reg at the fast, cold crossing
    The vco bench at ff_1v89_m40C read 1456.9 MHz/V of supply pushing through kg_reg, and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the sign-off's corners and at the other crossings (make crossings on the sources of commit 9fa6258). In the bench's supply step vreg then follows vdd, which the supply_step row would not allow. The supply bench is not among the crossing benches and kg_reg was not run at that crossing, so the cause (dropout of the follower, the amplifier's range, or the reference) is open.
 
+
+Whole loop from the preset past its time limit
+   make loop-full on the sources of commit 9fa6258 stopped at every corner on its 45-minute limit, run beside a clean-clone CI run and make crossings: the whole-loop run had used about 28 CPU minutes a corner, against about 24 for the whole bench at the release before, because every ring deck now also switches kg_edge and kg_strobe and the pump's buffer. The limit in runs/kagelo_long.toml is now 120 minutes; the second run had used 33 CPU minutes a corner in its whole-loop run without finishing when this note was written.
