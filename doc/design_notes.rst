@@ -661,4 +661,4 @@ Supply pushing through kg_reg at the fast, cold crossing
 
 
 Whole loop from the preset past its time limit
-   make loop-full on the sources of commit 9fa6258 stopped at every corner on its 45-minute limit, run beside a clean-clone CI run and make crossings: the whole-loop run had used about 28 CPU minutes a corner, against about 24 for the whole bench at the release before, because every ring deck now also switches kg_edge and kg_strobe and the pump's buffer. The limit in runs/kagelo_long.toml is now 120 minutes; the second run had used 33 CPU minutes a corner in its whole-loop run without finishing when this note was written.
+   make loop-full on the sources of commit 9fa6258 stopped at every corner on its 45-minute limit, run beside a clean-clone CI run and make crossings: the whole-loop run had used about 28 CPU minutes a corner, against about 24 for the whole bench at the release before, because every ring deck now also switches kg_edge and kg_strobe and the pump's buffer. The limit in runs/kagelo_long.toml is now 120 minutes; the second run finished at every corner, locked, in 44 to 46 CPU minutes a corner (README, Whole loop on transistors).

@@ -79,16 +79,16 @@ kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge w
 
 ### Whole loop on transistors
 
-`make loop-full` runs the loop bench's whole-loop mode through `signoff sim` on `runs/kagelo_long.toml`, which includes the sign-off configuration, so the ring is the extraction and the other blocks the sign-off's netlists: every block on transistors, vcn and C1 started at kg_lf's preset voltage and the first reference edge 2 ns ahead of the first divided edge, for 160 reference cycles (3.2 µs). The table below is from the release before this one (`make loop-full`, one run each, about 24 CPU minutes a corner), before kg_edge, kg_strobe, the new kg_cp and the 18 kΩ filter resistor. On the sources of commit 9fa6258 `make loop-full` was run twice and has no result yet: the first run of each corner passed its 45-minute limit beside the CI run and the crossings (the limit is now 120 minutes), and the second had used 33 CPU minutes a corner in its whole-loop run and was still running when these documents were written. So the whole loop from the preset is not yet recorded on this release's sources:
+`make loop-full` runs the loop bench's whole-loop mode through `signoff sim` on `runs/kagelo_long.toml`, which includes the sign-off configuration, so the ring is the extraction and the other blocks the sign-off's netlists: every block on transistors, vcn and C1 started at kg_lf's preset voltage and the first reference edge 2 ns ahead of the first divided edge, for 160 reference cycles (3.2 µs). All three corners locked (`make loop-full` on the sources of commit 9fa6258, one run each, 44 to 46 CPU minutes a corner; a first run of each corner had stopped on the old 45-minute limit beside the CI run and the crossings, and the limit is now 120 minutes):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock voltage (V) | 5, 0.897 | 12, 0.758 | 2, 0.937 |
+| band, lock voltage (V) | 5, 0.898 | 12, 0.760 | 2, 0.937 |
 | locked over the last 16 cycles | yes | yes | yes |
-| settling to ±100 ps of the settled error (µs) | 1.22 | 2.80 | 1.20 |
-| reference spur (dBc) | -49.9 | -52.4 | -51.9 |
-| supply power (mW) | 6.72 | 5.55 | 8.03 |
-| clk_out duty (%) | 43.3 | 40.2 | 44.9 |
+| settling to ±100 ps of the settled error (µs) | 0.92 | 1.46 | 0.82 |
+| reference spur (dBc) | -70.4 | -66.8 | -84.3 |
+| supply power (mW) | 6.96 | 5.76 | 8.27 |
+| clk_out duty (%) | 49.17 | 48.86 | 49.49 |
 
 At ss_1v71_m40C the preset sits 48 mV above the lock voltage, so the ring starts about 16 MHz fast, and the phase error comes back from about -1.7 ns with the filter's R·C1 of about 0.7 µs; a first run of 96 cycles ended 96 ps from the settled error and read unlocked (design notes, Whole loop from the preset short of lock at the slow corner). The sequencer's own wake and cold start run on the model in the wake bench (relock_time and cold_start above).
 
