@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Supply step in lock: the loop model driven by kg_vco's measured answer to a 10 mV drop of vdd.
-
-The loop's parameters are the model bench's (kagelo.model, measure_parameters and measure_pump),
-from the same decks, so inside a sign-off run they are simulated once (kagelo.spice, run). The
-bench of its own is what a fault on supply_step reruns at every corner.
-"""
+"""Supply step in lock: the loop model driven by kg_vco's measured answer to a 10 mV drop of vdd."""
 import os
 import sys
 from pathlib import Path

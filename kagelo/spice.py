@@ -1,9 +1,6 @@
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from contextlib import contextmanager
@@ -159,7 +156,7 @@ KLU_LINE = "option klu"
 SPARSE_LINE = "option sparse"
 
 
-def run(deck_text, name, folder=None, timeout_steps=None):
+def run(deck_text, name, folder=None):
     """Run one batch ngspice session on a single thread and return its log.
 
     Any error line in the log voids the run, so a silent failure can't pass as a figure. A deck
@@ -167,206 +164,10 @@ def run(deck_text, name, folder=None, timeout_steps=None):
     which converged on every operating point of the ring on kg_reg that klu failed; the failed
     deck, log and CPU time are kept beside it as NAME_klu.sp, .log and .cpu, and the second run is judged
     as the first would have been.
-
-    Inside a sign-off run a deck that another bench of the same run has already simulated, the same
-    text with the same contents behind every project file it names, is not simulated again: its log
-    and output files are copied in (see run_cache).
     """
     folder = Path(folder or run_dir()).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    cache = run_cache()
-    if cache is None:
-        return _run_solvers(deck_text, name, folder)
-    key = deck_key(deck_text, folder)
-    cache.mkdir(parents=True, exist_ok=True)
-    with open(cache / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        entry = cache / key
-        if entry.is_dir():
-            return _from_cache(entry, deck_text, name, folder)
-        before = _listing(folder)
-        text = _run_solvers(deck_text, name, folder)
-        after = _listing(folder)
-        own = {f"{name}.sp", f"{name}.log", f"{name}.cpu", f"{name}_klu.sp", f"{name}_klu.log", f"{name}_klu.cpu"}
-        outputs = [file for file, stamp in after.items() if before.get(file) != stamp and file not in own]
-        partial = cache / f"{key}.part{os.getpid()}"
-        shutil.rmtree(partial, ignore_errors=True)
-        (partial / "files").mkdir(parents=True)
-        for file in outputs:
-            shutil.copy2(folder / file, partial / "files" / file)
-        (partial / "log.txt").write_text(text)
-        (partial / "source.txt").write_text(f"{folder / name}.sp\n")
-        partial.rename(entry)
-        return text
-
-
-def run_cache():
-    """The folder of decks already simulated in this sign-off run, or None outside one.
-
-    A bench of a sign-off run works in OUT/spec/BENCH/CORNER, and each run starts from an empty
-    OUT, so the folder OUT/spice_cache never outlives the run. A fault's copy works in
-    OUT/faults/NAME/run/spec/BENCH/CORNER and uses the same folder: a deck's key covers every
-    subcircuit that the deck reaches (deck_key), so a deck that reaches the planted fault is always
-    simulated, and one that does not is the same simulation as in the run without the fault.
-    """
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        return None
-    path = Path(folder).resolve()
-    if len(path.parents) < 3 or path.parents[1].name != "spec":
-        return None
-    out = path.parents[2]
-    if len(out.parents) >= 3 and out.parents[1].name == "faults" and out.name == "run":
-        return out.parents[2] / "spice_cache"
-    return out / "spice_cache"
-
-
-_DIGESTS = {}
-_EXPANDED = {}
-PATH = re.compile(r"(?<![\w.~-])(/[\w.+\-/]+)")
-INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)['\"]?\s*$", re.I)
-RELATIVE = re.compile(r"^\s*(?:\.inc(?:lude)?|\.lib|pre_osdi|osdi)\s+['\"]?(?!/)", re.I | re.M)
-TOKEN = re.compile(r"[\s=(),{}\[\]'\"]+")
-
-
-def _kit():
-    return os.environ.get("PDK_ROOT", "/opt/pdk")
-
-
-def _digest(path, seen=()):
-    """Content digest of a project file, with the project files it names digested in turn."""
-    stat = path.stat()
-    memo = (str(path), stat.st_mtime_ns, stat.st_size)
-    if memo not in _DIGESTS:
-        data = path.read_bytes()
-        try:
-            text = data.decode()
-        except UnicodeDecodeError:
-            digest = hashlib.sha256(data).hexdigest()
-        else:
-            # comment lines (the sign-off's netlist names its bench in one) do not reach ngspice
-            text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-            digest = hashlib.sha256(_normal(text, seen + (str(path),)).encode()).hexdigest()
-        _DIGESTS[memo] = digest
-    return _DIGESTS[memo]
-
-
-def _normal(text, seen=()):
-    """text with each existing project file it names replaced by that file's digest.
-
-    Files of the kit stay named by their paths, as they do not change within a run.
-    """
-    kit = _kit()
-
-    def replace(match):
-        name = match.group(1)
-        path = Path(name)
-        if name.startswith(kit) or name in seen or not path.is_file():
-            return name
-        return f"<{_digest(path, seen)}>"
-
-    return PATH.sub(replace, text)
-
-
-def _expanded(text, seen=()):
-    """The lines of text without comments, each .include of a project file replaced by its lines."""
-    kit = _kit()
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        name = match.group(1) if match else ""
-        path = Path(name)
-        if match and not name.startswith(kit) and name not in seen and path.is_file():
-            stat = path.stat()
-            memo = (name, stat.st_mtime_ns, stat.st_size)
-            if memo not in _EXPANDED:
-                _EXPANDED[memo] = _expanded(path.read_text(errors="replace"), seen + (name,))
-            lines += _EXPANDED[memo]
-        else:
-            lines.append(line)
-    return lines
-
-
-def _circuit(lines):
-    """The lines outside subcircuits, and each subcircuit's definitions by lower-case name."""
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    top, blocks, current = [], {}, None
-    for line in joined:
-        words = line.split()
-        word = words[0].lower() if words else ""
-        if word == ".subckt" and current is None and len(words) > 1:
-            name, current = words[1].lower(), [line]
-        elif current is not None:
-            current.append(line)
-            if word == ".ends":
-                blocks.setdefault(name, []).append("\n".join(current))
-                current = None
-        else:
-            top.append(line)
-    if current is not None:
-        raise SimulationError(f"subcircuit {name} has no .ends")
-    return top, blocks
-
-
-def _reached(texts, blocks):
-    """Names of the subcircuits named in texts, and in turn in their definitions."""
-    todo = [word for text in texts for word in TOKEN.split(text.lower()) if word in blocks]
-    found = set()
-    while todo:
-        name = todo.pop()
-        if name in found:
-            continue
-        found.add(name)
-        todo += [word for text in blocks[name] for word in TOKEN.split(text.lower()) if word in blocks]
-    return found
-
-
-def deck_key(deck_text, folder=None):
-    """Digest of a deck as ngspice sees it: its own lines with the project files that it includes
-    read in, every subcircuit that it reaches, the other project files that it names (by content),
-    the .spiceinit, and the contents of the files in folder (where the deck runs) that it names
-    relatively, such as a co-simulation's compiled logic. A subcircuit that the deck never calls
-    leaves the key alone, so a deck whose circuit does not reach a changed cell keeps its key."""
-    top, blocks = _circuit(_expanded(deck_text))
-    reached = sorted(_reached(top, blocks))
-    text = "\n".join(top + [definition for name in reached for definition in blocks[name]])
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
-    extra = init.read_text() if init.is_file() else ""
-    # the .spiceinit names the project's root (a fault's copy has its own) as ngspice's source path,
-    # which only a relative file name would reach; every file that these decks name is absolute, and
-    # a deck that names one relatively keeps the root in its key
-    if not RELATIVE.search(text):
-        extra = extra.replace(f"'{Path.cwd()}'", "'<project>'")
-    local = []
-    if folder is not None:
-        for word in sorted(set(TOKEN.split(text)) - {""}):
-            path = Path(folder) / word
-            if "/" not in word and path.is_file():
-                local.append(f"{word} <{hashlib.sha256(path.read_bytes()).hexdigest()}>")
-    return hashlib.sha256("\n".join([_normal(text), extra] + local).encode()).hexdigest()
-
-
-def _listing(folder):
-    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size) for path in folder.iterdir() if path.is_file()}
-
-
-def _from_cache(entry, deck_text, name, folder):
-    for file in (entry / "files").iterdir():
-        shutil.copy2(file, folder / file.name)
-    (folder / f"{name}.sp").write_text(deck_text)
-    text = (entry / "log.txt").read_text()
-    (folder / f"{name}.log").write_text(text)
-    source = (entry / "source.txt").read_text().strip()
-    (folder / f"{name}.cached").write_text(f"the same deck ran as {source}; its log and outputs are copies\n")
-    print(f"# {name}: the same deck ran as {source}; its log and outputs are copied", file=sys.stderr)
-    return text
+    return _run_solvers(deck_text, name, folder)
 
 
 def _run_solvers(deck_text, name, folder):

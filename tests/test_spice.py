@@ -163,7 +163,7 @@ def test_a_failed_deck_without_klu_runs_once(tmp_path):
     assert not (tmp_path / "bad_klu.sp").exists()
 
 
-CACHE_DECK = """* divider from an included value
+SHARED_DECK = """* divider from an included value
 .include {include}
 v1 a 0 dc 1
 r1 a b 1k
@@ -178,105 +178,23 @@ wrdata half.txt v(b)
 """
 
 
-def cached_run(tmp_path, monkeypatch, bench, value):
+def bench_run(tmp_path, monkeypatch, bench, value):
     folder = tmp_path / "out" / "spec" / bench / "tt"
     folder.mkdir(parents=True)
     include = folder / "values.spice"
     include.write_text(f"* written for bench {bench}\n.param rlow={value}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    log = spice.run(CACHE_DECK.format(include=include), "divider", folder)
+    log = spice.run(SHARED_DECK.format(include=include), "divider", folder)
     return folder, spice.values(log)["half"]
 
 
-def test_a_deck_run_twice_in_a_sign_off_run_is_simulated_once(tmp_path, monkeypatch):
-    first, half = cached_run(tmp_path, monkeypatch, "one", "1k")
-    second, again = cached_run(tmp_path, monkeypatch, "two", "1k")
+def test_the_same_deck_in_two_benches_is_simulated_in_each(tmp_path, monkeypatch):
+    first, half = bench_run(tmp_path, monkeypatch, "one", "1k")
+    second, again = bench_run(tmp_path, monkeypatch, "two", "1k")
     assert half == again == pytest.approx(0.5)
-    assert not (first / "divider.cached").exists()
-    assert str(first / "divider.sp") in (second / "divider.cached").read_text()
-    assert (second / "half.txt").read_text() == (first / "half.txt").read_text()
-
-
-def test_a_changed_included_file_is_simulated_again(tmp_path, monkeypatch):
-    cached_run(tmp_path, monkeypatch, "one", "1k")
-    second, half = cached_run(tmp_path, monkeypatch, "two", "3k")
-    assert half == pytest.approx(0.75)
-    assert not (second / "divider.cached").exists()
-
-
-def test_no_cache_outside_a_sign_off_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    assert spice.run_cache() is None
-    monkeypatch.delenv("SIGNOFF_DIR")
-    assert spice.run_cache() is None
-
-
-CELLS = """\
-* cells written for this test
-.subckt leaf a b
-r1 a b {value}
-.ends leaf
-.subckt pair a b
-xleaf a b leaf
-+ m=1
-.ends pair
-.subckt other a b
-r1 a b {other}
-.ends other
-"""
-
-KEY_DECK = """\
-* key of a deck that calls pair
-.include {cells}
-v1 in 0 1
-x1 in 0 pair
-.end
-"""
-
-
-def deck_key_with(tmp_path, value="1k", other="1k"):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS.format(value=value, other=other))
-    return spice.deck_key(KEY_DECK.format(cells=cells))
-
-
-def test_a_cell_that_the_deck_does_not_reach_leaves_its_key(tmp_path):
-    assert deck_key_with(tmp_path, other="2k") == deck_key_with(tmp_path, other="1k")
-
-
-def test_a_cell_that_the_deck_reaches_through_another_changes_its_key(tmp_path):
-    assert deck_key_with(tmp_path, value="2k") != deck_key_with(tmp_path, value="1k")
-
-
-def test_a_subcircuit_without_ends_fails(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt leaf a b\nr1 a b 1k\n")
-    with pytest.raises(spice.SimulationError):
-        spice.deck_key(KEY_DECK.format(cells=cells))
-
-
-def test_a_fault_copy_shares_the_cache_of_its_sign_off_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out" / "faults" / "one" / "run" / "spec" / "model" / "tt"))
-    assert spice.run_cache() == (tmp_path / "out" / "spice_cache").resolve()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out" / "spec" / "model" / "tt"))
-    assert spice.run_cache() == (tmp_path / "out" / "spice_cache").resolve()
-
-
-def test_the_project_root_in_the_spiceinit_leaves_the_key_alone(tmp_path, monkeypatch):
-    keys = []
-    for root in ("one", "two"):
-        (tmp_path / root).mkdir()
-        (tmp_path / root / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{tmp_path / root}' )\n")
-        monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / root))
-        monkeypatch.chdir(tmp_path / root)
-        keys.append((deck_key_with(tmp_path), spice.deck_key(".title relative\n.include cells.spice\n")))
-    assert keys[0][0] == keys[1][0]
-    assert keys[0][1] != keys[1][1]
-
-
-def test_a_file_that_the_deck_names_in_its_folder_is_part_of_the_key(tmp_path):
-    deck = '* co-simulation\n.model logic d_cosim simulation="ivlng" sim_args=["host.vvp"]\n.end\n'
-    (tmp_path / "host.vvp").write_text("first build\n")
-    first = spice.deck_key(deck, tmp_path)
-    (tmp_path / "host.vvp").write_text("patched build\n")
-    assert spice.deck_key(deck, tmp_path) != first
+    for folder in (first, second):
+        assert "doing analysis" in (folder / "divider.log").read_text().lower()
+        assert (folder / "divider.cpu").read_text().startswith("cpu_s = ")
+        assert (folder / "half.txt").is_file()
+    outside = {path.relative_to(tmp_path / "out") for path in (tmp_path / "out").rglob("*") if path.is_file()}
+    assert all(path.parts[0] == "spec" for path in outside)
