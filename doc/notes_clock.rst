@@ -23,5 +23,27 @@ The edge_alone and strobe_alone benches run kg_edge and kg_strobe each alone on 
      - 0.160 to 1.283
      - 210.7, 128.5
 
+Both cells hold the duty rows alone on nominal devices (signoff sim of edge_alone and strobe_alone at each corner, commit 31cf13e), close to the lock-point run of the strobe bench with the ring nodes written out, which read clk_out at 49.19, 48.90 and 49.46 % and the strobe at 50.62, 48.31 and 51.23 % at the same level of half vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clk_out duty alone (%)
+     - strobe duty alone (%)
+     - CPU time a bench (s)
+   * - tt_1v80_27C
+     - 49.23
+     - 50.30
+     - 3.0 to 3.1
+   * - ss_1v71_m40C
+     - 49.45
+     - 48.33
+     - 2.9 to 3.2
+   * - ff_1v89_105C
+     - 49.55
+     - 50.95
+     - 3.0 to 4.6
+
 Swapped strobe set rails within the duty row at the slow corner
-   The deliberate test bug that draws kg_strobe's set interpolator rails the wrong way round (three units on p2, one on p4) was run on the strobe_alone bench in a patched copy. The strobe's duty read 53.86, 51.80 and 54.84 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 50.30, 48.33 and 50.95 % without it. At ss_1v71_m40C the clean cell sits 1.7 points above the row's lower limit, and the bug's shift of 3.5 points leaves the duty inside 48 to 52 %. The strobe bench with the same patch at ss_1v71_m40C read the strobe's duty at 51.54 to 51.96 %, inside strobe_duty_high as well, and only strobe_phase caught it there (9.56 deg against 5.4). The fault therefore stays aimed at strobe_duty_high on the strobe bench, which it fails at tt_1v80_27C, and the strobe_alone bench does not catch it at every corner (signoff sim of strobe_alone at each corner and of the strobe bench at ss_1v71_m40C in a patched copy of commit 8c97c5e with the benches added).
+   The deliberate test bug that draws kg_strobe's set interpolator rails the wrong way round (three units on p2, one on p4) was run on the strobe_alone bench in a patched copy of commit 31cf13e. The strobe's duty read 53.86, 51.79 and 54.84 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 50.30, 48.33 and 50.95 % without it. At ss_1v71_m40C the clean cell reads 3.67 points below the row's upper limit, and the bug raises the duty by 3.46 points. The strobe bench with the same patch (commit 8c97c5e's cells and bench) read strobe_duty_high at 54.09, 51.96 and 54.88 %, so it misses the bug at ss_1v71_m40C too, where only strobe_phase caught it (9.56 deg against 5.4). The fault stays aimed at strobe_duty_high, which it fails at tt_1v80_27C and ff_1v89_105C, because strobe_alone_duty does not catch it at every corner either.
