@@ -263,3 +263,58 @@ The released design (every binding row met, SIGNOFF PASS on both configurations)
      - moderate
      - make loop-full runs the loop bench's whole-loop mode through the sign-off command (a configuration that only the long targets use, which includes the sign-off's cells and corners) with the extracted ring.
      - make loop-full at the three corners, recorded in the README.
+
+Review of the clock-edge release
+--------------------------------
+
+The release with kg_reg, the duty path from ring phases, kg_cp with its steering after the cascodes and the clock-good flag was reviewed from the netlists, the sign-off configuration, the pending list and the benches' decks and logs, with runs of the review's own on the same sources: two clean-clone CI runs with other simulations beside them, the reg and supply benches at the crossings ff_1v89_m40C and ff_1v89_105C_rhigh, the whole transistor loop with the 10 mV supply step at ss_1v71_m40C, the whole transistor loop from the preset at N = 11 at ss_1v71_m40C (locked, settled to ±100 ps in 1.62 us, spur -78.6 dBc), the strobe bench's deck at tt_1v80_27C with mismatch at three fixed seeds and at 549 MHz, and kg_cp's enable into a held output. On nominal devices the duty path held at every point that was run, and kg_pfd showed no dead zone. RV-13 to RV-15 are answered in this release. RV-12 and RV-16 to RV-19 are planned for the releases after it, and their last column names the run that is to cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-12
+     - kg_reg leaves regulation at ff_1v89_m40C, inside the specification's ranges: the reg bench stops with fb at 0.949 V against ref at 0.852 V, vreg sits 55 mV below vdd from the operating point and falls to 1.667 V after a 10 mV drop of vdd, and the loop model gives 6435 ps for supply_step there. Neither the reg nor the supply bench was among the crossing benches.
+     - serious
+     - Planned: kg_reg with one operating state at every corner and crossing, from the enable, from a supply ramp and from the operating point, and the reg bench reading regulation at -40, 27 and 105 °C inside each corner's run.
+     - Planned: a regulation row in the reg bench at the three corners with its temperature sweep, and the reg and supply benches at every crossing. Not covered in this release (signoff/pending, crossings:pushing).
+   * - RV-13
+     - Benches shared decks through a cache. kagelo/spice.py handed a bench the log and outputs of a deck that another bench had simulated, chosen by a digest of the project's own, and a fault's copy read the sign-off run's cache. It once hid the logic fault (the co-simulation read a compiled host that the digest did not cover), and its locks put other benches' simulations into a bench's wall time.
+     - serious
+     - The cache is gone. Every bench simulates each of its decks in its own run folder, and a fault's copy simulates all that its rows need. @RV13_FIX@
+     - tests/test_spice.py runs one deck in two bench folders and finds it simulated in each, with nothing written outside them. @RV13_COVER@
+   * - RV-14
+     - model_agreement read 27.5, 19.5 and 10.3 % at tt, ss and ff after kg_cp changed (8.8 % before). The phase errors agreed within 6.4 %, but the transistor loop's Vcn returned to its start faster than the model's from the fourth cycle after the step.
+     - serious
+     - @RV14_FIX@
+     - @RV14_COVER@
+   * - RV-15
+     - Time limits without margin. Two clean-clone CI runs with one and with three other simulations beside them ended SIGNOFF FAIL, with the model bench at all three corners, the vco bench at ss_1v71_m40C, the loop, noise and strobe fault benches out of time.
+     - moderate
+     - Every bench's limit is at least three times its own wall time alone at its slowest corner, and the CPU was cut by shorter benches and faults aimed at benches of one cell. @RV15_FIX@
+     - @RV15_COVER@
+   * - RV-16
+     - The clock-good window reads 145 ps at ff_1v89_m40C (at least 150) and 275 to 285 ps at ss_1v71_105C, because its delay follows the corner two to one, and the strobe's falling edge reads 6.43 deg at ss_1v71_105C and 7.51 deg at ff_1v89_m40C (at most 5.4).
+     - moderate
+     - Planned: a window delay that tracks the corners less, and the strobe's reset path matched to its set path over temperature.
+     - Planned: the model, pump and strobe benches at every crossing. Not covered in this release (signoff/pending, crossings:good_window and crossings:strobe_phase).
+   * - RV-17
+     - On transistors a 10 mV drop of vdd moved clk_out by 25.31 ps at ss_1v71_m40C (12.47 ps at tt), against 22.8 and 9.8 ps in the supply bench's model. kg_div (1.1 ns of delay) and kg_pfd run from vdd, so the detector's error jumps by 31.5 ps at the first reference edge after the step, and the loop moves clk_out to make up for that delay while vdd stays low. The model moves only the ring group's supply.
+     - serious
+     - Planned: the feedback path's delay taken off the unregulated supply or matched in the reference path, and the supply bench's model carrying every block's delay step.
+     - Planned: make loop-step at tt and ss, and the supply bench with every block's step. Not covered in this release.
+   * - RV-18
+     - The clock rows are read on nominal devices only. At tt at the lock point with mismatch at three fixed seeds the worst strobe edge read 10.78, 11.43 and 8.45 deg (5.4 allowed) and clk_out's duty 46.69, 54.80 and 51.29 % (48 to 52).
+     - serious
+     - Planned: kg_edge and kg_strobe sized for matching where they set the edges, or a duty corrector that works continuously if the ring's phase spacing dominates.
+     - Planned: the cells alone with ten mismatch samples at every corner, and the strobe bench with samples at tt. In this release the edge_alone and strobe_alone benches read each cell alone on nominal devices (project rows edge_alone_duty and strobe_alone_duty).
+   * - RV-19
+     - The clock rows are read at 800 MHz only. At 549 MHz (band 2, N = 11, tt) the strobe's falling edge error is 3.4 deg on average and 3.96 deg worst, within the row. kg_cp's enable is never simulated on transistors in a bench (3.5 to 3.9 fC from Vcn within 20 ns at tt).
+     - minor
+     - Planned: the strobe bench reads 550 MHz beside 800 MHz.
+     - Planned: strobe bench. Not covered in this release.

@@ -46,4 +46,4 @@ Both cells hold the duty rows alone on nominal devices (signoff sim of edge_alon
      - 3.0 to 4.6
 
 Swapped strobe set rails within the duty row at the slow corner
-   The deliberate test bug that draws kg_strobe's set interpolator rails the wrong way round (three units on p2, one on p4) was run on the strobe_alone bench in a patched copy of commit 31cf13e. The strobe's duty read 53.86, 51.79 and 54.84 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 50.30, 48.33 and 50.95 % without it. At ss_1v71_m40C the clean cell reads 3.67 points below the row's upper limit, and the bug raises the duty by 3.46 points. The strobe bench with the same patch (commit 8c97c5e's cells and bench) read strobe_duty_high at 54.09, 51.96 and 54.88 %, so it misses the bug at ss_1v71_m40C too, where only strobe_phase caught it (9.56 deg against 5.4). The fault stays aimed at strobe_duty_high, which it fails at tt_1v80_27C and ff_1v89_105C, because strobe_alone_duty does not catch it at every corner either.
+   The deliberate test bug that draws kg_strobe's set interpolator rails the wrong way round (three units on p2, one on p4) was run on the strobe_alone bench in a patched copy of commit 31cf13e. The strobe's duty read 53.86, 51.79 and 54.84 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 50.30, 48.33 and 50.95 % without it. At ss_1v71_m40C the clean cell reads 3.67 points below the row's upper limit, and the bug raises the duty by 3.46 points. The strobe bench with the same patch (commit 8c97c5e's cells and bench) read strobe_duty_high at 54.09, 51.96 and 54.88 %, so it misses the bug at ss_1v71_m40C too, where only strobe_phase caught it (9.56 deg against 5.4). The fault is now aimed at strobe_alone_duty, which it fails at tt_1v80_27C and ff_1v89_105C as strobe_duty_high did, and its copy reruns a bench of about 3 CPU seconds a corner instead of the strobe bench's 100 to 115. Neither row reads the bug at ss_1v71_m40C.
