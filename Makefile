@@ -40,7 +40,9 @@ loop: all
 # the long loop runs through the sign-off command, one corner a process, each with its log in build/
 LONG := runs/kagelo_long.toml
 LONG_CORNERS ?= tt_1v80_27C ss_1v71_m40C ff_1v89_105C
-.PHONY: loop-full loop-step
+comma := ,
+space := $(subst ,, )
+.PHONY: loop-full loop-step modes
 loop-full: all
 	@mkdir -p build/loop_full
 	@pids=""; for corner in $(LONG_CORNERS); do \
@@ -55,6 +57,12 @@ loop-step: all
 	@mkdir -p build/loop_step
 	@signoff sim -j 1 $(LONG) loop_step --corner tt_1v80_27C --out build/loop_step/tt_1v80_27C \
 		> build/loop_step/tt_1v80_27C.txt 2>&1; status=$$?; cat build/loop_step/tt_1v80_27C.txt; exit $$status
+
+# the vco bench with every band started from a held node and after a band change, at the three corners
+modes: all
+	@mkdir -p build/modes
+	signoff sim -j 3 $(LONG) vco_modes --corner $(subst $(space),$(comma),$(LONG_CORNERS)) --out build/modes \
+		> build/modes/vco.txt 2>&1; status=$$?; cat build/modes/vco.txt; exit $$status
 
 test: all rtl
 	$(PYTHON) -m pytest -q tests
@@ -103,7 +111,7 @@ model-table: all
 
 # each block's shortest bench at the corners beside the sign-off's three, one run each without mismatch, outside CI
 CROSSINGS := ss_1v71_105C,ff_1v89_m40C,ff_1v71_105C,ss_1v71_m40C_rlow,ff_1v89_105C_rhigh
-CROSSING_BENCHES := vco pfdcp bias model strobe
+CROSSING_BENCHES := vco pfdcp bias model window strobe
 JOBS ?= 3
 .PHONY: crossings
 crossings: all

@@ -107,7 +107,7 @@ def main():
     header = spice.header_lines()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    params, info = model.measure_parameters(header, folder, vdd, TARGET)
+    params, info = model.measure_parameters(header, folder, vdd, TARGET, good=False)
     band, vlock = info["band"], info["vlock"]
     measured = spice.children_cpu()
     # the loop starts in lock, so the bias start-up is left out of these runs
@@ -190,8 +190,6 @@ def main():
         "t_pfd_ps": params.t_pfd * 1e12,
         "t_reset_ps": params.t_reset * 1e12,
         "window_ns": params.window_s * 1e9,
-        "good_window_early_ps": info["good_early_s"] * 1e12,
-        "good_window_late_ps": info["good_late_s"] * 1e12,
         "t_div_ps": params.t_div * 1e12,
         "div_start": params.div_start,
         "preset_kohm": params.preset_ohms / 1e3,

@@ -24,7 +24,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # the model bench's band, lock voltage, filter, detector, divider and pump shape
-    params, info = model.measure_parameters(header, folder, vdd, TARGET)
+    params, info = model.measure_parameters(header, folder, vdd, TARGET, good=False)
     band, vlock = info["band"], info["vlock"]
     # the loop starts in lock, so the bias start-up is left out, as in the model bench
     params = params.with_values(t_bias=1e-9)

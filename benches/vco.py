@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -242,6 +243,11 @@ def plot(table, path, corner):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    # the held starts and band changes of every band, about a third of the bench's CPU time, gate no
+    # row and run outside CI (make modes)
+    parser.add_argument("--modes", action="store_true", help="also start every band from a held node and change band")
+    args = parser.parse_args()
     folder = spice.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -300,10 +306,10 @@ def main():
     kvco = vco.ramp_table(control, frequency, [lock], HALF_WIDTH)[1][0]
     power = cycle_power(folder, plans[band][0], band, vdd, lock)
 
-    # held starts, band changes, pushing at the lock voltage and the selected band with vcn at the
-    # pump's upper rail, each planned from the measured curves
+    # pushing at the lock voltage and the selected band with vcn at the pump's upper rail, with the
+    # held starts and band changes when asked for, each planned from the measured curves
     runs, changes = [], {}
-    for each in range(BANDS):
+    for each in range(BANDS if args.modes else 0):
         lines, enable_at, change = mode_plan(each, table[:, -1] * 1e6, vdd, startup(corner))
         runs += lines
         changes[each] = (enable_at, change)
@@ -321,7 +327,7 @@ def main():
     spent["modes"] = spice.children_cpu()
 
     held, changed = [], []
-    for each in range(BANDS):
+    for each in changes:
         time, nodes, wave = read(folder, f"mode{each}")
         enable_at, change = changes[each]
         held.append(at_rails(time, nodes, enable_at, wave["vreg"]) and modes_hold(time, nodes, vdd, enable_at, change))
@@ -364,13 +370,14 @@ def main():
         "power_800_mw": power,
         "f_rail_mhz": rail_frequency,
         "mode_standby_ok": int(all(modes)),
-        "mode_held_ok": int(all(held)),
-        "mode_change_ok": int(all(changed)),
-        "mode_ok": int(all(modes) and all(held) and all(changed) and rail_mode),
+        "mode_rail_ok": int(rail_mode),
         "div_max_mhz": divider_limit,
         "div_margin_pct": 100.0 * (divider_limit / highest - 1.0),
         "cpu_s": spice.children_cpu(),
     }
+    if args.modes:
+        figures.update(mode_held_ok=int(all(held)), mode_change_ok=int(all(changed)),
+                       mode_ok=int(all(modes) and all(held) and all(changed) and rail_mode))
     previous = 0.0
     for part, total in spent.items():
         print(f"# {part} cpu {total - previous:.1f} s")

@@ -281,8 +281,9 @@ def main():
 
     # loop model at the corner, with the band chosen for 800 MHz
     with spice.cpu_into(cpu, "blocks"):
+        # the wake's figures do not read clk_good, so the model keeps the typical clock-good window
         params, info = model.measure_parameters(spice.header_lines(), folder / "blocks", vdd, TARGET,
-                                                vco=LEVELS / "kg_vco.spice")
+                                                vco=LEVELS / "kg_vco.spice", good=False)
     band, vlock = info["band"], info["vlock"]
     print(f"# band {band} for {TARGET / 1e6:.0f} MHz, lock voltage {vlock:.4f} V, "
           f"preset {info['preset']:.4f} V")

@@ -841,12 +841,14 @@ def lock_voltage(volts, freqs, target):
     return float(grid[slope][np.argmin(np.abs(curve - target))])
 
 
-def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "kg_vco.spice"):
+def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "kg_vco.spice", good=True):
     """ModelParams of the corner's netlist for the band closest to target at the preset voltage.
 
     The table is measured in that band only, at the preset voltage and at the offsets in CURVE
     from it. The other bands' rows repeat that row and must not be used; source["bands"] names
     the measured band. Returns the parameters and a dict of the figures read on the way.
+    Without good the clock-good window is the typical one (source["good_window_s"] says so), for
+    benches whose figures do not read goodwin.
     """
     folder = Path(folder)
     preset = measure_preset(header, folder / "preset", vdd)
@@ -865,7 +867,11 @@ def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "
     row = [curve[v] for v in grid]
     blocks = measure_filter(header, folder / "filter", vdd, vlock, band, vco, preset)
     detector = measure_detector(header, folder / "pfd", vdd)
-    good = measure_good_window(header, folder / "good", vdd)
+    if good:
+        window = measure_good_window(header, folder / "good", vdd)
+    else:
+        typical = ModelParams.typical().good_window_s
+        window = {"good_early_s": typical, "good_late_s": typical}
     divider = measure_divider(header, folder / "div", vdd)
     params = ModelParams(
         vdd=vdd, grid_v=grid, table_hz=[list(row) for _ in range(BANDS)],
@@ -873,12 +879,12 @@ def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "
         pole_hz=blocks["pole_hz"], preset_v=preset, preset_ohms=blocks["preset_ohms"],
         t_bias=ModelParams.typical().t_bias, t_pfd=detector["t_pfd"], t_reset=detector["t_reset"],
         t_div=divider["t_div"], window_s=detector["window_s"],
-        good_window_s=0.5 * (good["good_early_s"] + good["good_late_s"]), div_start=divider["div_start"],
-        source={"bands": [band], "t_bias": "typical"},
+        good_window_s=0.5 * (window["good_early_s"] + window["good_late_s"]), div_start=divider["div_start"],
+        source={"bands": [band], "t_bias": "typical", "good_window_s": "measured" if good else "typical"},
     ).check()
     info = {"band": band, "vlock": vlock, "preset": preset, "seen": seen, "kvco": params.kvco(band, vlock),
             "preset_c1_ohms": blocks["preset_c1_ohms"], "preset_vcn_ohms": blocks["preset_vcn_ohms"],
-            **detector, **good, **divider}
+            **detector, **window, **divider}
     return params, info
 
 
