@@ -86,13 +86,9 @@ def plot(path, wave, after, period, vdd):
     figure.savefig(path)
 
 
-def main():
-    folder = spice.run_dir().resolve()
-    header = spice.header_lines()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    band, vcn = lock_point(header, folder, vdd)
-    found_cpu = spice.children_cpu()
+def clock_figures(header, folder, vdd, band, vcn):
+    """Strobe phase and both outputs' duty at (band, vcn), and at the window's ends in that band."""
+    folder = Path(folder)
     wave = run(header, folder, vdd, band, vcn)
     found = strobe.figures(wave["time"], wave["clk_out"], wave["strobe"], vdd, after=SETTLE, cycles=CYCLES)
     if abs(found["frequency_mhz"] * 1e6 / TARGET - 1) > FREQUENCY_TOLERANCE:
@@ -109,11 +105,23 @@ def main():
         strobe_duties.append(strobe_duty)
 
     figures = {**found, "clock_duty_min_pct": min(clock_duties), "clock_duty_max_pct": max(clock_duties),
-               "duty_min_pct": min(strobe_duties), "duty_max_pct": max(strobe_duties),
-               "band": band, "vlock_v": vcn, "search_cpu_s": found_cpu, "cpu_s": spice.children_cpu()}
+               "duty_min_pct": min(strobe_duties), "duty_max_pct": max(strobe_duties)}
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not a number")
+    return figures
+
+
+def main():
+    folder = spice.run_dir().resolve()
+    header = spice.header_lines()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    band, vcn = lock_point(header, folder, vdd)
+    found_cpu = spice.children_cpu()
+    figures = {**clock_figures(header, folder, vdd, band, vcn), "band": band, "vlock_v": vcn,
+               "search_cpu_s": found_cpu, "cpu_s": spice.children_cpu()}
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -18,28 +18,20 @@ class BenchError(RuntimeError):
     pass
 
 
-def main():
-    folder = spice.run_dir()
-    header = spice.header_lines()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def step_figures(header, folder, vdd, params, band, vlock):
+    """Figures of the supply step in lock, for ModelParams that carry the pump's measured shape.
 
-    # the model bench's band, lock voltage, filter, detector, divider and pump shape
-    params, info = model.measure_parameters(header, folder, vdd, TARGET, good=False)
-    band, vlock = info["band"], info["vlock"]
+    The ring's frequency after vdd drops is read on transistors, then drives the loop model.
+    """
+    folder = Path(folder)
     # the loop starts in lock, so the bias start-up is left out, as in the model bench
-    params = params.with_values(t_bias=1e-9)
-    shapes, _, _ = model.measure_pump(header, folder / "pump", vdd, vlock)
-    shaped = params.with_values(pump_shape=shapes).check()
-    measured = spice.children_cpu()
-
-    # the ring's frequency after vdd drops, on transistors, then the loop model driven by it
+    params = params.with_values(t_bias=1e-9).check()
     supply = model.supply_response(header, folder / "supply", vdd, band, vlock)
     offset_time, offset_hz = model.tail_offset(supply)
-    step = model.supply_step(shaped, band, vlock, offset_time, offset_hz, folder / "supply_loop",
+    step = model.supply_step(params, band, vlock, offset_time, offset_hz, folder / "supply_loop",
                              settle=model.SUPPLY_SETTLE, after=model.SUPPLY_AFTER)
     early = supply.offset[supply.time < 20e-9]
 
-    print(f"# band {band}, lock voltage {vlock:.4f} V, kvco {params.kvco(band, vlock) / 1e6:.1f} MHz/V")
     print(f"# supply step of {model.SUPPLY_DROP * 1e3:.0f} mV: the ring's offset (MHz) "
           + ", ".join(f"{t * 1e9:.0f} ns {f / 1e6:+.3f}" for t, f in zip(supply.time[::8], supply.offset[::8])))
     print("# supply step: clk_out moves (ps) "
@@ -48,21 +40,36 @@ def main():
           "offset, then by an exponential with the reference filter's time constant towards the offset with "
           "vdd lower from the start")
     figures = {
-        "band": band,
-        "vlock_v": vlock,
         "step_ps": abs(step.peak) * 1e12,
         "step_signed_ps": step.peak * 1e12,
-        "peak_us": float(step.time[np.argmax(np.abs(step.shift))]) * 1e6,
-        "early_mhz": float(early[np.argmax(np.abs(early))]) / 1e6 if early.size else float("nan"),
-        "end_mhz": float(np.mean(supply.offset[-model.SUPPLY_END_CYCLES:])) / 1e6,
-        "final_mhz": supply.final / 1e6,
-        "tau_us": supply.tau * 1e6,
-        "measure_cpu_s": measured,
-        "cpu_s": spice.children_cpu(),
+        "step_peak_us": float(step.time[np.argmax(np.abs(step.shift))]) * 1e6,
+        "step_early_mhz": float(early[np.argmax(np.abs(early))]) / 1e6 if early.size else float("nan"),
+        "step_end_mhz": float(np.mean(supply.offset[-model.SUPPLY_END_CYCLES:])) / 1e6,
+        "step_final_mhz": supply.final / 1e6,
+        "step_tau_us": supply.tau * 1e6,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not a number")
+    return figures
+
+
+def main():
+    folder = spice.run_dir()
+    header = spice.header_lines()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # band, lock voltage, filter, detector, divider and pump shape, as the model bench measures them
+    params, info = model.measure_parameters(header, folder, vdd, TARGET, good=False)
+    band, vlock = info["band"], info["vlock"]
+    shapes, _, _ = model.measure_pump(header, folder / "pump", vdd, vlock)
+    measured = spice.children_cpu()
+    print(f"# band {band}, lock voltage {vlock:.4f} V, kvco {params.kvco(band, vlock) / 1e6:.1f} MHz/V")
+
+    figures = {"band": band, "vlock_v": vlock,
+               **step_figures(header, folder, vdd, params.with_values(pump_shape=shapes), band, vlock),
+               "measure_cpu_s": measured, "cpu_s": spice.children_cpu()}
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
