@@ -37,12 +37,14 @@ RELEASE = 180e-9
 # the same charge comes out of C1 (about 4 mV at ss_1v71_m40C), so a transistor run whose trial
 # shows C1 lower than this at the release starts again from that much higher
 C1_DROP = 0.5e-3
-# the step run finds that drop from a preview of the ring's start instead of a whole trial: the band
-# slices' lines are charged within about 15 ns, and from then on vcn takes back through R what C1
-# gives, so two samples of vcn and C1 (40 and 60 ns) give the ratio of the capacitance on vcn to C1
-# and the common voltage both settle to (at ss_1v71_m40C 0.93 pF on vcn to 23 pF, and 3.28 mV of drop
-# from the samples against 3.27 mV from a trial to the release)
-PREVIEW = (40e-9, 60e-9)
+# the step run holds vcn at its start through a switch while the ring starts, as the preset
+# holds it in the product, so the enable's dip never reaches C1; with vcn held the ring settled within
+# 0.02 MHz of its final frequency 50 ns after the enable (tt_1v80_27C, 800.14 MHz at 50 ns and 800.15
+# at 60 and 70 ns), so the divider is released at 80 ns
+HELD_RELEASE = 80e-9
+# vcn sat 0.3 mV below C1 in the first cycle when the hold opened with the reference gate, and came
+# back through R with about 14 ns (tt_1v80_27C), so the hold opens 20 ns before the release
+HOLD_OPEN = 60e-9
 REF_EARLIEST = 2e-9
 TRIAL_SPAN = 26e-9
 SAMPLE_LEAD = 200e-12
@@ -57,10 +59,19 @@ SETTLE_CYCLES = 96
 # 96 ps from its settled value after 96 cycles, with R C1 about 0.7 us, so that run has 160
 FULL_CYCLES = 160
 
-# transistor run
+# transistor run: a step of the divided edge STEP_LAG late, STEP_CYCLES cycles, then the reference
+# STEP_LAG later from the next edge on and STEP_CYCLES more
 STEP_LAG = 100e-12
 STEP_CYCLES = 10
 MODEL_LAG_TOLERANCE = 2e-12
+# the ring is read between the release and the first divided edge, with the divider running, which
+# slows it by about 0.04 MHz against the held ring before the release (tt_1v80_27C)
+RING_READ_AFTER = 2e-9
+RING_READ_BEFORE = 0.5e-9
+# the model's detector sees an edge at the first time point after it, so with 25 ps steps its pump
+# passed about 10 % less charge for each ps of offset than the pump's shape gives (tt_1v80_27C); the
+# model's loop runs with 2.5 ps steps
+MODEL_STEP = 2.5e-12
 
 # supply-step runs, the whole loop on transistors from the settling run's lock
 SUPPLY_DROP = 10e-3
@@ -89,6 +100,8 @@ LOCK_TRIES = 3
 # divider run
 DIVIDER_RELEASE = 3e-9
 DIVIDER_PERIODS = 2
+# the recorded period of the divided clock that the detector gain run replays
+DIVIDED_SPAN = 19.5e-9
 
 
 class BenchError(RuntimeError):
@@ -263,7 +276,8 @@ def fit_lock(band, volts, freqs):
 
 def divider_delay(bench):
     """Latency and delay of kg_div at 800 MHz: input edges to the first output edge, and the
-    time from the last of them to the output edge."""
+    time from the last of them to the output edge; and one period of the divided clock at kg_pfd
+    (times and volts)."""
     period = 1.0 / TARGET
     release = DIVIDER_RELEASE + 0.5 * period
     stop = release + (DIVIDER_PERIODS * RATIO + 2) * period
@@ -283,7 +297,10 @@ def divider_delay(bench):
     before = inputs[inputs < outputs[0]]
     latency = int(np.count_nonzero(before > release + EDGE / 2))
     delay = float(np.mean([out - inputs[inputs < out][-1] for out in outputs]))
-    return latency, delay
+    # one period of the divided clock from 1 ns before its first edge, for the detector gain run
+    inside = (wave["time"] >= outputs[0] - 1e-9) & (wave["time"] <= outputs[0] - 1e-9 + DIVIDED_SPAN)
+    divided = (wave["time"][inside], wave["dout"][inside])
+    return latency, delay, divided
 
 
 # closed loop
@@ -389,13 +406,14 @@ def pump_nodes():
 class Loop:
     """One kind of closed loop: transistor (kg_pll), mixed (model oscillator and divider) or model."""
 
-    def __init__(self, bench, kind, band, params=None, blocks=False, preview=False):
+    def __init__(self, bench, kind, band, params=None, blocks=False, hold=False):
         self.bench = bench
         self.kind = kind
         self.band = band
         self.blocks = blocks
-        # preview: a transistor run whose start is raised by the drop that a short run predicts (PREVIEW)
-        self.preview = preview and kind == "transistor"
+        # hold: vcn held at its start while the ring starts (HOLD_OPEN, HELD_RELEASE)
+        self.hold = hold
+        self.release = HELD_RELEASE if hold else RELEASE
         levels = [f".include {ROOT / 'spice' / name}" for name in ("kg_div.spice", "kg_vco.spice", "kg_pll.spice")]
         self.osdi = []
         self.top = []
@@ -409,22 +427,32 @@ class Loop:
             else:
                 self.cell, self.filter = "kg_pll_model", "xpll.cap"
         self.levels = levels
-        self.max_step, self.reltol = (SETTLING_STEP, SETTLING_RELTOL) if kind == "mixed" else (MAX_STEP, RELTOL)
+        self.max_step, self.reltol = {"mixed": (SETTLING_STEP, SETTLING_RELTOL),
+                                      "model": (MODEL_STEP, RELTOL)}.get(kind, (MAX_STEP, RELTOL))
         self.pump = pump_nodes() if kind != "model" else []
         self.saves = ["ref", "div_clk", "vcn", "clk_out", self.filter]
         if kind == "transistor":
             self.saves += ["xpll.up", "xpll.dn", "lockwin", "goodwin"]
         self.saves += self.pump
+        self.trial = None
 
-    def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply, held, source="{vdd}"):
+    def deck(self, ref_delay, t_open, vcn, c1, stop, data, supply, held, source="{vdd}", second=None):
         saves = " ".join(f"v({name})" for name in self.saves) + (" i(vsup)" if supply else "")
         start = {"vcn": vcn, self.filter: c1, **(held or {})}
         ring = RING_START + self.bench.ring_shift / TARGET
+        hold = []
+        if self.hold:
+            hold = ["* vcn held at its start while the ring starts",
+                    f"vholdset holdset 0 {vcn:.5f}",
+                    f"vholdgate holdgate 0 pwl(0 {{vdd}} {HOLD_OPEN:.6e} {{vdd}} {HOLD_OPEN + EDGE:.6e} 0)",
+                    "shold vcn holdset holdgate 0 holdswitch",
+                    ".model holdswitch sw vt={vdd/2} vh=0 ron=10 roff=1e13"]
         return {"levels": self.levels, "top": self.top, "osdi": self.osdi, "cell": self.cell,
-                "band_bits": bits(self.band), "supply": source, "ref_delay": ref_delay,
-                "ref_high": REF_PERIOD / 2 - 80e-12, "ref_period": REF_PERIOD, "t_ring": ring,
-                "t_ring_done": ring + EDGE, "t_release": RELEASE, "t_release_done": RELEASE + EDGE,
-                "t_open": t_open, "t_open_done": t_open + EDGE,
+                "band_bits": bits(self.band), "supply": source,
+                "ref_source": reference_source(ref_delay, stop, second or ((np.inf, 0.0) if self.hold else None)),
+                "t_ring": ring,
+                "t_ring_done": ring + EDGE, "t_release": self.release, "t_release_done": self.release + EDGE,
+                "t_open": t_open, "t_open_done": t_open + EDGE, "hold": hold,
                 "start": " ".join(f"v({node})={value:.5f}" for node, value in start.items()), "stop": stop,
                 "max_step": self.max_step, "reltol": self.reltol, "saves": saves, "data": data}
 
@@ -439,65 +467,47 @@ class Loop:
         The reference gate stays shut until just before that edge and the pump has nothing to pass
         until then, so the ring and divider run the same way in the trial and in every run of the
         plan, and only the reference source moves. held gives the starting voltages of further nodes.
+        The trial's waves and first divided edge are kept in self.trial.
         """
         level = self.bench.level()
         guess = REF_EARLIEST + 1e-9
-        far = RELEASE + TRIAL_SPAN + 1e-9
+        far = self.release + TRIAL_SPAN + 1e-9
         # C1 is to be back at its starting voltage at the release
         aim = c1
-        if self.preview:
-            drop = self.predicted_drop(name, part, guess, far, vcn, c1, held)
-            print(f"# {name}: the preview puts C1's drop by the release at {drop * 1e3:.2f} mV, "
-                  "so the trial starts that much higher")
-            vcn, c1 = vcn + drop, c1 + drop
         for attempt in range(2):
-            values = self.deck(guess, far, vcn, c1, RELEASE + TRIAL_SPAN, f"{name}_trial.txt", False, held)
+            values = self.deck(guess, far, vcn, c1, self.release + TRIAL_SPAN, f"{name}_trial.txt", False, held)
             self.bench.run("loop_pll.sp", values, f"{name}_trial", part)
             wave = self.read(f"{name}_trial.txt", False)
-            drop = aim - float(np.interp(RELEASE, wave["time"], wave["c1"]))
-            if self.kind != "transistor" or abs(drop) < C1_DROP or attempt:
+            drop = aim - float(np.interp(self.release, wave["time"], wave["c1"]))
+            if self.kind != "transistor" or self.hold or abs(drop) < C1_DROP or attempt:
                 break
             print(f"# {name}: C1 was {drop * 1e3:.2f} mV short at the release, so the run starts that much higher")
             vcn, c1 = vcn + drop, c1 + drop
         divided = loop.edges(wave["time"], wave["div"], level)
-        divided = divided[divided > RELEASE]
+        divided = divided[divided > self.release]
         if divided.size == 0:
             raise BenchError(f"{name}: no divided edge within {TRIAL_SPAN * 1e9:.0f} ns of the release")
         refs = loop.edges(wave["time"], wave["ref"], level)
         delay, first = loop.reference_start(refs, guess, REF_PERIOD, divided[0], lag, REF_EARLIEST)
+        self.trial = (wave, float(divided[0]))
         return Plan(delay, first, vcn, c1, held)
 
-    def predicted_drop(self, name, part, guess, far, vcn, c1, held):
-        """C1's drop by the release, from vcn and C1 at the two PREVIEW times of a short run.
+    def ring_reading(self):
+        """Frequency and mean vcn of the ring in the trial, between the release and the first divided edge."""
+        if self.trial is None:
+            raise BenchError("no trial to read the ring from")
+        wave, divided = self.trial
+        return loop.ring_reading(wave["time"], wave["clk"], wave["vcn"], self.bench.level(),
+                                 self.release + RING_READ_AFTER, divided - RING_READ_BEFORE)
 
-        Between the samples C1 gives what vcn's node takes back, so their ratio is the capacitance on
-        vcn over C1's, and charge conservation gives the voltage that both settle to.
-        """
-        values = self.deck(guess, far, vcn, c1, PREVIEW[-1] + SAMPLE_SPAN, f"{name}_preview.txt", False, held)
-        self.bench.run("loop_pll.sp", values, f"{name}_preview", part)
-        wave = self.read(f"{name}_preview.txt", False)
-        time = wave["time"]
-
-        def mean(node, at):
-            inside = (time > at - SAMPLE_SPAN) & (time <= at)
-            if np.count_nonzero(inside) < 4:
-                raise BenchError(f"{name}: too few preview samples before {at * 1e9:.0f} ns")
-            return float(np.mean(wave[node][inside]))
-
-        (vcn_a, c1_a), (vcn_b, c1_b) = [(mean("vcn", at), mean("c1", at)) for at in PREVIEW]
-        if vcn_b - vcn_a < 1e-3 or c1_a - c1_b < 0:
-            raise BenchError(f"{name}: no recovery of vcn in the preview ({vcn_a:.5f} to {vcn_b:.5f} V, "
-                             f"C1 {c1_a:.5f} to {c1_b:.5f} V)")
-        ratio = (c1_a - c1_b) / (vcn_b - vcn_a)
-        settled = (c1_b + ratio * vcn_b) / (1 + ratio)
-        return c1 - settled
-
-    def closed(self, name, part, plan, cycles, supply=False, source="{vdd}"):
-        """The run of a plan for `cycles` reference cycles from its first reference edge."""
+    def closed(self, name, part, plan, cycles, supply=False, source="{vdd}", second=False):
+        """The run of a plan for `cycles` reference cycles from its first reference edge. With second,
+        the reference source's edges from STEP_CYCLES + 1 cycles after the first come STEP_LAG later."""
         level = self.bench.level()
         stop = plan.first + cycles * REF_PERIOD + REF_PERIOD / 8
+        shift = (plan.first + (STEP_CYCLES + 0.5) * REF_PERIOD, STEP_LAG) if second else None
         values = self.deck(plan.delay, plan.first - REF_PERIOD / 4, plan.vcn, plan.c1, stop, f"{name}.txt", supply,
-                           plan.held, source)
+                           plan.held, source, shift)
         self.bench.run("loop_pll.sp", values, name, part)
         wave = self.read(f"{name}.txt", supply)
         refs = loop.edges(wave["time"], wave["ref"], level)
@@ -508,8 +518,36 @@ class Loop:
         return Closed(wave, refs, loop.edges(wave["time"], wave["div"], level),
                       loop.edges(wave["time"], wave["clk"], level), plan.first, stop)
 
-    def run(self, name, part, vcn, c1, lag, cycles, supply=False, held=None):
-        return self.closed(name, part, self.plan(name, part, vcn, c1, lag, held), cycles, supply)
+    def run(self, name, part, vcn, c1, lag, cycles, supply=False, held=None, second=False):
+        return self.closed(name, part, self.plan(name, part, vcn, c1, lag, held), cycles, supply, second=second)
+
+
+def reference_source(delay, stop, shift=None):
+    """The reference source: a pulse from `delay` every REF_PERIOD, or with shift = (time, lag) a PWL
+    whose edges from `time` on come `lag` later."""
+    high = REF_PERIOD / 2 - 80e-12
+    if shift is None:
+        return f"pulse(0 {{vdd}} {delay:.9e} 80p 80p {high:.6e} {REF_PERIOD:.6e})"
+    after, lag = shift
+    points = ["0 0"]
+    edge = delay
+    while edge < stop:
+        start = edge + (lag if edge >= after else 0.0)
+        points += [f"{start:.9e} 0", f"{start + 80e-12:.9e} {{vdd}}", f"{start + 80e-12 + high:.9e} {{vdd}}",
+                   f"{start + 160e-12 + high:.9e} 0"]
+        edge += REF_PERIOD
+    lines = [" ".join(points[first:first + 8]) for first in range(0, len(points), 8)]
+    return "pwl(\n+ " + "\n+ ".join(lines) + "\n+ )"
+
+
+def half(run, first, last):
+    """The reference cycles from edge `first` to edge `last` of a closed run, with the waves up to an
+    eighth of a cycle after the last edge."""
+    refs = run.refs[first:last + 1]
+    stop = refs[-1] + REF_PERIOD / 8
+    inside = run.wave["time"] <= stop
+    wave = {key: values[inside] for key, values in run.wave.items()}
+    return Closed(wave, refs, run.divided[run.divided <= stop], run.outputs[run.outputs <= stop], refs[0], stop)
 
 
 # figures
@@ -577,30 +615,44 @@ def table(band, volts, freqs, seen):
     return [float(v) for v in grid], [[float(f) for f in r] for r in rows]
 
 
-def model_params(bench, band, vlock, grid, rows, latency, delay):
+def model_params(bench, band, vlock, grid, rows, latency, delay, divided):
     """ModelParams at the corner: pump, filter, generator pole and preset from the model's own
     filter measurement, the tuning table and divider timing from this bench's runs. The detector
-    delays are typical until the transistor run has measured them."""
+    delays are typical until the transistor run has measured them. Also returns the phase offset
+    at which kg_pfd and kg_cp, with the loop's clocks, pass no net charge."""
     with spice.cpu_into(bench.cpu, "filter"):
         blocks = model.measure_filter(bench.header, bench.folder / "filter", bench.vdd, vlock, band)
     with spice.cpu_into(bench.cpu, "pump"):
-        shapes, misses, ratio = model.measure_pump(bench.header, bench.folder / "pump", bench.vdd, vlock)
+        shapes, misses, ratio, balance, found = model.measure_loop_pump(bench.header, bench.folder / "pump",
+                                                                        bench.vdd, vlock, divided)
     for side, shape in shapes.items():
         print(f"# pump {side}: {shape.current * 1e6:.2f} uA through {shape.fast * 1e9:.2f} ns, "
               f"{shape.charge * 1e15:.2f} fC a pulse (kick {shape.kick * 1e15:.2f} fC), "
               f"{shape.share:.2f} of the rest through {shape.slow1 * 1e9:.2f} ns and the remainder through "
               f"{shape.slow2 * 1e9:.2f} ns; fit within {misses[side]:.1%}")
     print(f"# kg_pfd's pulses scale the pump's current by {ratio:.3f}")
+    print("# kg_pfd and kg_cp with the loop's clocks: " + ", ".join(
+        f"{run['charge'] * 1e15:.3f} fC at {run['offset'] * 1e12:.1f} ps (reset {run['reset'] * 1e12:.0f} ps)"
+        for run in found.values()) + f", no net charge at {balance * 1e12:.1f} ps")
     typical = model.ModelParams.typical()
-    return model.ModelParams(
+    params = model.ModelParams(
         vdd=bench.vdd, grid_v=grid, table_hz=rows, icp_up=blocks["icp_up"], icp_dn=blocks["icp_dn"],
         r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], pole_hz=blocks["pole_hz"],
         preset_v=blocks["preset_v"], preset_ohms=blocks["preset_ohms"], t_bias=typical.t_bias,
         t_pfd=typical.t_pfd, t_reset=typical.t_reset, t_div=delay, window_s=typical.window_s,
         good_window_s=typical.good_window_s,
         div_start=latency - 0.5, source={"table": "loop bench ring runs", "divider": "loop bench divider run",
-                                         "filter": "measure_filter", "pump": "measure_pump"},
+                                         "filter": "measure_filter", "pump": "measure_loop_pump"},
         pump_shape=shapes).check()
+    return params, balance
+
+
+def shifted_table(params, band, frequency, vcn):
+    """The parameters with the band's row moved so that it gives `frequency` at `vcn`."""
+    offset = frequency - params.frequency(band, vcn)
+    rows = [list(row) for row in params.table_hz]
+    rows[band] = [value + offset for value in rows[band]]
+    return params.with_values(table_hz=rows).check(), offset
 
 
 def plot(settling, step, folder, title):
@@ -807,6 +859,21 @@ def millivolts(values):
     return np.round((values - values[0]) * 1e3, 3).tolist()
 
 
+def model_step(bench, band, params, stepped, model_lag):
+    """The model run of the transistor run's two steps, from its first Vcn and C1, its first reference
+    edge `model_lag` ahead of the first divided edge."""
+    behaviour = Loop(bench, "model", band, params)
+    cycles = 2 * STEP_CYCLES + 1
+    run = behaviour.run("model", "model", stepped["vcn"][0], stepped["c1"][0], model_lag, cycles, second=True)
+    # the model's first divided edge can land several ps off the planned lag (8.5 ps at
+    # ss_1v71_m40C), which changes the step by 5 %, so a miss is taken off in a second model run
+    missed = float(loop.phase_errors(run.refs[:2], run.divided)[0]) - model_lag
+    if abs(missed) > MODEL_LAG_TOLERANCE:
+        run = behaviour.run("model", "model", stepped["vcn"][0], stepped["c1"][0], model_lag - missed, cycles,
+                            second=True)
+    return run
+
+
 def main():
     args = parse()
     bench = Bench(args)
@@ -814,7 +881,7 @@ def main():
     # band and lock voltage from the bench's own ring runs, divider timing from its own run
     band, preset, seen = find_band(bench)
     vlock, kvco, volts, freqs = lock_voltage(bench, band, preset, seen[band])
-    latency, delay = divider_delay(bench)
+    latency, delay, divided = divider_delay(bench)
     for code in sorted(seen):
         print(f"# band {code}: {seen[code] / 1e6:.1f} MHz at the preset voltage {preset:.3f} V")
     print(f"# band {band}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in zip(volts, freqs)))
@@ -827,42 +894,49 @@ def main():
 
     # settling run: model oscillator and divider at this corner, the other blocks on transistors
     grid, rows = table(band, volts, freqs, seen)
-    params = model_params(bench, band, vlock, grid, rows, latency, delay)
+    params, balance = model_params(bench, band, vlock, grid, rows, latency, delay, divided)
     mixed = Loop(bench, "mixed", band, params, blocks=args.blocks)
     settling = mixed.run("settling", "settling", vlock, vlock, START_LAG, SETTLE_CYCLES)
     settled = settling_figures(settling, outputs=args.blocks)
     if args.supply_step:
         return supply_step(bench, band, settled)
 
-    # transistor run, started in lock from the settling run's filter and pump
+    # transistor run, started in lock from the settling run's filter and pump with vcn held at C1 while
+    # the ring starts: the step, ten cycles, the opposite step and ten cycles more
     gain_sign = 1 if kvco > 0 else -1
-    step = Loop(bench, "transistor", band, preview=True).run("transistor", "transistor", settled["vcn"],
-                                                             settled["c1"], STEP_LAG, STEP_CYCLES, supply=True,
-                                                             held=settled["pump"])
-    stepped = step_figures(step, settled["settled"], gain_sign, bench.vdd)
+    whole = Loop(bench, "transistor", band, hold=True)
+    step = whole.run("transistor", "transistor", settled["c1"], settled["c1"], STEP_LAG, 2 * STEP_CYCLES + 1,
+                     supply=True, held=settled["pump"], second=True)
+    stepped = step_figures(half(step, 0, STEP_CYCLES), settled["settled"], gain_sign, bench.vdd)
+    opposite = step_figures(half(step, STEP_CYCLES + 1, 2 * STEP_CYCLES + 1), settled["settled"], gain_sign,
+                            bench.vdd)
 
-    # model run from the transistor run's first phase error and filter, with its detector delays;
-    # the model's static error comes from its pump alone, so the step is taken from each loop's own
-    # lock point
+    # the model's table takes the ring's frequency as the trial read it at the held vcn; the model run
+    # starts from the transistor run's first Vcn and C1 with its detector delays, its first error as far
+    # from its pump's balance as the transistor run's is from kg_pfd's and kg_cp's
+    try:
+        frequency, held_vcn = whole.ring_reading()
+    except measure.MeasureError as error:
+        raise BenchError(f"transistor trial: {error}") from error
+    params, offset = shifted_table(params, band, frequency, held_vcn)
     params = params.with_values(t_pfd=stepped["t_pfd"], t_reset=stepped["t_reset"]).check()
     model_lock = params.pump_shape["up"].lock_error(params.pump_shape["dn"], params.t_reset)
-    model_lag = model_lock + float(stepped["errors"][0]) - settled["settled"]
-    behaviour = Loop(bench, "model", band, params).run("model", "model", stepped["vcn"][0], stepped["c1"][0],
-                                                       model_lag, STEP_CYCLES)
-    modelled = step_figures(behaviour, model_lock, gain_sign, bench.vdd)
-    # the model's first divided edge can land several ps off the planned lag (8.5 ps at
-    # ss_1v71_m40C), which changes the step by 5 %, so a miss is taken off in a second model run
-    missed = float(modelled["errors"][0]) - model_lag
-    if abs(missed) > MODEL_LAG_TOLERANCE:
-        behaviour = Loop(bench, "model", band, params).run("model", "model", stepped["vcn"][0], stepped["c1"][0],
-                                                           model_lag - missed, STEP_CYCLES)
-        modelled = step_figures(behaviour, model_lock, gain_sign, bench.vdd)
+    model_lag = model_lock + float(stepped["errors"][0]) - balance
+    behaviour = model_step(bench, band, params, stepped, model_lag)
+    modelled = step_figures(half(behaviour, 0, STEP_CYCLES), model_lock, gain_sign, bench.vdd)
+    reversed_model = step_figures(half(behaviour, STEP_CYCLES + 1, 2 * STEP_CYCLES + 1), model_lock, gain_sign,
+                                  bench.vdd)
     print(f"# model run first error {modelled['errors'][0] * 1e12:.1f} ps against {model_lag * 1e12:.1f} ps planned")
     agree = loop.agreement_pct(stepped["means"], modelled["means"])
     agree_errors = loop.agreement_pct(stepped["errors"], modelled["errors"])
-    np.savetxt(bench.folder / "agreement.txt",
-               np.column_stack([step.refs - step.refs[0], stepped["errors"], stepped["means"], modelled["errors"],
-                                modelled["means"]]),
+    agree_opposite = loop.agreement_pct(opposite["means"], reversed_model["means"])
+    agree_opposite_errors = loop.agreement_pct(opposite["errors"], reversed_model["errors"])
+    columns = []
+    for transistor, modelled_half, refs in ((stepped, modelled, step.refs[:STEP_CYCLES + 1]),
+                                            (opposite, reversed_model, step.refs[STEP_CYCLES + 1:])):
+        columns.append(np.column_stack([refs - step.refs[0], transistor["errors"], transistor["means"],
+                                        modelled_half["errors"], modelled_half["means"]]))
+    np.savetxt(bench.folder / "agreement.txt", np.vstack(columns),
                header="time_s transistor_error_s transistor_vcn_v model_error_s model_vcn_v", fmt="%.9e")
 
     locked = int(settled["locked"] and stepped["holds"])
@@ -871,25 +945,34 @@ def main():
     print(f"# model: Icp {params.icp_up * 1e6:.1f}/{params.icp_dn * 1e6:.1f} uA, R {params.r / 1e3:.2f} kOhm, "
           f"C1 {params.c1 * 1e12:.2f} pF, C2 {params.c2 * 1e12:.3f} pF, pole {params.pole_hz / 1e6:.0f} MHz, "
           f"t_pfd {params.t_pfd * 1e12:.0f} ps, t_reset {params.t_reset * 1e12:.0f} ps")
+    print(f"# transistor trial: ring at {frequency / 1e6:.3f} MHz with vcn at {held_vcn:.5f} V, so the "
+          f"model's band {band} moves by {offset / 1e6:+.3f} MHz")
     print("# settling run: model oscillator and divider, kg_bias, kg_pfd, kg_cp and kg_lf on transistors")
     print(f"# settling run last 16 counts {settled['counts'].tolist()}")
     print(f"# settling run last 16 phase errors (ps) "
           f"{np.round(settled['errors'][-LOCK_CYCLES - 1:] * 1e12, 1).tolist()}")
     print(f"# settling run ends at vcn {settled['vcn']:.4f} V, c1 {settled['c1']:.4f} V, "
           f"phase error {settled['settled'] * 1e12:.1f} ps")
-    print("# transistor run: every block on transistors, ten reference cycles from lock")
-    print(f"# transistor run counts {stepped['counts'].tolist()}")
-    print(f"# transistor run phase errors (ps) {np.round(stepped['errors'] * 1e12, 1).tolist()}")
-    print(f"# transistor run vcn (mV from {stepped['means'][0]:.4f} V) {millivolts(stepped['means'])}")
+    print("# transistor run: every block on transistors, ten reference cycles from lock, then the reference "
+          f"{STEP_LAG * 1e12:.0f} ps later and ten more")
+    for label, transistor, modelled_half in (("", stepped, modelled), (" after the opposite step", opposite,
+                                                                       reversed_model)):
+        print(f"# transistor run{label} counts {transistor['counts'].tolist()}")
+        print(f"# transistor run{label} phase errors (ps) {np.round(transistor['errors'] * 1e12, 1).tolist()}")
+        print(f"# transistor run{label} vcn (mV from {transistor['means'][0]:.4f} V) "
+              f"{millivolts(transistor['means'])}")
+        print(f"# model run{label} phase errors (ps) {np.round(modelled_half['errors'] * 1e12, 1).tolist()}")
+        print(f"# model run{label} vcn (mV from {modelled_half['means'][0]:.4f} V) "
+              f"{millivolts(modelled_half['means'])}")
     print(f"# transistor run error shrinks {stepped['shrinks']}, vcn moves the right way {stepped['right_way']}")
-    print(f"# model run phase errors (ps) {np.round(modelled['errors'] * 1e12, 1).tolist()}, "
-          f"its pump balanced at {model_lock * 1e12:.1f} ps")
-    print(f"# model run vcn (mV from {modelled['means'][0]:.4f} V) {millivolts(modelled['means'])}")
-    print("# settle_us comes from the settling run; spur_dbc, power_mw and duty_pct from the transistor run;")
-    print("# locked needs both runs; agree_pct is the largest difference of the Vcn samples of the model and")
-    print("# transistor runs (each the mean over the output period that ends 200 ps before a reference edge),")
-    print("# each from its own first sample, over the transistor run's peak excursion; agree_errors_pct is the")
-    print("# same for the phase errors and gates nothing")
+    print(f"# kg_pfd and kg_cp balance at {balance * 1e12:.1f} ps and the model's pump at {model_lock * 1e12:.1f} ps")
+    print("# settle_us comes from the settling run; spur_dbc, power_mw and duty_pct from the transistor run's")
+    print("# first ten cycles; locked needs both runs; agree_pct is the largest difference of the Vcn samples")
+    print("# of the model and transistor runs (each the mean over the output period that ends 200 ps before a")
+    print("# reference edge), each from its own first sample, over the transistor run's peak excursion, for")
+    print("# the first ten cycles; agree_errors_pct is the same for the phase errors; agree_opposite_pct and")
+    print("# agree_opposite_errors_pct are the same for the ten cycles after the opposite step, and those")
+    print("# three gate nothing")
     print(f"locked = {locked}")
     print(f"settling_locked = {settled['locked']}")
     print(f"transistor_holds = {stepped['holds']}")
@@ -901,6 +984,8 @@ def main():
     print(f"duty_pct = {stepped['duty']:.2f}")
     print(f"agree_pct = {agree:.2f}")
     print(f"agree_errors_pct = {agree_errors:.2f}")
+    print(f"agree_opposite_pct = {agree_opposite:.2f}")
+    print(f"agree_opposite_errors_pct = {agree_opposite_errors:.2f}")
     cpu_lines(bench)
     return 0 if stepped["spur"] is not None else 1
 

@@ -17,8 +17,9 @@ vrelease releases 0 pwl(0 {vdd} @t_release@ {vdd} @t_release_done@ 0)
 rrelease releases div_rst 1k
 xdiv vdd 0 div_in div_rst off off off off div_clk kg_div
 
-* the detector is the divider's load
-cwclk div_clk 0 10f
+* the detector is the divider's load, with the wire of kg_pll and the loop bench's own 10 fF, so that
+* the detector gain run replays the divided clock as the loop drives it
+cwclk div_clk 0 20f
 xpfd vdd 0 off div_clk off on up upb dn dnb lockwin goodwin kg_pfd
 
 .options method=trap

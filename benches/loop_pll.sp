@@ -10,7 +10,7 @@ von on 0 {vdd}
 voff off 0 0
 
 * reference through two kit inverters
-vsrc src 0 pulse(0 {vdd} @ref_delay@ 80p 80p @ref_high@ @ref_period@)
+vsrc src 0 @ref_source@
 xn1 srcb src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 srcb src vb vb sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 ref srcb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,6 +37,7 @@ cstrobe strobe 0 100f
 cdiv div_clk 0 10f
 clock lockwin 0 5f
 cgood goodwin 0 5f
+@hold@
 .ic @start@
 
 .options method=trap reltol=@reltol@

@@ -231,3 +231,22 @@ def detector_delays(time, up, dn, ref_edges, div_edges, level):
     if not (0 < delay < 2e-9 and 0 < reset < 2e-9):
         raise MeasureError(f"detector delay {delay * 1e12:.0f} ps or reset {reset * 1e12:.0f} ps out of range")
     return delay, reset
+
+
+def ring_reading(time, clock, vcn, level, start, stop):
+    """Frequency of the clock over its whole periods between start and stop, and vcn's mean over them."""
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    vcn = np.asarray(vcn, dtype=float)
+    if time.ndim != 1 or time.shape != clock.shape or time.shape != vcn.shape or time.size < 2:
+        raise MeasureError("time, clock and vcn must be equal arrays")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the reading window lies outside the waveform")
+    rises = crossings(time, clock, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 5:
+        raise MeasureError(f"{rises.size} clock edges in the reading window, at least 5 wanted")
+    inside = (time > rises[0]) & (time < rises[-1])
+    grid = np.concatenate(([rises[0]], time[inside], [rises[-1]]))
+    mean = np.trapezoid(np.interp(grid, time, vcn), grid) / (rises[-1] - rises[0])
+    return float((rises.size - 1) / (rises[-1] - rises[0])), float(mean)

@@ -476,10 +476,9 @@ def fit_pump_shape(time, currents, starts):
     return shape(fit.x).check(), miss
 
 
-def measure_pump(header, folder, vdd, vlock):
-    """PumpShape of each side of kg_cp at vlock, from pulses of each width in PUMP_WIDTHS, the
-    largest miss of each fit as a share of the charge, and the ratio by which kg_pfd's pulses
-    scale the shapes' currents (with_detector_gain)."""
+def pump_shapes(header, folder, vdd, vlock):
+    """PumpShape of each side of kg_cp at vlock, from pulses of each width in PUMP_WIDTHS, and the
+    largest miss of each fit as a share of the charge."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines, currents = pump_lines(vdd, vlock)
@@ -497,11 +496,19 @@ def measure_pump(header, folder, vdd, vlock):
             shapes[side], misses[side] = fit_pump_shape(wave["time"], measured, starts)
         except ModelError as error:
             raise ModelError(f"pump {side} side: {error}") from error
+    return shapes, misses
+
+
+def measure_pump(header, folder, vdd, vlock):
+    """PumpShape of each side of kg_cp at vlock, from pulses of each width in PUMP_WIDTHS, the
+    largest miss of each fit as a share of the charge, and the ratio by which kg_pfd's pulses
+    scale the shapes' currents (with_detector_gain)."""
+    shapes, misses = pump_shapes(header, folder, vdd, vlock)
 
     # kg_pfd's pulses near lock change their widths by more than the phase offset, and the model's
     # detector passes the offset one for one, so the difference goes into the pump's current
     gain, _ = detector_gain(header, folder, vdd, vlock)
-    shapes, ratio = with_detector_gain(shapes, gain)
+    shapes, ratio, _ = with_detector_gain(shapes, gain)
     return shapes, misses, ratio
 
 
@@ -512,6 +519,8 @@ GAIN_OFFSET = 40e-12
 GAIN_STEP = 10e-12
 # the last cycle's charge is counted from 1 ns before its reference edge to 1 ns before the next
 GAIN_LEAD = 1e-9
+# the loop's reference reaches kg_pfd about this long after its source's edge starts (two kit inverters)
+LOOP_REFERENCE_DELAY = 0.12e-9
 
 
 def gain_lines(vdd, vlock):
@@ -527,44 +536,178 @@ def gain_lines(vdd, vlock):
                   f"{GAIN_PERIOD:.4e})",
                   f"rdiv{name} divs{name} divr{name} 100",
                   f"xddiv{name} div{name} divr{name} drive vss driver",
-                  f"xbias{name} vdd vss on vbp{name} vbn{name} vbpc{name} vbnc{name} kg_bias",
-                  f"xpfd{name} vdd vss ref{name} div{name} on off up{name} upb{name} dn{name} dnb{name} "
-                  f"lockwin{name} goodwin{name} kg_pfd",
-                  f"xcp{name} vdd vss on up{name} upb{name} dn{name} dnb{name} vbp{name} vbn{name} "
-                  f"vbpc{name} vbnc{name} out{name} kg_cp",
-                  f"vhold{name} out{name} 0 {vlock:.5f}"]
+                  *_detector_and_pump(name, vlock)]
         currents.append(f"i(vhold{name})")
     return lines, currents
 
 
-def detector_gain(header, folder, vdd, vlock):
+def _detector_and_pump(name, vlock):
+    return [f"xbias{name} vdd vss on vbp{name} vbn{name} vbpc{name} vbnc{name} kg_bias",
+            f"xpfd{name} vdd vss ref{name} div{name} on off up{name} upb{name} dn{name} dnb{name} "
+            f"lockwin{name} goodwin{name} kg_pfd",
+            f"xcp{name} vdd vss on up{name} upb{name} dn{name} dnb{name} vbp{name} vbn{name} "
+            f"vbpc{name} vbnc{name} out{name} kg_cp",
+            f"vhold{name} out{name} 0 {vlock:.5f}"]
+
+
+def divided_source(name, node, minus, time, volts, first, cycles):
+    """PWL lines that repeat one recorded period of the divided clock (time from its start, volts)
+    every GAIN_PERIOD from `first`, as the divider drove it."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 20 or np.any(np.diff(time) <= 0):
+        raise ModelError("the divided clock's period needs rising times and one voltage each")
+    if time[-1] - time[0] > GAIN_PERIOD:
+        raise ModelError("the divided clock's recorded period is longer than the reference period")
+    # the edges and a point either side of each; every point is a breakpoint, so the flat stretches
+    # are left to the straight lines between them
+    low, high = np.min(volts), np.max(volts)
+    moving = (volts > low + 0.01 * (high - low)) & (volts < high - 0.01 * (high - low))
+    keep = moving | np.roll(moving, 1) | np.roll(moving, -1)
+    keep[0] = keep[-1] = True
+    time, volts = time[keep], volts[keep]
+    points = [(0.0, float(volts[0]))]
+    for cycle in range(cycles):
+        start = first + cycle * GAIN_PERIOD
+        points += [(start + t - time[0], float(v)) for t, v in zip(time, volts)]
+    return pwl_lines(name, node, minus, points, "{:.6e} {:.5g}")
+
+
+def loop_gain_lines(vdd, vlock, divided):
+    """kg_pfd driving kg_cp as in the loop: the reference through the loop bench's two kit inverters
+    and the divided clock replayed as kg_div drove it, early and late, the outputs held at vlock."""
+    time, volts = divided
+    level = vdd / 2
+    rise = crossings(time, volts, level, "rise")
+    if rise.size != 1:
+        raise ModelError("the divided clock's recorded period must hold exactly one rising edge")
+    lines, currents = [], []
+    high = GAIN_PERIOD / 2 - 80e-12
+    for name, offset in (("early", -GAIN_OFFSET), ("late", GAIN_OFFSET)):
+        first = GAIN_START + LOOP_REFERENCE_DELAY + offset - (rise[0] - time[0])
+        lines += [f"vsrc{name} src{name} 0 pulse(0 {vdd} {GAIN_START:.4e} 80p 80p {high:.4e} {GAIN_PERIOD:.4e})",
+                  f"xn1{name} srcb{name} src{name} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 "
+                  "pd=2.58 ps=2.58",
+                  f"xp1{name} srcb{name} src{name} vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 "
+                  "pd=4.58 ps=4.58",
+                  f"xn2{name} ref{name} srcb{name} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 "
+                  "pd=2.58 ps=2.58",
+                  f"xp2{name} ref{name} srcb{name} vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 "
+                  "pd=4.58 ps=4.58",
+                  f"cref{name} ref{name} 0 10f",
+                  *divided_source(f"vdiv{name}", f"div{name}", "0", time, volts, first, GAIN_CYCLES),
+                  *_detector_and_pump(name, vlock),
+                  # the wire loads of kg_pll between the detector and the pump
+                  *[f"cw{pin}{name} {pin}{name} 0 2f" for pin in ("up", "upb", "dn", "dnb")]]
+        currents.append(f"i(vhold{name})")
+    return lines, currents
+
+
+def detector_gain(header, folder, vdd, vlock, divided=None):
     """Net charge that kg_pfd and kg_cp pass into vlock for each second of phase offset, in amperes,
-    from a reference cycle with the divided edge GAIN_OFFSET early and one with it as late."""
+    from a reference cycle with the divided edge GAIN_OFFSET early and one with it as late.
+
+    With divided (one recorded period of kg_div's output, times and volts) the clocks reach kg_pfd
+    as in the loop (loop_gain_lines), and the offsets are read from the clocks' crossings at kg_pfd.
+    Returns the gain and a dict with the charge, the offset and the reset width of each run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines, currents = gain_lines(vdd, vlock)
+    lines, currents = gain_lines(vdd, vlock) if divided is None else loop_gain_lines(vdd, vlock, divided)
     last = GAIN_START + (GAIN_CYCLES - 1) * GAIN_PERIOD
     stop = last + GAIN_PERIOD - GAIN_LEAD
-    text = _deck("model_gain.sp", {"header": list(header), "detectors": lines, "currents": " ".join(currents),
-                                   "stop": f"{stop:.4e}", "step": f"{GAIN_STEP:.4e}"})
+    names = ("early", "late")
+    pins = [f"v({pin}{name})" for name in names for pin in ("ref", "div", "up", "dn")]
+    text = _deck("model_gain.sp", {"header": list(header), "detectors": lines,
+                                   "currents": " ".join(currents + pins), "stop": f"{stop:.4e}",
+                                   "step": f"{GAIN_STEP:.4e}"})
     _run(text, "gain", folder)
-    wave = _wave(folder, "gain.txt", ["early", "late"])
+    wave = _wave(folder, "gain.txt", [*names, *[f"{pin}_{name}" for name in names for pin in ("ref", "div", "up", "dn")]])
     inside = wave["time"] >= last - GAIN_LEAD
     if np.count_nonzero(inside) < 100:
         raise ModelError("too few samples in the detector gain run's last cycle")
     time = wave["time"][inside]
-    charge = {name: float(np.trapezoid(wave[name][inside], time)) for name in ("early", "late")}
-    gain = (charge["late"] - charge["early"]) / (2 * GAIN_OFFSET)
+    found = {}
+    for name in names:
+        charge = float(np.trapezoid(wave[name][inside], time))
+        offset, reset = gain_pulses(wave["time"], wave[f"ref_{name}"], wave[f"div_{name}"], wave[f"up_{name}"],
+                                    wave[f"dn_{name}"], vdd / 2, last)
+        if divided is None:
+            offset = GAIN_OFFSET if name == "late" else -GAIN_OFFSET
+        found[name] = {"charge": charge, "offset": offset, "reset": reset}
+    span = found["late"]["offset"] - found["early"]["offset"]
+    if not span > GAIN_OFFSET:
+        raise ModelError(f"the late and early runs' offsets differ by {span * 1e12:.1f} ps")
+    gain = (found["late"]["charge"] - found["early"]["charge"]) / span
     if not gain > 0:
         raise ModelError(f"kg_pfd and kg_cp pass {gain * 1e6:.2f} uA for each second of offset")
-    return gain, charge
+    return gain, found
 
 
-def with_detector_gain(shapes, gain):
+def gain_pulses(time, ref, div, up, dn, level, last):
+    """Phase offset (divided edge less reference edge) of the cycle at `last` and the width of its
+    trailing pulse, which is kg_pfd's reset delay."""
+    refs = crossings(time, ref, level, "rise")
+    divs = crossings(time, div, level, "rise")
+    refs = refs[refs > last - GAIN_LEAD]
+    divs = divs[divs > last - GAIN_LEAD]
+    if refs.size == 0 or divs.size == 0:
+        raise ModelError("no reference or divided edge in the detector gain run's last cycle")
+    offset = float(divs[0] - refs[0])
+    trailing = dn if offset > 0 else up
+    rises = crossings(time, trailing, level, "rise")
+    falls = crossings(time, trailing, level, "fall")
+    start = max(refs[0], divs[0])
+    rises = rises[(rises > start) & (rises < start + 2e-9)]
+    if rises.size == 0:
+        raise ModelError("no trailing pulse in the detector gain run's last cycle")
+    ends = falls[falls > rises[0]]
+    if ends.size == 0:
+        raise ModelError("the trailing pulse in the detector gain run does not end")
+    return offset, float(ends[0] - rises[0])
+
+
+def shapes_charge(shapes, offset, reset):
+    """Net charge that the model's pump passes in a cycle with this phase offset and reset width."""
+    up, dn = shapes["up"], shapes["dn"]
+    return (up.current * (reset + max(offset, 0.0)) + up.charge
+            - dn.current * (reset + max(-offset, 0.0)) - dn.charge)
+
+
+def with_detector_gain(shapes, gain, found=None):
     """Pump shapes whose width-following current gives `gain` between the two sides' mean and the
-    measured charge for each second of phase offset. The fixed charge of each pulse is kept."""
+    measured charge for each second of phase offset. The fixed charge of each pulse is kept.
+
+    With found (detector_gain's runs) the model's pump also passes the measured charge at the two
+    offsets, q = gain * offset + q0: the difference from the kept fixed charges goes to the side
+    that it favours as a charge passed with the width-following current (the kick). Returns the
+    shapes, the ratio and the phase offset at which the measured charge is zero.
+    """
     ratio = gain / (0.5 * (shapes["up"].current + shapes["dn"].current))
-    return {side: replace(shape, current=shape.current * ratio).check() for side, shape in shapes.items()}, ratio
+    scaled = {side: replace(shape, current=shape.current * ratio).check() for side, shape in shapes.items()}
+    if found is None:
+        return scaled, ratio, None
+    early, late = found["early"], found["late"]
+    balance = early["offset"] - early["charge"] / gain
+    reset = 0.5 * (early["reset"] + late["reset"])
+    missing = 0.5 * sum(run["charge"] - shapes_charge(scaled, run["offset"], reset) for run in (early, late))
+    side = "up" if missing > 0 else "dn"
+    shape = scaled[side]
+    scaled[side] = replace(shape, charge=shape.charge + abs(missing), kick=shape.kick + abs(missing)).check()
+    return scaled, ratio, float(balance)
+
+
+def measure_loop_pump(header, folder, vdd, vlock, divided):
+    """measure_pump for the loop's own clocks: the detector run takes the reference through the
+    loop's inverters and the divided clock as kg_div drove it (divided: one recorded period, times
+    and volts), and the model's pump passes the measured charge at both offsets. Returns the shapes,
+    the fits' misses, the current ratio, the offset at which kg_pfd and kg_cp pass no net charge,
+    and the runs' figures."""
+    folder = Path(folder)
+    shapes, misses = pump_shapes(header, folder, vdd, vlock)
+    gain, found = detector_gain(header, folder, vdd, vlock, divided)
+    shapes, ratio, balance = with_detector_gain(shapes, gain, found)
+    return shapes, misses, ratio, balance, found
 
 
 PRESET_INPUT_TOLERANCE = 1e-3

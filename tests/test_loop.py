@@ -350,3 +350,55 @@ def test_window_flags_read_each_cycle_before_the_next_edge():
         bench.window_flags(time, lockwin, refs[:1], 0.9)
     with pytest.raises(MeasureError):
         bench.window_flags(time[:10], lockwin[:10], refs, 0.9)
+
+
+def ring_wave(frequency, vcn, span=60e-9, step=5e-12):
+    time = np.arange(0, span, step)
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+    return time, clock, vcn + 1e-3 * np.sin(2 * np.pi * 8 * frequency * time)
+
+
+@pytest.mark.parametrize("frequency", [800.1e6, 799.7e6])
+def test_ring_reading_known_answer(frequency):
+    time, clock, vcn = ring_wave(frequency, 0.898)
+    found, mean = loop.ring_reading(time, clock, vcn, 0.9, 10e-9, 50e-9)
+    assert found == pytest.approx(frequency, rel=2e-6)
+    assert mean == pytest.approx(0.898, abs=2e-5)
+
+
+def test_ring_reading_refuses_a_short_or_outside_window():
+    time, clock, vcn = ring_wave(800e6, 0.898)
+    with pytest.raises(MeasureError):
+        loop.ring_reading(time, clock, vcn, 0.9, 10e-9, 13e-9)
+    with pytest.raises(MeasureError):
+        loop.ring_reading(time, clock, vcn, 0.9, 10e-9, 70e-9)
+    with pytest.raises(MeasureError):
+        loop.ring_reading(time, clock, vcn[:-1], 0.9, 10e-9, 50e-9)
+
+
+def pwl_edges(text):
+    values = [float(word) for word in text.replace("pwl(", " ").replace(")", " ").replace("+", " ")
+              .replace("{vdd}", "1").split()]
+    points = np.array(values).reshape(-1, 2)
+    return points[1::4, 0]
+
+
+def test_reference_source_moves_the_edges_after_the_time():
+    plain = bench.reference_source(3e-9, 100e-9)
+    assert plain.startswith("pulse(0 {vdd} 3.000000000e-09")
+    edges = pwl_edges(bench.reference_source(3e-9, 100e-9, (50e-9, 100e-12)))
+    assert edges.size == 5
+    assert np.allclose(np.diff(edges), [20e-9, 20e-9, 20.1e-9, 20e-9])
+    assert edges[0] == pytest.approx(3e-9)
+
+
+def test_half_takes_its_edges_and_waves():
+    time = np.arange(0, 100e-9, 10e-12)
+    refs = 5e-9 + 20e-9 * np.arange(5)
+    run = bench.Closed({"time": time, "vcn": np.ones_like(time)}, refs, refs + 10e-12,
+                       np.arange(0, 100e-9, 1.25e-9), refs[0], 100e-9)
+    part = bench.half(run, 1, 3)
+    assert np.allclose(part.refs, refs[1:4])
+    assert part.wave["time"][-1] <= refs[3] + bench.REF_PERIOD / 8
+    assert part.divided[-1] == pytest.approx(refs[3] + 10e-12)
+    assert part.first == refs[1]

@@ -533,3 +533,87 @@ def test_shaped_pump_model_passes_the_described_charge(tmp_path):
     last = time > starts[-1] - 0.1e-9
     charge = np.trapezoid(sourced[last], time[last])
     assert charge == pytest.approx(np.trapezoid(expected[last], time[last]), rel=0.05)
+
+
+def gain_runs(up, dn, gain, zero, reset):
+    """detector_gain's runs for a detector and pump that pass gain * (offset - zero) a cycle."""
+    return {name: {"charge": gain * (offset - zero), "offset": offset, "reset": reset}
+            for name, offset in (("early", -38e-12), ("late", 43e-12))}
+
+
+@pytest.mark.parametrize("zero, side", [(6e-12, "dn"), (-9e-12, "up")])
+def test_detector_gain_matches_both_offsets(zero, side):
+    up = model.PumpShape(30e-6, 0.1e-9, -0.8e-15, -0.9e-15, 0.2, 2e-9, 2e-9)
+    dn = model.PumpShape(29e-6, 0.1e-9, -0.4e-15, -0.5e-15, 0.4, 2e-9, 2e-9)
+    found = gain_runs(up, dn, 33e-6, zero, 190e-12)
+    shapes, ratio, balance = model.with_detector_gain({"up": up, "dn": dn}, 33e-6, found)
+    assert ratio == pytest.approx(33e-6 / 29.5e-6)
+    assert balance == pytest.approx(zero, abs=1e-15)
+    for run in found.values():
+        assert model.shapes_charge(shapes, run["offset"], 190e-12) == pytest.approx(run["charge"], abs=0.02e-15)
+    # the difference goes to the side that the measured charge favours, as a prompt charge
+    kept = "up" if side == "dn" else "dn"
+    assert shapes[kept].charge == pytest.approx({"up": up, "dn": dn}[kept].charge)
+    assert shapes[side].kick - {"up": up, "dn": dn}[side].kick == pytest.approx(
+        shapes[side].charge - {"up": up, "dn": dn}[side].charge)
+    assert shapes[side].charge > {"up": up, "dn": dn}[side].charge
+    assert shapes["up"].lock_error(shapes["dn"], 190e-12) == pytest.approx(zero, abs=1e-12)
+
+
+def test_detector_gain_without_runs_keeps_the_fixed_charges():
+    up = model.PumpShape(30e-6, 0.1e-9, -0.8e-15, -0.9e-15, 0.2, 2e-9, 2e-9)
+    shapes, ratio, balance = model.with_detector_gain({"up": up, "dn": up}, 60e-6)
+    assert ratio == pytest.approx(2.0)
+    assert balance is None
+    assert shapes["up"].charge == up.charge and shapes["up"].current == pytest.approx(60e-6)
+
+
+def detector_waves(offset, reset, delay=0.3e-9):
+    time = np.arange(0, 30e-9, 2e-12)
+    ref_edge, div_edge = 20e-9, 20e-9 + offset
+
+    def step(at):
+        return np.clip((time - at) / 40e-12 + 0.5, 0, 1) * 1.8
+
+    def pulse(start, stop):
+        return step(start) - step(stop)
+
+    late = max(ref_edge, div_edge) + delay
+    up = pulse(ref_edge + delay, late + reset)
+    dn = pulse(div_edge + delay, late + reset)
+    return time, step(ref_edge), step(div_edge), up, dn
+
+
+@pytest.mark.parametrize("offset", [45e-12, -70e-12])
+def test_gain_pulses_known_answer(offset):
+    time, ref, div, up, dn = detector_waves(offset, 190e-12)
+    found, reset = model.gain_pulses(time, ref, div, up, dn, 0.9, 19.5e-9)
+    assert found == pytest.approx(offset, abs=0.1e-12)
+    assert reset == pytest.approx(190e-12, abs=0.5e-12)
+
+
+def test_gain_pulses_need_a_trailing_pulse():
+    time, ref, div, up, _ = detector_waves(45e-12, 190e-12)
+    with pytest.raises(model.ModelError):
+        model.gain_pulses(time, ref, div, up, np.zeros_like(time), 0.9, 19.5e-9)
+
+
+def test_divided_source_repeats_the_period():
+    time = np.linspace(0, 19e-9, 200)
+    volts = np.clip((time - 1e-9) / 0.2e-9, 0, 1) * 1.8
+    lines = model.divided_source("vdiv", "div", "0", time, volts, 5e-9, 3)
+    values = [float(x) for line in lines[1:-1] for x in line[2:].split()]
+    points = np.array(values).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    assert points[1, 0] == pytest.approx(5e-9)
+    per_cycle = (points.shape[0] - 1) // 3
+    assert per_cycle < 20
+    assert points[1 + per_cycle, 0] == pytest.approx(5e-9 + model.GAIN_PERIOD)
+    # the edge crosses half the supply where the recorded one does
+    rising = points[1:1 + int(np.argmax(points[1:, 1]))]
+    crossing = np.interp(0.9, rising[:, 1], rising[:, 0])
+    assert crossing == pytest.approx(5e-9 + 1.1e-9, abs=1e-12)
+    with pytest.raises(model.ModelError):
+        model.divided_source("vdiv", "div", "0", np.linspace(0, 21e-9, 200), volts, 5e-9, 3)
+    with pytest.raises(model.ModelError):
+        model.divided_source("vdiv", "div", "0", time[::-1], volts, 5e-9, 3)
