@@ -54,7 +54,8 @@ SAMPLE_SPAN = 1 / TARGET
 
 # settling run and the whole transistor loop
 START_LAG = 2e-9
-SETTLE_CYCLES = 96
+# the settling run settles within 0.9 us (45 cycles) at the three corners, and its last 16 cycles are read
+SETTLE_CYCLES = 80
 # the whole loop from the preset at ss_1v71_m40C starts 16 MHz fast, and its phase error was still
 # 96 ps from its settled value after 96 cycles, with R C1 about 0.7 us, so that run has 160
 FULL_CYCLES = 160

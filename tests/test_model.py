@@ -617,3 +617,12 @@ def test_divided_source_repeats_the_period():
         model.divided_source("vdiv", "div", "0", np.linspace(0, 21e-9, 200), volts, 5e-9, 3)
     with pytest.raises(model.ModelError):
         model.divided_source("vdiv", "div", "0", time[::-1], volts, 5e-9, 3)
+
+
+def test_simplified_keeps_the_shape():
+    time = np.linspace(0, 10e-9, 1001)
+    volts = np.clip((time - 2e-9) / 0.3e-9, 0, 1) * 1.8 - 0.1 * np.exp(-time / 3e-9)
+    fewer, values = model.simplified(time, volts, 2e-3)
+    assert fewer.size < 60
+    assert np.max(np.abs(np.interp(time, fewer, values) - volts)) <= 2e-3 + 1e-12
+    assert fewer[0] == time[0] and fewer[-1] == time[-1]
