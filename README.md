@@ -37,7 +37,7 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | reference_spur | ≤ -35 dBc | -60.34 | -64.56 | -55.92 | extracted | loop, transistor run |
 | power at 800 MHz | ≤ 9 mW | 6.97 | | | extracted | loop, transistor run |
 | duty_cycle (stretch) | 48 to 52 % | 49.16 | 48.86 | 49.49 | extracted | loop, transistor run |
-| model_agreement (unmet at tt, on the pending list) | ≤ 20 % | 27.5 | 19.5 | 10.3 | model against extracted | loop, model run against transistor run |
+| model_agreement (signoff sim of the loop bench on commit 0a14b33) | ≤ 20 % | 9.5 | 12.4 | 6.4 | model against extracted | loop, model run against transistor run |
 | random_jitter (estimate) | ≤ 15 ps rms | | 6.70 | | extracted ring, model loop | noise |
 | standby_current | ≤ 20 µA | 5.41 | | | extracted | standby |
 | relock_time | ≤ 2 µs | 1.13 | 0.61 | 1.27 | model with kg_ctrl, fed from a transistor wake | wake |
@@ -75,7 +75,7 @@ Other figures of the same runs:
 
 The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width and kg_pfd's gain, 10 kHz to 25 MHz) gives L(1 MHz) = -93.1 dBc/Hz with a flicker corner of 305 kHz, and its shares of the jitter are ring 95.8 % (of which kg_reg's noise on vreg 81.9 % of the whole), filter resistor 2.1 %, pump 1.9 % and reference 0.2 %. Of the ring's own share, kg_reg gives 85.4 %, the auxiliary inverters 10.3 % and the main inverters 3.0 %. The regulator's noise through the ring's sensitivity to vreg sets the jitter: 6.70 ps, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of these sources: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe with the strobe's ideal points at 90° and 270° of clk_out's rising edges, from a `signoff sim` of the strobe bench at tt on commit 0bd6022, which read the same figures as the CI run) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
 
-kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge within 2 ns and equal up and down pulses leave at most 0.18 fC, against 8.15 fC of which 2.57 fC in 2 ns and +1.15 fC at the release (RV-9). kg_pfd's pulses near lock change their widths by 1.19 to 1.33 times the phase offset, so the pump passes 30 to 37 µA for each second of offset against its dc current of 25 to 27 µA. The model bench measures that gain with kg_pfd driving kg_cp into a held output and puts it into the model's pump (design notes, Detector gain in the model). The filter resistor is 18 kΩ, centred on that charge, against the release's 25 kΩ, which made up for the late charge of the old pump. The static phase error fell from 92 to 98 ps to 33 to 37 ps. model_agreement misses at tt (27.5 % against 20 %), although the phase errors of the model and the transistor loop agree within 6.4 %, because the transistor loop's Vcn returns to its start faster than the model's from the fourth cycle after the step. It stands on the pending list with five recorded attempts (design notes, Recorded attempts at lock and model agreement with the new pump, and Detector gain in the model).
+kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge within 2 ns and equal up and down pulses leave at most 0.18 fC, against 8.15 fC of which 2.57 fC in 2 ns and +1.15 fC at the release (RV-9). kg_pfd's pulses near lock change their widths by 1.19 to 1.33 times the phase offset, so the pump passes 30 to 37 µA for each second of offset against its dc current of 25 to 27 µA. The model bench measures that gain with kg_pfd driving kg_cp into a held output and puts it into the model's pump (design notes, Detector gain in the model). The filter resistor is 18 kΩ, centred on that charge, against the release's 25 kΩ, which made up for the late charge of the old pump. The static phase error fell from 92 to 98 ps to 33 to 37 ps. model_agreement reads 9.5, 12.4 and 6.4 % at tt, ss and ff (signoff sim of the loop bench on commit 0a14b33): the loop bench reads the transistor ring's frequency in its own transistor trial and moves the model's table to it, measures kg_pfd's and kg_cp's gain and balance with the loop's own clocks (the divided clock as kg_div drives it), and runs the model with 2.5 ps steps (design notes, Transistor run started off the transistor ring's lock, Detector balance with the loop's clocks, Model detector with 25 ps steps). The bench also prints the same comparison after an opposite step of the reference (agree_opposite_pct, 18.7, 12.7 and 20.0 %), which gates nothing.
 
 ### Whole loop on transistors
 
@@ -201,7 +201,7 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `signoff run` plants six faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on reg_supply_hold in the reg bench, 19.4 mV against 1 mV, because every ring deck reaches kg_reg and the supply bench would rerun them all), kg_strobe's set interpolator rails drawn the wrong way round (caught on strobe_duty_high), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds model_agreement, missed at tt_1v80_27C with the new pump after five recorded attempts (27.5 % against 20 %, README above and design notes), the time budget (CPU time and CI above), and three findings of the crossings, which no sign-off check reads: the strobe's falling edge at two crossings, the clock-good window at ff_1v89_m40C and the ring's pushing through kg_reg at ff_1v89_m40C (Crossings above). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds the time budget (CPU time and CI above), and three findings of the crossings, which no sign-off check reads: the strobe's falling edge at two crossings, the clock-good window at ff_1v89_m40C and the ring's pushing through kg_reg at ff_1v89_m40C (Crossings above). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
