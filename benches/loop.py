@@ -13,6 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 from kagelo import loop, measure, model, spice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import strobe as strobe_bench  # noqa: E402
+import supply as supply_bench  # noqa: E402
+
 BENCHES = ROOT / "benches"
 
 RATIO = 16
@@ -691,7 +695,8 @@ def plot(settling, step, folder, title):
 
 
 def cpu_lines(bench):
-    for part in ("ring", "divider", "filter", "pump", "settling", "transistor", "model", "full", "step"):
+    for part in ("ring", "divider", "filter", "pump", "settling", "transistor", "model", "supply", "strobe", "full",
+                 "step"):
         if part in bench.cpu:
             print(f"# cpu {part} {bench.cpu[part] / 60:.2f} min")
     print(f"cpu_s = {sum(bench.cpu.values()):.1f}")
@@ -940,6 +945,12 @@ def main():
     np.savetxt(bench.folder / "agreement.txt", np.vstack(columns),
                header="time_s transistor_error_s transistor_vcn_v model_error_s model_vcn_v", fmt="%.9e")
 
+    # the supply step and the clock outputs at this lock point, from the bench's own parameters
+    with spice.cpu_into(bench.cpu, "supply"):
+        stepping = supply_bench.step_figures(bench.header, bench.folder, bench.vdd, params, band, vlock)
+    with spice.cpu_into(bench.cpu, "strobe"):
+        clocks = strobe_bench.clock_figures(bench.header, bench.folder / "strobe", bench.vdd, band, vlock)
+
     locked = int(settled["locked"] and stepped["holds"])
     plot(settling, step, bench.folder, f"{bench.corner}, band {band}, settling run with the model oscillator")
 
@@ -987,6 +998,10 @@ def main():
     print(f"agree_errors_pct = {agree_errors:.2f}")
     print(f"agree_opposite_pct = {agree_opposite:.2f}")
     print(f"agree_opposite_errors_pct = {agree_opposite_errors:.2f}")
+    for name, value in stepping.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in clocks.items():
+        print(f"{name if name.startswith('clock_') else 'strobe_' + name} = {value:.6g}")
     cpu_lines(bench)
     return 0 if stepped["spur"] is not None else 1
 
