@@ -495,19 +495,19 @@ CPU budget of the sign-off run with kg_reg
    The first clean-clone CI run of these sources (SIGNOFF PASS on both configurations) took 1353 s of wall time and 113.7 CPU minutes in make check, about 110 of them in `signoff run`, against the 100 allowed: kg_reg adds device evaluations to every ring run, the loop bench reads its table 60 ns after the ring enable, and the model bench, which the faults on phase_margin and supply_step each rerun at the three corners, gained the supply step (about 100 of its 217 CPU seconds). That run already had two savings: the ring decks ask for KLU (about a third faster on the transistor loop), except the vco bench's, whose operating points KLU failed at every corner in some session, so that the sparse rerun cost more than KLU saved (in a trial sign-off run its ss_1v71_m40C run took 1163 s against about 450 on the sparse solver alone), and the supply step's loop runs were cut from 3.6 to 2.4 us. After it, inside one sign-off run a deck that another bench has already simulated, with the same text and the same contents behind every project file it names, is not simulated again (kagelo/spice.py, run): the wake and noise benches take the model bench's band search, curve, filter, detector and divider runs, and the loop and strobe benches its band search, for which the strobe bench now receives every cell's netlist as the model bench does. A second clean-clone CI run with the cache (SIGNOFF PASS on both configurations) took 1809 s and 146.7 CPU minutes in make check, but on a slower machine: the vco bench, the same in both runs and untouched by the cache, took 9.5, 12.0 and 9.3 CPU minutes at tt, ss and ff against 6.6, 7.5 and 6.1. The budget was not shown met and stood on signoff/pending as budget:time until it was met (CPU time that grows with the machine's load, below).
 
 Deck cache that never matched
-   The first CI run with the deck cache copied nothing: every bench's netlist from the sign-off command begins with a comment that names the bench, so the digest of the included netlist differed between the model, wake, loop and strobe benches although the circuits were the same. The digest of an included file now leaves out its comment lines, and in the next clean-clone CI run the spec checks took 46 decks from the cache (NAME.cached files counted after the run).
+   The first CI run with the deck cache copied nothing: every bench's netlist from the sign-off command begins with a comment that names the bench, so the digest of the included netlist differed between the model, wake, loop and strobe benches although the circuits were the same. The digest of an included file now leaves out its comment lines, and in the next clean-clone CI run the spec checks took 46 decks from the cache (NAME.cached files counted after the run). The cache has since been removed (Deck cache removed, below).
 
 Step run started with vcn and C1 held
    C1 falls 2.3 to 3.9 mV when the ring enable charges the band slices' control lines, so the loop bench's step run needs two trial runs of 206 ns at every corner before its run of about 400 ns: the first finds the drop, the second the first divided edge from the raised start. To save the second, the step run was tried with the ring enabled in its operating point (one ring node held low there, so that it starts at once) and with vcn and C1 held at the settling run's C1 voltage through ideal switches until 40 to 100 ns, released at 80 to 180 ns. Without the switches the ring's start kicked vcn about 6 mV up at ss_1v71_m40C, which put 0.4 mV on C1 and model_agreement at 23 to 31 %. With them, model_agreement read 19.6 to 23.8 % at ss_1v71_m40C (20.5 % with the release at 180 ns as in the bench, 21.5 % with the standby start and the same hold), 9.8 to 10.9 % at tt_1v80_27C and 7.4 to 9.8 % at ff_1v89_105C, against 15.2, 8.8 and 9.6 % with the bench's start (signoff sim of the loop bench, one run a variant and corner). In the bench's start vcn is still recovering from the enable dip at the release, 0.06 mV below C1 at ss_1v71_m40C, and its transistor Vcn ends the step run about 0.1 mV higher than in the held runs, nearer the model's, whose Vcn falls back more slowly than the transistors' in every variant. The bench's start was kept, and the CPU went elsewhere; model_agreement at ss_1v71_m40C is to be read again with a held start when kg_cp's floating steering nodes (RV-9) are gone.
 
 Supply step in a bench of its own
-   The faults on phase_margin and supply_step each reran the whole model bench at the three corners. In a signoff sim of that bench at tt_1v80_27C it took 207 CPU seconds, of which the supply step's ring and loop runs took 80, the loop-response runs 12 and the decks that the sign-off run shares with other benches (band search, curve, filter, detector, divider, pump) 115. supply_step now comes from the supply bench, which takes the model bench's band search, curve, filter, detector, divider and pump decks from the sign-off run's cache, so the fault on phase_margin no longer reruns the supply step and the fault on supply_step no longer reruns the loop responses. supply_step reads 9.99 ps at tt_1v80_27C in either bench (signoff sim of the supply bench against the model bench of the sign-off run). Every ngspice session now writes its own CPU time beside its log (NAME.cpu), which is how these parts were counted.
+   The faults on phase_margin and supply_step each reran the whole model bench at the three corners. In a signoff sim of that bench at tt_1v80_27C it took 207 CPU seconds, of which the supply step's ring and loop runs took 80, the loop-response runs 12 and the decks that the sign-off run shares with other benches (band search, curve, filter, detector, divider, pump) 115. supply_step now comes from the supply bench, which takes the model bench's band search, curve, filter, detector, divider and pump decks from the sign-off run's cache, so the fault on phase_margin no longer reruns the supply step and the fault on supply_step no longer reruns the loop responses. supply_step reads 9.99 ps at tt_1v80_27C in either bench (signoff sim of the supply bench against the model bench of the sign-off run). Every ngspice session now writes its own CPU time beside its log (NAME.cpu), which is how these parts were counted. The cache has since been removed, and the supply step is now read in the loop bench (Supply step and clock outputs in the loop bench, below).
 
 CPU time that grows with the machine's load
    The same vco bench at tt_1v80_27C took 289 CPU seconds in a signoff sim on a nearly idle machine and 539 to 651 inside sign-off runs that kept eight simulations going on the 8-core machine; the curves session alone took 171 s by itself and 392 s inside a run. The kagelo sign-off run of the same sources took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (`signoff run -j 4`), so `make signoff` runs at most six at once. An earlier kagelo sign-off run of these sources before the supply bench, on the same day, took 137.9 CPU minutes and 31.3 minutes, so the machine's own speed varies too. With at most six at once, the supply bench, the loop bench's preview and the faults' copies sharing the deck cache, the clean-clone CI run of commit a94d6a4 took 1405 s of wall time and 95.4 CPU minutes in make check, about 92 of them in signoff run (README, CPU time and CI), and budget:time left signoff/pending.
 
 Faults that reran decks they do not reach
-   A fault's copy had a deck cache of its own, and a deck's key digested every included file whole, so the fault on kg_lf's resistor reran the band search and curve of the ring, which never calls kg_lf, at every corner. A deck's key now covers only the subcircuits that the deck reaches from its own lines, with the project files that it includes read in, and a fault's copy uses the cache of its sign-off run: a deck that reaches the planted cell has a new key and is simulated, and one that does not is the same simulation as without the fault. Unit tests build a key with a changed cell that the deck does not call (same key), with a changed cell that it calls through another (new key), and from a fault's run folder (the sign-off run's cache). The fault's copy also writes its own project root into the .spiceinit as ngspice's source path, which only a relative file name would reach, so the key leaves that root out when every file that the deck names is absolute; in the first clean-clone CI run with the shared cache the faults' copies had found none of the sign-off run's decks for that reason. In the next, the logic fault's co-simulation decks were taken from the sign-off run's cache: they load the compiled logic as host.vvp from their own run folder, by a relative name that the key did not read, so the planted search bug in kg_ctrl was not simulated in them. That run was stopped, and the key now includes the contents of every file in the deck's run folder that the deck names (a unit test changes host.vvp and gets a new key).
+   A fault's copy had a deck cache of its own, and a deck's key digested every included file whole, so the fault on kg_lf's resistor reran the band search and curve of the ring, which never calls kg_lf, at every corner. A deck's key now covers only the subcircuits that the deck reaches from its own lines, with the project files that it includes read in, and a fault's copy uses the cache of its sign-off run: a deck that reaches the planted cell has a new key and is simulated, and one that does not is the same simulation as without the fault. Unit tests build a key with a changed cell that the deck does not call (same key), with a changed cell that it calls through another (new key), and from a fault's run folder (the sign-off run's cache). The fault's copy also writes its own project root into the .spiceinit as ngspice's source path, which only a relative file name would reach, so the key leaves that root out when every file that the deck names is absolute; in the first clean-clone CI run with the shared cache the faults' copies had found none of the sign-off run's decks for that reason. In the next, the logic fault's co-simulation decks were taken from the sign-off run's cache: they load the compiled logic as host.vvp from their own run folder, by a relative name that the key did not read, so the planted search bug in kg_ctrl was not simulated in them. That run was stopped, and the key now includes the contents of every file in the deck's run folder that the deck names (a unit test changes host.vvp and gets a new key). The cache has since been removed (Deck cache removed, below).
 
 Loop bench's second trial run
    The step run's first trial run only measured C1's drop by the release (2.3 to 3.9 mV) and the second, from the start raised by it, found the first divided edge. A preview of the first 60 ns now gives the drop: between 40 and 60 ns C1 gives what vcn's node takes back through R, so the two samples give the ratio of the capacitance on vcn to C1 and the voltage that both settle to. At ss_1v71_m40C the preview gave 3.26 mV against 3.27 mV from the trial, and at tt_1v80_27C 3.89 against 3.91. The one trial then starts from the raised voltage, and a C1 still 0.5 mV or more short of its starting voltage at the release starts the run once more from that much higher, as before. With the preview the loop bench read model_agreement 8.77, 15.62 and 9.61 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 8.75, 15.24 and 9.6 % with two trials (signoff sim at each corner, and the sign-off run before), and its transistor runs took about a fifth less CPU. make loop-full and make loop-step keep the two trials and were not run again.
@@ -662,3 +662,115 @@ Supply pushing through kg_reg at the fast, cold crossing
 
 Whole loop from the preset past its time limit
    make loop-full on the sources of commit 9fa6258 stopped at every corner on its 45-minute limit, run beside a clean-clone CI run and make crossings: the whole-loop run had used about 28 CPU minutes a corner, against about 24 for the whole bench at the release before, because every ring deck now also switches kg_edge and kg_strobe and the pump's buffer. The limit in runs/kagelo_long.toml is now 120 minutes; the second run finished at every corner, locked, in 44 to 46 CPU minutes a corner (README, Whole loop on transistors).
+
+Sign-off without a deck cache
+-----------------------------
+
+Deck cache removed
+   Inside one sign-off run kagelo/spice.py used to hand a bench the log and outputs of a deck that another bench had already simulated, chosen by a digest of the deck and the files it named, and a fault's copy read the cache of its sign-off run. Benches share no results and write no cache, because a fault must be simulated in the patched copy and not judged by a key of the project's choosing: the cache had hidden the logic fault once (the co-simulation's host.vvp, which the key did not cover), and its locks put one bench's simulations into another's wall time. spice.run now simulates every deck in the bench's own run folder, and a unit test runs one deck in two bench folders and finds it simulated in each. The first sign-off run without it (commit 8c97c5e, six simulations at once beside two other simulation jobs on the 8-core machine) took 36.8 minutes and 149 CPU minutes of user time, with the noise bench stopped at its 10-minute limit; the benches that had taken their band search, filter, detector, divider and pump from the model bench's decks (supply, wake, noise and strobe) now paid for them, 1.5 to 2.5 CPU minutes a corner each.
+
+Time limits from each bench alone
+   Each bench was run at its slowest corner by `signoff sim -j 1`, one bench at a time, with at most three other simulations on the machine, and its limit set to at least three times that wall time (README, CPU time and CI). The noise bench took 369 s and now has 20 minutes, the flow bench 207 s and 15, the model bench 162 s and 15, the wake bench 230 s and 15, and the loop bench, with the supply step and the clock outputs, about 14 CPU minutes a corner and 45.
+
+Clock-good window in a bench of its own
+   The model, supply and wake benches each walked kg_pfd's clock-good window in 10 ps steps (38 to 40 CPU seconds a corner), although only the good_window rows read it. The window bench now measures it alone with kg_bias, kg_pfd and kg_cp, and the benches that fit the loop model keep the typical window, which none of their figures reads.
+
+Held starts and band changes outside CI
+   The vco bench's held start and band change in every band took 150 to 225 CPU seconds a corner (a third of the bench) and gate no row. They run in `make modes` (the vco bench with --modes at the three corners); the sign-off's vco bench still reads the mode of every ramp from standby and of the selected band at the upper rail (mode_standby_ok, mode_rail_ok).
+
+Supply step and clock outputs in the loop bench
+   Without the cache the supply bench measured the band search, filter, detector, divider and pump again at every corner (247 s at tt_1v80_27C alone), and the strobe bench its own band search (148 s). The loop bench already finds the band, the lock voltage, the filter and the pump, and after its transistor run it has the detector delays, so it now reads supply_step from the same loop model and the strobe and duty rows at its own lock point, about 2.1 to 2.4 and 0.9 to 1.2 CPU minutes a corner (signoff sim of the loop bench on commit 1eceb05: supply_step 10.16, 22.15 and 7.09 ps, strobe_phase 1.44, 4.67 and 2.51 deg at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 9.8, 22.8 and 6.8 ps and 1.51, 4.53 and 2.49 deg from the benches of their own in the release's CI run). benches/supply.py and benches/strobe.py keep their own band search for the crossings, where they run from crossings/kagelo_crossings.toml. The fault on kg_strobe moved to the strobe_alone bench (Clock cells alone, below).
+
+Loop model after the steering pump
+----------------------------------
+
+Transistor run started off the transistor ring's lock
+   model_agreement read 27.53, 19.49 and 10.27 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C (signoff sim of the loop bench on commit 8c97c5e). The transistor run starts at the settling run's lock, which the model oscillator sets from the ring table read 60 ns after the ring's enable. In the transistor run the ring's period at that Vcn was 2.68 ps a reference cycle short (tt_1v80_27C, from the periods between divided edges against the mean Vcn over each, 8.17 ps/mV for the transistor loop and 8.20 ps/mV for the model's), so the transistor ring ran about 0.11 MHz fast, the same as 0.33 mV of Vcn. The transistor loop therefore took a frequency step as well as the phase step and its Vcn came back about 0.3 mV below its start, which the model run, started in lock on its table, did not do. A transistor trial with vcn held read the ring at 800.14 to 800.15 MHz from 50 ns on against 800.01 MHz from the table at the same Vcn, and the divider running slows it by about 0.04 MHz. The loop bench now reads the ring's frequency and mean Vcn in its own transistor trial, between the divider's release and the first divided edge, and moves the model's row of that band to pass through that point (+0.127, +0.058 and +0.089 MHz at the three corners on commit 4dbcdd8). Rerunning the model deck of the release run with only that shift gave 13.2 % at tt_1v80_27C.
+
+Model detector with 25 ps steps
+   The model's detector sees each clock edge at the first time point after it, through its input bridges. With the loop bench's 25 ps maximum step the model's pump passed about 10 % less charge for each ps of phase offset than its shape (a kg_pfd_model and kg_cplf_model block deck at offsets of -100 to +100 ps gave 34.2 uA a second of offset with 1 ps steps and a kink of 5 ps near +40 ps with 10 ps steps, tt_1v80_27C), and a fit of the model run's charge a cycle against its phase error read 30.4 uA against the 34.2 uA of its shape. The model run now steps at 2.5 ps at most. Its Vcn samples moved by up to 0.15 mV against the run at 25 ps, and the model run costs about 15 CPU seconds for both steps.
+
+Detector balance with the loop's clocks
+   The model run took its step from the settling run's mean phase error over its last 17 cycles, -8.3 ps at tt_1v80_27C, but the settling run was still drifting (-9.2 to -7.3 ps) towards about -5.5 ps, and the settling run's divided clock comes from the model oscillator. A fit of the transistor run's charge a cycle (C1 and C2 from the filter measurement) against its phase error gave no net charge at +1.6 ps. kg_pfd driving kg_cp into a held output balanced at +6.4 ps with both clocks through a kit inverter (the model fit's detector run) and at +0.5 to +1.8 ps with the reference through the loop bench's two inverters and the divided clock from kg_div through kg_obuf (block deck of five offsets, tt_1v80_27C), because kg_div's slower edge moves kg_pfd's switching against the edge's mid-point. The loop bench's detector gain run now takes the reference through the loop's inverters and 10 fF and replays one recorded period of kg_div's output from the bench's divider run, whose load is now that of the loop (20 fF beside kg_pfd), and reads the offsets at kg_pfd's pins. The model's pump passes the measured charge at both offsets, q = G(t - t0): G sets the width-following current as before, and the difference at the two offsets goes to the side that it favours as a prompt fixed charge. The balance read 0.6, -13.3 and -2.9 ps at the three corners (commit 4dbcdd8), and the model run's first error is placed as far from its own balance as the transistor run's is from the measured one. With the divider run loaded by 10 fF the balance read 9.2 ps at tt_1v80_27C.
+
+Vcn step when the hold opened
+   The step run now holds vcn at C1's voltage through an ideal switch while the ring starts, in place of the preview run and the 180 ns release (the preset holds vcn in the product). When the hold opened with the reference gate, 5 ns before the first reference edge, the first Vcn sample sat 0.3 mV (tt_1v80_27C) and 0.4 mV (ss_1v71_m40C) below C1 and came back through R with about 14 ns within the compared cycles, and agree_pct read 35.21, 39.0 and 14.7 % (attempt 6 below). The hold now opens at 60 ns and the divider is released at 80 ns. At ss_1v71_m40C vcn dropped 0.56 mV when the hold opened and was back within 0.1 mV after 30 ns.
+
+Recorded attempts at model_agreement after the pump's steering change
+   Loop bench, agree_pct at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C (signoff sim, one corner a run, three at once):
+   5. Release (commit 8c97c5e): 27.53, 19.49, 10.27 %.
+   6. Ring read in the trial, 2.5 ps model steps, detector balance with the loop's clocks (divider run loaded by 10 fF), hold opening with the reference gate (working tree before commit 4dbcdd8): 35.21, 39.0, 14.7 %.
+   7. As 6 with the hold opening at 60 ns and the divider run loaded as the loop (commit 4dbcdd8): 11.79, 11.19, 8.10 %; agree_errors_pct 7.05, 6.92, 6.67 %.
+   8. As 7 with the CPU changes below (commit 0a14b33): 9.50, 12.43, 6.44 %; agree_errors_pct 6.65, 4.74, 5.89 %. The transistor run locked at the three corners, with spur_dbc -61.29, -66.43 and -56.10, power_mw 6.973, 5.761 and 8.283, duty_pct 49.17, 48.87 and 49.49, and settle_us 0.80, 0.90 and 0.84.
+   model_agreement is met at the three corners and has left the pending list.
+
+Opposite step
+   The loop bench also prints agree_opposite_pct, the same comparison for the ten cycles after the reference is moved 100 ps later on the eleventh edge of the same transistor and model runs, each from its own first sample there; it gates nothing. It read 21.22, 14.07 and 20.39 % in attempt 7 and 18.69, 12.65 and 19.95 % in attempt 8. The largest difference is the first sample after the step: at tt_1v80_27C the model's Vcn moved 1.300 mV against the transistor loop's 1.045 mV for a step of -124.4 against -118.7 ps, and 1.306 against 1.189 mV for the +101.2 ps step. kg_pfd and kg_cp pass less charge for each ps of offset far from the balance than near it (34 uA a second of offset within 40 ps, 28 to 31 uA between 40 and 100 ps, block deck at tt_1v80_27C, the down side the weaker), and the model's pump takes the gain near lock. A pump model whose charge follows the measured curve out to 100 ps would close most of that difference; it was not built.
+
+Loop bench CPU with the opposite step
+   The release's loop bench took about 11.5 CPU minutes a corner, 6.6 of them in the transistor parts at tt_1v80_27C (a 61 ns preview, a 206 ns trial and a 400 ns run, 35, 130 and 231 s). The step run now holds vcn while the ring starts, so the preview is gone and the trial runs 106 ns, and the run covers 21 cycles (540 ns) for both steps. The settling run has 80 cycles instead of 96, the detector gain run two cycles instead of three, and the replayed divided clock keeps only the points that straight lines need within 2 mV (the replay with every recorded point cost 101 s at ss_1v71_m40C against 22 s). Parts in CPU minutes, signoff sim of the loop bench on commit 0a14b33, three corners at once (tt, ss, ff) and tt_1v80_27C alone:
+
+   ============  ====  ====  ====  ========
+   part          tt    ss    ff    tt alone
+   ============  ====  ====  ====  ========
+   ring          2.71  2.61  2.56  2.22
+   divider       0.15  0.15  0.16  0.16
+   filter        0.17  0.17  0.13  0.16
+   pump          1.07  0.75  0.75  0.71
+   settling      1.44  1.53  1.32  1.23
+   transistor    5.56  5.53  6.46  8.04
+   model         0.21  0.23  0.22  0.22
+   total         11.3  11.0  11.6  12.7
+   ============  ====  ====  ====  ========
+
+   The same decks took very different CPU times from run to run on this shared machine: the ring decks that did not change took 130 s at tt_1v80_27C in the release run and 182 s in the three-corner run above, and the 540 ns transistor run took 265 s in one run and 417 s in the other with the same figures. Scaled to the release run's conditions by the unchanged decks, the bench costs about 8.1 minutes a corner, and from the lengths of the runs about 10.4, of which the opposite step's ten cycles are about 2.1. The aim of 9 minutes a corner with the opposite step is not shown to be met. Further cuts not tried: the hold opening at 40 ns and the release at 60 ns (the held ring was within 0.05 MHz of its final frequency 50 ns after the enable at the three corners, but vcn needed about 30 ns to come back after the hold opened at ss_1v71_m40C), and the lock voltage from two ring points instead of three.
+
+Clock cells alone
+-----------------
+
+The edge_alone and strobe_alone benches run kg_edge and kg_strobe each alone on a held supply at the corner's vreg, into 100 fF. Seven pulse sources drive the ring nodes through 1 kOhm, a seventh of a period apart at 800 MHz, with the extracted ring's swing and 20 to 80 % edges at the corner, and each node carries two input loads of kg_obuf's size as in kg_vco. The other cell's set and reset edges drive the stop inputs the same way, timed as in the oscillator. The supply and the ring's figures were read from the reg bench and from the strobe bench's lock-point run with the ring nodes written out (signoff sim at each corner, commit 8c97c5e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vreg (V)
+     - Ring node swing (V)
+     - Ring node rise, fall (ps)
+   * - tt_1v80_27C
+     - 1.594
+     - 0.079 to 1.312
+     - 211.8, 112.5
+   * - ss_1v71_m40C
+     - 1.515
+     - 0.023 to 1.314
+     - 210.9, 100.9
+   * - ff_1v89_105C
+     - 1.673
+     - 0.160 to 1.283
+     - 210.7, 128.5
+
+Both cells hold the duty rows alone on nominal devices (signoff sim of edge_alone and strobe_alone at each corner, commit 31cf13e), close to the lock-point run of the strobe bench with the ring nodes written out, which read clk_out at 49.19, 48.90 and 49.46 % and the strobe at 50.62, 48.31 and 51.23 % at the same level of half vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clk_out duty alone (%)
+     - strobe duty alone (%)
+     - CPU time a bench (s)
+   * - tt_1v80_27C
+     - 49.23
+     - 50.30
+     - 3.0 to 3.1
+   * - ss_1v71_m40C
+     - 49.45
+     - 48.33
+     - 2.9 to 3.2
+   * - ff_1v89_105C
+     - 49.55
+     - 50.95
+     - 3.0 to 4.6
+
+Swapped strobe set rails within the duty row at the slow corner
+   The deliberate test bug that draws kg_strobe's set interpolator rails the wrong way round (three units on p2, one on p4) was run on the strobe_alone bench in a patched copy of commit 31cf13e. The strobe's duty read 53.86, 51.79 and 54.84 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 50.30, 48.33 and 50.95 % without it. At ss_1v71_m40C the clean cell reads 3.67 points below the row's upper limit, and the bug raises the duty by 3.46 points. The strobe bench with the same patch (commit 8c97c5e's cells and bench) read strobe_duty_high at 54.09, 51.96 and 54.88 %, so it misses the bug at ss_1v71_m40C too, where only strobe_phase caught it (9.56 deg against 5.4). The fault is now aimed at strobe_alone_duty, which it fails at tt_1v80_27C and ff_1v89_105C as strobe_duty_high did, and its copy reruns a bench of about 3 CPU seconds a corner instead of the strobe bench's 100 to 115. Neither row reads the bug at ss_1v71_m40C.

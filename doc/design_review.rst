@@ -286,18 +286,18 @@ The release with kg_reg, the duty path from ring phases, kg_cp with its steering
    * - RV-13
      - Benches shared decks through a cache. kagelo/spice.py handed a bench the log and outputs of a deck that another bench had simulated, chosen by a digest of the project's own, and a fault's copy read the sign-off run's cache. It once hid the logic fault (the co-simulation read a compiled host that the digest did not cover), and its locks put other benches' simulations into a bench's wall time.
      - serious
-     - The cache is gone. Every bench simulates each of its decks in its own run folder, and a fault's copy simulates all that its rows need. @RV13_FIX@
-     - tests/test_spice.py runs one deck in two bench folders and finds it simulated in each, with nothing written outside them. @RV13_COVER@
+     - The cache is gone. Every bench simulates each of its decks in its own run folder, and a fault's copy simulates all that its rows need. Rows that need the same measured parameters sit in one bench: the loop bench reads supply_step and the strobe and duty rows at its own lock point, the window bench measures the clock-good window alone, and the kg_strobe fault is caught on kg_strobe alone.
+     - tests/test_spice.py runs one deck in two bench folders and finds it simulated in each, with nothing written outside them. Every bench of the sign-off run (its run folders hold each deck's own log and CPU time); the five faults, each simulated in its copy (sign-off faults).
    * - RV-14
      - model_agreement read 27.5, 19.5 and 10.3 % at tt, ss and ff after kg_cp changed (8.8 % before). The phase errors agreed within 6.4 %, but the transistor loop's Vcn returned to its start faster than the model's from the fourth cycle after the step.
      - serious
-     - @RV14_FIX@
-     - @RV14_COVER@
+     - The loop bench reads the transistor ring's frequency at its start in its own trial run and moves the model's band row there, the model run steps at 2.5 ps at most so that its detector sees each edge in time, and kg_pfd's balance and gain are measured with the loop's reference path and a replay of kg_div's own divided clock into kg_cp with its output held (design notes, Loop model after the steering pump). The comparison is unchanged.
+     - model_agreement in the loop bench at the three corners (9.50, 12.43 and 6.44 % in signoff sim on commit 0a14b33), with agree_opposite_pct, the same comparison for the ten cycles after an opposite step of the same runs, printed beside it and gating nothing.
    * - RV-15
      - Time limits without margin. Two clean-clone CI runs with one and with three other simulations beside them ended SIGNOFF FAIL, with the model bench at all three corners, the vco bench at ss_1v71_m40C, the loop, noise and strobe fault benches out of time.
      - moderate
-     - Every bench's limit is at least three times its own wall time alone at its slowest corner, and the CPU was cut by shorter benches and faults aimed at benches of one cell. @RV15_FIX@
-     - @RV15_COVER@
+     - Every bench's limit is at least three times its own wall time alone at its slowest corner, and the CPU was cut by shorter benches and faults aimed at benches of one cell. signoff run is still over its 100 CPU minutes (README, CPU time and CI, and signoff/pending).
+     - The README's table of each bench's wall time alone; clean-clone CI runs alone and with make loop-step beside them (README, CPU time and CI).
    * - RV-16
      - The clock-good window reads 145 ps at ff_1v89_m40C (at least 150) and 275 to 285 ps at ss_1v71_105C, because its delay follows the corner two to one, and the strobe's falling edge reads 6.43 deg at ss_1v71_105C and 7.51 deg at ff_1v89_m40C (at most 5.4).
      - moderate

@@ -19,7 +19,7 @@ Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_
 
 ## Results
 
-The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). Every figure below comes from the sign-off run of the clean-clone CI run of commit 9fa6258 (`signoff run` of both configurations inside `.ci/run`), unless a row names another run; the commits after it change documents, the strobe bench's plot and the behavioural view only. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics, which carry junction areas and estimated wire loads. Schematic means no ring in the bench. Model means the behavioural loop fitted at the corner from the same netlists. The datasheet (`doc/datasheet.rst`) gives the same rows for integration.
+The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). Every figure in the table below comes from the sign-off run of the clean-clone CI run of commit 1eceb05 (`signoff run` of both configurations inside `.ci/run`), unless a row names another run; the table of other figures after it and the plots are from the CI run of commit 9fa6258, whose blocks are the same. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics, which carry junction areas and estimated wire loads. Schematic means no ring in the bench. Model means the behavioural loop fitted at the corner from the same netlists. The datasheet (`doc/datasheet.rst`) gives the same rows for integration.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -28,30 +28,31 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | band_overlap | ≥ 10 % | 35.8 | 42.5 | 21.1 | extracted | vco |
 | tuning_slope (the project's own row) | > 0 MHz/V | 118.3 | 77.5 | 145.9 | extracted | vco |
 | loop_bandwidth | 1.5 to 4.5 MHz | 2.86 | 2.60 | 2.47 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
-| phase_margin | ≥ 55° | 67.4 | 67.9 | 65.5 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
-| supply_step (the project's own row) | ≤ 25 ps | 9.8 | 22.8 | 6.8 | model driven by the extracted ring's measured frequency on kg_reg | supply |
+| phase_margin | ≥ 55° | 67.3 | 67.9 | 65.5 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
+| supply_step (the project's own row) | ≤ 25 ps | 10.16 | 22.15 | 7.09 | model driven by the extracted ring's measured frequency on kg_reg | loop |
 | static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 32.5 | 34.8 | 36.6 | schematic | pfdcp |
 | pump_up_prompt, pump_down_prompt (the project's own rows), share of a 200 ps pulse's charge within 2 ns, worst of Vcn 0.5, 0.85 and 1.2 V | ≥ 90 % | 99.04, 99.16 | 99.14, 99.17 | 98.92, 99.17 | schematic | pump |
 | pump_net_low, pump_net_high (the project's own rows), net charge of equal up and down pulses at Vcn 0.5 and 1.2 V | ≤ 0.2 fC | 0.043, 0.079 | 0.075, 0.184 | 0.027, 0.025 | schematic | pump |
 | lock_typical, lock_corners | locked | yes | yes | yes | extracted and model | loop, two runs |
-| reference_spur | ≤ -35 dBc | -60.34 | -64.56 | -55.92 | extracted | loop, transistor run |
+| reference_spur | ≤ -35 dBc | -61.29 | -66.43 | -56.10 | extracted | loop, transistor run |
 | power at 800 MHz | ≤ 9 mW | 6.97 | | | extracted | loop, transistor run |
-| duty_cycle (stretch) | 48 to 52 % | 49.16 | 48.86 | 49.49 | extracted | loop, transistor run |
-| model_agreement (signoff sim of the loop bench on commit 0a14b33) | ≤ 20 % | 9.5 | 12.4 | 6.4 | model against extracted | loop, model run against transistor run |
+| duty_cycle (stretch) | 48 to 52 % | 49.17 | 48.87 | 49.49 | extracted | loop, transistor run |
+| model_agreement (agree_opposite_pct beside it, gating nothing: 18.69, 12.65, 19.95) | ≤ 20 % | 9.50 | 12.43 | 6.44 | model against extracted | loop, model run against transistor run |
 | random_jitter (estimate) | ≤ 15 ps rms | | 6.70 | | extracted ring, model loop | noise |
 | standby_current | ≤ 20 µA | 5.41 | | | extracted | standby |
 | relock_time | ≤ 2 µs | 1.13 | 0.61 | 1.27 | model with kg_ctrl, fed from a transistor wake | wake |
-| cold_start (stretch) | ≤ 20 µs | 8.01 | 7.49 | 8.13 | model with kg_ctrl | wake |
+| cold_start (stretch) | ≤ 20 µs | 8.01 | 7.49 | 8.15 | model with kg_ctrl | wake |
 | logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 17, 0 (2 listed misses) | | | kg_ctrl in Icarus and around the model | logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 0.203, 0.142, 0 | | | routed kg_ctrl, library corners ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow |
 | bias_start, bias_damping (the project's own rows) | ≥ 0.95, ≤ 0.3 | 1.00, 0.12 | 1.00, 0.18 | 1.00, 0.07 | schematic | bias |
 | reg_ready (the project's own row) | ≤ 160 ns | 110.0 | 152.7 | 97.0 | schematic kg_reg with kg_bias and the ring's load | reg |
 | reg_settle (the project's own row) | ≤ 100 ns | 35.9 | 33.1 | 38.6 | schematic kg_reg, load step between none and the ring's | reg |
 | reg_supply_hold (the project's own row), vreg 1 µs after a 10 mV drop of vdd | ≤ 1 mV | 0.089 | 0.032 | 0.105 | schematic kg_reg with the ring's load | reg |
-| good_window_early, good_window_late (the project's own rows) | 150 to 300 ps | 195, 205 | 235, 245 | 175, 175 | schematic kg_pfd with kg_cp | model |
-| strobe_phase (the project's own row), worst of both edges | ≤ 5.4° | 1.51 | 4.53 | 2.49 | extracted ring, schematic kg_edge and kg_strobe | strobe |
-| clock_duty_low, clock_duty_high (the project's own rows), at the lock point and at Vcn 0.5 and 1.2 V | 48 to 52 % | 49.02, 49.66 | 48.77, 49.63 | 49.43, 49.90 | extracted ring, schematic kg_edge and kg_strobe | strobe |
-| strobe_duty_low, strobe_duty_high (the project's own rows), at the same points | 48 to 52 % | 50.38, 50.96 | 48.30, 48.70 | 51.06, 51.30 | extracted ring, schematic kg_edge and kg_strobe | strobe |
+| good_window_early, good_window_late (the project's own rows) | 150 to 300 ps | 195, 205 | 235, 245 | 175, 175 | schematic kg_pfd with kg_cp | window |
+| strobe_phase (the project's own row), worst of both edges | ≤ 5.4° | 1.44 | 4.67 | 2.51 | extracted ring, schematic kg_edge and kg_strobe | loop |
+| clock_duty_low, clock_duty_high (the project's own rows), at the lock point and at Vcn 0.5 and 1.2 V | 48 to 52 % | 49.02, 49.66 | 48.77, 49.63 | 49.43, 49.90 | extracted ring, schematic kg_edge and kg_strobe | loop |
+| strobe_duty_low, strobe_duty_high (the project's own rows), at the same points | 48 to 52 % | 50.38, 50.96 | 48.29, 48.70 | 51.06, 51.30 | extracted ring, schematic kg_edge and kg_strobe | loop |
+| edge_alone_duty, strobe_alone_duty (the project's own rows), each cell alone on the corner's vreg driven by ring-like phases | 48 to 52 % | 49.23, 50.30 | 49.45, 48.33 | 49.55, 50.95 | schematic | edge_alone, strobe_alone |
 | ring_top (kagelo_ring) | ≥ 800 MHz | 1956.8 | 1435.1 | 2438.9 | extracted, kg_ring alone | ring |
 
 Other figures of the same runs:
@@ -65,7 +66,7 @@ Other figures of the same runs:
 | band 0 and band 15 at the preset voltage (MHz), preset voltage (V) | 358, 1439, 0.850 | 211, 910, 0.806 | 524, 1937, 0.856 | vco |
 | supply pushing at 800 MHz through kg_reg (MHz/V; 562, 1026 and 375 without it), kg_vco power at 800 MHz with the outputs unloaded (mW) | 19.4, 6.64 | 60.6, 5.47 | 9.2, 7.89 | vco |
 | vreg (V), its load step: undershoot (mV) and settling to 1 mV (ns), kg_reg in standby (µA), vreg after a wake against its dc value (mV) | 1.594, 145.8, 35.9, 1.64, +1.26 | 1.515, 124.7, 33.1, 1.46, -1.43 | 1.673, 164.9, 38.6, 2.52, +1.34 | reg |
-| fundamental mode from standby, from a held start and after a band change, every band | yes | yes | yes | vco |
+| fundamental mode from standby and at the upper rail, every band (held starts and band changes: make modes, commit 9fa6258) | yes | yes | yes | vco |
 | divider correct up to (MHz), margin over the highest frequency reached | 2159, 50 % | 1485, 50 % | 2906, 50 % | vco (a lower bound, bisected once above) |
 | settling time from the 2 ns start to ±100 ps (µs) | 0.80 | 0.90 | 0.84 | loop, settling run |
 | bias: pump current (µA), ready after the enable (ns), supply sensitivity (%/V) | 29.0, 46.7, 23.9 | 27.7, 60.6, 29.7 | 30.3, 36.5, 19.8 | bias |
@@ -117,31 +118,31 @@ Each block's shortest bench was run once at the corners beside the sign-off's th
 
 ## CPU time and CI
 
-`make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile), because an ngspice run's CPU time grows with the load on the machine: on this 8-core machine the kagelo sign-off run of the release before took 113.2 CPU minutes in 20.8 minutes of wall time with eight simulations at once and 93.6 in 28.1 minutes with four (design notes, CPU time that grows with the machine's load).
+Every bench simulates each of its decks in its own run folder, and a fault's copy simulates all that its rows need; no results are shared between benches and no cache is written. Rows that need the same measured parameters sit in one bench: the loop bench reads supply_step and the strobe and duty rows at its own lock point, and the window bench walks kg_pfd's clock-good window alone. `make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile).
 
-From a clean clone with an empty HOME, on this 8-core machine, `.ci/run` of commit 9fa6258 took 1461 s (24.4 minutes) of wall time and 116.7 CPU minutes in `make check` (6697 s user, 305 s system), of which the build, the tests and Yosys take about 3. So `signoff run` of both configurations took about 113 CPU minutes, over the 100 allowed, and CI stayed within the 30 minutes. The spec checks of kagelo took 1091 s and its six faults 284 s of wall time; kagelo ended SIGNOFF OPEN, its one failure (model_agreement) on the pending list, and kagelo_ring SIGNOFF PASS (the lock check reads N/A in a clean clone, which has no copy of the locked limits beside it). The time budget stands on the pending list. The CPU grew from about 92 minutes at the release before with the larger clock path (kg_edge and kg_strobe switch about a hundred more transistors at the ring's rate in every ring deck) and the pump's buffer, which made the ring decks about 15 to 40 % dearer; the fault on kg_reg's filter now reruns only the reg bench, which saved about 9 minutes. CI was not timed on 2 cores, where `make signoff` runs two simulations at once.
+From a clean clone with an empty HOME, on this 8-core machine with nothing else running, `.ci/run` of commit 1eceb05 passed in 2832 s (47.2 minutes) of wall time, with 190.6 CPU minutes in `make check` (11150 s user, 286 s system). kagelo ended SIGNOFF PASS (spec 40 of 40 in 2010 s, faults 5 of 5 in 676 s) and kagelo_ring SIGNOFF PASS. Both the 30 minutes on 8 cores and the 100 CPU minutes of `signoff run` are missed, and budget:time stands on the pending list. Without the cache each bench pays for its own band search, filter and pump, and the CPU time of every simulation grows with the load: the loop bench took about 15 CPU minutes a corner alone and 22 to 23 inside the run. The commits after 1eceb05 change documents, the pending list and the order of the benches in `signoff/kagelo.toml` (the loop bench first, so that the longest bench starts first). CI was not run with `make loop-step` beside it, and not on 2 cores.
 
-CPU minutes a corner in that run, one thread each, from the NAME.cpu that each ngspice session writes; a deck that another bench of the same sign-off run had already simulated is copied and counts none of its CPU time (below). The flow bench's OpenROAD and Yosys time is its own cpu_s. They add up to about 113 CPU minutes:
+Each bench's time limit (`minutes`) is at least three times its wall time alone at its slowest corner, measured with `signoff sim -j 1`, one bench at a time, on the working tree of commit 1eceb05 (the loop bench on that commit), with at most three other simulations on the machine:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| bias | 0.2 | 0.2 | 0.2 |
-| flow (no corner) | 4.8 |  |  |
-| logic (no corner) | 1.9 |  |  |
-| loop | 11.5 | 11.3 | 11.5 |
-| model | 2.8 | 2.9 | 3.1 |
-| noise |  | 3.4 |  |
-| pfdcp (10 mismatch samples) | 4.0 | 3.6 | 3.6 |
-| pump | 0.3 | 0.3 | 0.3 |
-| reg | 0.1 | 0.1 | 0.1 |
-| standby | 0.5 |  |  |
-| strobe | 0.8 | 0.8 | 0.8 |
-| supply | 1.7 | 1.6 | 1.6 |
-| vco | 7.5 | 8.5 | 6.3 |
-| wake | 2.9 | 2.6 | 2.7 |
-| faults (strobe 4.5, logic 2.0, kg_lf resistor 1.1, kg_lf preset 0.4, kg_reg filter 0.3) | 8.3 |  |  |
+| Bench | Corner | Wall time alone (s) | Limit (min) | CPU in the CI run, tt / ss / ff (min) |
+|---|---|---|---|---|
+| loop (with supply step and clock outputs) | ss_1v71_m40C | about 900 (15.0 CPU min) | 45 | 22.8 / 23.3 / 22.2 |
+| vco | ss_1v71_m40C | 394 | 30 | 9.9 / 10.8 / 9.1 |
+| noise | ss_1v71_m40C | 369 | 20 | ss only: 8.4 |
+| wake | ff_1v89_105C | 230 | 15 | 6.2 / 5.8 / 6.1 |
+| flow | no corner | 207 | 15 | |
+| model | ff_1v89_105C | 162 | 15 | 4.2 / 4.0 / 4.2 |
+| logic | no corner | 98 | 10 | 2.0 |
+| window | ss_1v71_m40C | 47 | 5 | 1.1 / 0.8 / 1.4 |
+| pfdcp, a mismatch sample | ss_1v71_m40C | 30 | 5 | 0.6 a sample |
+| pump | ss_1v71_m40C | 29 | 5 | 0.5 / 0.5 / 0.4 |
+| standby | tt_1v80_27C | 25 | 5 | 0.6 |
+| bias | tt_1v80_27C | 19 | 5 | 0.4 / 0.4 / 0.4 |
+| reg | ss_1v71_m40C | 10 | 5 | 0.2 / 0.2 / 0.2 |
+| strobe_alone | ss_1v71_m40C | 5 | 5 | 0.1 / 0.1 / 0.1 |
+| edge_alone | ff_1v89_105C | 4 | 5 | 0.1 / 0.1 / 0.1 |
 
-Inside one sign-off run, a deck that another bench has already simulated is not simulated again: `kagelo/spice.py` (run) copies its log and output files into the second bench's folder beside a NAME.cached file that names the first run, under a lock, so two benches never run the same deck at once. A deck's key covers its own lines with the project files that it includes read in, every subcircuit that it reaches from them (a cell that the deck never calls leaves the key alone), the contents of the other project files that it names and of the files in its run folder that it names (the co-simulation's compiled logic), and the .spiceinit without the project's root. The cache lives in the sign-off run's own output folder, which each run empties first, and a fault's copy uses the same one, so a deck that reaches the planted fault has a new key and is simulated, and one that does not is the same simulation as without the fault.
+The supply and strobe benches of their own (`benches/supply.py`, 247 s at tt_1v80_27C, and `benches/strobe.py`, 148 s) now run only at the crossings. The held starts and band changes of the vco bench (150 to 225 CPU seconds a corner) moved to `make modes`, which was not run on these sources; on the sources of commit 9fa6258, with the same ring, every band started in its fundamental mode from a held node and after a band change at the three corners.
 
 ## How the design departs from the plan
 
@@ -155,7 +156,7 @@ kg_reg is the plan's regulator in the form of a low-dropout regulator with an er
 
 Every deck that holds the ring asks ngspice for KLU, which ran the transistor loop about a third faster than the sparse solver with the same edges to 1e-5 ps (a 206 ns run at tt_1v80_27C: 84 against 128 CPU seconds). KLU failed some operating points of an earlier kg_reg, so a deck that fails on KLU is run once more on the sparse solver, its first deck and log kept beside it (`kagelo/spice.py`); the second run is judged as the first.
 
-The settling run of the loop bench uses the model's oscillator dividing its own phase, not kg_vco_model driving kg_div_model, because that pair cost about 7.5 CPU minutes at tt against about 4 (`benches/loop.py --blocks` keeps the pair). The model's pump takes kg_cp's charge a pulse as measured at the corner, scaled by kg_pfd's gain near lock as measured with kg_pfd driving kg_cp, both in the loop bench's model run and in the model bench's gated bandwidth and margin. The filter resistor is 18 kΩ instead of the plan's 16 kΩ, which centres the bandwidth on that charge.
+The loop bench's step run holds vcn at its starting voltage through a bench switch until 60 ns, while the ring starts, as kg_lf's preset holds it in the product, and releases the divider at 80 ns; the switch is open (1e13 Ω) for the whole compared run. The loop bench also reads supply_step and the strobe and duty rows at its own lock point, so that the band search, the filter and the pump are measured once a corner for all of them; `benches/supply.py` and `benches/strobe.py` keep benches of their own, with their own band search, for the crossings. The settling run of the loop bench uses the model's oscillator dividing its own phase, not kg_vco_model driving kg_div_model, because that pair cost about 7.5 CPU minutes at tt against about 4 (`benches/loop.py --blocks` keeps the pair). The model's pump takes kg_cp's charge a pulse as measured at the corner, scaled by kg_pfd's gain near lock as measured with kg_pfd driving kg_cp, both in the loop bench's model run and in the model bench's gated bandwidth and margin. The filter resistor is 18 kΩ instead of the plan's 16 kΩ, which centres the bandwidth on that charge.
 
 Every bench includes the cells through a copy in which the extracted kg_ring's parallel fingers of one size and the same four nets are merged into one call with m and mult set to their count (798 to 281 transistors). The kit's model multiplies every current, charge and noise by m, so the copy carries the same circuit (the ring bench at tt_1v80_27C, run before the strobe added a second buffer to each node, gave 1313.46 MHz either way), at about 2.5 times less CPU time.
 
@@ -188,6 +189,7 @@ The design needs these tools on the PATH: ngspice 45 with OpenVAF and its XSPICE
 | `make loop` | the loop bench at tt_1v80_27C (`CORNER=` for another) |
 | `make loop-full` | the whole transistor loop from the preset voltage at the three corners, through `signoff sim` on `runs/kagelo_long.toml` with the extracted ring |
 | `make loop-step` | the whole transistor loop at tt_1v80_27C with and without a 10 mV step of vdd, against the model's supply step |
+| `make modes` | the vco bench with a held start and a band change in every band at the three corners, which the sign-off's vco bench leaves out |
 | `make model-table` | the model bench at the three corners, then the loop-parameter table (`benches/loopgain.py`) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make logic` | the logic bench |
@@ -199,7 +201,7 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `.ci/run` installs the Debian packages that the build uses, calls `make check`, and prints the pending list, the CPU time of `make check` and its own wall time.
 
-`signoff run` plants six faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on reg_supply_hold in the reg bench, 19.4 mV against 1 mV, because every ring deck reaches kg_reg and the supply bench would rerun them all), kg_strobe's set interpolator rails drawn the wrong way round (caught on strobe_duty_high), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
+`signoff run` plants six faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on reg_supply_hold in the reg bench, 19.4 mV against 1 mV, because every ring deck reaches kg_reg), kg_strobe's set interpolator rails drawn the wrong way round (caught on strobe_alone_duty, kg_strobe alone, at tt and ff; 53.86 and 54.84 % in a patched copy, and 51.79 % at ss, where the row does not see it), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
 Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds the time budget (CPU time and CI above), and three findings of the crossings, which no sign-off check reads: the strobe's falling edge at two crossings, the clock-good window at ff_1v89_m40C and the ring's pushing through kg_reg at ff_1v89_m40C (Crossings above). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
