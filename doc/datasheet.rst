@@ -264,7 +264,7 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - 22.8
      - 6.8
      - model driven by the extracted ring on kg_reg
-     - supply
+     - loop
    * - kg_reg ready after the bias enable, load step settling, vreg 1 µs after a 10 mV drop of vdd (the project's own rows)
      - ≤ 160 ns, ≤ 100 ns, ≤ 1 mV
      - 110.0, 35.9, 0.089
@@ -321,11 +321,11 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - 49.49
      - extracted
      - loop
-   * - model_agreement (unmet at tt)
+   * - model_agreement
      - ≤ 20 %
-     - 27.5
-     - 19.5
-     - 10.3
+     - 9.50
+     - 12.43
+     - 6.44
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
