@@ -120,7 +120,7 @@ Each block's shortest bench was run once at the corners beside the sign-off's th
 
 Every bench simulates each of its decks in its own run folder, and a fault's copy simulates all that its rows need; no results are shared between benches and no cache is written. Rows that need the same measured parameters sit in one bench: the loop bench reads supply_step and the strobe and duty rows at its own lock point, and the window bench walks kg_pfd's clock-good window alone. `make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile).
 
-From a clean clone with an empty HOME, on this 8-core machine with nothing else running, `.ci/run` of commit 1eceb05 passed in 2832 s (47.2 minutes) of wall time, with 190.6 CPU minutes in `make check` (11150 s user, 286 s system). kagelo ended SIGNOFF PASS (spec 40 of 40 in 2010 s, faults 5 of 5 in 676 s) and kagelo_ring SIGNOFF PASS. Both the 30 minutes on 8 cores and the 100 CPU minutes of `signoff run` are missed, and budget:time stands on the pending list. Without the cache each bench pays for its own band search, filter and pump, and the CPU time of every simulation grows with the load: the loop bench took about 15 CPU minutes a corner alone and 22 to 23 inside the run. The commits after 1eceb05 change documents, the pending list and the order of the benches in `signoff/kagelo.toml` (the loop bench first, so that the longest bench starts first). CI was not run with `make loop-step` beside it, and not on 2 cores. Every figure of this change was read on nominal devices at the three sign-off corners, apart from the pfdcp bench's ten mismatch samples; `make crossings` was not run on these sources, so the crossing figures below are those of commit 9fa6258.
+From a clean clone with an empty HOME, on this 8-core machine with nothing else running, `.ci/run` of commit 1eceb05 passed in 2832 s (47.2 minutes) of wall time, with 190.6 CPU minutes in `make check` (11150 s user, 286 s system). kagelo ended SIGNOFF PASS (spec 40 of 40 in 2010 s, faults 5 of 5 in 676 s) and kagelo_ring SIGNOFF PASS. Both the 30 minutes on 8 cores and the 100 CPU minutes of `signoff run` are missed, and budget:time stands on the pending list. Without the cache each bench pays for its own band search, filter and pump, and the CPU time of every simulation grows with the load: the loop bench took about 15 CPU minutes a corner alone and 22 to 23 inside the run. The commits after 1eceb05 change documents, the pending list and the order of the benches in `signoff/kagelo.toml` (the loop bench first, so that the longest bench starts first). A second clean-clone `.ci/run` with an empty HOME, of commit 38d586a with that order, passed in 2054 s (34.2 minutes) with 136.0 CPU minutes in `make check` (7912 s user, 247 s system): kagelo SIGNOFF PASS (spec 40 of 40 in 1358 s, faults 5 of 5 in 600 s) and kagelo_ring SIGNOFF PASS. Both budgets are still missed in that run, and the machine's speed differed between the two runs. CI was not run with `make loop-step` beside it, and not on 2 cores. Every figure of this change was read on nominal devices at the three sign-off corners, apart from the pfdcp bench's ten mismatch samples; `make crossings` was not run on these sources, so the crossing figures below are those of commit 9fa6258.
 
 Each bench's time limit (`minutes`) is at least three times its wall time alone at its slowest corner, measured with `signoff sim -j 1`, one bench at a time, on the working tree of commit 1eceb05 (the loop bench on that commit), with at most three other simulations on the machine:
 
