@@ -23,33 +23,39 @@ COLUMNS = NODES + ["vcn", "idd", "ibias", "vreg"]
 # the operating point is the standby state, so a short record of it is enough for the rail check
 STANDBY_NS = 0.5
 EDGE_NS = 0.05
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 6
 # at 0.5 V the ring takes 2.9 to 10.5 ns to start at ss_1v71_m40C (band 0 slowest) and 1.1 to 3.4 ns
 # at tt_1v80_27C; the allowance shrinks with the corner's speed, and the settling cycles take the rest
 STARTUP_NS = 4.0
 SKIP_CYCLES = 3
 RAMP_CYCLES = 18
-TOP_CYCLES = 5
+TOP_CYCLES = 3
 MODE_CYCLES = 6
 CHECK_CYCLES = 3
 PUSH_CYCLES = 16
 PUSH_STEP = 0.05
 # 32 steps a cycle at the top of a ramp read within 0.2 % of 40, which read within 0.2 % of held-point runs at 50
 RAMP_STEPS = 32
+# the guide lies within 1 % of the bands as they ran, so the steps are planned 3 % finer than 32 a cycle
+STEP_MARGIN = 1.03
 # the mode checks read edge order, not frequency: at 20 steps a cycle the node phases moved by at most
 # 0.04 of a fourteenth of a period against 30, where the check allows half of one
 MODE_STEPS = 20
 MIN_STEPS = 20
 
-# rough curve of the ring at typical (band, MHz at 0.5 V, MHz at 1.2 V), used only to size each run
-GUIDE = [(0, 235, 335), (1, 290, 415), (8, 665, 945), (15, 965, 1305)]
+# each corner's curve of the ring (band, MHz at 0.5 V, MHz at 1.2 V), read from the bench's own tuning
+# tables and rounded to 5 MHz; it only sizes each run, and a corner not listed takes the slowest
+GUIDE = {
+    "tt": [(0, 295, 410), (1, 370, 510), (2, 445, 615), (4, 590, 805), (8, 860, 1150), (12, 1100, 1435), (15, 1250, 1610)],
+    "ss": [(0, 175, 250), (1, 220, 310), (2, 265, 380), (4, 355, 505), (8, 535, 740), (12, 695, 930), (15, 800, 1050)],
+    "ff": [(0, 450, 585), (1, 560, 725), (2, 665, 860), (4, 870, 1115), (8, 1225, 1555), (12, 1515, 1915), (15, 1695, 2135)],
+}
 SPEED = {"ss": 0.72, "tt": 1.0, "ff": 1.3}
 
 
 def guide(band, corner):
-    bands, low, high = (np.array(column, dtype=float) for column in zip(*GUIDE))
-    scale = SPEED.get(corner[:2], 0.72)
-    return scale * np.interp(band, bands, low) * 1e6, scale * np.interp(band, bands, high) * 1e6
+    bands, low, high = (np.array(column, dtype=float) for column in zip(*GUIDE.get(corner[:2], GUIDE["ss"])))
+    return np.interp(band, bands, low) * 1e6, np.interp(band, bands, high) * 1e6
 
 
 def startup(corner):
@@ -93,10 +99,10 @@ def ramp_plan(band, low, high, vdd, allowance, name=None):
     enable_at = STANDBY_NS * 1e-9
     start = enable_at + allowance + SETTLE_CYCLES / low
     stop_ramp = start + RAMP_CYCLES / (0.5 * (low + high))
-    # the hold at the top is timed for a band a fifth slower than planned, so the fit there has cycles
-    stop = stop_ramp + TOP_CYCLES / (0.8 * high)
+    # the hold at the top is timed for a band a tenth slower than planned, so the fit there has cycles
+    stop = stop_ramp + TOP_CYCLES / (0.9 * high)
     control = [(0.0, WINDOW[0]), (start, WINDOW[0]), (stop_ramp, WINDOW[1])]
-    step = 1.0 / (RAMP_STEPS * 1.15 * high)
+    step = 1.0 / (RAMP_STEPS * STEP_MARGIN * high)
     return run_lines(name or f"ramp{band}", step, stop, enable_at, vdd, [(0.0, band)], control), enable_at, high
 
 
@@ -157,7 +163,7 @@ def analyse_ramp(folder, name, band, enable_at, planned, vdd):
     starts, frequency, control = vco.cycle_frequencies(time, nodes[0], wave["vcn"], level)
     keep = starts > enable_at
     starts, frequency, control = starts[keep][SKIP_CYCLES:], frequency[keep][SKIP_CYCLES:], control[keep][SKIP_CYCLES:]
-    if starts.size < RAMP_CYCLES or frequency.max() > RAMP_STEPS * 1.15 * planned / MIN_STEPS:
+    if starts.size < RAMP_CYCLES or frequency.max() > RAMP_STEPS * STEP_MARGIN * planned / MIN_STEPS:
         error = RampShort(f"band {band}: {starts.size} cycles up to {frequency.max() / 1e6:.0f} MHz")
         error.range = (frequency.min(), frequency.max()) if starts.size else (0.5 * planned, planned)
         raise error
