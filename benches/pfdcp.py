@@ -6,30 +6,34 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kagelo import spice  # noqa: E402
-from kagelo.pfdcp import (drift_per_cycle, held_voltage, prompt_share, pulse_charge, search,  # noqa: E402
+from kagelo.measure import MeasureError  # noqa: E402
+from kagelo.pfdcp import (cycle_drifts, held_voltage, prompt_share, pulse_charge, search,  # noqa: E402
                           worst)
 
 PERIOD = 20e-9
 FIRST_EDGE = 5e-9
-# the drift is sampled 1 ns before each of the last three of four reference edges, so each run
-# stops just after the fourth edge
-CYCLES = 4
-TAIL = 1e-9
+# the first cycle of a run only settles the pump from the operating point; the cycles after it
+# are read at the offsets that the search asks for
+SAMPLE_LEAD = 1e-9
 POINTS = {"low": 0.5, "mid": 0.85, "high": 1.2}
 
 # drift in volts per cycle for each second of offset, by process: the search's own secants over ten
 # samples at ss_1v71_m40C, tt_1v80_27C and ff_1v89_105C before kg_cp drove its switches through
 # inverters, times the 0.85 that a run at tt_1v80_27C with the output held gave with them against
-# without; a guess far off costs a third round
+# without; used only where two points are too close for a secant
 SLOPE_GUESS = {"ss": 1.06e6, "tt": 1.22e6, "ff": 1.40e6}
 TOLERANCE = 3e-12
 # near zero drift the solver scatters by 1 to 2 uV, so a secant through points closer than this
 # can be off by half; the guessed slope is used there instead
 SPACING = 10e-12
 ROUNDS = 5
-# the zero-drift offsets of those samples averaged -12, -32 and -42 ps at the three points, and the
-# drivers moved the zero at tt_1v80_27C by about +40 ps, so a start there usually saves a round
-START = {"low": 28e-12, "mid": 8e-12, "high": -2e-12}
+# the first round reads two offsets a point, START and SPREAD later, in one run, so that the
+# second round starts from their secant. The pair is centred on the mean zero-drift offsets of
+# thirty samples over the three corners (7, 4 and -1 ps), and every one lay within 40 ps of it.
+START = {"low": -13e-12, "mid": -16e-12, "high": -21e-12}
+SPREAD = 40e-12
+# the quiet part of each cycle takes 1 ns steps: the drifts agree with 200 ps steps to 0.01 uV
+MAX_STEP = "1n"
 
 DRIVER = """\
 .subckt driver y a vdd vss
@@ -44,13 +48,13 @@ NETLIST = """\
 * the drift is a few uV a cycle, so the default reltol leaves a step-size error of tens of ps
 * KLU gives the same drifts to 1e-6 uV as the default solver at 14 % less CPU
 .options reltol=1e-4 klu
-.param vcn0=0.85 tdiv={first_edge}
+.param vcn0=0.85 {edges}
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 
-* 50 MHz clocks through 100 Ohm and a kit inverter
+* 50 MHz clocks through 100 Ohm and a kit inverter, the divided edge of each cycle set on its own
 vref refs 0 pulse({{vdd}} 0 {first_edge} 80p 80p {high} {period})
-vdiv divs 0 pulse({{vdd}} 0 {{tdiv}} 80p 80p {high} {period})
+vdiv divs 0 pwl({divided})
 rref refs refr 100
 rdiv divs divr 100
 xdref ref refr vdrv 0 driver
@@ -68,15 +72,35 @@ xlf vdd 0 vcn preset kg_lf
 """
 
 
+def divided_wave(cycles):
+    """PWL points of the divided clock's source, as a pulse source of the reference's shape
+    whose edge in each cycle falls at the parameter d0, d1 and so on."""
+    high = PERIOD / 2 - 80e-12
+    points = ["0 {vdd}"]
+    for index in range(cycles):
+        edge = f"d{index}"
+        points += [f"{{{edge}}} {{vdd}}", f"{{{edge}+8e-11}} 0", f"{{{edge}+{80e-12 + high:.6e}}} 0",
+                   f"{{{edge}+{160e-12 + high:.6e}}} {{vdd}}"]
+    return " ".join(points)
+
+
 def deck(runs):
+    """runs: (name, vcn, offsets), the first offset for the settling cycle and one for each read."""
+    cycles = len(runs[0][2])
+    if any(len(offsets) != cycles for _, _, offsets in runs):
+        raise ValueError("every run of a session must have as many cycles")
     includes = "\n".join(spice.header_lines())
+    edges = " ".join(f"d{index}={FIRST_EDGE + index * PERIOD:.6e}" for index in range(cycles))
     text = NETLIST.format(includes=includes, driver=DRIVER, first_edge=FIRST_EDGE, period=PERIOD,
-                          high=PERIOD / 2 - 80e-12)
-    stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + TAIL
+                          high=PERIOD / 2 - 80e-12, edges=edges, divided=divided_wave(cycles))
+    # stop before the reference edge after the last cycle's sample
+    stop = FIRST_EDGE + cycles * PERIOD - SAMPLE_LEAD / 2
     control = [".control", "set num_threads=1", "set wr_singlescale"]
-    for name, vcn, offset in runs:
-        control += [f"alterparam vcn0={vcn}", f"alterparam tdiv={FIRST_EDGE + offset:.6e}", "reset",
-                    f"tran 200p {stop:.6e}",
+    for name, vcn, offsets in runs:
+        control.append(f"alterparam vcn0={vcn}")
+        for index, offset in enumerate(offsets):
+            control.append(f"alterparam d{index}={FIRST_EDGE + index * PERIOD + offset:.6e}")
+        control += ["reset", f"tran 200p {stop:.6e} 0 {MAX_STEP}",
                     f"wrdata {name}.txt v(ref) v(vcn) v(xlf.c1)", "destroy all"]
     control += [".endc", ".end", ""]
     return text + "\n".join(control)
@@ -88,15 +112,18 @@ class Session:
         self.round = 0
 
     def __call__(self, offsets):
-        runs = [(f"r{self.round}_{key}", POINTS[key], offset) for key, offset in zip(POINTS, offsets)]
+        runs = [(f"r{self.round}_{key}", POINTS[key], [tried[0], *tried]) for key, tried in zip(POINTS, offsets)]
         spice.run(deck(runs), f"pfdcp_{self.round}", self.folder)
         self.round += 1
         vdd = float(os.environ["SIGNOFF_VDD"])
         drifts = []
-        for name, _, _ in runs:
+        for (name, _, _), tried in zip(runs, offsets):
             wave = spice.read_wrdata(self.folder / f"{name}.txt", ["ref", "vcn", "c1"])
             held = held_voltage(wave["c1"], wave["vcn"])
-            drifts.append(drift_per_cycle(wave["time"], held, wave["ref"], vdd / 2, skip=1))
+            found = cycle_drifts(wave["time"], held, wave["ref"], vdd / 2, PERIOD, SAMPLE_LEAD)
+            if found.size != len(tried):
+                raise MeasureError(f"{name}: {found.size} cycles read, {len(tried)} asked for")
+            drifts.append(list(found))
         return drifts
 
 
@@ -201,7 +228,8 @@ def main():
     folder = spice.run_dir()
     session = Session(folder)
     slope = SLOPE_GUESS.get(os.environ.get("SIGNOFF_CORNER", "")[:2], SLOPE_GUESS["tt"])
-    estimates, history = search(session, [START[key] for key in POINTS], slope, TOLERANCE, ROUNDS, SPACING)
+    estimates, history = search(session, [START[key] for key in POINTS], slope, TOLERANCE, ROUNDS, SPACING,
+                                 SPREAD)
     for key, points in zip(POINTS, history):
         trail = ", ".join(f"{offset * 1e12:.1f} ps: {drift * 1e6:+.2f} uV" for offset, drift in points)
         print(f"* {key}: {trail}")

@@ -22,20 +22,18 @@ def _samples(time, values, what):
     return time, values
 
 
-def drift_per_cycle(time, voltage, reference, level, skip=2, lead=1e-9):
-    """Least-squares slope of the filter voltage in volts per reference cycle.
+def cycle_drifts(time, voltage, reference, level, period, lead=1e-9):
+    """Change of the filter voltage over each reference cycle after the first, in volts.
 
-    The voltage is sampled `lead` before each rising reference edge, so every sample sits at
-    the same point of the cycle, after the first `skip` edges.
+    The voltage is sampled `lead` before the end of each cycle, so every sample sits at the same
+    point of the cycle, and the run need not reach the edge that follows its last cycle.
     """
     time, voltage = _samples(time, voltage, "filter voltage")
-    edges = crossings(time, reference, level, "rise")[skip:]
-    edges = edges[(edges - lead >= time[0]) & (edges <= time[-1])]
-    if edges.size < 3:
-        raise MeasureError(f"{edges.size} reference edges to sample, 3 needed")
-    samples = np.interp(edges - lead, time, voltage)
-    cycles = np.arange(samples.size, dtype=float)
-    return float(np.polyfit(cycles, samples, 1)[0])
+    ends = crossings(time, reference, level, "rise") + period - lead
+    ends = ends[ends <= time[-1]]
+    if ends.size < 2:
+        raise MeasureError(f"{ends.size} whole reference cycles, 2 needed")
+    return np.diff(np.interp(ends, time, voltage))
 
 
 def next_offset(points, slope_guess, spacing=0.0):
@@ -77,27 +75,30 @@ def next_offset(points, slope_guess, spacing=0.0):
     return x1 - y1 / slope
 
 
-def search(evaluate, starts, slope_guess, tolerance, rounds, spacing=None):
+def search(evaluate, starts, slope_guess, tolerance, rounds, spacing=None, spread=0.0):
     """Zero-drift offset for several operating points at once.
 
-    evaluate takes a list of offsets, one per point, and returns their drifts (one simulation
-    session a round). The search stops when no estimate moves by more than `tolerance`, and fails
-    after `rounds` rounds. Two points closer than `spacing` (default `tolerance`) take the guessed
-    slope instead of their secant.
+    evaluate takes a list of offsets for each point and returns their drifts (one simulation
+    session a round). The first round runs each start and, with a spread, a second offset that
+    much later, so that the second round already has a secant. The search stops when every
+    estimate is within `tolerance` of an offset of the latest round, and fails after `rounds`
+    rounds. Two points closer than `spacing` (default `tolerance`) take the guessed slope
+    instead of their secant.
     """
     spacing = tolerance if spacing is None else spacing
     history = [[] for _ in starts]
-    offsets = list(starts)
+    offsets = [[start, start + spread] if spread else [start] for start in starts]
     for _ in range(rounds):
         drifts = evaluate(offsets)
-        if len(drifts) != len(offsets):
+        if len(drifts) != len(offsets) or any(len(d) != len(o) for d, o in zip(drifts, offsets)):
             raise MeasureError("evaluate returned the wrong number of drifts")
-        for points, offset, drift in zip(history, offsets, drifts):
-            points.append((offset, drift))
+        for points, tried, found in zip(history, offsets, drifts):
+            points.extend(zip(tried, found))
         estimates = [next_offset(points, slope_guess, spacing) for points in history]
-        if all(len(p) > 1 and abs(e - p[-1][0]) < tolerance for p, e in zip(history, estimates)):
+        if all(len(p) > 1 and min(abs(e - x) for x in tried) < tolerance
+               for p, e, tried in zip(history, estimates, offsets)):
             return estimates, history
-        offsets = estimates
+        offsets = [[estimate] for estimate in estimates]
     raise MeasureError(f"no zero-drift offset within {rounds} rounds")
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kagelo.measure import MeasureError
-from kagelo.pfdcp import (drift_per_cycle, held_voltage, next_offset, prompt_share, pulse_charge, search,
+from kagelo.pfdcp import (cycle_drifts, held_voltage, next_offset, prompt_share, pulse_charge, search,
                           worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -25,26 +25,41 @@ def test_drift_known_ramp():
     time = np.linspace(0, 145e-9, 14501)
     ramp = 0.85 + 3e-6 * (time / 20e-9)
     ripple = 2e-3 * np.exp(-np.mod(time - 5e-9, 20e-9) / 3e-9)
-    drift = drift_per_cycle(time, ramp + ripple, clock(time), 0.9)
-    assert drift == pytest.approx(3e-6, rel=0.02)
+    drifts = cycle_drifts(time, ramp + ripple, clock(time), 0.9, 20e-9)
+    assert drifts.size == 6
+    assert drifts == pytest.approx(np.full(6, 3e-6), rel=0.02)
 
 
 def test_drift_sign():
     time = np.linspace(0, 145e-9, 14501)
     falling = 0.5 - 5e-6 * time / 20e-9
-    assert drift_per_cycle(time, falling, clock(time), 0.9) == pytest.approx(-5e-6, rel=0.02)
+    assert cycle_drifts(time, falling, clock(time), 0.9, 20e-9) == pytest.approx(np.full(6, -5e-6), rel=0.02)
+
+
+def test_drift_needs_no_edge_after_the_last_cycle():
+    # stopped half a nanosecond before the third edge: two samples, one drift
+    time = np.linspace(0, 44.5e-9, 4451)
+    drifts = cycle_drifts(time, 0.85 + 2e-6 * time / 20e-9, clock(time), 0.9, 20e-9)
+    assert drifts == pytest.approx([2e-6], rel=0.02)
+
+
+def test_drift_follows_each_cycle():
+    # a step of 7 uV in the third cycle only
+    time = np.linspace(0, 84.5e-9, 8451)
+    voltage = 0.85 + np.where(time > 46e-9, 7e-6, 0.0)
+    assert cycle_drifts(time, voltage, clock(time), 0.9, 20e-9) == pytest.approx([0.0, 7e-6, 0.0], abs=1e-9)
 
 
 def test_drift_from_case_file():
     data = np.loadtxt(CASES / "pfdcp_drift.txt")
-    drift = drift_per_cycle(data[:, 0], data[:, 2], data[:, 1], 0.9)
-    assert drift == pytest.approx(-4e-6, rel=0.05)
+    drifts = cycle_drifts(data[:, 0], data[:, 2], data[:, 1], 0.9, 20e-9)
+    assert drifts == pytest.approx(np.full(drifts.size, -4e-6), rel=0.05)
 
 
 def test_drift_too_few_edges():
-    time = np.linspace(0, 30e-9, 3001)
+    time = np.linspace(0, 24e-9, 2401)
     with pytest.raises(MeasureError):
-        drift_per_cycle(time, np.full_like(time, 0.85), clock(time), 0.9)
+        cycle_drifts(time, np.full_like(time, 0.85), clock(time), 0.9, 20e-9)
 
 
 def test_drift_garbled():
@@ -52,9 +67,9 @@ def test_drift_garbled():
     voltage = np.full_like(time, 0.85)
     voltage[500] = np.nan
     with pytest.raises(MeasureError):
-        drift_per_cycle(time, voltage, clock(time), 0.9)
+        cycle_drifts(time, voltage, clock(time), 0.9, 20e-9)
     with pytest.raises(MeasureError):
-        drift_per_cycle(time, voltage[:-1], clock(time), 0.9)
+        cycle_drifts(time, voltage[:-1], clock(time), 0.9, 20e-9)
 
 
 def test_held_voltage_weights_c1():
@@ -65,7 +80,7 @@ def test_held_voltage_weights_c1():
 
 def test_search_finds_known_zero():
     def evaluate(offsets):
-        return [pump(x) for x in offsets]
+        return [[pump(x) for x in tried] for tried in offsets]
 
     estimates, history = search(evaluate, [0.0], 40e-6 / 23.66e-12, 0.5e-12, 5)
     assert estimates[0] == pytest.approx(-37e-12, abs=0.5e-12)
@@ -74,7 +89,7 @@ def test_search_finds_known_zero():
 
 def test_search_sign_follows_pump():
     def evaluate(offsets):
-        return [pump(x, zero=+60e-12) for x in offsets]
+        return [[pump(x, zero=+60e-12) for x in tried] for tried in offsets]
 
     estimates, _ = search(evaluate, [0.0], 40e-6 / 23.66e-12, 0.5e-12, 5)
     assert estimates[0] == pytest.approx(60e-12, abs=0.5e-12)
@@ -82,7 +97,8 @@ def test_search_sign_follows_pump():
 
 def test_search_gives_up():
     with pytest.raises(MeasureError):
-        search(lambda offsets: [1e-6 + 1e-9 * np.sin(x * 1e12) for x in offsets], [0.0], 1e6, 1e-15, 3)
+        search(lambda offsets: [[1e-6 + 1e-9 * np.sin(x * 1e12) for x in tried] for tried in offsets], [0.0],
+               1e6, 1e-15, 3)
 
 
 def test_next_offset_rejects_swapped_pump():
@@ -123,7 +139,7 @@ def test_search_near_zero_ignores_a_scattered_secant():
     # started 8 ps from the zero, 6 uV of scatter in the first round flattens the secant of two points 4 ps apart
     def evaluate_with(scatter):
         values = iter(scatter)
-        return lambda offsets: [pump(x) + next(values) for x in offsets]
+        return lambda offsets: [[pump(x) + next(values) for x in tried] for tried in offsets]
 
     estimates, _ = search(evaluate_with([6e-6, 0.0, 0.0]), [-45e-12], 40e-6 / 23.66e-12, 3e-12, 3,
                           spacing=10e-12)
@@ -191,3 +207,25 @@ def test_prompt_share_needs_one_sign():
         prompt_share(1e-15, 0.0)
     with pytest.raises(MeasureError):
         prompt_share(-1e-15, 2e-15)
+
+
+def test_search_pair_first_round():
+    # the pair's secant lands on the zero of a linear pump, and the second round confirms it
+    calls = []
+
+    def evaluate(offsets):
+        calls.append(offsets)
+        return [[pump(x, zero=z) for x in tried] for tried, z in zip(offsets, (-37e-12, 25e-12))]
+
+    estimates, history = search(evaluate, [-20e-12, -20e-12], 40e-6 / 23.66e-12, 3e-12, 5, 10e-12, 40e-12)
+    assert calls[0] == [[-20e-12, 20e-12], [-20e-12, 20e-12]]
+    assert all(len(tried) == 1 for tried in calls[1])
+    assert len(calls) == 2
+    assert estimates[0] == pytest.approx(-37e-12, abs=0.5e-12)
+    assert estimates[1] == pytest.approx(25e-12, abs=0.5e-12)
+    assert [len(points) for points in history] == [3, 3]
+
+
+def test_search_rejects_a_short_answer():
+    with pytest.raises(MeasureError):
+        search(lambda offsets: [[1e-6] for _ in offsets], [0.0], 1e6, 3e-12, 3, spread=40e-12)
