@@ -130,12 +130,15 @@ class Session:
 # pump pulses into an output held by an ideal source: up alone, down alone, then both at once, one
 # reference period apart; each share is the charge within PROMPT of the pulse's start (where its
 # drivers' inputs begin to move) against the charge over the whole reference period from there
+# the first pulse's leakage is read from 1.5 ns, because nothing switches before it
 PULSE_WIDTH = 200e-12
 EDGE = 80e-12
 PROMPT = 2e-9
 LEAD = 4e-9
-PULSE_STARTS = {"up": 10e-9, "down": 30e-9, "both": 50e-9}
+PULSE_STARTS = {"up": 6e-9, "down": 26e-9, "both": 46e-9}
 PULSE_LEVELS = {"low": 0.5, "mid": 0.85, "high": 1.2}
+# the net charge of simultaneous pulses is read at these levels only
+NET_LEVELS = ("low", "high")
 
 PULSES = """\
 * kg_cp pulses into a held output
@@ -187,9 +190,11 @@ def pulse_deck(vdd):
     text = PULSES.format(includes="\n".join(spice.header_lines()), driver=DRIVER, up=pulse_wave(up, vdd, False),
                          upb=pulse_wave(up, vdd, True), dn=pulse_wave(down, vdd, False),
                          dnb=pulse_wave(down, vdd, True))
-    stop = PULSE_STARTS["both"] + PERIOD
     control = [".control", "set num_threads=1", "set wr_singlescale"]
     for key, level in PULSE_LEVELS.items():
+        last = "both" if key in NET_LEVELS else "down"
+        # a little past the last period, so that rounding leaves its end inside the run
+        stop = PULSE_STARTS[last] + PERIOD + 0.1e-9
         control += [f"alterparam vhold={level}", "reset", f"tran 5p {stop:.6e}",
                     f"wrdata pulse_{key}.txt i(vhold)", "destroy all"]
     control += [".endc", ".end", ""]
@@ -210,8 +215,9 @@ def pulses():
             shares[side].append(share)
             print(f"{side}_{key}_fc = {whole * 1e15:.3f}")
             print(f"{side}_prompt_{key}_pct = {share:.2f}")
-        _, nets[key] = pulse_charge(wave["time"], wave["i"], PULSE_STARTS["both"], PROMPT, PERIOD, LEAD)
-        print(f"net_{key}_signed_fc = {nets[key] * 1e15:+.4f}")
+        if key in NET_LEVELS:
+            _, nets[key] = pulse_charge(wave["time"], wave["i"], PULSE_STARTS["both"], PROMPT, PERIOD, LEAD)
+            print(f"net_{key}_signed_fc = {nets[key] * 1e15:+.4f}")
     print(f"up_prompt_pct = {min(shares['up']):.2f}")
     print(f"down_prompt_pct = {min(shares['down']):.2f}")
     print(f"net_low_fc = {abs(nets['low']) * 1e15:.4f}")
