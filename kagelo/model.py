@@ -821,10 +821,11 @@ def measure_detector(header, folder, vdd):
 
 # the clock-good window is a few hundred ps, so the divided edge walks through it in fine steps,
 # from early to late in one run. A 100 ps time step reads the early side 19 ps narrow at
-# tt_1v80_27C; 20 ps and 10 ps agree.
+# tt_1v80_27C, and 40 ps the late side 10 ps narrow; 20 ps and 10 ps agree. The walk starts
+# 20 ps beyond the widest window that the rows accept, so a wider one fails as too wide.
 GOOD_PERIOD = 4e-9
 GOOD_STEP = 10e-12
-GOOD_REACH = 0.4e-9
+GOOD_REACH = 0.32e-9
 GOOD_MAX_STEP = "20p"
 
 
@@ -856,8 +857,11 @@ def good_window_figures(wave, vdd):
     samples = np.interp(ref[1:] - 0.2e-9, time, wave["goodwin"]) > level
     error = error[:-1]
     inside = np.nonzero(samples)[0]
-    if inside.size == 0 or inside[0] == 0 or inside[-1] == samples.size - 1:
-        raise ModelError("goodwin is not low at both ends of the run")
+    if inside.size == 0:
+        raise ModelError("goodwin never rose in the run")
+    if inside[0] == 0 or inside[-1] == samples.size - 1:
+        raise ModelError(f"goodwin is not low at both ends of the run: the window is wider than "
+                         f"{-error[0] * 1e12:.0f} ps early or {error[-1] * 1e12:.0f} ps late")
     first, last = inside[0], inside[-1]
     if not np.all(samples[first:last + 1]):
         raise ModelError("goodwin does not open and close exactly once")

@@ -440,6 +440,16 @@ def test_good_window_figures_refuse_a_second_opening():
         model.good_window_figures(good_wave(open_again=True), 1.8)
 
 
+def test_good_window_figures_refuse_a_window_wider_than_the_walk():
+    with pytest.raises(model.ModelError, match="wider than 400 ps early or 420 ps late"):
+        model.good_window_figures(good_wave(late=0.5e-9), 1.8)
+
+
+def test_good_window_walk_reaches_past_the_widest_window_accepted():
+    # the rows accept up to 300 ps on either side
+    assert model.GOOD_REACH >= 0.3e-9 + 2 * model.GOOD_STEP
+
+
 def test_detector_figures_refuse_a_stuck_lockwin():
     with pytest.raises(model.ModelError):
         model.detector_figures(detector_wave(stuck=True), 1.8)
