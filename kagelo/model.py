@@ -831,7 +831,8 @@ GOOD_MAX_STEP = "20p"
 
 def measure_good_window(header, folder, vdd):
     """Clock-good window of kg_pfd loaded by kg_cp, for an early and for a late divided edge."""
-    cycles = int(round(2 * GOOD_REACH / GOOD_STEP)) + 4
+    # two cycles more than the span, so that the last one read is as far late as the first is early
+    cycles = int(round(2 * GOOD_REACH / GOOD_STEP)) + 2
     wave = detector_run(header, folder, GOOD_PERIOD, PFD_START - GOOD_REACH, GOOD_STEP, cycles, GOOD_MAX_STEP)
     return good_window_figures(wave, vdd)
 
