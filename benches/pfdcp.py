@@ -62,7 +62,9 @@ xddiv div divr vdrv 0 driver
 {driver}
 ven en 0 {{vdd}}
 vrefen ref_en 0 {{vdd}}
-vrst rst 0 0
+* kg_pfd starts from reset: the operating point alone left up half asserted in two samples at
+* ss_1v71_m40C, and the pump's bias then moved the drift for about five cycles
+vrst rst 0 pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
 vpreset preset 0 0
 xbias vdd 0 en vbp vbn vbpc vbnc kg_bias
 xpfd vdd 0 ref div ref_en rst up upb dn dnb lockwin goodwin kg_pfd

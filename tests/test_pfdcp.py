@@ -1,13 +1,20 @@
+import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from kagelo import spice
 from kagelo.measure import MeasureError
 from kagelo.pfdcp import (cycle_drifts, held_voltage, next_offset, prompt_share, pulse_charge, search,
                           worst)
 
 CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("pfdcp_bench", Path(__file__).parents[1] / "benches" / "pfdcp.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 
 def clock(time, period=20e-9, first=5e-9, vdd=1.8):
@@ -229,3 +236,37 @@ def test_search_pair_first_round():
 def test_search_rejects_a_short_answer():
     with pytest.raises(MeasureError):
         search(lambda offsets: [[1e-6] for _ in offsets], [0.0], 1e6, 3e-12, 3, spread=40e-12)
+
+
+def session_deck(monkeypatch, runs):
+    monkeypatch.setattr(spice, "header_lines", lambda: ["* header"])
+    return bench.deck(runs)
+
+
+def test_deck_sets_each_divided_edge_and_stops_before_the_next_reference_edge(monkeypatch):
+    text = session_deck(monkeypatch, [("a", 0.5, [8e-12, 8e-12, 48e-12]), ("b", 1.2, [-2e-12, -2e-12, 38e-12])])
+    assert "alterparam d0=5.008000e-09" in text
+    assert "alterparam d2=4.504800e-08" in text
+    assert "alterparam d2=4.503800e-08" in text
+    stops = [float(value) for value in re.findall(r"^tran 200p (\S+) 0 1n$", text, re.M)]
+    assert stops == [pytest.approx(64.5e-9)] * 2
+    assert "{d2+8e-11} 0" in text
+
+
+def test_deck_starts_the_detector_from_reset(monkeypatch):
+    text = session_deck(monkeypatch, [("a", 0.85, [0.0, 0.0])])
+    assert re.search(r"^vrst rst 0 pwl\(0 \{vdd\} 3n \{vdd\} 3.1n 0\)$", text, re.M)
+    stops = [float(value) for value in re.findall(r"^tran 200p (\S+) 0 1n$", text, re.M)]
+    assert stops == [pytest.approx(44.5e-9)]
+
+
+def test_deck_refuses_runs_of_unlike_length(monkeypatch):
+    with pytest.raises(ValueError):
+        session_deck(monkeypatch, [("a", 0.5, [0.0, 0.0]), ("b", 1.2, [0.0, 0.0, 1e-12])])
+
+
+def test_pulse_deck_reads_the_net_charge_at_both_ends_only(monkeypatch):
+    monkeypatch.setattr(spice, "header_lines", lambda: ["* header"])
+    stops = [float(value) for value in re.findall(r"^tran 5p (\S+)$", bench.pulse_deck(1.8), re.M)]
+    assert stops == [pytest.approx(66.1e-9), pytest.approx(46.1e-9), pytest.approx(66.1e-9)]
+    assert bench.NET_LEVELS == ("low", "high")
