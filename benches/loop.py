@@ -50,7 +50,8 @@ HELD_RELEASE = 80e-9
 # back through R with about 14 ns (tt_1v80_27C), so the hold opens 20 ns before the release
 HOLD_OPEN = 60e-9
 REF_EARLIEST = 2e-9
-TRIAL_SPAN = 26e-9
+# the first divided edge came 18.1 to 18.8 ns after the release at the three corners
+TRIAL_SPAN = 22e-9
 SAMPLE_LEAD = 200e-12
 # the ring puts about 1 mV of ripple on vcn at the stages' rate, so the per-cycle samples that are
 # compared are means over one output period
@@ -59,7 +60,7 @@ SAMPLE_SPAN = 1 / TARGET
 # settling run and the whole transistor loop
 START_LAG = 2e-9
 # the settling run settles within 0.9 us (45 cycles) at the three corners, and its last 16 cycles are read
-SETTLE_CYCLES = 80
+SETTLE_CYCLES = 64
 # the whole loop from the preset at ss_1v71_m40C starts 16 MHz fast, and its phase error was still
 # 96 ps from its settled value after 96 cycles, with R C1 about 0.7 us, so that run has 160
 FULL_CYCLES = 160
@@ -95,6 +96,10 @@ SUPPLY_ALIKE = 1e-15
 RING_SETTLE = 14e-9
 RING_SETTLE_TABLE = 60e-9
 RING_READ = 7e-9
+# the table's points are read in one run with vcn stepped up from each to the next. 20 ns after a
+# 30 mV step the ring read within 0.03 MHz of a run of its own (tt_1v80_27C: 800.19 and 810.12 MHz
+# against 800.17 and 810.15), while 8 ns after it the upper point was still 0.14 MHz low
+RING_STEP_SETTLE = 20e-9
 RING_CYCLES = 6
 RING_DRIFT = 6e-4
 # first guess of the gain at the lock voltage, as a share of the frequency a volt
@@ -215,6 +220,42 @@ def ring_session(bench, points, name, settle=RING_SETTLE, again=True, preset=Non
     return preset, freqs
 
 
+def stepped_session(bench, band, volts, name, preset):
+    """Frequencies of kg_vco in `band` at each of `volts`, in rising order, from one run: the first
+    read RING_SETTLE_TABLE after the enable, each further one RING_STEP_SETTLE after vcn steps to it.
+    A point that drifts is read once more in a run of its own (ring_session)."""
+    volts = sorted(volts)
+    ends = [RING_START + RING_SETTLE_TABLE + RING_READ + index * (RING_STEP_SETTLE + RING_READ)
+            for index in range(len(volts))]
+    steps = ["0 0"]
+    for index in range(1, len(volts)):
+        before, after = volts[index - 1] - volts[0], volts[index] - volts[0]
+        steps += [f"{ends[index - 1]:.4e} {before:.5f}", f"{ends[index - 1] + EDGE:.4e} {after:.5f}"]
+    lines = [f"alter vband{bit} dc = {bench.vdd if band >> bit & 1 else 0}" for bit in range(4)]
+    lines += [f"alter vcontrol dc = {volts[0]:.5f}", f"alter @vsteps[pwl] = [ {' '.join(steps)} ]",
+              f"tran 5p {ends[-1]:.4g} 0 {MAX_STEP}", f"wrdata {name}.txt v(clk_out)"]
+    values = {"levels": ROOT / "spice", "t_enable": RING_START, "t_enable_done": RING_START + EDGE, "runs": lines}
+    bench.run("loop_ring.sp", values, name, "ring")
+    wave = spice.read_wrdata(bench.folder / f"{name}.txt", ["clk"])
+    edges = loop.edges(wave["time"], wave["clk"], bench.level())
+    freqs, drifting = [], []
+    for index, end in enumerate(ends):
+        periods = np.diff(edges[(edges >= end - RING_READ) & (edges <= end)])[-RING_CYCLES:]
+        if periods.size < 3:
+            raise BenchError(f"{name}: point {volts[index]:.4f} V made {periods.size} cycles")
+        if np.ptp(periods) > 0.005 * np.mean(periods):
+            raise BenchError(f"{name}: point {volts[index]:.4f} V has not settled")
+        if abs(np.mean(periods[-2:]) - np.mean(periods[:2])) / np.mean(periods) > RING_DRIFT:
+            drifting.append(index)
+        freqs.append(1.0 / float(np.mean(periods)))
+    if drifting:
+        _, later = ring_session(bench, [(band, volts[index]) for index in drifting], f"{name}_late",
+                                1.5 * RING_SETTLE_TABLE, False, preset)
+        for index, value in zip(drifting, later):
+            freqs[index] = value
+    return volts, freqs
+
+
 def find_band(bench):
     """The band closest to 800 MHz at kg_lf's preset voltage, by the model's search (kagelo.model,
     closest_band): the same decks as the model, wake and noise benches run, so that inside a
@@ -240,8 +281,7 @@ def lock_voltage(bench, band, preset, f_preset):
     for attempt in range(LOCK_TRIES):
         near = [v for v in (estimate - LOCK_STEP, estimate, estimate + LOCK_STEP)
                 if not volts or min(abs(v - u) for u in volts) > 0.005]
-        _, more = ring_session(bench, [(band, v) for v in near], f"refine{attempt}", RING_SETTLE_TABLE,
-                               preset=preset)
+        near, more = stepped_session(bench, band, near, f"refine{attempt}", preset)
         volts += near
         freqs += more
         if min(freqs) <= TARGET <= max(freqs):

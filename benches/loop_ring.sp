@@ -10,7 +10,9 @@ voff off 0 0
 * the bias runs from the operating point and the ring starts from standby
 venable enables 0 pwl(0 0 @t_enable@ 0 @t_enable_done@ {vdd})
 renable enables ring_en 1k
-vcontrol control 0 0.8
+vcontrol control steps 0.8
+* vcn steps through the table's points in one run
+vsteps steps 0 pwl(0 0)
 rcontrol control vcn 1k
 cfilter vcn 0 0.66p
 vband0 band0 0 0

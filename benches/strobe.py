@@ -48,13 +48,17 @@ def lock_point(header, folder, vdd):
     return band, model.lock_voltage([preset, other], [seen[band], reached], TARGET)
 
 
-def run(header, folder, vdd, band, vcn, name="strobe", stop=SETTLE + (CYCLES + 1.5) / TARGET):
-    step = 1.0 / (STEPS * TARGET)
-    values = {"header": list(header), "vco": VCO, "vcn": f"{vcn:.5f}",
-              "bands": [f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4)],
-              "step": f"{step * 1e12:.3f}p", "stop": f"{stop * 1e9:.3f}n", "wave": f"{name}.txt"}
+def run(header, folder, vdd, band, points, name="strobe"):
+    """Waves of clk_out and strobe at each (vcn, stop) of `points`, one transient each in one session."""
+    step = f"{1e12 / (STEPS * TARGET):.3f}p"
+    runs = []
+    for index, (vcn, stop) in enumerate(points):
+        runs += [f"alter vcontrol dc = {vcn:.5f}", f"tran {step} {stop * 1e9:.3f}n 0 {step}",
+                 f"wrdata {name}_{index}.txt v(clk_out) v(strobe)"]
+    values = {"header": list(header), "vco": VCO, "runs": runs,
+              "bands": [f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4)]}
     spice.run(spice.fill(DECK, values), name, folder)
-    return strobe.read(folder / f"{name}.txt")
+    return [strobe.read(folder / f"{name}_{index}.txt") for index in range(len(points))]
 
 
 def plot(path, wave, after, period, vdd):
@@ -89,16 +93,18 @@ def plot(path, wave, after, period, vdd):
 def clock_figures(header, folder, vdd, band, vcn):
     """Strobe phase and both outputs' duty at (band, vcn), and at the window's ends in that band."""
     folder = Path(folder)
-    wave = run(header, folder, vdd, band, vcn)
+
+    # the lock point and both ends of the window in one session, so that the cells are read in once
+    points = [(vcn, SETTLE + (CYCLES + 1.5) / TARGET)]
+    points += [(end, SETTLE + (WINDOW_CYCLES + 1.5) / WINDOW_LOWEST) for end in WINDOW]
+    wave, *ends = run(header, folder, vdd, band, points)
     found = strobe.figures(wave["time"], wave["clk_out"], wave["strobe"], vdd, after=SETTLE, cycles=CYCLES)
     if abs(found["frequency_mhz"] * 1e6 / TARGET - 1) > FREQUENCY_TOLERANCE:
         raise BenchError(f"the strobe run ran at {found['frequency_mhz']:.1f} MHz in band {band} at {vcn:.4f} V")
     plot(folder / "strobe.png", wave, SETTLE, 1e-6 / found["frequency_mhz"], vdd)
 
     clock_duties, strobe_duties = [found["clock_duty_pct"]], [found["duty_pct"]]
-    for end in WINDOW:
-        name = f"window_{end * 1000:.0f}mv"
-        edge = run(header, folder, vdd, band, end, name, SETTLE + (WINDOW_CYCLES + 1.5) / WINDOW_LOWEST)
+    for end, edge in zip(WINDOW, ends):
         clock_duty, strobe_duty = strobe.duties(edge["time"], edge["clk_out"], edge["strobe"], 0.5 * vdd, SETTLE)
         print(f"# vcn {end:.2f} V: clk_out {clock_duty:.2f} %, strobe {strobe_duty:.2f} %")
         clock_duties.append(clock_duty)

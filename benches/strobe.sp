@@ -1,4 +1,4 @@
-* kg_vco quarter-cycle strobe against clk_out, at the lock voltage or an end of the control window
+* kg_vco quarter-cycle strobe against clk_out, at the lock voltage and both ends of the control window
 @header@
 .include @vco@
 vsupply vdd 0 {vdd}
@@ -7,7 +7,7 @@ xbias vdd vss vdd vbp vbn vbpc vbnc kg_bias
 cwvbp vbp vss 10f
 venable enable 0 pwl(0 0 1n 0 1.1n {vdd})
 renable enable ring_en 1k
-vcontrol control 0 @vcn@
+vcontrol control 0 0.8
 rcontrol control vcn 1k
 cfilter vcn vss 0.66p
 @bands@
@@ -32,7 +32,6 @@ option klu
 option reltol=1e-4
 * the band sections' inner nodes float in standby, which stalls the operating point
 option rshunt=1e12
-tran @step@ @stop@ 0 @step@
-wrdata @wave@ v(clk_out) v(strobe)
+@runs@
 .endc
 .end
