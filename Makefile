@@ -42,7 +42,7 @@ LONG := runs/kagelo_long.toml
 LONG_CORNERS ?= tt_1v80_27C ss_1v71_m40C ff_1v89_105C
 comma := ,
 space := $(subst ,, )
-.PHONY: loop-full loop-step modes
+.PHONY: loop-full loop-step modes fastlock
 loop-full: all
 	@mkdir -p build/loop_full
 	@pids=""; for corner in $(LONG_CORNERS); do \
@@ -63,6 +63,12 @@ modes: all
 	@mkdir -p build/modes
 	signoff sim -j 3 $(LONG) vco_modes --corner $(subst $(space),$(comma),$(LONG_CORNERS)) --out build/modes \
 		> build/modes/vco.txt 2>&1; status=$$?; cat build/modes/vco.txt; exit $$status
+
+# the wake bench with the fast-lock study in the loop model, at the three corners
+fastlock: all
+	@mkdir -p build/fastlock
+	signoff sim -j 3 $(LONG) wake_fastlock --corner $(subst $(space),$(comma),$(LONG_CORNERS)) --out build/fastlock \
+		> build/fastlock/wake.txt 2>&1; status=$$?; cat build/fastlock/wake.txt; exit $$status
 
 test: all rtl
 	$(PYTHON) -m pytest -q tests

@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -65,7 +66,8 @@ def transistor_deck(band):
     wake_at = REF_DELAY + CLOCK_TO_OUTPUT
     preset_off = wake_at + PRESET_CYCLES * REF_PERIOD
     release = preset_off + REF_PERIOD
-    stop = release + COMPARES * REF_PERIOD + 6e-9
+    # vcn's peak and dip come within 1.7 ns of the last compared reference edge at the three corners
+    stop = release + COMPARES * REF_PERIOD + 3e-9
     saves = " ".join(f"v({node})" for node in PROBES.values())
     fields = {
         "header": spice.header_lines(),
@@ -271,7 +273,32 @@ def model_wake(cpu, folder, params, lines=None):
     return figures, faults
 
 
-def main():
+def fastlock_study(cpu, folder, fed, behaviour):
+    """The model's wake again with the fast-lock boost. kg_cp has no boost leg, so the study's
+    figures gate nothing and a fault of its run is printed without failing the bench."""
+    after = fastlock.boost_after(fed)
+    print(f"# fast-lock study (model only): {1 + fastlock.BOOST:g} times the pump current on pulses "
+          f"over {after * 1e9:.3f} ns")
+    boosted, found = model_wake(cpu, folder, fed, fastlock.model_lines(fed))
+    for fault in found:
+        print(f"# fast-lock study: {fault}")
+    if found:
+        boosted = {}
+    for name in ("relock_us", "coldstart_us", "vcn_peak_v"):
+        if name in boosted:
+            print(f"fastlock_{name} = {boosted[name]:.4f}")
+    if "relock_us" in boosted and "relock_us" in behaviour:
+        print(f"fastlock_relock_gain = {behaviour['relock_us'] / boosted['relock_us']:.4f}")
+
+
+def parse():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fastlock", action="store_true",
+                        help="also run the model's wake with the fast-lock boost (make fastlock)")
+    return parser.parse_args()
+
+
+def main(study=False):
     vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0)
     if not vdd:
         raise BenchError("SIGNOFF_VDD is not set")
@@ -327,21 +354,9 @@ def main():
         if name in behaviour:
             print(f"model_{name} = {behaviour[name]:.4f}")
 
-    # the same wake with the fast-lock boost, a study in the model only: kg_cp has no boost leg,
-    # so its figures gate nothing and a fault of its run is printed without failing the bench
-    after = fastlock.boost_after(fed)
-    print(f"# fast-lock study (model only): {1 + fastlock.BOOST:g} times the pump current on pulses "
-          f"over {after * 1e9:.3f} ns")
-    boosted, found = model_wake(cpu, folder / "fastlock", fed, fastlock.model_lines(fed))
-    for fault in found:
-        print(f"# fast-lock study: {fault}")
-    if found:
-        boosted = {}
-    for name in ("relock_us", "coldstart_us", "vcn_peak_v"):
-        if name in boosted:
-            print(f"fastlock_{name} = {boosted[name]:.4f}")
-    if "relock_us" in boosted and "relock_us" in behaviour:
-        print(f"fastlock_relock_gain = {behaviour['relock_us'] / boosted['relock_us']:.4f}")
+    # outside CI (make fastlock)
+    if study:
+        fastlock_study(cpu, folder / "fastlock", fed, behaviour)
 
     for fault in faults:
         print(f"# fault: {fault}")
@@ -353,7 +368,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(parse().fastlock))
     except (BenchError, spice.SimulationError, measure.MeasureError, model.ModelError,
             cosim.CosimError) as error:
         print(f"wake: {error}", file=sys.stderr)

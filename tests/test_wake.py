@@ -230,3 +230,24 @@ def test_search_band_near_tie():
     assert bench.near_tie(seen, 13, 14)
     assert not bench.near_tie(seen, 12, 14)
     assert not bench.near_tie(seen, 11, 14)
+
+
+def test_fastlock_study_runs_only_on_request(monkeypatch):
+    bench = wake_bench()
+    monkeypatch.setattr("sys.argv", ["wake.py"])
+    assert not bench.parse().fastlock
+    monkeypatch.setattr("sys.argv", ["wake.py", "--fastlock"])
+    assert bench.parse().fastlock
+
+
+def test_fastlock_study_is_outside_the_sign_off():
+    import tomllib
+    root = Path(__file__).parents[1]
+    signoff = tomllib.loads((root / "signoff" / "kagelo.toml").read_text())
+    long = tomllib.loads((root / "runs" / "kagelo_long.toml").read_text())
+    signed = next(bench for bench in signoff["bench"] if bench["name"] == "wake")
+    study = next(bench for bench in long["bench"] if bench["name"] == "wake_fastlock")
+    assert "--fastlock" not in signed["command"]
+    assert study["command"] == signed["command"] + " --fastlock"
+    assert study["cell"] == signed["cell"]
+    assert "wake_fastlock" in (root / "Makefile").read_text()
