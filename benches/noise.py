@@ -31,11 +31,14 @@ NODE = 3
 NODES = 7
 FROZEN = 14
 
-# 20 phases, each kicked with +q and -q, then four of them with twice the charge
+# 20 phases, each kicked with +q and -q, then two of them with twice the charge. Phases 10 and 15 lie
+# under 0.3 of the peak sensitivity, where the linearity check does not read them, so they are not kicked.
+# Against kicks 4 periods apart, 3 periods moved no phase's sensitivity by more than 0.16 mrad/fC
+# (3 % of the peak) and the random jitter by 1.6 % at ss_1v71_m40C.
 CHARGE = 2e-15
 PHASES = 20
-DOUBLED = (0, 5, 10, 15)
-SPACING = 4
+DOUBLED = (0, 5)
+SPACING = 3
 SETTLE_PERIODS = 2.0
 KICK_WIDTH = 10e-12
 LINEARITY = 0.1
@@ -88,15 +91,66 @@ def oscillator(header, folder, vdd):
     def ring(points, name):
         return model.measure_oscillator(header, folder / "ring", vdd, points, name=name, vco=VCO)
 
-    sessions = iter(("search", "bracket"))
-    band, seen = model.closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), TARGET)
-    volts = [preset + step for step in model.CURVE]
-    curve = dict(zip(volts, ring([(band, v) for v in volts], "curve")))
-    curve[preset] = seen[band]
+    def run(steps, name):
+        return dict(zip([preset + step for step in steps], ring([(band, preset + step) for step in steps], name)))
+
+    sessions = iter(("search", "pair", "bracket"))
+    band, seen = closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), TARGET)
+    first = curve_steps(seen[band])
+    curve = {preset: seen[band], **run(first, "curve")}
+    rest = [step for step in model.CURVE if step not in first]
+    if rest and not rising(curve):
+        curve.update(run(rest, "rest"))
+    return (band, *lock_point(curve))
+
+
+def closest_band(measure, target):
+    """Band whose frequency at the preset voltage is closest to target, as model.closest_band finds it.
+
+    measure(bands) gives the frequencies of a list of bands at the preset voltage. Bands 4, 8 and 12
+    run first. Between two of them the target's band is guessed on a log scale and the two bands
+    around the guess run next, and the rest of the bracket runs only when those two do not straddle
+    the target.
+    """
+    seen = dict(zip(model.FIRST_BANDS, measure(list(model.FIRST_BANDS))))
+    above = [band for band in model.FIRST_BANDS if seen[band] > target]
+    high = min(above) if above else model.BANDS - 1
+    low = max([band for band in model.FIRST_BANDS if band < high and seen[band] <= target], default=0)
+    if low in seen and high in seen and high - low > 1:
+        guess = low + (high - low) * np.log(target / seen[low]) / np.log(seen[high] / seen[low])
+        lower = int(np.clip(np.floor(guess), low, high - 1))
+        pair = [band for band in (lower, lower + 1) if band not in seen]
+        seen.update(zip(pair, measure(pair)))
+        if seen[lower] <= target < seen[lower + 1]:
+            low, high = lower, lower + 1
+    rest = [band for band in range(low, high + 1) if band not in seen]
+    if rest:
+        seen.update(zip(rest, measure(rest)))
+    order = sorted(seen)
+    if np.any(np.diff([seen[band] for band in order]) <= 0):
+        raise BenchError("the frequency at the preset voltage does not rise with the band: "
+                         + ", ".join(f"{band}: {seen[band] / 1e6:.1f}" for band in order))
+    return min(range(low, high + 1), key=lambda band: abs(seen[band] - target)), seen
+
+
+def curve_steps(at_preset):
+    """Steps of model.CURVE to run first: the lock voltage is read on the segment through the target and
+    one neighbour, and the slope on that segment, so the side of the preset away from the target is left
+    out but for the step next to the preset."""
+    steps = sorted(model.CURVE)
+    below = [step for step in steps if step < 0]
+    return below if at_preset > TARGET else below[-1:] + [step for step in steps if step > 0]
+
+
+def rising(curve):
+    return bool(np.all(np.diff([curve[v] for v in sorted(curve)]) > 0))
+
+
+def lock_point(curve):
+    """Lock voltage and tuning slope there from {vcn: frequency} of one band."""
     vlock = model.lock_voltage(list(curve), list(curve.values()), TARGET)
     grid = sorted(curve)
-    table = ModelTable(grid, [curve[v] for v in grid])
-    return band, vlock, table.kvco(vlock)
+    return vlock, ModelTable(grid, [curve[v] for v in grid]).kvco(vlock)
 
 
 class ModelTable:
@@ -151,9 +205,15 @@ def kick_schedule(rise, period):
     plan += [(j, sign, 2) for j in DOUBLED for sign in (+1, -1)]
     times, charges = [], []
     first = rise + period * np.ceil((FIRST_KICK - rise) / period)
+    cycle, last = 0, 0
     for index, (j, sign, scale) in enumerate(plan):
-        times.append(first + period * (SPACING * index + j / PHASES))
+        # a kick at an earlier phase than the one before waits a period more, so every kick keeps
+        # SPACING periods of settled edges
+        if index:
+            cycle += SPACING + (j < last)
+        times.append(first + period * (cycle + j / PHASES))
         charges.append(sign * scale * CHARGE)
+        last = j
     return plan, np.array(times), np.array(charges)
 
 

@@ -252,3 +252,86 @@ def test_jitter_needs_the_whole_band():
     frequency = np.logspace(5, 7, 50)
     with pytest.raises(noise.NoiseError):
         noise.integrated_jitter(frequency, 1e-12 / frequency ** 2, 800e6)
+
+
+def test_phase_steps_with_kicks_three_periods_apart():
+    period = 1.25e-9
+    shifts = np.array([2e-12, -2e-12, 5e-13, -3e-12, 1e-12, 1.5e-12])
+    kicks = 30e-9 + period * (3 * np.arange(shifts.size) + 0.3)
+    edges = []
+    for offset in np.arange(14) * period / 14:
+        times = 20e-9 + offset + period * np.arange(60)
+        times = times + np.array([shifts[kicks < t].sum() for t in times])
+        edges.append(times)
+    found, spread = noise.phase_steps(edges, kicks, period, 2.0, 20e-9)
+    assert found == pytest.approx(shifts, abs=1e-15)
+    assert spread < 1e-15
+
+
+def noise_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("noise_bench", Path(__file__).parents[1] / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_kick_schedule_pairs_each_phase():
+    bench = noise_bench()
+    period = 1.24e-9
+    plan, times, charges = bench.kick_schedule(60e-9, period)
+    assert len(plan) == 2 * bench.PHASES + 2 * len(bench.DOUBLED)
+    phases = ((times - 60e-9) / period) % 1.0
+    for (j, sign, scale), phase, charge in zip(plan, phases, charges):
+        assert (phase - j / bench.PHASES + 0.5) % 1.0 - 0.5 == pytest.approx(0, abs=1e-6)
+        assert charge == pytest.approx(sign * scale * bench.CHARGE)
+    assert np.all(np.diff(times) >= bench.SPACING * period * (1 - 1e-9))
+
+
+@pytest.mark.parametrize("lock", [-0.1, -0.032, 0.02, 0.053, 0.083, 0.15])
+def test_curve_from_the_target_side_matches_the_whole_curve(lock):
+    bench = noise_bench()
+    preset = 0.85
+
+    def frequency(vcn):
+        offset = vcn - preset - lock
+        return bench.TARGET + 320e6 * offset - 400e6 * offset ** 2
+
+    whole = {preset + step: frequency(preset + step) for step in (0.0, *bench.model.CURVE)}
+    steps = bench.curve_steps(frequency(preset))
+    part = {preset + step: frequency(preset + step) for step in (0.0, *steps)}
+    assert len(steps) < len(bench.model.CURVE)
+    assert bench.lock_point(part) == pytest.approx(bench.lock_point(whole), rel=1e-12)
+
+
+@pytest.mark.parametrize("target", [430e6, 560e6, 800e6, 1010e6, 1500e6, 2500e6, 300e6])
+@pytest.mark.parametrize("scale", [1.0, 1.35, 0.8])
+def test_closest_band_as_the_model_finds_it(target, scale):
+    bench = noise_bench()
+    frequencies = scale * 420e6 * 1.11 ** np.arange(16)
+
+    def counted(runs):
+        def measure(bands):
+            runs.extend(bands)
+            return [frequencies[band] for band in bands]
+        return measure
+
+    mine, theirs = [], []
+    band, seen = bench.closest_band(counted(mine), target)
+    expected, _ = bench.model.closest_band(counted(theirs), target)
+    assert band == expected
+    assert all(seen[code] == frequencies[code] for code in seen)
+
+
+def test_closest_band_runs_one_band_more_at_the_slow_corner():
+    bench = noise_bench()
+    slow = {4: 423.7e6, 8: 629.9e6, 9: 670.8e6, 10: 717.7e6, 11: 756.4e6, 12: 809.8e6}
+    runs = []
+
+    def measure(bands):
+        runs.extend(bands)
+        return [slow[band] for band in bands]
+
+    band, seen = bench.closest_band(measure, 800e6)
+    assert band == 12
+    assert runs == [4, 8, 12, 11]
