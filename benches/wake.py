@@ -19,9 +19,7 @@ PRESET_CYCLES = 8
 CLOCK_TO_OUTPUT = 0.5e-9
 EDGE = 100e-12
 SOURCE_OHMS = 1000
-# one detector compare after the release: an up latched at the pump's start lifts vcn by the pump
-# current through R within it, and a second compare fed nothing to the model
-COMPARES = 1
+COMPARES = 2
 # 50 ps reads the ring about 1 % slow against 25 ps and costs two thirds of the CPU
 MAX_STEP = 50e-12
 
