@@ -37,6 +37,9 @@ set wr_singlescale
 * of the ring on kg_reg, spice.run runs the deck again with the sparse solver
 option klu
 option rshunt=1e12
+* every operating point here needs gmin stepping, which starts again from zero, so the first
+* plain attempt is skipped
+option noopiter
 op
 let pump_up = i(vholdup)
 let pump_dn = -i(vholddn)

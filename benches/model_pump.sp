@@ -5,7 +5,7 @@ vground vss 0 0
 von on 0 {vdd}
 voff off 0 0
 
-* one pump a side and a width, each with its own bias as in the loop and its output held at the
+* one pump for each width of a side, each with its own bias as in the loop and its output held at the
 * lock voltage; the pulses have the detector model's edges
 @pumps@
 
@@ -15,6 +15,6 @@ set num_threads=1
 set wr_singlescale
 option klu
 tran 5p @stop@ 0 @step@
-wrdata pump.txt @currents@
+wrdata @data@ @currents@
 .endc
 .end

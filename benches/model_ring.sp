@@ -28,6 +28,9 @@ option klu
 option reltol=1e-3
 * the band sections' inner nodes float in standby, which stalls the operating point
 option rshunt=1e12
+* every operating point here needs gmin stepping, which starts again from zero, so the first
+* plain attempt is skipped
+option noopiter
 @runs@
 .endc
 .end

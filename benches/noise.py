@@ -84,19 +84,8 @@ def settled_period(wave, vdd, after):
 def oscillator(header, folder, vdd):
     """Band and lock voltage for TARGET, with the tuning slope there, as the model bench finds them."""
     preset = model.measure_preset(header, folder / "preset", vdd)
-
-    def ring(points, name):
-        return model.measure_oscillator(header, folder / "ring", vdd, points, name=name, vco=VCO)
-
-    sessions = iter(("search", "bracket"))
-    band, seen = model.closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), TARGET)
-    volts = [preset + step for step in model.CURVE]
-    curve = dict(zip(volts, ring([(band, v) for v in volts], "curve")))
-    curve[preset] = seen[band]
-    vlock = model.lock_voltage(list(curve), list(curve.values()), TARGET)
-    grid = sorted(curve)
-    table = ModelTable(grid, [curve[v] for v in grid])
-    return band, vlock, table.kvco(vlock)
+    band, _, grid, row, vlock = model.measure_tuning(header, folder, vdd, preset, TARGET, VCO)
+    return band, vlock, ModelTable(grid, row).kvco(vlock)
 
 
 class ModelTable:

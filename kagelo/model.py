@@ -412,7 +412,9 @@ def stopped_vco(text):
 
 PUMP_PERIOD = 20e-9
 PUMP_START = 2e-9
-PUMP_CYCLES = 4
+# one pulse: a lone pulse and the fourth of four 20 ns apart gave the same fitted current within
+# 0.04 %, lag within 0.3 ps and charge within 0.001 fC at the three corners
+PUMP_CYCLES = 1
 PUMP_WIDTHS = (150e-12, 300e-12)
 PUMP_STEP = 10e-12
 # the charge is counted from just before the last cycle's pulse and fitted from 1 ns after its
@@ -423,10 +425,10 @@ PUMP_FIT = (1e-9, 19.7e-9)
 PUMP_FIT_LIMIT = 0.05
 
 
-def pump_lines(vdd, vlock):
+def pump_lines(vdd, vlock, sides=("up", "dn")):
     """One kg_cp for each side and width, each with its own kg_bias and its output held at vlock."""
     lines, currents = [], []
-    for side in ("up", "dn"):
+    for side in sides:
         for index, width in enumerate(PUMP_WIDTHS):
             name = f"{side}{index}"
             pulse = (f"{PUMP_START - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {width - EDGE:.4e} {PUMP_PERIOD:.4e}")
@@ -481,16 +483,18 @@ def pump_shapes(header, folder, vdd, vlock):
     largest miss of each fit as a share of the charge."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines, currents = pump_lines(vdd, vlock)
     stop = PUMP_START + PUMP_CYCLES * PUMP_PERIOD - 0.1e-9
-    text = _deck("model_pump.sp", {"header": list(header), "pumps": lines, "currents": " ".join(currents),
-                                   "stop": f"{stop:.4e}", "step": f"{PUMP_STEP:.4e}"})
-    _run(text, "pump", folder)
-    names = [f"{side}{index}" for side in ("up", "dn") for index in range(len(PUMP_WIDTHS))]
-    wave = _wave(folder, "pump.txt", names)
     starts = PUMP_START + PUMP_PERIOD * np.arange(PUMP_CYCLES)
     shapes, misses = {}, {}
     for side, sign in (("up", 1.0), ("dn", -1.0)):
+        # one session a side: ngspice reads a deck in a time that grows faster than its size,
+        # and two halves cost about a fifth less than the whole
+        lines, currents = pump_lines(vdd, vlock, (side,))
+        text = _deck("model_pump.sp", {"header": list(header), "pumps": lines, "currents": " ".join(currents),
+                                       "stop": f"{stop:.4e}", "step": f"{PUMP_STEP:.4e}", "data": f"pump_{side}.txt"})
+        _run(text, f"pump_{side}", folder)
+        names = [f"{side}{index}" for index in range(len(PUMP_WIDTHS))]
+        wave = _wave(folder, f"pump_{side}.txt", names)
         measured = [sign * wave[f"{side}{index}"] for index in range(len(PUMP_WIDTHS))]
         try:
             shapes[side], misses[side] = fit_pump_shape(wave["time"], measured, starts)
@@ -928,30 +932,120 @@ def divider_figures(time, fin, fout, vdd, release, ratio):
     return {"t_div": t_div, "div_start": first - 0.5}
 
 
-CURVE = (-0.12, -0.04, 0.04, 0.12)
+# tuning points beside the preset voltage, on the side of the target
+CURVE = (0.04, 0.12)
 FIRST_BANDS = (4, 8, 12)
+# a quadratic through bands 4, 8 and 12 put every other band that the search measured within
+# 2.3 % of its frequency at the preset voltage at the three corners, so a band predicted closer
+# than this to the target is planned both ways
+BAND_MARGIN = 0.05
+
+
+class _Unsure(Exception):
+    def __init__(self, band):
+        super().__init__(band)
+        self.band = band
+
+
+def search_trials(fast):
+    """Bands in the order kg_search tries them, where fast(band) tells whether the band runs above the target.
+
+    One bit is set a step from the top and cleared again when the band is fast; the fourth band's
+    neighbour on the side of the target is tried last.
+    """
+    trial, tried = 8, []
+    for step in range(4):
+        tried.append(trial)
+        above = fast(trial)
+        if step < 3:
+            mask = 8 >> step
+            trial = (trial & ~mask if above else trial) | mask >> 1
+        elif above:
+            trial -= 1
+        elif trial < BANDS - 1:
+            trial += 1
+        else:
+            return tried
+    tried.append(trial)
+    return tried
+
+
+def planned_bands(seen, predict, target):
+    """Every band that kg_search can try, given the measured bands and a prediction for the rest.
+
+    A band whose prediction lies within BAND_MARGIN of the target is followed both ways.
+    """
+    found, pending = set(), [{}]
+    while pending:
+        forced = pending.pop()
+
+        def fast(band):
+            if band in seen:
+                return seen[band] > target
+            if band in forced:
+                return forced[band]
+            guess = predict(band)
+            if abs(guess - target) > BAND_MARGIN * target:
+                return guess > target
+            raise _Unsure(band)
+
+        try:
+            found.update(search_trials(fast))
+        except _Unsure as unsure:
+            pending += [{**forced, unsure.band: True}, {**forced, unsure.band: False}]
+    return found
+
+
+def _rising(seen):
+    order = sorted(seen)
+    if np.any(np.diff([seen[band] for band in order]) <= 0):
+        raise ModelError("the frequency at the preset voltage does not rise with the band: "
+                         + ", ".join(f"{band}: {seen[band] / 1e6:.1f}" for band in order))
 
 
 def closest_band(measure, target):
     """Band whose frequency at the preset voltage is closest to target, in two ngspice sessions.
 
     measure(bands) gives the frequencies of a list of bands at the preset voltage. Bands 4, 8 and 12
-    bracket the target, then the rest of the bracket is run, which also gives the neighbours.
+    come first. A quadratic through them predicts the others, and the second session runs every
+    band that kg_search can then try, which holds the bands on both sides of the target. Only a
+    prediction that misses by more than BAND_MARGIN calls measure a third time.
     """
     seen = dict(zip(FIRST_BANDS, measure(list(FIRST_BANDS))))
-    above = [band for band in FIRST_BANDS if seen[band] > target]
-    high = min(above) if above else BANDS - 1
-    low = max([band for band in FIRST_BANDS if band < high and seen[band] <= target], default=0)
-    rest = [band for band in range(low, high + 1) if band not in seen]
-    if rest:
+    _rising(seen)
+    fit = np.polyfit(FIRST_BANDS, [seen[band] for band in FIRST_BANDS], 2)
+    rest = sorted(planned_bands(seen, lambda band: np.polyval(fit, band), target) - set(seen))
+    while rest:
         seen.update(zip(rest, measure(rest)))
-    order = sorted(seen)
-    values = [seen[band] for band in order]
-    if np.any(np.diff(values) <= 0):
-        raise ModelError("the frequency at the preset voltage does not rise with the band: "
-                         + ", ".join(f"{band}: {seen[band] / 1e6:.1f}" for band in order))
-    band = min((b for b in range(low, high + 1)), key=lambda b: abs(seen[b] - target))
+        _rising(seen)
+        rest = sorted(planned_bands(seen, lambda band: np.polyval(fit, band), target) - set(seen))
+    band = min(seen, key=lambda code: abs(seen[code] - target))
+    other = band + 1 if seen[band] < target else band - 1
+    if 0 <= other < BANDS and other not in seen:
+        raise ModelError(f"band {other} beside the closest band {band} was not measured")
     return band, seen
+
+
+def curve_volts(preset, frequency, target):
+    """Control voltages of the tuning points for a band that runs at frequency at the preset voltage."""
+    side = 1.0 if frequency < target else -1.0
+    return [preset + side * step for step in CURVE]
+
+
+def measure_tuning(header, folder, vdd, preset, target=800e6, vco=ROOT / "spice" / "kg_vco.spice"):
+    """Band closest to target at the preset voltage, the bands measured there, that band's tuning
+    table (grid and frequencies) and its lock voltage, in three ngspice sessions."""
+    def ring(points, name):
+        return measure_oscillator(header, Path(folder) / "ring", vdd, points, name=name, vco=vco)
+
+    sessions = iter(("search", "bracket", "bracket_2", "bracket_3"))
+    band, seen = closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), target)
+    volts = curve_volts(preset, seen[band], target)
+    curve = dict(zip(volts, ring([(band, v) for v in volts], "curve")))
+    curve[preset] = seen[band]
+    vlock = lock_voltage(list(curve), list(curve.values()), target)
+    grid = sorted(curve)
+    return band, seen, grid, [curve[v] for v in grid], vlock
 
 
 def lock_voltage(volts, freqs, target):
@@ -1000,26 +1094,14 @@ def measure_parameters(header, folder, vdd, target=800e6, vco=ROOT / "spice" / "
     """ModelParams of the corner's netlist for the band closest to target at the preset voltage.
 
     The table is measured in that band only, at the preset voltage and at the offsets in CURVE
-    from it. The other bands' rows repeat that row and must not be used; source["bands"] names
-    the measured band. Returns the parameters and a dict of the figures read on the way.
+    from it towards the target. The other bands' rows repeat that row and must not be used;
+    source["bands"] names the measured band. Returns the parameters and a dict of the figures read on the way.
     Without good the clock-good window is the typical one (source["good_window_s"] says so), for
     benches whose figures do not read goodwin.
     """
     folder = Path(folder)
     preset = measure_preset(header, folder / "preset", vdd)
-
-    def ring(points, name):
-        return measure_oscillator(header, folder / "ring", vdd, points, name=name, vco=vco)
-
-    sessions = iter(("search", "bracket"))
-    band, seen = closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), target)
-    volts = [preset + step for step in CURVE]
-    curve = dict(zip(volts, ring([(band, v) for v in volts], "curve")))
-    curve[preset] = seen[band]
-    vlock = lock_voltage(list(curve), list(curve.values()), target)
-
-    grid = sorted(curve)
-    row = [curve[v] for v in grid]
+    band, seen, grid, row, vlock = measure_tuning(header, folder, vdd, preset, target, vco)
     blocks = measure_filter(header, folder / "filter", vdd, vlock, band, vco, preset)
     detector = measure_detector(header, folder / "pfd", vdd)
     if good:

@@ -191,13 +191,60 @@ def test_closest_band_takes_the_closer_neighbour(low, high, pick):
 
     band, seen = model.closest_band(measure, 800e6)
     assert band == pick
-    assert len(calls) == 2 and len(seen) == 6
+    assert len(calls) == 2
+    assert set(model.search_trials(lambda code: table[code] > 800e6)) <= set(seen)
 
 
 @pytest.mark.parametrize("target, pick", [(500e6, 0), (1300e6, 15), (875e6, 7)])
 def test_closest_band_at_the_ends(target, pick):
     table = [600e6 + 40e6 * band for band in range(16)]
-    assert model.closest_band(lambda bands: [table[b] for b in bands], target)[0] == pick
+    band, seen = model.closest_band(lambda bands: [table[b] for b in bands], target)
+    assert band == pick
+    assert set(model.search_trials(lambda code: table[code] > target)) <= set(seen)
+
+
+@pytest.mark.parametrize("fast, tried", [
+    ({8, 6}, [8, 4, 6, 5, 6]),
+    ({12}, [8, 12, 10, 11, 12]),
+    ({8, 4, 2, 1}, [8, 4, 2, 1, 0]),
+    (set(), [8, 12, 14, 15]),
+])
+def test_search_trials_follow_the_logic(fast, tried):
+    assert model.search_trials(lambda band: band in fast) == tried
+
+
+def test_closest_band_runs_the_predicted_search_only():
+    # frequencies at the preset voltage of the tt_1v80_27C model bench, in MHz
+    table = {4: 709.0, 5: 782.5, 6: 860.7, 7: 927.7, 8: 1022.9, 12: 1286.0}
+    calls = []
+
+    def measure(bands):
+        calls.append(bands)
+        return [table[band] * 1e6 for band in bands]
+
+    band, seen = model.closest_band(measure, 800e6)
+    assert band == 5
+    assert calls == [[4, 8, 12], [5, 6]]
+
+
+def test_closest_band_measures_again_when_the_prediction_misses():
+    table = {band: 600e6 + 40e6 * band for band in range(16)}
+    table[5], table[6], table[7] = 765e6, 770e6, 880e6
+    calls = []
+
+    def measure(bands):
+        calls.append(bands)
+        return [table[band] for band in bands]
+
+    band, seen = model.closest_band(measure, 780e6)
+    assert band == 6
+    assert calls == [[4, 8, 12], [5, 6], [7]]
+
+
+@pytest.mark.parametrize("frequency, side", [(780e6, 1), (820e6, -1)])
+def test_curve_volts_lie_towards_the_target(frequency, side):
+    volts = model.curve_volts(0.85, frequency, 800e6)
+    assert volts == pytest.approx([0.85 + side * step for step in model.CURVE])
 
 
 def test_closest_band_refuses_a_falling_code():
