@@ -20,6 +20,6 @@ set num_threads=1
 set wr_singlescale
 option klu
 tran 5p @stop@ 0 @step@
-wrdata gain.txt @currents@
+wrdata @data@ @currents@
 .endc
 .end

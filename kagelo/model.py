@@ -530,12 +530,15 @@ DIVIDED_TOLERANCE = 2e-3
 LOOP_REFERENCE_DELAY = 0.12e-9
 
 
-def gain_lines(vdd, vlock):
+GAIN_RUNS = (("early", -GAIN_OFFSET), ("late", GAIN_OFFSET))
+
+
+def gain_lines(vdd, vlock, runs=GAIN_RUNS):
     """kg_pfd driving kg_cp for a divided edge GAIN_OFFSET early and late, each with its own bias
     and its output held at vlock."""
     lines, currents = [], []
     high = GAIN_PERIOD / 2 - 80e-12
-    for name, offset in (("early", -GAIN_OFFSET), ("late", GAIN_OFFSET)):
+    for name, offset in runs:
         lines += [f"vref{name} refs{name} 0 pulse({vdd} 0 {GAIN_START:.4e} 80p 80p {high:.4e} {GAIN_PERIOD:.4e})",
                   f"rref{name} refs{name} refr{name} 100",
                   f"xdref{name} ref{name} refr{name} drive vss driver",
@@ -589,7 +592,7 @@ def simplified(time, volts, tolerance):
     return time[keep], volts[keep]
 
 
-def loop_gain_lines(vdd, vlock, divided):
+def loop_gain_lines(vdd, vlock, divided, runs=GAIN_RUNS):
     """kg_pfd driving kg_cp as in the loop: the reference through the loop bench's two kit inverters
     and the divided clock replayed as kg_div drove it, early and late, the outputs held at vlock."""
     time, volts = divided
@@ -599,7 +602,7 @@ def loop_gain_lines(vdd, vlock, divided):
         raise ModelError("the divided clock's recorded period must hold exactly one rising edge")
     lines, currents = [], []
     high = GAIN_PERIOD / 2 - 80e-12
-    for name, offset in (("early", -GAIN_OFFSET), ("late", GAIN_OFFSET)):
+    for name, offset in runs:
         first = GAIN_START + LOOP_REFERENCE_DELAY + offset - (rise[0] - time[0])
         lines += [f"vsrc{name} src{name} 0 pulse(0 {vdd} {GAIN_START:.4e} 80p 80p {high:.4e} {GAIN_PERIOD:.4e})",
                   f"xn1{name} srcb{name} src{name} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 "
@@ -629,23 +632,26 @@ def detector_gain(header, folder, vdd, vlock, divided=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines, currents = gain_lines(vdd, vlock) if divided is None else loop_gain_lines(vdd, vlock, divided)
     last = GAIN_START + (GAIN_CYCLES - 1) * GAIN_PERIOD
     stop = last + GAIN_PERIOD - GAIN_LEAD
-    names = ("early", "late")
-    pins = [f"v({pin}{name})" for name in names for pin in ("ref", "div", "up", "dn")]
-    text = _deck("model_gain.sp", {"header": list(header), "detectors": lines,
-                                   "currents": " ".join(currents + pins), "stop": f"{stop:.4e}",
-                                   "step": f"{GAIN_STEP:.4e}"})
-    _run(text, "gain", folder)
-    wave = _wave(folder, "gain.txt", [*names, *[f"{pin}_{name}" for name in names for pin in ("ref", "div", "up", "dn")]])
-    inside = wave["time"] >= last - GAIN_LEAD
-    if np.count_nonzero(inside) < 100:
-        raise ModelError("too few samples in the detector gain run's last cycle")
-    time = wave["time"][inside]
     found = {}
-    for name in names:
-        charge = float(np.trapezoid(wave[name][inside], time))
+    for run in GAIN_RUNS:
+        # one session an offset, which costs less than both in one deck (pump_shapes)
+        name = run[0]
+        if divided is None:
+            lines, currents = gain_lines(vdd, vlock, [run])
+        else:
+            lines, currents = loop_gain_lines(vdd, vlock, divided, [run])
+        pins = [f"v({pin}{name})" for pin in ("ref", "div", "up", "dn")]
+        text = _deck("model_gain.sp", {"header": list(header), "detectors": lines,
+                                       "currents": " ".join(currents + pins), "stop": f"{stop:.4e}",
+                                       "step": f"{GAIN_STEP:.4e}", "data": f"gain_{name}.txt"})
+        _run(text, f"gain_{name}", folder)
+        wave = _wave(folder, f"gain_{name}.txt", [name, *[f"{pin}_{name}" for pin in ("ref", "div", "up", "dn")]])
+        inside = wave["time"] >= last - GAIN_LEAD
+        if np.count_nonzero(inside) < 100:
+            raise ModelError(f"too few samples in the last cycle of the detector gain's {name} run")
+        charge = float(np.trapezoid(wave[name][inside], wave["time"][inside]))
         offset, reset = gain_pulses(wave["time"], wave[f"ref_{name}"], wave[f"div_{name}"], wave[f"up_{name}"],
                                     wave[f"dn_{name}"], vdd / 2, last)
         if divided is None:
