@@ -87,70 +87,8 @@ def settled_period(wave, vdd, after):
 def oscillator(header, folder, vdd):
     """Band and lock voltage for TARGET, with the tuning slope there, as the model bench finds them."""
     preset = model.measure_preset(header, folder / "preset", vdd)
-
-    def ring(points, name):
-        return model.measure_oscillator(header, folder / "ring", vdd, points, name=name, vco=VCO)
-
-    def run(steps, name):
-        return dict(zip([preset + step for step in steps], ring([(band, preset + step) for step in steps], name)))
-
-    sessions = iter(("search", "pair", "bracket"))
-    band, seen = closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), TARGET)
-    first = curve_steps(seen[band])
-    curve = {preset: seen[band], **run(first, "curve")}
-    rest = [step for step in model.CURVE if step not in first]
-    if rest and not rising(curve):
-        curve.update(run(rest, "rest"))
-    return (band, *lock_point(curve))
-
-
-def closest_band(measure, target):
-    """Band whose frequency at the preset voltage is closest to target, as model.closest_band finds it.
-
-    measure(bands) gives the frequencies of a list of bands at the preset voltage. Bands 4, 8 and 12
-    run first. Between two of them the target's band is guessed on a log scale and the two bands
-    around the guess run next, and the rest of the bracket runs only when those two do not straddle
-    the target.
-    """
-    seen = dict(zip(model.FIRST_BANDS, measure(list(model.FIRST_BANDS))))
-    above = [band for band in model.FIRST_BANDS if seen[band] > target]
-    high = min(above) if above else model.BANDS - 1
-    low = max([band for band in model.FIRST_BANDS if band < high and seen[band] <= target], default=0)
-    if low in seen and high in seen and high - low > 1:
-        guess = low + (high - low) * np.log(target / seen[low]) / np.log(seen[high] / seen[low])
-        lower = int(np.clip(np.floor(guess), low, high - 1))
-        pair = [band for band in (lower, lower + 1) if band not in seen]
-        seen.update(zip(pair, measure(pair)))
-        if seen[lower] <= target < seen[lower + 1]:
-            low, high = lower, lower + 1
-    rest = [band for band in range(low, high + 1) if band not in seen]
-    if rest:
-        seen.update(zip(rest, measure(rest)))
-    order = sorted(seen)
-    if np.any(np.diff([seen[band] for band in order]) <= 0):
-        raise BenchError("the frequency at the preset voltage does not rise with the band: "
-                         + ", ".join(f"{band}: {seen[band] / 1e6:.1f}" for band in order))
-    return min(range(low, high + 1), key=lambda band: abs(seen[band] - target)), seen
-
-
-def curve_steps(at_preset):
-    """Steps of model.CURVE to run first: the lock voltage is read on the segment through the target and
-    one neighbour, and the slope on that segment, so the side of the preset away from the target is left
-    out but for the step next to the preset."""
-    steps = sorted(model.CURVE)
-    below = [step for step in steps if step < 0]
-    return below if at_preset > TARGET else below[-1:] + [step for step in steps if step > 0]
-
-
-def rising(curve):
-    return bool(np.all(np.diff([curve[v] for v in sorted(curve)]) > 0))
-
-
-def lock_point(curve):
-    """Lock voltage and tuning slope there from {vcn: frequency} of one band."""
-    vlock = model.lock_voltage(list(curve), list(curve.values()), TARGET)
-    grid = sorted(curve)
-    return vlock, ModelTable(grid, [curve[v] for v in grid]).kvco(vlock)
+    band, _, grid, row, vlock = model.measure_tuning(header, folder, vdd, preset, TARGET, VCO)
+    return band, vlock, ModelTable(grid, row).kvco(vlock)
 
 
 class ModelTable:
