@@ -258,10 +258,9 @@ def stepped_session(bench, band, volts, name, preset):
 
 def find_band(bench):
     """The band closest to 800 MHz at kg_lf's preset voltage, by the model's search (kagelo.model,
-    closest_band): the same decks as the model, wake and noise benches run, so that inside a
-    sign-off run they are simulated once (kagelo.spice, run)."""
+    closest_band)."""
     preset = model.measure_preset(bench.header, bench.folder / "preset", bench.vdd)
-    sessions = iter(("search", "bracket"))
+    sessions = iter(("search", "bracket", "bracket_2", "bracket_3"))
 
     def ring(bands):
         with spice.cpu_into(bench.cpu, "ring"):

@@ -41,7 +41,7 @@ def lock_point(header, folder, vdd):
     def ring(points, name):
         return model.measure_oscillator(header, folder / "ring", vdd, points, name=name, vco=VCO)
 
-    sessions = iter(("search", "bracket"))
+    sessions = iter(("search", "bracket", "bracket_2", "bracket_3"))
     band, seen = model.closest_band(lambda bands: ring([(b, preset) for b in bands], next(sessions)), TARGET)
     other = preset + (CURVE_STEP if seen[band] < TARGET else -CURVE_STEP)
     reached = ring([(band, other)], "curve")[0]

@@ -401,7 +401,7 @@ Quarter check of the behavioural model
 Fast-lock study
 ---------------
 
-The fast-lock mode exists in the loop model only (the wake bench's third model run). kg_cp and kg_pfd have no boost leg or slope control, because their new ports would change every bench that calls them, and the transistor design was tried outside the product.
+The fast-lock mode exists in the loop model only (a third model run of the wake bench, in `make fastlock`). kg_cp and kg_pfd have no boost leg or slope control, because their new ports would change every bench that calls them, and the transistor design was tried outside the product.
 
 Boost threshold at the lock window
    With the boost engaged on pulses longer than the lock window (1.05 ns at tt_1v80_27C), the error parked at the window's edge and relock improved by 0.04 us only. The threshold now taps the middle of kg_pfd's window delay line, a pulse of about 0.47 ns at tt_1v80_27C, and the boost is three times the pump current, because four times left about 40 deg of margin while boosting.

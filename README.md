@@ -71,7 +71,7 @@ Other figures of the same runs:
 | settling time from the 2 ns start to ±100 ps (µs) | 0.80 | 0.90 | 0.84 | loop, settling run |
 | bias: pump current (µA), ready after the enable (ns), supply sensitivity (%/V) | 29.0, 46.7, 23.9 | 27.7, 60.6, 29.7 | 30.3, 36.5, 19.8 | bias |
 | strobe: worst edge (ps), rising edge against 90° and falling edge against 270° of clk_out's rising edge, means over 8 cycles (deg) | 5.2, -1.22, +1.07 | 15.7, +2.41, -3.87 | 8.6, -2.43, +1.99 | strobe |
-| fast-lock study in the model: relock (µs), gain over the relock without it | 0.61, 1.85 | 0.61, 1.00 | 0.91, 1.40 | wake |
+| fast-lock study in the model: relock (µs), gain over the relock without it | 0.61, 1.85 | 0.61, 1.00 | 0.91, 1.40 | wake bench with --fastlock (`make fastlock`) |
 | kg_ctrl: cells, cell area (µm²), core area (µm²) | 845, 9419, 18893 | | | flow |
 
 The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width and kg_pfd's gain, 10 kHz to 25 MHz) gives L(1 MHz) = -93.1 dBc/Hz with a flicker corner of 305 kHz, and its shares of the jitter are ring 95.8 % (of which kg_reg's noise on vreg 81.9 % of the whole), filter resistor 2.1 %, pump 1.9 % and reference 0.2 %. Of the ring's own share, kg_reg gives 85.4 %, the auxiliary inverters 10.3 % and the main inverters 3.0 %. The regulator's noise through the ring's sensitivity to vreg sets the jitter: 6.70 ps, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of these sources: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe with the strobe's ideal points at 90° and 270° of clk_out's rising edges, from a `signoff sim` of the strobe bench at tt on commit 0bd6022, which read the same figures as the CI run) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
@@ -174,7 +174,7 @@ kg_div23 has a reset port (rst) after the plan's ports, because the divider must
 
 ## Fast-lock study
 
-A dual-slope fast-lock mode after the second reference paper exists in the loop model only: a pulse of the detector older than about 0.47 ns at tt (the middle of kg_pfd's window delay line) passes three times the pump current until it ends. The wake bench runs the model's wake once more with it and prints fastlock_relock_us, fastlock_coldstart_us and fastlock_relock_gain, which gate nothing. kg_cp and kg_pfd have no boost leg or slope control, so the mode is not part of the product. A transistor trial outside the product, and why it was not put in, are in the design notes (Fast-lock study).
+A dual-slope fast-lock mode after the second reference paper exists in the loop model only: a pulse of the detector older than about 0.47 ns at tt (the middle of kg_pfd's window delay line) passes three times the pump current until it ends. `make fastlock` runs the wake bench with the study at the three corners (bench wake_fastlock in `runs/kagelo_long.toml`) and prints fastlock_relock_us, fastlock_coldstart_us and fastlock_relock_gain, which gate nothing. The sign-off's wake bench leaves it out. kg_cp and kg_pfd have no boost leg or slope control, so the mode is not part of the product. A transistor trial outside the product, and why it was not put in, are in the design notes (Fast-lock study).
 
 ## Running it
 
@@ -189,6 +189,7 @@ The design needs these tools on the PATH: ngspice 45 with OpenVAF and its XSPICE
 | `make loop` | the loop bench at tt_1v80_27C (`CORNER=` for another) |
 | `make loop-full` | the whole transistor loop from the preset voltage at the three corners, through `signoff sim` on `runs/kagelo_long.toml` with the extracted ring |
 | `make loop-step` | the whole transistor loop at tt_1v80_27C with and without a 10 mV step of vdd, against the model's supply step |
+| `make fastlock` | the wake bench with the model's fast-lock study at the three corners, which the sign-off's wake bench leaves out |
 | `make modes` | the vco bench with a held start and a band change in every band at the three corners, which the sign-off's vco bench leaves out |
 | `make model-table` | the model bench at the three corners, then the loop-parameter table (`benches/loopgain.py`) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
