@@ -681,6 +681,36 @@ Held starts and band changes outside CI
 Supply step and clock outputs in the loop bench
    Without the cache the supply bench measured the band search, filter, detector, divider and pump again at every corner (247 s at tt_1v80_27C alone), and the strobe bench its own band search (148 s). The loop bench already finds the band, the lock voltage, the filter and the pump, and after its transistor run it has the detector delays, so it now reads supply_step from the same loop model and the strobe and duty rows at its own lock point, about 2.1 to 2.4 and 0.9 to 1.2 CPU minutes a corner (signoff sim of the loop bench on commit 1eceb05: supply_step 10.16, 22.15 and 7.09 ps, strobe_phase 1.44, 4.67 and 2.51 deg at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 9.8, 22.8 and 6.8 ps and 1.51, 4.53 and 2.49 deg from the benches of their own in the release's CI run). benches/supply.py and benches/strobe.py keep their own band search for the crossings, where they run from crossings/kagelo_crossings.toml. The fault on kg_strobe moved to the strobe_alone bench (Clock cells alone, below).
 
+Sign-off within its time budget
+-------------------------------
+
+Benches start in the order of their rows
+   The loop bench, the longest, was moved to the top of the configuration so that it would start first. In the clean-clone CI run of commit de023cf it still started 6 minutes into the spec check, after the vco, model, noise and wake benches, and ran for 16.5 minutes, so the spec check took 22.6 minutes. The sign-off starts a bench in the order of the first row that reads it, and the specification's rows come first: range, bandwidth, jitter, relock, then lock. The configuration's comment no longer claims otherwise. The wall time is set by when the vco bench frees its slots, by the loop bench's own length, and by the faults, which run side by side, each rerunning its bench one corner after another (the kg_lf resistor fault reran the model bench for 596 s).
+
+Every ring deck pays for the kit's models
+   A kg_vco deck takes about 4 CPU seconds and 550 MB to read before it simulates anything, and about 7.6 s with its operating point (model bench, band search deck at tt_1v80_27C, run with a 2 ps transient). The kit places each device's binned models inside the device's subcircuit, so every instance carries its own copy. A sign-off run reads about 330 decks, so a bench that splits one session into several pays again for each.
+
+Oscillator ramps planned from the ring's own curve
+   The vco bench sized each ramp from one typical curve scaled by 0.72, 1.0 and 1.3 at ss, tt and ff. That curve was 25 % slower than the extracted ring at tt_1v80_27C and about 47 % slower at ff_1v89_105C, so each ramp held about 10 settling cycles, 23 to 26 ramp cycles and 7 to 8 cycles at the top, where the fit needs 18 ramp cycles. The guide now holds each corner's own curve at bands 0, 1, 2, 4, 8, 12 and 15, read from the tuning tables of the CI run of commit de023cf and rounded to 5 MHz, and a corner that it does not list takes the slow curve. Each ramp has 6 settling cycles, 18 ramp cycles and 3 at the top, with a step 3 % finer than 32 a cycle at the guide's top (32.9 to 33.7 steps a cycle at the top at tt_1v80_27C). The sixteen ramps took 350 CPU seconds against 509 for the old deck run beside them at tt_1v80_27C. The table reads 0.1 to 0.2 % lower, because the ramp now sweeps 0.7 V in 18 cycles instead of about 23, and the one-sided slopes move with step noise: min_slope_mhz_v read 104.3 against 118.3 MHz/V and pushing_mhz_v 22.1 against 19.4 MHz/V (signoff sim, tt_1v80_27C).
+
+Band search along kg_search's own trials
+   The band search ran bands 4, 8 and 12 and then every band between the two that bracket 800 MHz, and the tuning table took four points, 0.04 and 0.12 V either side of the preset voltage. A quadratic through bands 4, 8 and 12 now predicts the rest, and the second session runs only the bands that kg_search can still try on its way, so the wake bench's model search still finds every band it tries measured. The prediction missed the measured bands by at most 2.3 %, a band predicted within 5 % of 800 MHz is run either way, and a third session runs if a prediction misses by more. The table takes its two points on the target's side of the preset voltage only, which are the segment and neighbour that the lock voltage used at the three corners, so band, lock voltage and gain came out unchanged. The pump's shape is fitted on one pulse a side instead of the fourth of four (within 0.04 % in current and 0.001 fC in charge at the three corners), and the ring and filter decks go straight to gmin stepping, as every operating point of those decks did in the CI logs. The model bench's figures moved by at most 0.06 % at tt_1v80_27C, and the kg_lf resistor fault still read 29.3 deg of phase margin there. The wake table below the preset voltage is now extended from its first segment instead of measured.
+
+Drift runs started from a half-asserted detector
+   In mismatch samples 2 and 10 at ss_1v71_m40C the operating point still left kg_pfd's up output half asserted, and the pump's bias took about five cycles to settle: in the CI run of commit de023cf sample 10's drift differed by 17 uV between its second and third cycles. The recovery within a few ns described above holds for the dump node, not for the bias. The drift runs now hold kg_pfd in reset until 3.1 ns, and their drift is steady from the second cycle. Samples 2 and 10 read 37.15 and 5.56 ps instead of 27.67 and 13.87 ps, so the row at ss_1v71_m40C reads 37.15 ps.
+
+Drift search in two rounds
+   Each drift run settles for one cycle and then reads one cycle at each offset asked for, stopping before the next reference edge, and the solver takes 1 ns steps in the quiet part of each cycle (drifts within 0.01 uV of the 200 ps steps). The first round reads two offsets 40 ps apart in one run, centred on the mean zero-drift offset of the CI run's thirty samples, so the second round starts from a measured secant, and the search keeps its 3 ps tolerance. The ten samples at tt_1v80_27C took 159.6 CPU seconds against 363.6, nine of them in two rounds instead of three, and each sample's figure moved by 0.9 ps at most.
+
+Pump and window benches
+   The pump bench's pulses start at 6 ns, and the 0.85 V run has no simultaneous pulse, which nothing reads, with unchanged figures. A maximum step above 5 ps moved the net charge (10 ps: +5 aC, 20 ps: +89 aC), so 5 ps stays. The window bench walks the clock-good window from -320 to +320 ps instead of -400 to +430 ps, and a window wider than the walk now fails with its reach in the message.
+
+Loop bench
+   The three table points near the lock voltage come from one ring run with vcn stepped up by 30 mV twice, the first read 60 ns after the enable and each later one 20 ns after its step (800.19 and 810.12 MHz against 800.17 and 810.15 MHz from separate runs; with 8 ns the ring was still 0.14 MHz low). The settling run has 64 cycles instead of 80, because it settles within 45 and the last 16 are read. The trial ends 22 ns after the divider's release, since the first divided edge came 18.1 to 18.8 ns after it at the three corners, and the three clock-output decks run in one session. Together about 7 % of the bench at tt_1v80_27C. The lock voltage moved by 0.3 mV and agree_pct read 9.02 and 13.41 % at tt_1v80_27C and ss_1v71_m40C against 9.50 and 12.43 %. An earlier hold and release was not taken, because with vcn held the ring at ss_1v71_m40C was still 0.3 MHz low from 40 to 55 ns.
+
+Wake and noise benches
+   The fast-lock study, which gates nothing, runs in make fastlock. The transistor wake stops 3 ns after its last compared reference edge instead of 6 ns, because vcn's peak and dip came within 1.7 ns of that edge at the three corners. A wake with one detector compare instead of two was tried and not kept, because it watches less of the pump's start. The noise bench's kicks are three periods apart instead of four, with doubled kicks at phases 0 and 5 only, because phases 10 and 15 lie under 0.3 of the peak sensitivity, which the linearity check does not read. A first schedule left 0.05 periods of settled edges after phase 19, because the doubled kicks start again at phase 0, and a kick at an earlier phase than the one before now waits one period more. The kicks run shrank from 313.7 to 239.7 ns, and rj_ps read 6.59 against 6.70 ps at ss_1v71_m40C.
+
 Loop model after the steering pump
 ----------------------------------
 
