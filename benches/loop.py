@@ -223,7 +223,9 @@ def ring_session(bench, points, name, settle=RING_SETTLE, again=True, preset=Non
 def stepped_session(bench, band, volts, name, preset):
     """Frequencies of kg_vco in `band` at each of `volts`, in rising order, from one run: the first
     read RING_SETTLE_TABLE after the enable, each further one RING_STEP_SETTLE after vcn steps to it.
-    A point that drifts is read once more in a run of its own (ring_session)."""
+    A point that drifts is read again in a run of its own from the enable, as ring_session reads a
+    table point, because a point read 20 ns after its step drifted at ff_1v89_105C where the same
+    point read 60 ns after the enable did not."""
     volts = sorted(volts)
     ends = [RING_START + RING_SETTLE_TABLE + RING_READ + index * (RING_STEP_SETTLE + RING_READ)
             for index in range(len(volts))]
@@ -249,8 +251,8 @@ def stepped_session(bench, band, volts, name, preset):
             drifting.append(index)
         freqs.append(1.0 / float(np.mean(periods)))
     if drifting:
-        _, later = ring_session(bench, [(band, volts[index]) for index in drifting], f"{name}_late",
-                                1.5 * RING_SETTLE_TABLE, False, preset)
+        _, later = ring_session(bench, [(band, volts[index]) for index in drifting], f"{name}_alone",
+                                RING_SETTLE_TABLE, True, preset)
         for index, value in zip(drifting, later):
             freqs[index] = value
     return volts, freqs

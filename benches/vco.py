@@ -29,7 +29,7 @@ SETTLE_CYCLES = 6
 STARTUP_NS = 4.0
 SKIP_CYCLES = 3
 RAMP_CYCLES = 18
-TOP_CYCLES = 3
+TOP_CYCLES = 5
 MODE_CYCLES = 6
 CHECK_CYCLES = 3
 PUSH_CYCLES = 16
@@ -99,8 +99,10 @@ def ramp_plan(band, low, high, vdd, allowance, name=None):
     enable_at = STANDBY_NS * 1e-9
     start = enable_at + allowance + SETTLE_CYCLES / low
     stop_ramp = start + RAMP_CYCLES / (0.5 * (low + high))
-    # the hold at the top is timed for a band a tenth slower than planned, so the fit there has cycles
-    stop = stop_ramp + TOP_CYCLES / (0.9 * high)
+    # the hold at the top is timed for a band a fifth slower than planned, because vcn lags a fast ramp:
+    # with three cycles timed for a tenth, bands 14 and 15 at ff_1v89_105C ended with vcn near 1.17 V
+    # and the top of the table had no cycles
+    stop = stop_ramp + TOP_CYCLES / (0.8 * high)
     control = [(0.0, WINDOW[0]), (start, WINDOW[0]), (stop_ramp, WINDOW[1])]
     step = 1.0 / (RAMP_STEPS * STEP_MARGIN * high)
     return run_lines(name or f"ramp{band}", step, stop, enable_at, vdd, [(0.0, band)], control), enable_at, high

@@ -691,7 +691,10 @@ Every ring deck pays for the kit's models
    A kg_vco deck takes about 4 CPU seconds and 550 MB to read before it simulates anything, and about 7.6 s with its operating point (model bench, band search deck at tt_1v80_27C, run with a 2 ps transient). The kit places each device's binned models inside the device's subcircuit, so every instance carries its own copy. A sign-off run reads about 330 decks, so a bench that splits one session into several pays again for each.
 
 Oscillator ramps planned from the ring's own curve
-   The vco bench sized each ramp from one typical curve scaled by 0.72, 1.0 and 1.3 at ss, tt and ff. That curve was 25 % slower than the extracted ring at tt_1v80_27C and about 47 % slower at ff_1v89_105C, so each ramp held about 10 settling cycles, 23 to 26 ramp cycles and 7 to 8 cycles at the top, where the fit needs 18 ramp cycles. The guide now holds each corner's own curve at bands 0, 1, 2, 4, 8, 12 and 15, read from the tuning tables of the CI run of commit de023cf and rounded to 5 MHz, and a corner that it does not list takes the slow curve. Each ramp has 6 settling cycles, 18 ramp cycles and 3 at the top, with a step 3 % finer than 32 a cycle at the guide's top (32.9 to 33.7 steps a cycle at the top at tt_1v80_27C). The sixteen ramps took 350 CPU seconds against 509 for the old deck run beside them at tt_1v80_27C. The table reads 0.1 to 0.2 % lower, because the ramp now sweeps 0.7 V in 18 cycles instead of about 23, and the one-sided slopes move with step noise: min_slope_mhz_v read 104.3 against 118.3 MHz/V and pushing_mhz_v 22.1 against 19.4 MHz/V (signoff sim, tt_1v80_27C).
+   The vco bench sized each ramp from one typical curve scaled by 0.72, 1.0 and 1.3 at ss, tt and ff. That curve was 25 % slower than the extracted ring at tt_1v80_27C and about 47 % slower at ff_1v89_105C, so each ramp held about 10 settling cycles, 23 to 26 ramp cycles and 7 to 8 cycles at the top, where the fit needs 18 ramp cycles. The guide now holds each corner's own curve at bands 0, 1, 2, 4, 8, 12 and 15, read from the tuning tables of the CI run of commit de023cf and rounded to 5 MHz, and a corner that it does not list takes the slow curve. Each ramp has 6 settling cycles, 18 ramp cycles and 5 at the top, with a step 3 % finer than 32 a cycle at the guide's top (32.9 to 33.7 steps a cycle at the top at tt_1v80_27C). The sixteen ramps took 350 CPU seconds against 509 for the old deck run beside them at tt_1v80_27C. The table reads 0.1 to 0.2 % lower, because the ramp now sweeps 0.7 V in 18 cycles instead of about 23, and the one-sided slopes move with step noise: min_slope_mhz_v read 104.3 against 118.3 MHz/V and pushing_mhz_v 22.1 against 19.4 MHz/V (signoff sim, tt_1v80_27C).
+
+Top of the fast ramps without cycles
+   With 3 cycles at the top, timed for a band a tenth slower than planned, the vco bench stopped at ff_1v89_105C in the clean-clone CI run of commit 31c9017 ("too few cycles near 1.200 V"). With the ramp now as fast as the guide plans it, vcn lags the control source through its 1 kOhm and 0.66 pF, and the last cycles of bands 14 and 15 read vcn at 1.17 V on average, so no cycles lay within the table's window at 1.2 V. The hold is back to 5 cycles timed for a band a fifth slower, and the bench at ff_1v89_105C read fmin_mhz 448.85, fmax_mhz 2135.6 and overlap_pct 21.59 against 449.45, 2135.07 and 21.10 before (signoff sim).
 
 Band search along kg_search's own trials
    The band search ran bands 4, 8 and 12 and then every band between the two that bracket 800 MHz, and the tuning table took four points, 0.04 and 0.12 V either side of the preset voltage. A quadratic through bands 4, 8 and 12 now predicts the rest, and the second session runs only the bands that kg_search can still try on its way, so the wake bench's model search still finds every band it tries measured. The prediction missed the measured bands by at most 2.3 %, a band predicted within 5 % of 800 MHz is run either way, and a third session runs if a prediction misses by more. The table takes its two points on the target's side of the preset voltage only, which are the segment and neighbour that the lock voltage used at the three corners, so band, lock voltage and gain came out unchanged. The pump's shape is fitted on one pulse a side instead of the fourth of four (within 0.04 % in current and 0.001 fC in charge at the three corners), and the ring and filter decks go straight to gmin stepping, as every operating point of those decks did in the CI logs. The model bench's figures moved by at most 0.06 % at tt_1v80_27C, and the kg_lf resistor fault still read 29.3 deg of phase margin there. The wake table below the preset voltage is now extended from its first segment instead of measured.
@@ -706,7 +709,7 @@ Pump and window benches
    The pump bench's pulses start at 6 ns, and the 0.85 V run has no simultaneous pulse, which nothing reads, with unchanged figures. A maximum step above 5 ps moved the net charge (10 ps: +5 aC, 20 ps: +89 aC), so 5 ps stays. The window bench walks the clock-good window from -320 to +320 ps instead of -400 to +430 ps, and a window wider than the walk now fails with its reach in the message.
 
 Loop bench
-   The three table points near the lock voltage come from one ring run with vcn stepped up by 30 mV twice, the first read 60 ns after the enable and each later one 20 ns after its step (800.19 and 810.12 MHz against 800.17 and 810.15 MHz from separate runs; with 8 ns the ring was still 0.14 MHz low). The settling run has 64 cycles instead of 80, because it settles within 45 and the last 16 are read. The trial ends 22 ns after the divider's release, since the first divided edge came 18.1 to 18.8 ns after it at the three corners, and the three clock-output decks run in one session. Together about 7 % of the bench at tt_1v80_27C. The lock voltage moved by 0.3 mV and agree_pct read 9.02 and 13.41 % at tt_1v80_27C and ss_1v71_m40C against 9.50 and 12.43 %. An earlier hold and release was not taken, because with vcn held the ring at ss_1v71_m40C was still 0.3 MHz low from 40 to 55 ns.
+   The three table points near the lock voltage come from one ring run with vcn stepped up by 30 mV twice, the first read 60 ns after the enable and each later one 20 ns after its step (800.19 and 810.12 MHz against 800.17 and 810.15 MHz from separate runs; with 8 ns the ring was still 0.14 MHz low). The settling run has 64 cycles instead of 80, because it settles within 45 and the last 16 are read. The trial ends 22 ns after the divider's release, since the first divided edge came 18.1 to 18.8 ns after it at the three corners, and the three clock-output decks run in one session. Together about 7 % of the bench at tt_1v80_27C. The lock voltage moved by 0.3 mV and agree_pct read 9.02 and 13.41 % at tt_1v80_27C and ss_1v71_m40C against 9.50 and 12.43 %. An earlier hold and release was not taken, because with vcn held the ring at ss_1v71_m40C was still 0.3 MHz low from 40 to 55 ns. In the clean-clone CI run of commit 31c9017 the stepped run's third point at ff_1v89_105C (band 2, 0.955 V) drifted by more than 0.06 % 20 ns after its step, and the read of that point alone 90 ns after the enable drifted by 0.07 %, so the bench stopped, where the same point read 60 ns after the enable had passed before. A drifting point is now read alone as the table's points were before, 60 ns after the enable and once more at 90 ns if it still drifts.
 
 Wake and noise benches
    The fast-lock study, which gates nothing, runs in make fastlock. The transistor wake stops 3 ns after its last compared reference edge instead of 6 ns, because vcn's peak and dip came within 1.7 ns of that edge at the three corners. A wake with one detector compare instead of two was tried and not kept, because it watches less of the pump's start. The noise bench's kicks are three periods apart instead of four, with doubled kicks at phases 0 and 5 only, because phases 10 and 15 lie under 0.3 of the peak sensitivity, which the linearity check does not read. A first schedule left 0.05 periods of settled edges after phase 19, because the doubled kicks start again at phase 0, and a kick at an earlier phase than the one before now waits one period more. The kicks run shrank from 313.7 to 239.7 ns, and rj_ps read 6.59 against 6.70 ps at ss_1v71_m40C.
