@@ -210,7 +210,7 @@ The band codes, DIV reads, STATUS values and search counts are the same in every
 Results
 -------
 
-The figures come from the sign-off run inside the clean-clone CI run of commit 9fa6258, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
+The figures come from the sign-off run inside the clean-clone CI run of commit b2519a2, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, apart from the strobe phase error's edges and kg_ring alone, which are from the CI run of commit 9fa6258 with the same blocks. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
 
 .. list-table:: Results (tt_1v80_27C, ss_1v71_m40C, ff_1v89_105C)
    :header-rows: 1
@@ -225,23 +225,23 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - Bench
    * - range_low, band 0 at Vcn 0.5 V
      - ≤ 550 MHz
-     - 295.1
-     - 174.6
-     - 449.4
+     - 294.8
+     - 174.5
+     - 448.8
      - extracted
      - vco
    * - range_high, band 15 at Vcn 1.2 V
      - ≥ 800 MHz
-     - 1610.3
-     - 1051.0
-     - 2135.1
+     - 1609.2
+     - 1050.0
+     - 2135.6
      - extracted
      - vco
    * - band_overlap
      - ≥ 10 %
-     - 35.8
-     - 42.5
-     - 21.1
+     - 36.0
+     - 42.7
+     - 21.6
      - extracted
      - vco
    * - loop_bandwidth, N = 16
@@ -260,9 +260,9 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - model
    * - supply_step, 10 mV drop of vdd in lock (the project's own row)
      - ≤ 25 ps
-     - 9.8
-     - 22.8
-     - 6.8
+     - 10.05
+     - 21.92
+     - 7.09
      - model driven by the extracted ring on kg_reg
      - loop
    * - kg_reg ready after the bias enable, load step settling, vreg 1 µs after a 10 mV drop of vdd (the project's own rows)
@@ -274,9 +274,9 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - reg
    * - static_phase_error, worst of 10 mismatch samples
      - ≤ 150 ps
-     - 32.5
-     - 34.8
-     - 36.6
+     - 32.4
+     - 37.2
+     - 34.9
      - schematic
      - pfdcp
    * - pump charge within 2 ns of a 200 ps pulse, up and down (the project's own rows)
@@ -302,9 +302,9 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - -60.34
-     - -64.56
-     - -55.92
+     - -61.35
+     - -66.61
+     - -56.10
      - extracted
      - loop
    * - power at 800 MHz, clk_out and strobe into 100 fF each
@@ -316,22 +316,22 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - loop
    * - duty_cycle into 100 fF, locked (stretch)
      - 48 to 52 %
-     - 49.16
-     - 48.86
+     - 49.17
+     - 48.85
      - 49.49
      - extracted
      - loop
    * - model_agreement
      - ≤ 20 %
-     - 9.50
-     - 12.43
-     - 6.44
+     - 9.15
+     - 13.65
+     - 6.50
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
      - ≤ 15 ps rms
      -
-     - 6.70
+     - 6.60
      -
      - extracted ring, model loop
      - noise
@@ -351,9 +351,9 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - wake
    * - cold_start with band search (stretch)
      - ≤ 20 µs
-     - 8.01
+     - 8.03
      - 7.49
-     - 8.13
+     - 8.15
      - model with kg_ctrl
      - wake
    * - logic failures, cases, unknown outputs after reset
@@ -394,7 +394,7 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
    * - strobe duty into 100 fF, the same points (the project's own rows)
      - 48 to 52 %
      - 50.38, 50.96
-     - 48.30, 48.70
+     - 48.29, 48.70
      - 51.06, 51.30
      - extracted ring
      - strobe
@@ -406,7 +406,7 @@ The figures come from the sign-off run inside the clean-clone CI run of commit 9
      - extracted
      - ring
 
-The ring's phase noise at ss_1v71_m40C is -93.1 dBc/Hz at 1 MHz with a flicker corner of 305 kHz. Of the jitter, the ring gives 95.8 % (kg_reg's noise on vreg 81.9 % of the whole), the filter resistor 2.1 %, the pump 1.9 % and the reference 0.2 %, with the loop's gain taken from kg_cp's measured charge and kg_pfd's gain.
+The ring's phase noise at ss_1v71_m40C is -93.3 dBc/Hz at 1 MHz with a flicker corner of 310 kHz. Of the jitter, the ring gives 95.7 % (kg_reg's noise on vreg 81.5 % of the whole), the filter resistor 2.2 %, the pump 1.9 % and the reference 0.2 %, with the loop's gain taken from kg_cp's measured charge and kg_pfd's gain.
 
 Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 60.6 and 9.2 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 9.8, 22.8 and 6.8 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.5 ps, 20 ns after the step, and the detector's lockwin and goodwin stayed high in every cycle (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
 

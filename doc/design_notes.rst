@@ -714,6 +714,9 @@ Loop bench
 Wake and noise benches
    The fast-lock study, which gates nothing, runs in make fastlock. The transistor wake stops 3 ns after its last compared reference edge instead of 6 ns, because vcn's peak and dip came within 1.7 ns of that edge at the three corners. A wake with one detector compare instead of two was tried and not kept, because it watches less of the pump's start. The noise bench's kicks are three periods apart instead of four, with doubled kicks at phases 0 and 5 only, because phases 10 and 15 lie under 0.3 of the peak sensitivity, which the linearity check does not read. A first schedule left 0.05 periods of settled edges after phase 19, because the doubled kicks start again at phase 0, and a kick at an earlier phase than the one before now waits one period more. The kicks run shrank from 313.7 to 239.7 ns, and rj_ps read 6.59 against 6.70 ps at ss_1v71_m40C.
 
+Budget still missed
+   The clean-clone CI run of commit b2519a2, alone on the 8-core machine, passed in 2174 s with 140.1 CPU minutes in make check, against 2054 s and 136.0 for commit 38d586a before the benches were shortened. Decks that did not change took up to 1.75 times their CPU time of the earlier run (the transistor wake 195 against 112 s, the vco ramps at ss_1v71_m40C 507 against 347 s), in the first minutes of the spec check when six ring decks of about 600 MB each run at once, while the loop bench's transistor run, late in the check with fewer decks beside it, took 354 against 378 s. The saving measured deck against deck is therefore lost to the load, and the budget stays on the pending list after its third attempt.
+
 Loop model after the steering pump
 ----------------------------------
 

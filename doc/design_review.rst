@@ -296,7 +296,7 @@ The release with kg_reg, the duty path from ring phases, kg_cp with its steering
    * - RV-15
      - Time limits without margin. Two clean-clone CI runs with one and with three other simulations beside them ended SIGNOFF FAIL, with the model bench at all three corners, the vco bench at ss_1v71_m40C, the loop, noise and strobe fault benches out of time.
      - moderate
-     - Every bench's limit is at least three times its own wall time alone at its slowest corner, and the CPU was cut by shorter benches and faults aimed at benches of one cell. signoff run is still over its 100 CPU minutes (README, CPU time and CI, and signoff/pending).
+     - Every bench's limit is at least three times its own wall time alone at its slowest corner, and the benches were shortened where no row reads the time they simulate (design notes, Sign-off within its time budget). The budget is still missed after three recorded attempts: the clean-clone CI run of commit b2519a2 took 2174 s and 140.1 CPU minutes, because the CPU time of each ring deck grows with the decks beside it (README, CPU time and CI, and signoff/pending).
      - The README's table of each bench's wall time alone; clean-clone CI runs alone and with make loop-step beside them (README, CPU time and CI).
    * - RV-16
      - The clock-good window reads 145 ps at ff_1v89_m40C (at least 150) and 275 to 285 ps at ss_1v71_105C, because its delay follows the corner two to one, and the strobe's falling edge reads 6.43 deg at ss_1v71_105C and 7.51 deg at ff_1v89_m40C (at most 5.4).

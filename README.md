@@ -19,29 +19,29 @@ Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_
 
 ## Results
 
-The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). Every figure in the table below comes from the sign-off run of the clean-clone CI run of commit 1eceb05 (`signoff run` of both configurations inside `.ci/run`), unless a row names another run; the table of other figures after it and the plots are from the CI run of commit 9fa6258, whose blocks are the same. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics, which carry junction areas and estimated wire loads. Schematic means no ring in the bench. Model means the behavioural loop fitted at the corner from the same netlists. The datasheet (`doc/datasheet.rst`) gives the same rows for integration.
+The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (ss) and ff_1v89_105C (ff). Every figure in the table below comes from the sign-off run of the clean-clone CI run of commit b2519a2 (`signoff run` of both configurations inside `.ci/run`), unless a row names another run. The table of other figures after it is from the CI run of commit 9fa6258, whose blocks are the same, and the plots of tuning, lock and phase noise are copies of the benches' own output from the CI run of commit b2519a2. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics, which carry junction areas and estimated wire loads. Schematic means no ring in the bench. Model means the behavioural loop fitted at the corner from the same netlists. The datasheet (`doc/datasheet.rst`) gives the same rows for integration.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 295.1 | 174.6 | 449.4 | extracted | vco |
-| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1610.3 | 1051.0 | 2135.1 | extracted | vco |
-| band_overlap | ≥ 10 % | 35.8 | 42.5 | 21.1 | extracted | vco |
-| tuning_slope (the project's own row) | > 0 MHz/V | 118.3 | 77.5 | 145.9 | extracted | vco |
+| range_low, band 0 at Vcn 0.5 V | ≤ 550 MHz | 294.8 | 174.5 | 448.8 | extracted | vco |
+| range_high, band 15 at Vcn 1.2 V | ≥ 800 MHz | 1609.2 | 1050.0 | 2135.6 | extracted | vco |
+| band_overlap | ≥ 10 % | 36.0 | 42.7 | 21.6 | extracted | vco |
+| tuning_slope (the project's own row) | > 0 MHz/V | 111.3 | 72.7 | 152.0 | extracted | vco |
 | loop_bandwidth | 1.5 to 4.5 MHz | 2.86 | 2.60 | 2.47 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
-| phase_margin | ≥ 55° | 67.3 | 67.9 | 65.5 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
-| supply_step (the project's own row) | ≤ 25 ps | 10.16 | 22.15 | 7.09 | model driven by the extracted ring's measured frequency on kg_reg | loop |
-| static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 32.5 | 34.8 | 36.6 | schematic | pfdcp |
+| phase_margin | ≥ 55° | 67.4 | 67.9 | 65.5 | model with kg_cp's measured charge and kg_pfd's gain, on the extracted ring | model |
+| supply_step (the project's own row) | ≤ 25 ps | 10.05 | 21.92 | 7.09 | model driven by the extracted ring's measured frequency on kg_reg | loop |
+| static_phase_error, worst of 10 mismatch samples | ≤ 150 ps | 32.4 | 37.2 | 34.9 | schematic | pfdcp |
 | pump_up_prompt, pump_down_prompt (the project's own rows), share of a 200 ps pulse's charge within 2 ns, worst of Vcn 0.5, 0.85 and 1.2 V | ≥ 90 % | 99.04, 99.16 | 99.14, 99.17 | 98.92, 99.17 | schematic | pump |
 | pump_net_low, pump_net_high (the project's own rows), net charge of equal up and down pulses at Vcn 0.5 and 1.2 V | ≤ 0.2 fC | 0.043, 0.079 | 0.075, 0.184 | 0.027, 0.025 | schematic | pump |
 | lock_typical, lock_corners | locked | yes | yes | yes | extracted and model | loop, two runs |
-| reference_spur | ≤ -35 dBc | -61.29 | -66.43 | -56.10 | extracted | loop, transistor run |
+| reference_spur | ≤ -35 dBc | -61.35 | -66.61 | -56.10 | extracted | loop, transistor run |
 | power at 800 MHz | ≤ 9 mW | 6.97 | | | extracted | loop, transistor run |
-| duty_cycle (stretch) | 48 to 52 % | 49.17 | 48.87 | 49.49 | extracted | loop, transistor run |
-| model_agreement (agree_opposite_pct beside it, gating nothing: 18.69, 12.65, 19.95) | ≤ 20 % | 9.50 | 12.43 | 6.44 | model against extracted | loop, model run against transistor run |
-| random_jitter (estimate) | ≤ 15 ps rms | | 6.70 | | extracted ring, model loop | noise |
+| duty_cycle (stretch) | 48 to 52 % | 49.17 | 48.85 | 49.49 | extracted | loop, transistor run |
+| model_agreement (agree_opposite_pct beside it, gating nothing: 18.00, 15.21, 20.04) | ≤ 20 % | 9.15 | 13.65 | 6.50 | model against extracted | loop, model run against transistor run |
+| random_jitter (estimate) | ≤ 15 ps rms | | 6.60 | | extracted ring, model loop | noise |
 | standby_current | ≤ 20 µA | 5.41 | | | extracted | standby |
 | relock_time | ≤ 2 µs | 1.13 | 0.61 | 1.27 | model with kg_ctrl, fed from a transistor wake | wake |
-| cold_start (stretch) | ≤ 20 µs | 8.01 | 7.49 | 8.15 | model with kg_ctrl | wake |
+| cold_start (stretch) | ≤ 20 µs | 8.03 | 7.49 | 8.15 | model with kg_ctrl | wake |
 | logic_failures, logic_cases, logic_reset | 0, ≥ 5, 0 | 0, 17, 0 (2 listed misses) | | | kg_ctrl in Icarus and around the model | logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, ≥ 0 ns, 0 | 0.203, 0.142, 0 | | | routed kg_ctrl, library corners ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow |
 | bias_start, bias_damping (the project's own rows) | ≥ 0.95, ≤ 0.3 | 1.00, 0.12 | 1.00, 0.18 | 1.00, 0.07 | schematic | bias |
@@ -49,7 +49,7 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | reg_settle (the project's own row) | ≤ 100 ns | 35.9 | 33.1 | 38.6 | schematic kg_reg, load step between none and the ring's | reg |
 | reg_supply_hold (the project's own row), vreg 1 µs after a 10 mV drop of vdd | ≤ 1 mV | 0.089 | 0.032 | 0.105 | schematic kg_reg with the ring's load | reg |
 | good_window_early, good_window_late (the project's own rows) | 150 to 300 ps | 195, 205 | 235, 245 | 175, 175 | schematic kg_pfd with kg_cp | window |
-| strobe_phase (the project's own row), worst of both edges | ≤ 5.4° | 1.44 | 4.67 | 2.51 | extracted ring, schematic kg_edge and kg_strobe | loop |
+| strobe_phase (the project's own row), worst of both edges | ≤ 5.4° | 1.44 | 4.71 | 2.51 | extracted ring, schematic kg_edge and kg_strobe | loop |
 | clock_duty_low, clock_duty_high (the project's own rows), at the lock point and at Vcn 0.5 and 1.2 V | 48 to 52 % | 49.02, 49.66 | 48.77, 49.63 | 49.43, 49.90 | extracted ring, schematic kg_edge and kg_strobe | loop |
 | strobe_duty_low, strobe_duty_high (the project's own rows), at the same points | 48 to 52 % | 50.38, 50.96 | 48.29, 48.70 | 51.06, 51.30 | extracted ring, schematic kg_edge and kg_strobe | loop |
 | edge_alone_duty, strobe_alone_duty (the project's own rows), each cell alone on the corner's vreg driven by ring-like phases | 48 to 52 % | 49.23, 50.30 | 49.45, 48.33 | 49.55, 50.95 | schematic | edge_alone, strobe_alone |
@@ -74,7 +74,7 @@ Other figures of the same runs:
 | fast-lock study in the model: relock (µs), gain over the relock without it | 0.61, 1.85 | 0.61, 1.00 | 0.91, 1.40 | wake bench with --fastlock (`make fastlock`) |
 | kg_ctrl: cells, cell area (µm²), core area (µm²) | 845, 9419, 18893 | | | flow |
 
-The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width and kg_pfd's gain, 10 kHz to 25 MHz) gives L(1 MHz) = -93.1 dBc/Hz with a flicker corner of 305 kHz, and its shares of the jitter are ring 95.8 % (of which kg_reg's noise on vreg 81.9 % of the whole), filter resistor 2.1 %, pump 1.9 % and reference 0.2 %. Of the ring's own share, kg_reg gives 85.4 %, the auxiliary inverters 10.3 % and the main inverters 3.0 %. The regulator's noise through the ring's sensitivity to vreg sets the jitter: 6.70 ps, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of these sources: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe with the strobe's ideal points at 90° and 270° of clk_out's rising edges, from a `signoff sim` of the strobe bench at tt on commit 0bd6022, which read the same figures as the CI run) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
+The noise bench's estimate at ss (extracted ring at 800 MHz in band 12, impulse sensitivity from kicks in one transient, device noise from .noise with kg_reg at its operating point, the loop's transfer from the model's parameters with kg_cp's measured charge a second of pulse width and kg_pfd's gain, 10 kHz to 25 MHz) gives L(1 MHz) = -93.3 dBc/Hz with a flicker corner of 310 kHz, and its shares of the jitter are ring 95.7 % (of which kg_reg's noise on vreg 81.5 % of the whole), filter resistor 2.2 %, pump 1.9 % and reference 0.2 %. Of the ring's own share, kg_reg gives 85.1 %, the auxiliary inverters 10.6 % and the main inverters 3.1 %. The regulator's noise through the ring's sensitivity to vreg sets the jitter: 6.60 ps, within the 15 ps limit (design notes, Amplifier noise dominated the jitter). It is an estimate, because ngspice has no periodic noise analysis. The plots are copies of the benches' own output from the clean-clone CI run of commit b2519a2: `doc/img/tuning.png` (tuning curves, vco bench at tt), `doc/img/lock.png` (lock transient, loop bench at tt), `doc/img/phase_noise.png` (phase noise by source, noise bench at ss), `doc/img/strobe.png` (clk_out and strobe with the strobe's ideal points at 90° and 270° of clk_out's rising edges, from a `signoff sim` of the strobe bench at tt on commit 0bd6022, which read the same figures as the CI run) and `doc/img/ring_layout.png` (layout, `make -f layout/layout.mk ring-image`).
 
 kg_cp steers after its cascodes, so a 200 ps pulse delivers 99 % of its charge within 2 ns and equal up and down pulses leave at most 0.18 fC, against 8.15 fC of which 2.57 fC in 2 ns and +1.15 fC at the release (RV-9). kg_pfd's pulses near lock change their widths by 1.19 to 1.33 times the phase offset, so the pump passes 30 to 37 µA for each second of offset against its dc current of 25 to 27 µA. The model bench measures that gain with kg_pfd driving kg_cp into a held output and puts it into the model's pump (design notes, Detector gain in the model). The filter resistor is 18 kΩ, centred on that charge, against the release's 25 kΩ, which made up for the late charge of the old pump. The static phase error fell from 92 to 98 ps to 33 to 37 ps. model_agreement reads 9.5, 12.4 and 6.4 % at tt, ss and ff (signoff sim of the loop bench on commit 0a14b33): the loop bench reads the transistor ring's frequency in its own transistor trial and moves the model's table to it, measures kg_pfd's and kg_cp's gain and balance with the loop's own clocks (the divided clock as kg_div drives it), and runs the model with 2.5 ps steps (design notes, Transistor run started off the transistor ring's lock, Detector balance with the loop's clocks, Model detector with 25 ps steps). The bench also prints the same comparison after an opposite step of the reference (agree_opposite_pct, 18.7, 12.7 and 20.0 %), which gates nothing.
 
@@ -118,31 +118,42 @@ Each block's shortest bench was run once at the corners beside the sign-off's th
 
 ## CPU time and CI
 
-Every bench simulates each of its decks in its own run folder, and a fault's copy simulates all that its rows need; no results are shared between benches and no cache is written. Rows that need the same measured parameters sit in one bench: the loop bench reads supply_step and the strobe and duty rows at its own lock point, and the window bench walks kg_pfd's clock-good window alone. `make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile).
+Every bench simulates each of its decks in its own run folder, and a fault's copy simulates all that its rows need; no results are shared between benches and no cache is written. Rows that need the same measured parameters sit in one bench: the loop bench reads supply_step and the strobe and duty rows at its own lock point, and the window bench walks kg_pfd's clock-good window alone. `make signoff` runs `signoff run -j N`, with N the machine's cores up to six (`SIGNOFF_JOBS` in the Makefile). The sign-off starts a bench in the order of the first row that reads it, so the loop bench starts after the vco, model, noise and wake benches have freed their slots, about 7 minutes into the spec check, and its 15 to 17 minutes a corner set the check's wall time. The faults run side by side, and each reruns its bench one corner after another.
 
-From a clean clone with an empty HOME, on this 8-core machine with nothing else running, `.ci/run` of commit 1eceb05 passed in 2832 s (47.2 minutes) of wall time, with 190.6 CPU minutes in `make check` (11150 s user, 286 s system). kagelo ended SIGNOFF PASS (spec 40 of 40 in 2010 s, faults 5 of 5 in 676 s) and kagelo_ring SIGNOFF PASS. Both the 30 minutes on 8 cores and the 100 CPU minutes of `signoff run` are missed, and budget:time stands on the pending list. Without the cache each bench pays for its own band search, filter and pump, and the CPU time of every simulation grows with the load: the loop bench took about 15 CPU minutes a corner alone and 22 to 23 inside the run. The commits after 1eceb05 change documents, the pending list and the order of the benches in `signoff/kagelo.toml` (the loop bench first, so that the longest bench starts first). A second clean-clone `.ci/run` with an empty HOME, of commit 38d586a with that order, passed in 2054 s (34.2 minutes) with 136.0 CPU minutes in `make check` (7912 s user, 247 s system): kagelo SIGNOFF PASS (spec 40 of 40 in 1358 s, faults 5 of 5 in 600 s) and kagelo_ring SIGNOFF PASS. Both budgets are still missed in that run, and the machine's speed differed between the two runs. CI was not run with `make loop-step` beside it, and not on 2 cores. Every figure of this change was read on nominal devices at the three sign-off corners, apart from the pfdcp bench's ten mismatch samples; `make crossings` was not run on these sources, so the crossing figures below are those of commit 9fa6258.
+The time budget is not met, and budget:time stands on the pending list after three recorded attempts. From a clean clone with an empty HOME, on this 8-core machine with nothing else running:
 
-Each bench's time limit (`minutes`) is at least three times its wall time alone at its slowest corner, measured with `signoff sim -j 1`, one bench at a time, on the working tree of commit 1eceb05 (the loop bench on that commit), with at most three other simulations on the machine:
-
-| Bench | Corner | Wall time alone (s) | Limit (min) | CPU in the CI run, tt / ss / ff (min) |
+| Commit | What changed | Wall time of `.ci/run` (s) | CPU in `make check` (min) | spec, faults (s) |
 |---|---|---|---|---|
-| loop (with supply step and clock outputs) | ss_1v71_m40C | about 900 (15.0 CPU min) | 45 | 22.8 / 23.3 / 22.2 |
-| vco | ss_1v71_m40C | 394 | 30 | 9.9 / 10.8 / 9.1 |
-| noise | ss_1v71_m40C | 369 | 20 | ss only: 8.4 |
-| wake | ff_1v89_105C | 230 | 15 | 6.2 / 5.8 / 6.1 |
+| 1eceb05 | no deck cache | 2832 | 190.6 | 2010, 676 |
+| 38d586a | loop bench listed first (no effect on the order, see above) | 2054 | 136.0 | 1358, 600 |
+| b2519a2 | shorter benches (design notes, Sign-off within its time budget) | 2174 | 140.1 | 1531, 522 |
+| b2519a2, with make loop-step beside it | the same | 2002 | 131.0 | 1390, 488 |
+
+Both SIGNOFF PASS in every run, and .ci/run exited 0. The benches of commit b2519a2 are cheaper deck for deck, each pair run side by side: the vco bench's ramps 31 % at tt_1v80_27C, the pfdcp bench's ten samples 56 %, the model bench about 25 %, the noise bench's kicks 23 %, the loop bench about 7 %. But the CPU time of one deck depends on what runs beside it: in the run of commit b2519a2 the unchanged transistor wake deck took 195 CPU seconds at tt_1v80_27C against 112 in the run of commit 38d586a, and the vco bench's ramps at ss_1v71_m40C 507 against 347, while the loop bench's transistor run, which runs last with fewer simulations beside it, took 354 against 378. With six ring decks of about 600 MB each at once the machine is bound by memory, not by the count of cores, so the saving did not show in the total. Reaching 100 CPU minutes and 30 minutes together needs the loop bench to start earlier or to run shorter (its transistor run, trial and supply-step ring decks are about 60 % of it), fewer ring decks at once, or decks that read the kit's models once for several runs. CI was not run on 2 cores.
+
+With `make loop-step` running beside it from its own clone (one more ngspice run for the whole 33 minutes), a clean-clone `.ci/run` of commit b2519a2 with an empty HOME exited 0 in 2002 s with 131.0 CPU minutes in `make check` (7611 s user, 248 s system): kagelo SIGNOFF PASS (spec 40 of 40 in 1390 s, faults 5 of 5 in 488 s) and kagelo_ring SIGNOFF PASS. That it took less time than the run alone shows how much the machine's speed varies between runs. make loop-step itself passed in 1977 s (step_peak_ps 12.67 at 20.4 ns after the step, step_end_ps -5.91, no cycle with lockwin or goodwin low).
+
+Each bench's time limit (`minutes`) is at least three times its wall time alone at its slowest corner, measured with `signoff sim -j 1`, one bench at a time, on the working tree of commit 1eceb05 (the loop bench on that commit), with at most three other simulations on the machine. The benches have only grown shorter since, apart from the loop bench's table point that is read alone when it drifts (one ring run more, at ff_1v89_105C), so the limits were not measured again. The last column is each bench's CPU in the CI run of commit b2519a2.
+
+| Bench | Corner | Wall time alone (s) | Limit (min) | CPU in the CI run of b2519a2, tt / ss / ff (min) |
+|---|---|---|---|---|
+| loop (with supply step and clock outputs) | ss_1v71_m40C | about 900 (15.0 CPU min) | 45 | 15.3 / 15.7 / 17.3 |
+| vco | ss_1v71_m40C | 394 | 30 | 6.8 / 9.2 / 6.7 |
+| noise | ss_1v71_m40C | 369 | 20 | ss only: 7.4 |
+| wake | ff_1v89_105C | 230 | 15 | 5.2 / 5.2 / 4.6 |
 | flow | no corner | 207 | 15 | |
-| model | ff_1v89_105C | 162 | 15 | 4.2 / 4.0 / 4.2 |
-| logic | no corner | 98 | 10 | 2.0 |
-| window | ss_1v71_m40C | 47 | 5 | 1.1 / 0.8 / 1.4 |
-| pfdcp, a mismatch sample | ss_1v71_m40C | 30 | 5 | 0.6 a sample |
-| pump | ss_1v71_m40C | 29 | 5 | 0.5 / 0.5 / 0.4 |
+| model | ff_1v89_105C | 162 | 15 | 2.4 / 2.5 / 2.9 |
+| logic | no corner | 98 | 10 | 1.9 |
+| window | ss_1v71_m40C | 47 | 5 | 0.8 / 0.8 / 0.6 |
+| pfdcp, a mismatch sample | ss_1v71_m40C | 30 | 5 | 8.2 for the 30 samples |
+| pump | ss_1v71_m40C | 29 | 5 | 0.4 / 0.4 / 0.3 |
 | standby | tt_1v80_27C | 25 | 5 | 0.6 |
-| bias | tt_1v80_27C | 19 | 5 | 0.4 / 0.4 / 0.4 |
+| bias | tt_1v80_27C | 19 | 5 | 0.4 / 0.4 / 0.3 |
 | reg | ss_1v71_m40C | 10 | 5 | 0.2 / 0.2 / 0.2 |
 | strobe_alone | ss_1v71_m40C | 5 | 5 | 0.1 / 0.1 / 0.1 |
 | edge_alone | ff_1v89_105C | 4 | 5 | 0.1 / 0.1 / 0.1 |
 
-The supply and strobe benches of their own (`benches/supply.py`, 247 s at tt_1v80_27C, and `benches/strobe.py`, 148 s) now run only at the crossings. The held starts and band changes of the vco bench (150 to 225 CPU seconds a corner) moved to `make modes`, which was not run on these sources; on the sources of commit 9fa6258, with the same ring, every band started in its fundamental mode from a held node and after a band change at the three corners.
+The faults took 11.7 CPU minutes in that run, 8.2 of them for the kg_lf resistor fault's model bench at the three corners. The supply and strobe benches of their own (`benches/supply.py`, 247 s at tt_1v80_27C, and `benches/strobe.py`, 148 s) run only at the crossings. The held starts and band changes of the vco bench run in `make modes` and the wake bench's fast-lock study in `make fastlock`; neither was run on these sources. On the sources of commit 9fa6258, with the same ring, every band started in its fundamental mode from a held node and after a band change at the three corners. Every figure of this change was read on nominal devices at the three sign-off corners, apart from the pfdcp bench's ten mismatch samples; `make crossings` was not run on these sources, so the crossing figures below are those of commit 9fa6258.
 
 ## How the design departs from the plan
 
