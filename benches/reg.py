@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ from kagelo import reg, spice  # noqa: E402
 OP_DECK = ROOT / "benches" / "reg_op.sp"
 TRAN_DECK = ROOT / "benches" / "reg_tran.sp"
 DRIFT_DECK = ROOT / "benches" / "reg_drift.sp"
+SWEEP_DECK = ROOT / "benches" / "reg_sweep.sp"
 
 # the ring group in the top band at the top of the control window
 LOAD_AMPS = 6e-3
@@ -54,6 +56,21 @@ DRIFT_MAX = 1e-6
 FIT_FROM = DRIFT_AT + 5e-6
 AC_START, AC_STOP, AC_POINTS = 1e3, 10e9, 20
 AC_AT = 1e6
+
+# the ring group at 800 MHz, about 450 Ohm on vreg at tt_1v80_27C
+SWEEP_LOAD_UNITS = 4
+SWEEP_LOAD_LENGTH = 14.2
+SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
+TEMPERATURE_LOW, TEMPERATURE_HIGH = -40, 105
+SWEEP_WAKE = 100e-9
+SWEEP_HOLD = 2e-6
+# a full-range ramp over four of the reference filter's time constants, so ref lags 0.45 vdd by about
+# 20 mV and the follower keeps its headroom when vdd falls to 1.71 V at ff; a 10 us ramp drops it out
+SWEEP_RAMP = 400e-6
+SWEEP_STEP = 1e-9
+SWEEP_MAX = 500e-9
+# regulation is read once the wake has settled, well after reg_ready's 160 ns
+SWEEP_SETTLED = 1e-6
 
 # the loop must hold fb on ref, and the bias must be on or off as asked
 LOOP_LIMIT = 5e-3
@@ -138,12 +155,91 @@ def drift(header, folder, vdd, length):
     return found, spice.read_wrdata(impedance, ["full", "none"]), spice.read_wrdata(data, ["vreg", "ref"])
 
 
+def supply_sweep(vdd):
+    """(time, vdd) corners: held after the wake, then ramped to each end of the range in turn and back."""
+    ends = [level for level in (SUPPLY_HIGH, SUPPLY_LOW) if abs(level - vdd) > 1e-6]
+    levels = [vdd, *ends, vdd]
+    points = [(0.0, vdd)]
+    time = SWEEP_HOLD
+    for start, end in zip(levels, levels[1:]):
+        points.append((time, start))
+        time += SWEEP_RAMP * abs(end - start) / (SUPPLY_HIGH - SUPPLY_LOW)
+        points.append((time, end))
+        time += SWEEP_HOLD
+    points.append((time, levels[-1]))
+    return points
+
+
+def sweep_temperatures(temperature):
+    """The corner's own temperature, and the other end of the range where the corner sits at one."""
+    if temperature <= TEMPERATURE_LOW:
+        return [temperature, TEMPERATURE_HIGH]
+    if temperature >= TEMPERATURE_HIGH:
+        return [temperature, TEMPERATURE_LOW]
+    return [temperature]
+
+
+def sweep(header, folder, vdd, temperatures):
+    points = supply_sweep(vdd)
+    stop = points[-1][0]
+    data = folder / "reg_sweep"
+    fields = {"header": header, "supply": " ".join(f"{t:.6g} {v:.4f}" for t, v in points),
+              "enable_at": SWEEP_WAKE, "enable_end": SWEEP_WAKE + ENABLE_EDGE, "pump": pump_gates("", "vdd"),
+              "load_width": LOAD_WIDTH, "load_length": SWEEP_LOAD_LENGTH, "load_units": SWEEP_LOAD_UNITS,
+              "decap": DECAP, "temperatures": " ".join(f"{t:g}" for t in temperatures),
+              "tstep": SWEEP_STEP, "stop": stop, "tmax": SWEEP_MAX, "data": data}
+    spice.run(spice.fill(SWEEP_DECK, fields), "reg_sweep", folder)
+    names = ["vdd", "vreg", "go", "rdy", "fb", "ref", "gate"]
+    records = {}
+    for temperature in temperatures:
+        wave = spice.read_wrdata(folder / f"reg_sweep_{temperature:g}.txt", names)
+        if wave["time"][-1] < stop * 0.999:
+            raise BenchError(f"the sweep at {temperature:g} C ended early")
+        records[temperature] = wave
+    return records
+
+
+def sweep_main(vdd, temperature, folder, header):
+    temperatures = sweep_temperatures(temperature)
+    records = sweep(header, folder, vdd, temperatures)
+    changes, regulation = [], []
+    for temperature, wave in records.items():
+        time = wave["time"]
+        flag = wave["go"] > wave["vdd"] / 2
+        if flag[0]:
+            raise BenchError(f"the ready flag is high in standby at {temperature:g} C")
+        found = reg.flag_changes(time, flag, SWEEP_WAKE)
+        # the amplifier's own offset under mismatch is a level, not a loss of regulation
+        settled = time >= SWEEP_WAKE + SWEEP_SETTLED
+        error = wave["fb"] - wave["ref"]
+        offset = reg.value_at(time, error, SWEEP_WAKE + SWEEP_SETTLED)
+        worst_error = reg.worst(error[settled] - offset)
+        changes.append(found)
+        regulation.append(worst_error)
+        edges = time[1:][np.diff(flag.astype(int)) != 0]
+        print(f"# {temperature:g} C: ready flag edges at {', '.join(f'{t * 1e6:.3f}' for t in edges) or 'none'} us, "
+              f"vreg {wave['vreg'][settled].min():.4f} to {wave['vreg'][settled].max():.4f} V, "
+              f"fb - ref {offset * 1e3:+.3f} mV after the wake and {worst_error * 1e3:+.3f} mV from it at worst")
+    print(f"flag_changes = {max(changes)}")
+    print(f"regulation_mv = {max(abs(value) for value in regulation) * 1e3:.3f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
+    return 0
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sweep", action="store_true",
+                        help="wake, then vdd across the supply range and back, at the corner's temperature and the far end")
+    options = parser.parse_args()
     if not os.environ.get("SIGNOFF_VDD"):
         raise BenchError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = spice.run_dir().resolve()
     header = spice.header_lines()
+    if options.sweep:
+        if not os.environ.get("SIGNOFF_TEMP"):
+            raise BenchError("SIGNOFF_TEMP is not set")
+        return sweep_main(vdd, float(os.environ["SIGNOFF_TEMP"]), folder, header)
 
     # operating points, and the load sized for LOAD_AMPS at the regulated voltage
     op = operating_points(header, folder, vdd)

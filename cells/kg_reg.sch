@@ -8,18 +8,18 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -80 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -120 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -200 -160 0 0 {name=p4 lab=vreg}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0 W=8 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=vbp}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=bon}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {one unit of the pump current, on while kg_bias runs, so kg_reg starts with the bias and needs no enable of its own} 40 -50 0 0 0.2 0.2 {}
+T {half the pump current, on while kg_bias runs, so kg_reg starts with the bias and needs no enable of its own} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M29 W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l6 lab=bon}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=bsnk}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {weak pull-down, a few uA and only while the bias runs} 340 -50 0 0 0.2 0.2 {}
+T {weak pull-down with M38, 2 to 5 uA and only while the bias runs, at most a quarter of M0's current at every corner so bon sits at a rail} 340 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l9 lab=bon}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l10 lab=vdd}
@@ -242,12 +242,12 @@ C {devices/lab_pin.sym} 580 1250 0 0 {name=l156 lab=gob}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l157 lab=go}
 C {devices/lab_pin.sym} 620 1280 0 1 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l159 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1250 0 0 {name=M23 W=10 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1250 0 0 {name=M23 W=10 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l160 lab=pl}
 C {devices/lab_pin.sym} 920 1220 0 1 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 920 1280 0 1 {name=l162 lab=rdy}
 C {devices/lab_pin.sym} 920 1250 0 1 {name=l163 lab=vdd}
-T {ready detector, a small copy of the source against one unit of nr} 940 1200 0 0 0.2 0.2 {}
+T {ready detector, twice nr's unit against one, so rdy goes to a rail with margin over mismatch and the mirrors' output conductance} 940 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=M24 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l164 lab=nr}
 C {devices/lab_pin.sym} 1220 1220 0 1 {name=l165 lab=rdy}
@@ -298,6 +298,17 @@ C {devices/lab_pin.sym} 1220 1470 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l196 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l197 lab=vss}
 T {10 pF at vreg} 1240 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M37 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l214 lab=gob}
+C {devices/lab_pin.sym} 1520 1470 0 1 {name=l215 lab=vdd}
+C {devices/lab_pin.sym} 1520 1530 0 1 {name=l216 lab=rdy}
+C {devices/lab_pin.sym} 1520 1500 0 1 {name=l217 lab=vdd}
+T {holds rdy high once go has risen, so go rises once a wake; weak, so M25 clears it at the next standby} 1540 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M38 W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 1820 1470 0 1 {name=l219 lab=bsnk}
+C {devices/lab_pin.sym} 1820 1530 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1820 1500 0 1 {name=l221 lab=vss}
 C {devices/capa.sym} 0 1750 0 0 {name=C5 m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 1720 0 1 {name=l198 lab=vreg}
 C {devices/lab_pin.sym} 0 1780 0 1 {name=l199 lab=vss}

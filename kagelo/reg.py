@@ -225,3 +225,26 @@ def at_frequency(frequency, magnitude, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise RegError(f"{at:g} Hz lies outside the sweep")
     return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(magnitude))))
+
+
+def flag_changes(time, flag, after):
+    """Changes of a logic flag from time after on, beyond the one rise that a wake expects.
+
+    The flag must be low at after. A flag that never rises counts as one change, so a rise that
+    is missed fails as a toggle does.
+    """
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag)
+    if time.ndim != 1 or flag.shape != time.shape or time.size < 2:
+        raise RegError("time and flag must be one-dimensional records of one length")
+    if flag.dtype != bool:
+        raise RegError("the flag must be a record of booleans")
+    if not np.all(np.diff(time) > 0):
+        raise RegError("time must rise")
+    if not time[0] <= after < time[-1]:
+        raise RegError(f"{after:g} s lies outside the record {time[0]:g}..{time[-1]:g} s")
+    window = flag[time >= after]
+    if window[0]:
+        raise RegError(f"the flag is already high at {after:g} s")
+    edges = int(np.count_nonzero(np.diff(window.astype(int))))
+    return abs(edges - 1)

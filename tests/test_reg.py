@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -220,3 +223,80 @@ def test_impedance_sweeps_that_cannot_be_read_raise():
         reg.at_frequency(frequency, -frequency, 1e6)
     with pytest.raises(reg.RegError):
         reg.peak_of(frequency, resonance(frequency)[:-1])
+
+
+# ready flag after a wake
+
+def flag_record(edges, stop=10e-6, points=1001):
+    time = np.linspace(0, stop, points)
+    flag = np.zeros(points, dtype=bool)
+    for at in edges:
+        flag[time >= at] = ~flag[time >= at]
+    return time, flag
+
+
+def test_one_rise_after_the_wake_is_no_change():
+    time, flag = flag_record([0.2e-6])
+    assert reg.flag_changes(time, flag, 0.1e-6) == 0
+
+
+def test_each_edge_after_the_rise_counts():
+    time, flag = flag_record([0.2e-6, 3e-6, 4e-6])
+    assert reg.flag_changes(time, flag, 0.1e-6) == 2
+    time, flag = flag_record([0.2e-6, 3e-6])
+    assert reg.flag_changes(time, flag, 0.1e-6) == 1
+
+
+def test_a_flag_that_never_rises_counts_once():
+    time, flag = flag_record([])
+    assert reg.flag_changes(time, flag, 0.1e-6) == 1
+
+
+def test_edges_before_the_wake_are_not_counted():
+    time, flag = flag_record([0.02e-6, 0.05e-6, 0.2e-6])
+    assert reg.flag_changes(time, flag, 0.1e-6) == 0
+
+
+def test_flag_records_that_cannot_be_read_raise():
+    time, flag = flag_record([0.2e-6])
+    with pytest.raises(reg.RegError):
+        reg.flag_changes(time, flag, 0.3e-6)
+    with pytest.raises(reg.RegError):
+        reg.flag_changes(time, flag.astype(float), 0.1e-6)
+    with pytest.raises(reg.RegError):
+        reg.flag_changes(time[:-1], flag, 0.1e-6)
+    with pytest.raises(reg.RegError):
+        reg.flag_changes(time[::-1], flag, 0.1e-6)
+    with pytest.raises(reg.RegError):
+        reg.flag_changes(time, flag, 20e-6)
+
+
+# supply sweep of the bench
+
+def bench():
+    spec = importlib.util.spec_from_file_location("reg_bench", Path(__file__).parents[1] / "benches" / "reg.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sweep_reaches_both_ends_and_returns():
+    module = bench()
+    for vdd in (1.71, 1.80, 1.89):
+        points = module.supply_sweep(vdd)
+        levels = [level for _, level in points]
+        times = [time for time, _ in points]
+        assert levels[0] == pytest.approx(vdd) and levels[-1] == pytest.approx(vdd)
+        assert min(levels) == pytest.approx(1.71) and max(levels) == pytest.approx(1.89)
+        assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+        assert times[1] == pytest.approx(module.SWEEP_HOLD)
+    # from the low end the first ramp rises, from the high end it falls
+    assert module.supply_sweep(1.71)[2][1] == pytest.approx(1.89)
+    assert module.supply_sweep(1.89)[2][1] == pytest.approx(1.71)
+
+
+def test_sweep_temperatures_add_the_far_end():
+    module = bench()
+    assert module.sweep_temperatures(-40) == [-40, 105]
+    assert module.sweep_temperatures(105) == [105, -40]
+    assert module.sweep_temperatures(27) == [27]
