@@ -117,7 +117,7 @@ model-table: all
 
 # each block's shortest bench at the corners beside the sign-off's three, one run each without mismatch, outside CI
 CROSSINGS := ss_1v71_105C,ff_1v89_m40C,ff_1v71_105C,ss_1v71_m40C_rlow,ff_1v89_105C_rhigh
-CROSSING_BENCHES := vco pfdcp bias model window strobe
+CROSSING_BENCHES := vco pfdcp bias model window strobe reg reg_sweep
 JOBS ?= 3
 .PHONY: crossings
 crossings: all

@@ -170,6 +170,15 @@ def analyse_ramp(folder, name, band, enable_at, planned, vdd):
         error.range = (frequency.min(), frequency.max()) if starts.size else (0.5 * planned, planned)
         raise error
 
+    # a band much slower than planned, as band 0 at ff_1v89_m40C against the ff guide, holds too
+    # few cycles near the bottom of the window
+    try:
+        vco.ramp_table(control, frequency / 1e6, GRID, HALF_WIDTH)
+    except vco.VcoError as cause:
+        error = RampShort(f"band {band}: {cause}")
+        error.range = (frequency.min(), frequency.max())
+        raise error from cause
+
     mode_starts, good = vco.cycle_modes(time, nodes, level)
     settled = mode_starts >= starts[0]
     mode = at_rails(time, nodes, enable_at, wave["vreg"]) and bool(np.all(good[settled][:-1]))
