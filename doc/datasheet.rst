@@ -413,9 +413,9 @@ Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 60.6 and 9.2 MHz/V 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row of the specification that a bench measured held. The strobe's phase error exceeds 5.4 deg on its falling edge at ss_1v71_105C (6.43 deg) and ff_1v89_m40C (7.51 deg), and the clock-good window is 145 ps at ff_1v89_m40C, below the 150 ps of its row. The duty of both outputs stays within 48 to 52 % at every crossing. The ring's supply pushing through kg_reg reads 1456.9 MHz/V at ff_1v89_m40C and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the three corners above, and the supply step was not read at the crossings, so supply rejection at fast and cold is not established.
+Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row of the specification that a bench measured held. The strobe's phase error exceeds 5.4 deg on its falling edge at ss_1v71_105C (6.43 deg) and ff_1v89_m40C (5.52 deg), and the clock-good window is 145 ps at ff_1v89_m40C, below the 150 ps of its row. The duty of both outputs stays within 48 to 52 % at every crossing. kg_reg holds its rows at every crossing, its ready flag rises once a wake with vdd swept over the supply range, and the ring's supply pushing through kg_reg reads 4.7 to 52.4 MHz/V at the crossings, against 9 to 61 MHz/V at the three corners above. The supply step itself was not read at the crossings.
 
-.. list-table:: Crossings (make crossings on the sources of commit 9fa6258, one run each, no mismatch)
+.. list-table:: Crossings (make crossings on the sources of commit 9fa6258, one run each, no mismatch; figures marked (a) from signoff sim of each bench at that corner on the cells of commit 43f6573, after kg_reg's ready and bias-on detectors were mended)
    :header-rows: 1
 
    * - Bench
@@ -428,17 +428,17 @@ Each block's shortest bench was run once at the corners beside the three above t
    * - vco (extracted)
      - fmin, fmax (MHz), overlap (%)
      - 250.6, 1239.0, 29.1
-     - 419.1, 2351.7, 35.7
+     - 354.3, 2101.4, 38.9 (a)
      - 391.3, 1860.0, 11.8
      - 174.7, 1053.3, 42.4
-     - 448.3, 2128.1, 22.0
+     - 447.2, 2123.3, 22.6 (a)
    * - vco (extracted)
      - supply pushing at 800 MHz through kg_reg (MHz/V)
      - 52.4
-     - 1456.9
+     - 4.69 (a)
      - 22.2
      - 16.0
-     - 248.0
+     - 32.4 (a)
    * - ring (extracted)
      - fmax (MHz)
      - 1505.5
@@ -449,10 +449,10 @@ Each block's shortest bench was run once at the corners beside the three above t
    * - model (kg_cp's measured charge, kg_pfd's gain)
      - bandwidth (MHz), margin (deg)
      - 2.43, 67.9
-     - 3.72, 66.0
+     - 3.45, 65.9 (a)
      - 2.95, 66.2
      - 2.81, 65.2
-     - 2.36, 68.2
+     - 2.36, 68.2 (a)
    * - model
      - clock-good window, early and late (ps)
      - 275, 285
@@ -477,24 +477,38 @@ Each block's shortest bench was run once at the corners beside the three above t
    * - strobe (extracted ring)
      - phase error, worst edge (deg), rising and falling edge means (deg)
      - 6.43, -3.64, -5.88
-     - 7.51, +1.21, +7.49
+     - 5.52, +0.88, +5.34 (a)
      - 2.55, -2.20, +2.25
      - 4.15, +2.37, -3.75
-     - 2.60, -2.44, +1.93
+     - 2.59, -2.44, +1.93 (a)
    * - strobe (extracted ring)
      - clk_out duty, lowest and highest (%)
      - 48.36, 48.64
-     - 50.79, 51.18
+     - 49.85, 50.49 (a)
      - 49.09, 49.41
      - 48.79, 49.67
-     - 49.41, 49.88
+     - 49.42, 49.88 (a)
    * - strobe (extracted ring)
      - strobe duty, lowest and highest (%)
      - 49.41, 49.65
-     - 51.65, 51.74
+     - 50.96, 51.53 (a)
      - 50.94, 51.28
      - 48.33, 48.74
-     - 51.04, 51.30
+     - 51.05, 51.29 (a)
+   * - reg (schematic)
+     - ready (ns), load step settling (ns), vreg 1 µs after a 10 mV drop of vdd (mV)
+     - 105.0, 50.8, 0.086 (a)
+     - 55.8, 28.4, 0.096 (a)
+     - 69.4, 44.2, 0.119 (a)
+     - 73.8, 28.8, 0.049 (a)
+     - 109.6, 46.3, 0.052 (a)
+   * - reg_sweep (schematic)
+     - ready flag changes, largest regulation excursion (mV)
+     - 0, 0.65 (a)
+     - 0, 0.59 (a)
+     - 0, 0.72 (a)
+     - 0, 0.68 (a)
+     - 0, 0.66 (a)
 
 Area
 ----

@@ -657,7 +657,7 @@ Clock-good window at the fast, cold crossing
    make crossings read the clock-good window at 145 ps on both sides at ff_1v89_m40C and at 275 and 285 ps at ss_1v71_105C, against 175 to 245 ps at the sign-off's corners. The tap after the third delay stage spans almost two to one over the crossings, so a window between 150 and 300 ps at every crossing needs a delay that tracks the corners less, for example a current-starved stage from kg_bias. Not done.
 
 Supply pushing through kg_reg at the fast, cold crossing
-   The vco bench at ff_1v89_m40C read 1456.9 MHz/V of supply pushing through kg_reg, and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the sign-off's corners and at the other crossings (make crossings on the sources of commit 9fa6258). In the bench's supply step vreg then follows vdd, which the supply_step row would not allow. The supply bench is not among the crossing benches and kg_reg was not run at that crossing, so the cause (dropout of the follower, the amplifier's range, or the reference) is open.
+   The vco bench at ff_1v89_m40C read 1456.9 MHz/V of supply pushing through kg_reg, and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the sign-off's corners and at the other crossings (make crossings on the sources of commit 9fa6258). In the bench's supply step vreg then follows vdd, which the supply_step row would not allow. The supply bench was not among the crossing benches and kg_reg was not run at that crossing. The cause was kg_reg's ready flag, which stayed low there with the follower's gate at vdd, and with its detectors mended the vco bench reads 4.69 and 32.4 MHz/V at the two crossings (kg_reg's ready flag over the supply range, below).
 
 
 Whole loop from the preset past its time limit
@@ -810,3 +810,22 @@ Both cells hold the duty rows alone on nominal devices (signoff sim of edge_alon
 
 Swapped strobe set rails within the duty row at the slow corner
    The deliberate test bug that draws kg_strobe's set interpolator rails the wrong way round (three units on p2, one on p4) was run on the strobe_alone bench in a patched copy of commit 31cf13e. The strobe's duty read 53.86, 51.79 and 54.84 % at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, against 50.30, 48.33 and 50.95 % without it. At ss_1v71_m40C the clean cell reads 3.67 points below the row's upper limit, and the bug raises the duty by 3.46 points. The strobe bench with the same patch (commit 8c97c5e's cells and bench) read strobe_duty_high at 54.09, 51.96 and 54.88 %, so it misses the bug at ss_1v71_m40C too, where only strobe_phase caught it (9.56 deg against 5.4). The fault is now aimed at strobe_alone_duty, which it fails at tt_1v80_27C and ff_1v89_105C as strobe_duty_high did, and its copy reruns a bench of about 3 CPU seconds a corner instead of the strobe bench's 100 to 115. Neither row reads the bug at ss_1v71_m40C.
+
+kg_reg's ready flag over the supply range
+-----------------------------------------
+
+The reg_sweep bench runs kg_bias and kg_reg as kg_vco wires them, with kg_cp's gates on the bias lines, 20 pF of decoupling and four res_high_po strips of about 450 Ohm on vreg (the ring group at 800 MHz). It starts from the standby operating point, raises the enable at 100 ns, holds vdd at the corner's value for 2 us and then ramps it to each end of 1.71 to 1.89 V in turn and back. It runs at the corner's temperature and, at ss_1v71_m40C and ff_1v89_105C, also at the other end of the range, on the nominal device and ten fixed-seed mismatch samples. It counts the changes of go after its one rise, and reads fb - ref against its level 1 us after the wake, so that the amplifier's own offset under mismatch is not read as a loss of regulation.
+
+Ready detector balanced on two equal mirrors
+   rdy was the drain of XM23, two lvt pmos units on pl whose diode carries eight units of nr's current in sixteen, against XM24, one unit of nr. Both carried one unit, so go was decided by the mirrors' output conductance and by mismatch. On the release's cell the bench read, at ss_1v71_m40C, two of ten samples toggling go as vdd rose and fell and two never raising it (vreg then follows vdd from 1.586 V), and in the ff_1v89_105C corner's -40 C run the nominal device toggled 43 times and six of ten samples failed. tt_1v80_27C and the hot runs showed nothing (signoff sim of reg_sweep at each corner, release's kg_reg). XM23 is now four units, twice nr's unit against one, and a weak pmos M37 (0.42/1 um) on gob holds rdy high once go has risen, until M25 clears it at the next standby.
+
+Bias-on detector balanced at the fast, cold corner
+   With only the ready detector mended, two ss samples still lost go at -40 C and five ff samples woke at -40 C with go low. bon, which tells kg_reg that kg_bias runs, was M0, one pmos unit of the pump's mirror (Icp/4, 6.2 uA at ss_1v71_m40C and 9.4 uA at ff_1v89_m40C), against M29, a 0.42/10 um nmos on vdd that sinks 4.1 and 9.3 uA there at 0.9 V. At ff_1v89_m40C bon sat at 0.91 V, the inverter's threshold, so enb sat at 0.67 V and half turned on M25 (rdy's clear), M36 (nr to ground) and M3 (the short of the reference filter's resistor). M0 is now two units and M38 (0.42/10 um) is in series with M29, so the pull-down is 2.1 to 4.7 uA, a quarter of M0's current or less. In operating points at -40, 27 and 105 C at each sign-off corner's process and supply, bon, enb, en, rdy and go then sit within 55 mV of a rail, and reg_sweep reads no change of the flag and at most 1.06 mV of regulation excursion in any run at the three corners, and at most 0.72 mV on the nominal device at the five crossings (signoff sim). The reg bench's rows hold at the five crossings too, where the release's reg bench had stopped at ff_1v89_m40C with fb 0.949 V against ref 0.852 V.
+
+   go now rises when XM23 has half its final current, so reg_ready fell from 110.0, 152.7 and 97.0 ns to 77.3, 86.3 and 79.8 ns at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, while reg_settle and reg_supply_hold kept their figures (signoff sim of the reg bench at each corner). kg_reg's quiescent current fell from 914.3 to 910.5 uA at tt_1v80_27C with M29's current.
+
+Supply ramps faster than the reference filter
+   With a 10 us ramp from 1.89 to 1.71 V the mended kg_reg at ff_1v89_105C's process and supply and -40 C reads fb 9.8 mV below ref at the bottom of the ramp, so vreg falls about 20 mV short: the reference follows vdd only with its 100 us filter, so vreg stays near 0.885 of 1.89 V and the follower runs out of headroom at 1.71 V. The bench's full-range ramp takes 400 us, four of the filter's time constants, and at 500 ns steps it costs about 2 CPU seconds a run.
+
+Crossings read on the unregulated rail
+   The crossings of commit 9fa6258 read the ring at ff_1v89_m40C with kg_reg's ready flag low and vreg at vdd less the follower's drop. With kg_reg mended, the vco bench there needed its band 0 ramped again (354 MHz at 0.5 V against the ff guide's 450), the supply pushing reads 4.69 MHz/V, the model bench 3.45 MHz and 65.9 deg, and the strobe bench 5.52 deg on the strobe's falling edge, against 7.51 deg before, so strobe_phase still misses there (signoff sim of each bench at ff_1v89_m40C, commit 43f6573).

@@ -267,7 +267,7 @@ The released design (every binding row met, SIGNOFF PASS on both configurations)
 Review of the clock-edge release
 --------------------------------
 
-The release with kg_reg, the duty path from ring phases, kg_cp with its steering after the cascodes and the clock-good flag was reviewed from the netlists, the sign-off configuration, the pending list and the benches' decks and logs, with runs of the review's own on the same sources: two clean-clone CI runs with other simulations beside them, the reg and supply benches at the crossings ff_1v89_m40C and ff_1v89_105C_rhigh, the whole transistor loop with the 10 mV supply step at ss_1v71_m40C, the whole transistor loop from the preset at N = 11 at ss_1v71_m40C (locked, settled to ±100 ps in 1.62 us, spur -78.6 dBc), the strobe bench's deck at tt_1v80_27C with mismatch at three fixed seeds and at 549 MHz, and kg_cp's enable into a held output. On nominal devices the duty path held at every point that was run, and kg_pfd showed no dead zone. RV-13 to RV-15 are answered in this release. RV-12 and RV-16 to RV-19 are planned for the releases after it, and their last column names the run that is to cover them.
+The release with kg_reg, the duty path from ring phases, kg_cp with its steering after the cascodes and the clock-good flag was reviewed from the netlists, the sign-off configuration, the pending list and the benches' decks and logs, with runs of the review's own on the same sources: two clean-clone CI runs with other simulations beside them, the reg and supply benches at the crossings ff_1v89_m40C and ff_1v89_105C_rhigh, the whole transistor loop with the 10 mV supply step at ss_1v71_m40C, the whole transistor loop from the preset at N = 11 at ss_1v71_m40C (locked, settled to ±100 ps in 1.62 us, spur -78.6 dBc), the strobe bench's deck at tt_1v80_27C with mismatch at three fixed seeds and at 549 MHz, and kg_cp's enable into a held output. On nominal devices the duty path held at every point that was run, and kg_pfd showed no dead zone. RV-13 to RV-15 are answered in this release, and RV-20 and RV-12, but for the supply bench at the crossings, in the one after it. RV-16 to RV-19 are planned for later releases, and their last column names the run that is to cover them.
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +281,8 @@ The release with kg_reg, the duty path from ring phases, kg_cp with its steering
    * - RV-12
      - kg_reg leaves regulation at ff_1v89_m40C, inside the specification's ranges: the reg bench stops with fb at 0.949 V against ref at 0.852 V, vreg sits 55 mV below vdd from the operating point and falls to 1.667 V after a 10 mV drop of vdd, and the loop model gives 6435 ps for supply_step there. Neither the reg nor the supply bench was among the crossing benches.
      - serious
-     - Planned: kg_reg with one operating state at every corner and crossing, from the enable, from a supply ramp and from the operating point, and the reg bench reading regulation at -40, 27 and 105 °C inside each corner's run.
-     - Planned: a regulation row in the reg bench at the three corners with its temperature sweep, and the reg and supply benches at every crossing. Not covered in this release (signoff/pending, crossings:pushing).
+     - kg_reg's ready and bias-on detectors have a designed margin (RV-20). Planned: the supply bench at every crossing.
+     - reg_sweep at the three corners, with the other end of the temperature range inside the ss and ff runs, and the reg and reg_sweep benches in make crossings. supply_step is not read at the crossings.
    * - RV-13
      - Benches shared decks through a cache. kagelo/spice.py handed a bench the log and outputs of a deck that another bench had simulated, chosen by a digest of the project's own, and a fault's copy read the sign-off run's cache. It once hid the logic fault (the co-simulation read a compiled host that the digest did not cover), and its locks put other benches' simulations into a bench's wall time.
      - serious
@@ -318,3 +318,8 @@ The release with kg_reg, the duty path from ring phases, kg_cp with its steering
      - minor
      - Planned: the strobe bench reads 550 MHz beside 800 MHz.
      - Planned: strobe bench. Not covered in this release.
+   * - RV-20
+     - kg_reg's ready flag toggled inside the supply range at -40 °C, from equal ready mirrors and a bias-on detector at its threshold.
+     - serious
+     - Ready mirror ratio of two with a latch, and a weaker bias-on pull-down.
+     - reg_sweep rows with ten samples.

@@ -101,20 +101,22 @@ kg_ring is 54.84 × 106.79 µm = 5856 µm² with its guard ring (signoff's kg_ri
 
 ### Crossings
 
-Each block's shortest bench was run once at the corners beside the sign-off's three that the specification's ranges allow (`make crossings` on the sources of commit 9fa6258, those of the CI run, no mismatch): ss_1v71_105C, ff_1v89_m40C, ff_1v71_105C, and ss_1v71_m40C and ff_1v89_105C with the passives at the opposite extreme (rlow, rhigh). Every row of the specification that a bench measured held. Three rows of the project's own missed: strobe_phase at ss_1v71_105C (6.43°) and ff_1v89_m40C (7.51°), both on the strobe's falling edge, whose interpolated reset edge and the latch's reset path move with temperature (design notes, Strobe's falling edge at two crossings), and good_window_early and good_window_late at ff_1v89_m40C (145 ps against at least 150), where the detector's delay line is fastest. The duty of both outputs stayed within 48 to 52 % at every crossing, so it holds from -40 to 105 °C. The vco bench also read the ring's supply pushing through kg_reg at 1456.9 MHz/V at ff_1v89_m40C and 248.0 MHz/V at ff_1v89_105C_rhigh, against 9 to 61 MHz/V at the sign-off's corners, so at those crossings vreg follows vdd in the bench's step, which the supply_step row would not allow; the supply bench, which gives supply_step, is not among the crossing benches, and the cause was not looked into. `make crossings` ends with an error because of these misses. These findings are open and stand beside the pending list, which holds only the sign-off's corners.
+Each block's shortest bench was run once at the corners beside the sign-off's three that the specification's ranges allow (`make crossings` on the sources of commit 9fa6258, those of the CI run, no mismatch): ss_1v71_105C, ff_1v89_m40C, ff_1v71_105C, and ss_1v71_m40C and ff_1v89_105C with the passives at the opposite extreme (rlow, rhigh). kg_reg's ready flag stayed low at ff_1v89_m40C in that run, so vreg followed vdd there (design notes, kg_reg's ready flag over the supply range). With kg_reg mended, the vco, model and strobe benches were run again at ff_1v89_m40C and ff_1v89_105C_rhigh, and the reg and reg_sweep benches, now among the crossing benches, at every crossing (signoff sim of each bench at those corners, no mismatch, on the cells of commit 43f6573). The table marks those figures (a). Every row of the specification that a bench measured held. Three rows of the project's own missed: strobe_phase at ss_1v71_105C (6.43°) and ff_1v89_m40C (5.52°), both on the strobe's falling edge, whose interpolated reset edge and the latch's reset path move with temperature (design notes, Strobe's falling edge at two crossings), and good_window_early and good_window_late at ff_1v89_m40C (145 ps against at least 150), where the detector's delay line is fastest. The duty of both outputs stayed within 48 to 52 % at every crossing, so it holds from -40 to 105 °C. The ring's supply pushing through kg_reg reads 4.7 to 52.4 MHz/V at the crossings, against 9 to 61 MHz/V at the sign-off's corners, and kg_reg's rows hold at every crossing. The supply bench, which gives supply_step, is not among the crossing benches. `make crossings` ends with an error because of the misses above. These findings are open and stand beside the pending list, which holds only the sign-off's corners.
 
 | Bench | Figure | ss_1v71_105C | ff_1v89_m40C | ff_1v71_105C | ss_1v71_m40C_rlow | ff_1v89_105C_rhigh |
 |---|---|---|---|---|---|---|
-| vco (extracted) | fmin, fmax (MHz), overlap (%) | 250.6, 1239.0, 29.1 | 419.1, 2351.7, 35.7 | 391.3, 1860.0, 11.8 | 174.7, 1053.3, 42.4 | 448.3, 2128.1, 22.0 |
-| vco (extracted) | supply pushing at 800 MHz through kg_reg (MHz/V) | 52.4 | 1456.9 | 22.2 | 16.0 | 248.0 |
+| vco (extracted) | fmin, fmax (MHz), overlap (%) | 250.6, 1239.0, 29.1 | 354.3, 2101.4, 38.9 (a) | 391.3, 1860.0, 11.8 | 174.7, 1053.3, 42.4 | 447.2, 2123.3, 22.6 (a) |
+| vco (extracted) | supply pushing at 800 MHz through kg_reg (MHz/V) | 52.4 | 4.69 (a) | 22.2 | 16.0 | 32.4 (a) |
 | ring (extracted) | fmax (MHz) | 1505.5 | 2536.0 | 2199.6 | 1435.1 | 2438.9 |
-| model (kg_cp's measured charge, kg_pfd's gain) | bandwidth (MHz), margin (deg) | 2.43, 67.9 | 3.72, 66.0 | 2.95, 66.2 | 2.81, 65.2 | 2.36, 68.2 |
+| model (kg_cp's measured charge, kg_pfd's gain) | bandwidth (MHz), margin (deg) | 2.43, 67.9 | 3.45, 65.9 (a) | 2.95, 66.2 | 2.81, 65.2 | 2.36, 68.2 (a) |
 | model | clock-good window, early and late (ps) | 275, 285 | 145, 145 | 205, 205 | 235, 245 | 175, 175 |
 | bias | Icp (µA), ready (ns), kick decay | 22.3, 60.3, 0.10 | 37.7, 35.3, 0.14 | 29.1, 40.8, 0.06 | 36.9, 48.2, 0.18 | 22.7, 45.0, 0.09 |
 | pfdcp | static phase error, no mismatch (ps) | 12.9 | 5.5 | 9.7 | 2.8 | 19.3 |
-| strobe (extracted ring) | phase error, worst edge (deg), rising and falling edge means (deg) | 6.43, -3.64, -5.88 | 7.51, +1.21, +7.49 | 2.55, -2.20, +2.25 | 4.15, +2.37, -3.75 | 2.60, -2.44, +1.93 |
-| strobe (extracted ring) | clk_out duty, lowest and highest (%) | 48.36, 48.64 | 50.79, 51.18 | 49.09, 49.41 | 48.79, 49.67 | 49.41, 49.88 |
-| strobe (extracted ring) | strobe duty, lowest and highest (%) | 49.41, 49.65 | 51.65, 51.74 | 50.94, 51.28 | 48.33, 48.74 | 51.04, 51.30 |
+| strobe (extracted ring) | phase error, worst edge (deg), rising and falling edge means (deg) | 6.43, -3.64, -5.88 | 5.52, +0.88, +5.34 (a) | 2.55, -2.20, +2.25 | 4.15, +2.37, -3.75 | 2.59, -2.44, +1.93 (a) |
+| strobe (extracted ring) | clk_out duty, lowest and highest (%) | 48.36, 48.64 | 49.85, 50.49 (a) | 49.09, 49.41 | 48.79, 49.67 | 49.42, 49.88 (a) |
+| strobe (extracted ring) | strobe duty, lowest and highest (%) | 49.41, 49.65 | 50.96, 51.53 (a) | 50.94, 51.28 | 48.33, 48.74 | 51.05, 51.29 (a) |
+| reg (schematic) | ready (ns), load step settling (ns), vreg 1 µs after a 10 mV drop of vdd (mV) | 105.0, 50.8, 0.086 (a) | 55.8, 28.4, 0.096 (a) | 69.4, 44.2, 0.119 (a) | 73.8, 28.8, 0.049 (a) | 109.6, 46.3, 0.052 (a) |
+| reg_sweep (schematic) | ready flag changes, largest regulation excursion (mV) | 0, 0.65 (a) | 0, 0.59 (a) | 0, 0.72 (a) | 0, 0.68 (a) | 0, 0.66 (a) |
 
 ## CPU time and CI
 
@@ -215,7 +217,7 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `signoff run` plants six faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on reg_supply_hold in the reg bench, 19.4 mV against 1 mV, because every ring deck reaches kg_reg), kg_strobe's set interpolator rails drawn the wrong way round (caught on strobe_alone_duty, kg_strobe alone, at tt and ff; 53.86 and 54.84 % in a patched copy, and 51.79 % at ss, where the row does not see it), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds the time budget (CPU time and CI above), and three findings of the crossings, which no sign-off check reads: the strobe's falling edge at two crossings, the clock-good window at ff_1v89_m40C and the ring's pushing through kg_reg at ff_1v89_m40C (Crossings above). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds the time budget (CPU time and CI above), and two findings of the crossings, which no sign-off check reads: the strobe's falling edge at two crossings and the clock-good window at ff_1v89_m40C (Crossings above). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
