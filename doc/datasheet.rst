@@ -44,10 +44,10 @@ The analog top kg_pll and the logic kg_ctrl are delivered side by side. kg_ctrl'
      - 550 to 800 MHz into 100 fF
    * - strobe
      - out
-     - clk_out a quarter cycle later (90 deg, within 5.4 deg), into 100 fF
+     - clk_out a quarter cycle later (90 deg, within 5.4 deg at the three corners, at vdd/2 (Crossings)), into 100 fF
    * - rst_n
      - in
-     - asynchronous reset of kg_ctrl, low active
+     - asynchronous reset of kg_ctrl, low active. After power-up, hold it low (or standby high) for at least 50 µs with vdd up before the first wake or cold start (Sequences)
    * - standby
      - in
      - standby request, asynchronous, synchronised inside
@@ -99,7 +99,9 @@ Registers
 Sequences
 ---------
 
-Standby is entered while standby is high. The reference is gated, the pump, ring, bias and kg_reg are disabled (kg_reg keeps its reference filter at the divider's level, so vreg is ready at the next wake without charging it), and every internal gate rests at a rail. Lock, its counters and the search are cleared, and the band code and divide ratio stay in their registers. A two-flop synchroniser and the register clock gate on the ungated reference are the only logic that runs, and the register clock gate opens for reg_we.
+Standby is entered while standby is high. The reference is gated, the pump, ring, bias and kg_reg are disabled (kg_reg keeps its reference filter at the divider's level, so once vdd has been up for 50 µs vreg is ready at every wake without charging it), and every internal gate rests at a rail. Lock, its counters and the search are cleared, and the band code and divide ratio stay in their registers. A two-flop synchroniser and the register clock gate on the ungated reference are the only logic that runs, and the register clock gate opens for reg_we.
+
+After power-up kg_reg's reference filter starts empty, and it charges from the reference divider while kg_ctrl holds the bias off in reset or in standby. The first wake or cold start must therefore come at least 50 µs after vdd is up. In transients of kg_bias and kg_reg with about 450 Ω on vreg, a 100 ns supply ramp and the first enable after it (one run a case at each corner, outside the benches, on the cells of commit 14c4d85), vreg 1 µs after the enable was 773, 713 and 762 mV below its level in a wake 200 µs after the ramp at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C for an enable 1 µs after the ramp, 181, 226 and 131 mV below for 10 µs, 15 mV below at ss_1v71_m40C for 30 µs, and within 3 mV at the three corners for 50 µs. A band search on a ring that far below its rail keeps a band that is wrong once vreg has settled.
 
 .. list-table:: Wake
    :header-rows: 1
@@ -123,6 +125,8 @@ Standby is entered while standby is high. The reference is gated, the pump, ring
 
 A band search runs on a cold start, on cal_start, on an accepted DIV write, when lock is not detected within 4 µs of waking and when lock stays low for 4 µs with the loop closed. It holds the filter at the preset voltage with the pump off and runs a binary search from the most significant bit. Each trial waits 4 cycles and counts divided-clock edges over 64 reference cycles. After the four trials the neighbouring band is tried and the band whose count is closer to 64 is kept. If the search ends on band 0 still fast or on band 15 still slow, the loop is closed in that band. After any search, 4 µs without lock sets cal_fail and stops automatic searches until cal_start, an accepted DIV write or a new wake.
 
+The relock time of 0.61 to 1.27 µs (row relock_time) holds for a wake near the temperature at which the kept band was searched. After a large change of temperature since the search the kept band can fail to relock, and lock then follows the 4 µs timeout and a new search. Writing cal_start after such a wake starts the search at once.
+
 The lock window is about 1 ns for either sign of phase error. Lock is asserted after 16 consecutive cycles in the window and dropped, with lol set, after 4 consecutive cycles out of it.
 
 clk_good uses a second, narrower window of the detector, taken after the third of its eight delay stages: 175 to 255 ps for either sign over the corners (model bench, three corners, working tree of the clock-good change), inside a quarter of the 1.25 ns output period and wider than the 150 ps allowed for the static phase error. It is asserted after 16 consecutive cycles in that window and dropped after 2 outside it, with no sticky flag. Because lock keeps the wide window that the lock time and the wake are budgeted on, a clock that slides by 480 ps keeps lock but drops clk_good four reference cycles later (logic bench). clk_good rises after lock and falls before it, and it is low in reset, in standby and while the loop is open.
@@ -133,6 +137,8 @@ Quarter-cycle strobe
 strobe is clk_out delayed by a quarter of its period, so that a DDR PHY can sample data at the centre of each unit interval. Both outputs are built from the rising edges of the ring's nodes, which lie exactly a seventh of a period apart whatever the skew between the nodes' rise and fall (rising order p0, p2, p4, p6, p1, p3, p5). kg_edge sets clk_out on an interpolation of p5, p0, p0 and p2, centred on p0's rising edge, and resets it on an interpolation of p6 and p1, half a period later. kg_strobe sets the strobe on an interpolation of p2 and p4 (90 deg) and resets it on one of p5 and p3 (270 deg). In each cell the two interpolated edges start pulse terms that set and reset a NOR latch, each term ending on the other output's next edge, and a taper of 3/1, 7.5/2.5 and 21/7 µm drives 100 fF from vreg. Every ring node carries two input loads of kg_obuf's size, so all fourteen ring edges see the same load.
 
 The phase error is measured at 800 MHz with both outputs into 100 fF, the strobe's rising edge against 90 deg and its falling edge against 270 deg of clk_out's rising edge, as the worst edge of 8 cycles, and must stay within 5.4 deg, 3 % of the 625 ps unit interval. The duty of both outputs is read at the lock point and with Vcn at 0.5 and 1.2 V in the same band, and must stay within 48 to 52 %.
+
+The edges are timed where they cross vdd/2, while both outputs swing from 0 to vreg (about 0.89 × vdd), and timed at half of their own swing the strobe's error is larger and exceeds 5.4 deg at ff_1v89_105C (5.72 against 3.15 deg over 297 cycles of the loop bench's closed transistor loop there, its deck run again with the strobe written out, on the cells of commit 43f6573).
 
 .. list-table:: Strobe phase and duty at 800 MHz (strobe bench, sign-off run of the CI run)
    :header-rows: 1
@@ -174,7 +180,7 @@ Integration views
 
 The IP is delivered with an xschem symbol (views/kagelo.sym) and a behavioural model (views/kagelo_model.sv) for the SoC's own simulation. Both carry the fourteen pins of the port table that leave the IP, and the connections between kg_ctrl and kg_pll stay inside. The symbol is marked as a primitive, so a netlist that uses it calls kagelo and defines nothing in its place.
 
-The model is the module kagelo. It holds the real kg_ctrl, and its analog part follows the logic bench's loop model with the values at tt_1v80_27C. The oscillator reads the band table at vcn, the divider counts the oscillator's edges, the three-state detector drives the pump into the filter, and lockwin comes from the detector's own phase error. Once locked, clk_out runs at exactly N times the reference with a duty cycle of 49.2 %, and strobe follows it by a quarter of its present period. In standby the model gives no clock, and its supply_current (a real inside the model) reads 0. Awake it reads the loop bench's power at 800 MHz in every state. The outputs are unknown unless vdd is 1 and vss is 0, and vcn is a real port. The model has no jitter, no supply or temperature dependence and no other corner. Its pump and filter (25.5 µA, 25.06 kΩ) and those of the logic bench's typical loop are still the previous release's, because the model's logic reference is built on them; they are not refitted to this release's kg_cp and kg_lf (18 kΩ, and about 34 µA a second of offset with kg_pfd's gain).
+The model is the module kagelo. It holds the real kg_ctrl, and its analog part follows the logic bench's loop model with the values at tt_1v80_27C. The oscillator reads the band table at vcn, the divider counts the oscillator's edges, the three-state detector drives the pump into the filter, and lockwin comes from the detector's own phase error. Once locked, clk_out runs at exactly N times the reference with a duty cycle of 49.2 %, and strobe follows it by a quarter of its present period. In standby the model gives no clock, and its supply_current (a real inside the model) reads 0. Awake it reads the loop bench's power at 800 MHz in every state. The outputs are unknown unless vdd is 1 and vss is 0, and vcn is a real port. The model has no jitter, no supply or temperature dependence and no other corner. Its pump and filter (25.5 µA, 25.06 kΩ) and its band table, like those of the logic bench's typical loop, are still the previous release's, because the model's logic reference is built on them; they are not refitted to this release's kg_cp, kg_lf and kg_ring (18 kΩ, about 34 µA a second of offset with kg_pfd's gain, and band 15 at vcn 1.2 V at 1609.2 MHz at tt_1v80_27C, where the model's table gives 1305.25 MHz). The band that the model's search keeps, its lock voltage and the search itself therefore differ from this ring's: at N = 16 its cold start keeps band 8, whose table reaches 800 MHz at about 0.84 V, where the model bench finds this ring's band 5 and a lock voltage of 0.903 V at tt_1v80_27C (the sign-off run named in Results).
 
 .. list-table:: Model against the logic bench (the logic bench run that tests/cases/views_logic_reference.json was written from, and the model in Icarus)
    :header-rows: 1

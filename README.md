@@ -13,7 +13,7 @@ Kagelo is a 550 to 800 MHz integer-N charge-pump PLL for the DRAM controller PHY
  kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 ```
 
-Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner. kg_reg supplies the ring group from vdd through the rail vreg (about 0.89 × vdd): a two-stage error amplifier with an lvt PMOS input pair drives a native NMOS follower (nfet_03v3_nvt, 3000 µm) through a PMOS level shifter, against a reference of 0.45 × vdd filtered by 20 pF through about 4 MΩ of res_xhigh_po. vreg therefore follows a step of vdd only with the filter's time constant of about 100 µs, far slower than the loop tracks, and the ring's pushing at 800 MHz falls from 375 to 1026 MHz/V to 9 to 58. kg_reg turns off with the bias, and its filter is held at the divider's level through standby, so it is ready at every wake without charging it.
+Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner. kg_reg supplies the ring group from vdd through the rail vreg (about 0.89 × vdd): a two-stage error amplifier with an lvt PMOS input pair drives a native NMOS follower (nfet_03v3_nvt, 3000 µm) through a PMOS level shifter, against a reference of 0.45 × vdd filtered by 20 pF through about 4 MΩ of res_xhigh_po. vreg therefore follows a step of vdd only with the filter's time constant of about 100 µs, far slower than the loop tracks, and the ring's pushing at 800 MHz falls from 375 to 1026 MHz/V to 9 to 58. kg_reg turns off with the bias, and its filter is held at the divider's level through standby, so it is ready at every wake without charging it once vdd has been up for 50 µs (datasheet, Sequences).
 
 Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). clk_out and strobe are built from rising edges of the ring only, because the seven nodes' rising edges lie exactly a seventh of a period apart whatever the skew between rise and fall. kg_edge interpolates p5, p0, p0 and p2 for clk_out's rising edge and p6 and p1 for its falling edge half a period later, and kg_strobe interpolates p2 and p4 for the strobe's rising edge (90°) and p5 and p3 for its falling edge (270°). In each cell the two edges start pulse terms that set and reset a NOR latch, and a taper of 3/1, 7.5/2.5 and 21/7 µm drives 100 fF from vreg (at ss_1v71_m40C clk_out swings from -0.04 to 1.58 V on a vreg of 1.515 V, strobe bench of the CI run). Every ring node carries two input loads of kg_obuf's size, so all fourteen edges see the same load. kg_cp steers after its cascodes: mirror, enable switch, cascode, then a switch to the output and one to a dump node that a folded buffer with a native input pair holds at the output's voltage, so no node of the pump is left without a dc path and a pulse's charge arrives within 2 ns. Each switch is driven through a local inverter, so it turns near mid-swing. kg_pfd gives a second flag, goodwin, from a tap after the third of its eight window delay stages, and kg_ctrl counts it into the pin clk_good beside lock. kg_ring is drawn in Magic by `layout/kg_ring.tcl` (`layout/kg_ring.mag`, 54.8 × 106.8 µm), and every bench that holds the ring simulates its extraction. The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
 
@@ -175,7 +175,7 @@ Every bench includes the cells through a copy in which the extracted kg_ring's p
 
 The strobe output and kg_strobe are not in the plan. They take the quarter-cycle phase that the specification leaves to later work. The revised plan asks for 48 to 52 % duty on both outputs, and it is held by building both outputs from rising edges of the ring in kg_edge and kg_strobe, not by a duty-cycle correction loop, so nothing has to settle after a wake and nothing runs in standby.
 
-The clock-good flag is a second window in kg_pfd and a second detector in kg_ctrl beside lock (the pin clk_good and STATUS bit 5), not a narrower lock window, because the lock time, the relock and the search are budgeted on the 1 ns window. The behavioural view and the logic bench's typical loop keep the previous release's pump and filter values (25.5 µA, 25.06 kΩ), because the view's logic reference is built on them, and are not refitted to this release's kg_cp and kg_lf.
+The clock-good flag is a second window in kg_pfd and a second detector in kg_ctrl beside lock (the pin clk_good and STATUS bit 5), not a narrower lock window, because the lock time, the relock and the search are budgeted on the 1 ns window. The behavioural view and the logic bench's typical loop keep the previous release's pump and filter values (25.5 µA, 25.06 kΩ) and band table (band 15 at vcn 1.2 V at 1305 MHz), because the view's logic reference is built on them, and are not refitted to this release's kg_cp, kg_lf and kg_ring, so the band that the view's search keeps, its lock voltage and its search differ from this ring's.
 
 kg_ctrl opens ref_en on the falling edge of the reference, half a cycle after it releases the divider and the detector, because kg_pfd latched up when its gate opened while the reference was high with more than about 150 ps of skew between the two outputs.
 
@@ -183,7 +183,7 @@ kg_div23 has a reset port (rst) after the plan's ports, because the divider must
 
 ## Integration views
 
-`views/kagelo.sym` is the xschem symbol of the whole IP, and `views/kagelo_model.sv` is its behavioural model for digital simulation. The model's module is `kagelo`, the symbol's name, so a Verilog netlist of a schematic that holds the symbol binds to it. It holds the real kg_ctrl, and its analog part is the logic bench's loop model at tt_1v80_27C, solved between events. `views/reference.py` writes `tests/cases/views_logic_reference.json` from a logic bench run, and `tests/test_views.py` plays that bench's typical and no_band sequences on the model in Icarus (`rtl/bench/kagelo_model_tb.sv`) and compares the figures. The datasheet gives the comparison.
+`views/kagelo.sym` is the xschem symbol of the whole IP, and `views/kagelo_model.sv` is its behavioural model for digital simulation. The model's module is `kagelo`, the symbol's name, so a Verilog netlist of a schematic that holds the symbol binds to it. It holds the real kg_ctrl, and its analog part is the logic bench's loop model at tt_1v80_27C, solved between events, with the previous release's pump, filter and band table (datasheet, Integration views). `views/reference.py` writes `tests/cases/views_logic_reference.json` from a logic bench run, and `tests/test_views.py` plays that bench's typical and no_band sequences on the model in Icarus (`rtl/bench/kagelo_model_tb.sv`) and compares the figures. The datasheet gives the comparison.
 
 ## Fast-lock study
 
