@@ -99,9 +99,11 @@ Registers
 Sequences
 ---------
 
-Standby is entered while standby is high. The reference is gated, the pump, ring, bias and kg_reg are disabled (kg_reg keeps its reference filter at the divider's level, so once vdd has been up for 50 µs vreg is ready at every wake without charging it), and every internal gate rests at a rail. Lock, its counters and the search are cleared, and the band code and divide ratio stay in their registers. A two-flop synchroniser and the register clock gate on the ungated reference are the only logic that runs, and the register clock gate opens for reg_we.
+Standby is entered while standby is high. The reference is gated, the pump, ring, bias and kg_reg are disabled (kg_reg keeps its reference filter at the divider's level, so vreg is ready without charging it at a wake that comes at least 50 µs after power-up and after at least 50 µs of standby), and every internal gate rests at a rail. Lock, its counters and the search are cleared, and the band code and divide ratio stay in their registers. A two-flop synchroniser and the register clock gate on the ungated reference are the only logic that runs, and the register clock gate opens for reg_we.
 
 After power-up kg_reg's reference filter starts empty, and it charges from the reference divider while kg_ctrl holds the bias off in reset or in standby. The first wake or cold start must therefore come at least 50 µs after vdd is up. In transients of kg_bias and kg_reg with about 450 Ω on vreg, a 100 ns supply ramp and the first enable after it (one run a case at each corner, outside the benches, on the cells of commit 14c4d85), vreg 1 µs after the enable was 773, 713 and 762 mV below its level in a wake 200 µs after the ramp at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C for an enable 1 µs after the ramp, 181, 226 and 131 mV below for 10 µs, 15 mV below at ss_1v71_m40C for 30 µs, and within 3 mV at the three corners for 50 µs. A band search on a ring that far below its rail keeps a band that is wrong once vreg has settled.
+
+After a shorter standby vreg starts high. 1 µs after a wake that followed 2 µs of standby (and 2 µs awake before it), vreg was 151, 12 and 198 mV above its level after a long standby at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, after 20 µs of standby 23, 26 and 26 mV above, and after 50 µs within 5 mV (transients of the same kind, on the cells of commit 43f6573). The excess decays with the reference filter's 100 µs, and the ring's supply pushing then moves the kept band's lock voltage, so a wake after a standby shorter than 50 µs is not covered by the relock time below.
 
 .. list-table:: Wake
    :header-rows: 1

@@ -829,3 +829,6 @@ Supply ramps faster than the reference filter
 
 Crossings read on the unregulated rail
    The crossings of commit 9fa6258 read the ring at ff_1v89_m40C with kg_reg's ready flag low and vreg at vdd less the follower's drop. With kg_reg mended, the vco bench there needed its band 0 ramped again (354 MHz at 0.5 V against the ff guide's 450), the supply pushing reads 4.69 MHz/V, the model bench 3.45 MHz and 65.9 deg, and the strobe bench 5.52 deg on the strobe's falling edge, against 7.51 deg before, so strobe_phase still misses there (signoff sim of each bench at ff_1v89_m40C, commit 43f6573).
+
+Reference pushed up in a short standby
+   A transient of kg_bias and kg_reg with about 450 Ohm on vreg, woken for 2 us, put in standby and woken again, read vreg 1 us after the second wake 151, 12 and 198 mV above its level after a long standby at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C for 2 us of standby, 23, 26 and 26 mV for 20 us, and within 5 mV for 50 us (one run a case, outside the benches, commit 43f6573; the release's kg_reg reads the same at tt_1v80_27C). When the enable falls, nr goes to ground at once, but the diodes of pb and pl recover towards vdd only through their own falling current, so for microseconds the tail M10 and the second stage's load M18 keep conducting. x and o1 then rise to 1.65 and 1.22 V at tt_1v80_27C, and the precharge switches M19 and M15, on in standby, pull the reference divider's taps up with them: ndiv, and ref through M3, rose from 0.808 to 0.898 V in 2 us. The next wake regulates to that reference, and the excess decays with the filter's 100 us. No bench wakes twice, so no row reads it. Pulling pb and pl to vdd when the enable falls, as kg_bias does with vbp, would stop the leak; it is not done in this change.

@@ -13,7 +13,7 @@ Kagelo is a 550 to 800 MHz integer-N charge-pump PLL for the DRAM controller PHY
  kg_ctrl (SystemVerilog): sequencer, band search, lock detector, registers ── band[3:0], div_p, div_ext, enables, preset
 ```
 
-Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner. kg_reg supplies the ring group from vdd through the rail vreg (about 0.89 × vdd): a two-stage error amplifier with an lvt PMOS input pair drives a native NMOS follower (nfet_03v3_nvt, 3000 µm) through a PMOS level shifter, against a reference of 0.45 × vdd filtered by 20 pF through about 4 MΩ of res_xhigh_po. vreg therefore follows a step of vdd only with the filter's time constant of about 100 µs, far slower than the loop tracks, and the ring's pushing at 800 MHz falls from 375 to 1026 MHz/V to 9 to 58. kg_reg turns off with the bias, and its filter is held at the divider's level through standby, so it is ready at every wake without charging it once vdd has been up for 50 µs (datasheet, Sequences).
+Each stage of kg_ring has a main inverter (PMOS gate from three stages back, NMOS gate from the previous stage) and an auxiliary inverter on the node three stages back, which drives a native NMOS pass device (gate Vcn) and a PMOS pass device (gate Vcp) onto the node. The band code switches binary-weighted slices, each with its own supply and ground switch, beside an always-on unit slice of weight 3.5, so every band tunes and no device in series is shared by all bands. kg_bias sets the pump current as Vgs/R with the filter's own resistor, so that Icp·R stays near 0.4 V at every corner. kg_reg supplies the ring group from vdd through the rail vreg (about 0.89 × vdd): a two-stage error amplifier with an lvt PMOS input pair drives a native NMOS follower (nfet_03v3_nvt, 3000 µm) through a PMOS level shifter, against a reference of 0.45 × vdd filtered by 20 pF through about 4 MΩ of res_xhigh_po. vreg therefore follows a step of vdd only with the filter's time constant of about 100 µs, far slower than the loop tracks, and the ring's pushing at 800 MHz falls from 375 to 1026 MHz/V to 9 to 58. kg_reg turns off with the bias, and its filter is held at the divider's level through standby, so it is ready without charging it at a wake after at least 50 µs of standby and of vdd (datasheet, Sequences).
 
 Leaf cells are xschem schematics in `cells/` (kg_ring's is written by `cells/kg_ring.py` from its size table). clk_out and strobe are built from rising edges of the ring only, because the seven nodes' rising edges lie exactly a seventh of a period apart whatever the skew between rise and fall. kg_edge interpolates p5, p0, p0 and p2 for clk_out's rising edge and p6 and p1 for its falling edge half a period later, and kg_strobe interpolates p2 and p4 for the strobe's rising edge (90°) and p5 and p3 for its falling edge (270°). In each cell the two edges start pulse terms that set and reset a NOR latch, and a taper of 3/1, 7.5/2.5 and 21/7 µm drives 100 fF from vreg (at ss_1v71_m40C clk_out swings from -0.04 to 1.58 V on a vreg of 1.515 V, strobe bench of the CI run). Every ring node carries two input loads of kg_obuf's size, so all fourteen edges see the same load. kg_cp steers after its cascodes: mirror, enable switch, cascode, then a switch to the output and one to a dump node that a folded buffer with a native input pair holds at the output's voltage, so no node of the pump is left without a dc path and a pulse's charge arrives within 2 ns. Each switch is driven through a local inverter, so it turns near mid-swing. kg_pfd gives a second flag, goodwin, from a tap after the third of its eight window delay stages, and kg_ctrl counts it into the pin clk_good beside lock. kg_ring is drawn in Magic by `layout/kg_ring.tcl` (`layout/kg_ring.mag`, 54.8 × 106.8 µm), and every bench that holds the ring simulates its extraction. The divider chain (`kg_div`), the oscillator group (`kg_vco`) and the analog top (`kg_pll`) are SPICE in `spice/`. kg_ctrl is in `rtl/`. The loop model in `model/` (Verilog-A oscillator with an f(band, Vcn) table, Verilog-A pump and filter, XSPICE detector and divider) is fitted at each corner by `kagelo/model.py` from block runs of the netlists.
 
@@ -217,7 +217,7 @@ A bench run outside make needs `build/venv/bin` on the PATH, or runs as `signoff
 
 `signoff run` plants six faults, each in a copy of the project: the head switch of kg_lf's preset divider gated from the buffered preset instead of its complement (caught on standby_current), kg_lf's filter resistor drawn at the width of the preset resistors (caught on phase_margin), kg_reg's reference filter capacitor C1 drawn with its source, drain and well on vdd instead of vss (caught on reg_supply_hold in the reg bench, 19.4 mV against 1 mV, because every ring deck reaches kg_reg), kg_strobe's set interpolator rails drawn the wrong way round (caught on strobe_alone_duty, kg_strobe alone, at tt and ff; 53.86 and 54.84 % in a patched copy, and 51.79 % at ss, where the row does not see it), kg_ctrl's band search keeping the farther of the last two bands (caught on logic_failures), and, in kagelo_ring, every slice's pass pmos gate drawn onto the slice's Vcn line (caught by LVS). A ring fault that fed band1 into the bit-2 slices (overlap_pct -105.1 % at tt) was run once with `signoff sim` on the schematic ring, and it is not among the sign-off's faults, because it reruns the vco bench at every corner.
 
-Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds the time budget (CPU time and CI above), and two findings of the crossings, which no sign-off check reads: the strobe's falling edge at two crossings and the clock-good window at ff_1v89_m40C (Crossings above). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
+Unmet rows and unbuilt parts are listed in `signoff/pending`, which CI prints with every run. It holds the time budget (CPU time and CI above), two findings of the crossings, which no sign-off check reads: the strobe's falling edge at two crossings and the clock-good window at ff_1v89_m40C (Crossings above), and vreg starting up to 0.2 V high at a wake after less than 50 µs of standby, which no bench reads (datasheet, Sequences). Every other binding row is met, and the stretch rows duty_cycle and cold_start are met too. The logic bench keeps two listed misses that do not count as failures: with band 15 written by hand, the drawn ring reaches 800 MHz at vcn of about 0.2 V, below the control window, and the loop keeps lock there, because kg_ctrl has no monitor of vcn (design notes, Far band within reach below the window). The design review is in `doc/design_review.rst`, and the failures met while the blocks were designed are in `doc/design_notes.rst`.
 
 ## References
 
