@@ -115,7 +115,7 @@ After a shorter standby vreg starts high. 1 µs after a wake that followed 2 µs
    * - synchronise the request, open the reference into the logic
      - 2
      - 40 ns
-   * - enable the bias and kg_reg (vreg within 1 mV in 97 to 153 ns over the corners), preset C1 and Vcn from the divider
+   * - enable the bias and kg_reg (vreg within 1 mV in 77 to 86 ns over the corners), preset C1 and Vcn from the divider
      - 8
      - 160 ns
    * - release the preset and, on one reference edge, the divider and the detector; enable the pump; open the reference into the detector half a cycle later, while it is low
@@ -142,7 +142,7 @@ The phase error is measured at 800 MHz with both outputs into 100 fF, the strobe
 
 The edges are timed where they cross vdd/2, while both outputs swing from 0 to vreg (about 0.89 × vdd), and timed at half of their own swing the strobe's error is larger and exceeds 5.4 deg at ff_1v89_105C (5.72 against 3.15 deg over 297 cycles of the loop bench's closed transistor loop there, its deck run again with the strobe written out, on the cells of commit 43f6573).
 
-.. list-table:: Strobe phase and duty at 800 MHz (strobe bench, sign-off run of the CI run)
+.. list-table:: Strobe phase and duty at 800 MHz (the loop bench's strobe run, sign-off run of the CI run named in Results)
    :header-rows: 1
 
    * - Corner
@@ -151,20 +151,20 @@ The edges are timed where they cross vdd/2, while both outputs swing from 0 to v
      - Strobe duty, lowest and highest
      - clk_out duty, lowest and highest
    * - tt_1v80_27C
-     - 1.51 deg (5.2 ps)
-     - -1.22, +1.07 deg
+     - 1.46 deg (5.1 ps)
+     - -1.22, +1.03 deg
      - 50.38, 50.96 %
-     - 49.02, 49.66 %
+     - 49.03, 49.66 %
    * - ss_1v71_m40C
-     - 4.53 deg (15.7 ps)
-     - +2.41, -3.87 deg
-     - 48.30, 48.70 %
+     - 4.72 deg (16.5 ps)
+     - +2.38, -3.94 deg
+     - 48.29, 48.70 %
      - 48.77, 49.63 %
    * - ff_1v89_105C
-     - 2.49 deg (8.6 ps)
-     - -2.43, +1.99 deg
+     - 2.51 deg (8.7 ps)
+     - -2.45, +1.95 deg
      - 51.06, 51.30 %
-     - 49.43, 49.90 %
+     - 49.43, 49.89 %
 
 The weights of clk_out's reset interpolator and the input sizes of the strobe's 270 deg interpolator were swept at tt_1v80_27C and hold at the other corners, where the duty stays within 48 to 52 % over the control window and at the crossings (Crossings, below). The strobe's falling edge moves more with temperature than its rising edge, and at two crossings its phase error exceeds 5.4 deg (Crossings).
 
@@ -182,7 +182,7 @@ Integration views
 
 The IP is delivered with an xschem symbol (views/kagelo.sym) and a behavioural model (views/kagelo_model.sv) for the SoC's own simulation. Both carry the fourteen pins of the port table that leave the IP, and the connections between kg_ctrl and kg_pll stay inside. The symbol is marked as a primitive, so a netlist that uses it calls kagelo and defines nothing in its place.
 
-The model is the module kagelo. It holds the real kg_ctrl, and its analog part follows the logic bench's loop model with the values at tt_1v80_27C. The oscillator reads the band table at vcn, the divider counts the oscillator's edges, the three-state detector drives the pump into the filter, and lockwin comes from the detector's own phase error. Once locked, clk_out runs at exactly N times the reference with a duty cycle of 49.2 %, and strobe follows it by a quarter of its present period. In standby the model gives no clock, and its supply_current (a real inside the model) reads 0. Awake it reads the loop bench's power at 800 MHz in every state. The outputs are unknown unless vdd is 1 and vss is 0, and vcn is a real port. The model has no jitter, no supply or temperature dependence and no other corner. Its pump and filter (25.5 µA, 25.06 kΩ) and its band table, like those of the logic bench's typical loop, are still the previous release's, because the model's logic reference is built on them; they are not refitted to this release's kg_cp, kg_lf and kg_ring (18 kΩ, about 34 µA a second of offset with kg_pfd's gain, and band 15 at vcn 1.2 V at 1609.2 MHz at tt_1v80_27C, where the model's table gives 1305.25 MHz). The band that the model's search keeps, its lock voltage and the search itself therefore differ from this ring's: at N = 16 its cold start keeps band 8, whose table reaches 800 MHz at about 0.84 V, where the model bench finds this ring's band 5 and a lock voltage of 0.903 V at tt_1v80_27C (the sign-off run named in Results).
+The model is the module kagelo. It holds the real kg_ctrl, and its analog part follows the logic bench's loop model with the values at tt_1v80_27C. The oscillator reads the band table at vcn, the divider counts the oscillator's edges, the three-state detector drives the pump into the filter, and lockwin comes from the detector's own phase error. Once locked, clk_out runs at exactly N times the reference with a duty cycle of 49.2 %, and strobe follows it by a quarter of its present period. In standby the model gives no clock, and its supply_current (a real inside the model) reads 0. Awake it reads the loop bench's power at 800 MHz in every state. The outputs are unknown unless vdd is 1 and vss is 0, and vcn is a real port. The model has no jitter, no supply or temperature dependence and no other corner. Its pump and filter (25.5 µA, 25.06 kΩ) and its band table, like those of the logic bench's typical loop, are still the previous release's, because the model's logic reference is built on them; they are not refitted to this release's kg_cp, kg_lf and kg_ring (18 kΩ, about 34 µA a second of offset with kg_pfd's gain, and band 15 at vcn 1.2 V at 1609.2 MHz at tt_1v80_27C, where the model's table gives 1305.25 MHz). The band that the model's search keeps, its lock voltage and the search itself therefore differ from this ring's: at N = 16 its cold start keeps band 8, whose table reaches 800 MHz at about 0.84 V, where the model bench finds this ring's band 5 and a lock voltage of 0.902 V at tt_1v80_27C (the sign-off run named in Results).
 
 .. list-table:: Model against the logic bench (the logic bench run that tests/cases/views_logic_reference.json was written from, and the model in Icarus)
    :header-rows: 1
@@ -218,7 +218,7 @@ The band codes, DIV reads, STATUS values and search counts are the same in every
 Results
 -------
 
-The figures come from the sign-off run inside the clean-clone CI run of commit b2519a2, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, apart from the strobe phase error's edges and kg_ring alone, which are from the CI run of commit 9fa6258 with the same blocks. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
+The figures come from the sign-off run inside the clean-clone CI run of commit 9cee7f5, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, apart from reg_sweep's mismatch samples at ss and ff, which are from a signoff sim of that bench on commit dcc1040. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
 
 .. list-table:: Results (tt_1v80_27C, ss_1v71_m40C, ff_1v89_105C)
    :header-rows: 1
@@ -235,51 +235,65 @@ The figures come from the sign-off run inside the clean-clone CI run of commit b
      - ≤ 550 MHz
      - 294.8
      - 174.5
-     - 448.8
+     - 448.9
      - extracted
      - vco
    * - range_high, band 15 at Vcn 1.2 V
      - ≥ 800 MHz
      - 1609.2
      - 1050.0
-     - 2135.6
+     - 2134.4
      - extracted
      - vco
    * - band_overlap
      - ≥ 10 %
-     - 36.0
-     - 42.7
-     - 21.6
+     - 35.9
+     - 42.6
+     - 21.5
      - extracted
      - vco
    * - loop_bandwidth, N = 16
      - 1.5 to 4.5 MHz
-     - 2.86
-     - 2.60
+     - 2.80
+     - 2.62
      - 2.47
      - model with kg_cp's measured charge and kg_pfd's gain
      - model
    * - phase_margin, N = 16
      - ≥ 55°
-     - 67.4
+     - 67.3
      - 67.9
      - 65.5
      - model with kg_cp's measured charge and kg_pfd's gain
      - model
    * - supply_step, 10 mV drop of vdd in lock (the project's own row)
      - ≤ 25 ps
-     - 10.05
-     - 21.92
-     - 7.09
+     - 10.12
+     - 21.82
+     - 6.99
      - model driven by the extracted ring on kg_reg
      - loop
    * - kg_reg ready after the bias enable, load step settling, vreg 1 µs after a 10 mV drop of vdd (the project's own rows)
      - ≤ 160 ns, ≤ 100 ns, ≤ 1 mV
-     - 110.0, 35.9, 0.089
-     - 152.7, 33.1, 0.032
-     - 97.0, 38.6, 0.105
+     - 77.3, 35.9, 0.089
+     - 86.3, 33.1, 0.033
+     - 79.8, 38.6, 0.104
      - schematic
      - reg
+   * - kg_reg's ready flag, changes after its rise at the wake with vdd swept from 1.71 to 1.89 V and back, nominal and 10 mismatch samples (the project's own rows)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic
+     - reg_sweep
+   * - kg_reg in regulation over the same sweep, largest change of fb - ref, nominal and worst of 10 mismatch samples (the project's own rows)
+     - ≤ 5 mV
+     - 0.243, 0.616
+     - 0.648, 0.799
+     - 0.592, 1.063
+     - schematic
+     - reg_sweep
    * - static_phase_error, worst of 10 mismatch samples
      - ≤ 150 ps
      - 32.4
@@ -310,9 +324,9 @@ The figures come from the sign-off run inside the clean-clone CI run of commit b
      - loop
    * - reference_spur
      - ≤ -35 dBc
-     - -61.35
-     - -66.61
-     - -56.10
+     - -60.81
+     - -67.05
+     - -55.84
      - extracted
      - loop
    * - power at 800 MHz, clk_out and strobe into 100 fF each
@@ -324,22 +338,22 @@ The figures come from the sign-off run inside the clean-clone CI run of commit b
      - loop
    * - duty_cycle into 100 fF, locked (stretch)
      - 48 to 52 %
-     - 49.17
+     - 49.16
      - 48.85
-     - 49.49
+     - 49.50
      - extracted
      - loop
    * - model_agreement
      - ≤ 20 %
-     - 9.15
-     - 13.65
-     - 6.50
+     - 10.37
+     - 13.66
+     - 5.95
      - model against extracted
      - loop
    * - random_jitter, 10 kHz to 25 MHz (estimate)
      - ≤ 15 ps rms
      -
-     - 6.60
+     - 6.56
      -
      - extracted ring, model loop
      - noise
@@ -359,7 +373,7 @@ The figures come from the sign-off run inside the clean-clone CI run of commit b
      - wake
    * - cold_start with band search (stretch)
      - ≤ 20 µs
-     - 8.03
+     - 8.01
      - 7.49
      - 8.15
      - model with kg_ctrl
@@ -384,28 +398,28 @@ The figures come from the sign-off run inside the clean-clone CI run of commit b
      - 235, 245
      - 175, 175
      - schematic
-     - model
+     - window
    * - strobe phase error, rising edge against 90° and falling edge against 270° of clk_out's rising edge (the project's own row)
      - ≤ 5.4°
-     - 1.51
-     - 4.53
-     - 2.49
+     - 1.46
+     - 4.72
+     - 2.51
      - extracted ring
-     - strobe
+     - loop
    * - clk_out duty into 100 fF, lowest and highest of the lock point and Vcn 0.5 and 1.2 V (the project's own rows)
      - 48 to 52 %
-     - 49.02, 49.66
+     - 49.03, 49.66
      - 48.77, 49.63
-     - 49.43, 49.90
+     - 49.43, 49.89
      - extracted ring
-     - strobe
+     - loop
    * - strobe duty into 100 fF, the same points (the project's own rows)
      - 48 to 52 %
      - 50.38, 50.96
      - 48.29, 48.70
      - 51.06, 51.30
      - extracted ring
-     - strobe
+     - loop
    * - kg_ring alone, band 15 at 1.2 V
      - ≥ 800 MHz
      - 1956.8
@@ -414,14 +428,14 @@ The figures come from the sign-off run inside the clean-clone CI run of commit b
      - extracted
      - ring
 
-The ring's phase noise at ss_1v71_m40C is -93.3 dBc/Hz at 1 MHz with a flicker corner of 310 kHz. Of the jitter, the ring gives 95.7 % (kg_reg's noise on vreg 81.5 % of the whole), the filter resistor 2.2 %, the pump 1.9 % and the reference 0.2 %, with the loop's gain taken from kg_cp's measured charge and kg_pfd's gain.
+The ring's phase noise at ss_1v71_m40C is -93.3 dBc/Hz at 1 MHz with a flicker corner of 308 kHz. Of the jitter, the ring gives 95.6 % (kg_reg's noise on vreg 81.4 % of the whole), the filter resistor 2.3 %, the pump 2.0 % and the reference 0.2 %, with the loop's gain taken from kg_cp's measured charge and kg_pfd's gain.
 
-Through kg_reg the ring's supply pushing at 800 MHz is 19.4, 60.6 and 9.2 MHz/V at tt, ss and ff (vco bench), against its control gain of about 290 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 9.8, 22.8 and 6.8 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.5 ps, 20 ns after the step, and the detector's lockwin and goodwin stayed high in every cycle (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
+Through kg_reg the ring's supply pushing at 800 MHz is 22.0, 64.9 and 10.0 MHz/V at tt, ss and ff (vco bench), against its control gain of about 280 to 330 MHz/V. A 10 mV drop of vdd in lock moves clk_out by at most 10.1, 21.8 and 7.0 ps (row supply_step, the loop model driven by the ring's measured frequency on kg_reg); the whole transistor loop at tt_1v80_27C with the same step moved clk_out by at most 12.5 ps, 20 ns after the step, and the detector's lockwin and goodwin stayed high in every cycle (make loop-step, README). vreg then follows vdd with kg_reg's reference filter, about 100 µs, which the loop tracks. vreg is 1.594, 1.515 and 1.673 V at tt, ss and ff.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row of the specification that a bench measured held. The strobe's phase error exceeds 5.4 deg on its falling edge at ss_1v71_105C (6.43 deg) and ff_1v89_m40C (5.52 deg), and the clock-good window is 145 ps at ff_1v89_m40C, below the 150 ps of its row. The duty of both outputs stays within 48 to 52 % at every crossing. kg_reg holds its rows at every crossing, its ready flag rises once a wake with vdd swept over the supply range, and the ring's supply pushing through kg_reg reads 4.7 to 52.4 MHz/V at the crossings, against 9 to 61 MHz/V at the three corners above. The supply step itself was not read at the crossings.
+Each block's shortest bench was run once at the corners beside the three above that the specification's ranges allow: slow and hot, fast and cold, fast and hot at low supply, and the passives at the opposite extreme of the transistors both ways (rlow, rhigh). Every row of the specification that a bench measured held. The strobe's phase error exceeds 5.4 deg on its falling edge at ss_1v71_105C (6.43 deg) and ff_1v89_m40C (5.52 deg), and the clock-good window is 145 ps at ff_1v89_m40C, below the 150 ps of its row. The duty of both outputs stays within 48 to 52 % at every crossing. kg_reg holds its rows at every crossing, its ready flag rises once a wake with vdd swept over the supply range, and the ring's supply pushing through kg_reg reads 4.7 to 52.4 MHz/V at the crossings, against 10 to 65 MHz/V at the three corners above. The supply step itself was not read at the crossings.
 
 .. list-table:: Crossings (make crossings on the sources of commit 9fa6258, one run each, no mismatch; figures marked (a) from signoff sim of each bench at that corner on the cells of commit 43f6573, after kg_reg's ready and bias-on detectors were mended)
    :header-rows: 1
