@@ -218,7 +218,7 @@ The band codes, DIV reads, STATUS values and search counts are the same in every
 Results
 -------
 
-The figures come from the sign-off run inside the clean-clone CI run of commit 9cee7f5, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, apart from reg_sweep's mismatch samples at ss and ff, which are from a signoff sim of that bench on commit dcc1040. Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
+The figures come from the sign-off run inside the clean-clone CI run of commit 9cee7f5, in which every bench ran at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, apart from reg_sweep's mismatch samples at ss and ff, which are from the clean-clone CI run of commit e2dc2da (the same figures elsewhere). Extracted means kg_ring from its layout (capacitance only) with the other blocks on their schematics. Model means the behavioural loop fitted at the corner from the same netlists. Random jitter is an estimate from the ring's impulse sensitivity and .noise, because ngspice has no periodic noise analysis.
 
 .. list-table:: Results (tt_1v80_27C, ss_1v71_m40C, ff_1v89_105C)
    :header-rows: 1

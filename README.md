@@ -49,7 +49,7 @@ The limits are the specification's. Corners are tt_1v80_27C (tt), ss_1v71_m40C (
 | reg_settle (the project's own row) | ≤ 100 ns | 35.9 | 33.1 | 38.6 | schematic kg_reg, load step between none and the ring's | reg |
 | reg_supply_hold (the project's own row), vreg 1 µs after a 10 mV drop of vdd | ≤ 1 mV | 0.089 | 0.033 | 0.104 | schematic kg_reg with the ring's load | reg |
 | reg_flag, reg_flag_mismatch (the project's own rows), changes of kg_reg's ready flag after its rise at the wake, vdd swept from 1.71 to 1.89 V and back at the corner's temperature and, at ss and ff, the other end of the range, nominal and 10 mismatch samples | 0 | 0, 0 | 0, 0 | 0, 0 | schematic kg_reg with kg_bias and about 450 Ω | reg_sweep |
-| reg_sweep_hold, reg_sweep_hold_mismatch (the project's own rows), the same sweep, largest change of fb - ref from its level 1 µs after the wake | ≤ 5 mV | 0.243, 0.616 | 0.648, 0.799 | 0.592, 1.063 | schematic kg_reg with kg_bias and about 450 Ω | reg_sweep (samples at ss and ff: signoff sim on commit dcc1040) |
+| reg_sweep_hold, reg_sweep_hold_mismatch (the project's own rows), the same sweep, largest change of fb - ref from its level 1 µs after the wake | ≤ 5 mV | 0.243, 0.616 | 0.648, 0.799 | 0.592, 1.063 | schematic kg_reg with kg_bias and about 450 Ω | reg_sweep (samples at ss and ff: the CI run of commit e2dc2da) |
 | good_window_early, good_window_late (the project's own rows) | 150 to 300 ps | 195, 205 | 235, 245 | 175, 175 | schematic kg_pfd with kg_cp | window |
 | strobe_phase (the project's own row), worst of both edges | ≤ 5.4° | 1.46 | 4.72 | 2.51 | extracted ring, schematic kg_edge and kg_strobe | loop |
 | clock_duty_low, clock_duty_high (the project's own rows), at the lock point and at Vcn 0.5 and 1.2 V | 48 to 52 % | 49.03, 49.66 | 48.77, 49.63 | 49.43, 49.89 | extracted ring, schematic kg_edge and kg_strobe | loop |
@@ -133,12 +133,13 @@ The time budget is not met, and budget:time stands on the pending list after thr
 | b2519a2 | shorter benches (design notes, Sign-off within its time budget) | 2174 | 140.1 | 1531, 522 |
 | b2519a2, with make loop-step beside it | the same | 2002 | 131.0 | 1390, 488 |
 | 9cee7f5 | kg_reg's detectors mended, the reg_sweep bench (design notes, kg_reg's ready flag over the supply range); about twenty short kg_reg transients ran beside it in its first minutes | 2280 | 144.3 | 1651, 518 |
+| e2dc2da | reg_sweep's samples at the three corners, and documents | 2416 | 159.4 | 1728, 549 |
 
 Both SIGNOFF PASS in every run, and .ci/run exited 0. The benches of commit b2519a2 are cheaper deck for deck, each pair run side by side: the vco bench's ramps 31 % at tt_1v80_27C, the pfdcp bench's ten samples 56 %, the model bench about 25 %, the noise bench's kicks 23 %, the loop bench about 7 %. But the CPU time of one deck depends on what runs beside it: in the run of commit b2519a2 the unchanged transistor wake deck took 195 CPU seconds at tt_1v80_27C against 112 in the run of commit 38d586a, and the vco bench's ramps at ss_1v71_m40C 507 against 347, while the loop bench's transistor run, which runs last with fewer simulations beside it, took 354 against 378. With six ring decks of about 600 MB each at once the machine is bound by memory, not by the count of cores, so the saving did not show in the total. Reaching 100 CPU minutes and 30 minutes together needs the loop bench to start earlier or to run shorter (its transistor run, trial and supply-step ring decks are about 60 % of it), fewer ring decks at once, or decks that read the kit's models once for several runs. CI was not run on 2 cores.
 
 With `make loop-step` running beside it from its own clone (one more ngspice run for the whole 33 minutes), a clean-clone `.ci/run` of commit b2519a2 with an empty HOME exited 0 in 2002 s with 131.0 CPU minutes in `make check` (7611 s user, 248 s system): kagelo SIGNOFF PASS (spec 40 of 40 in 1390 s, faults 5 of 5 in 488 s) and kagelo_ring SIGNOFF PASS. That it took less time than the run alone shows how much the machine's speed varies between runs. make loop-step itself passed in 1977 s (step_peak_ps 12.67 at 20.4 ns after the step, step_end_ps -5.91, no cycle with lockwin or goodwin low).
 
-Each bench's time limit (`minutes`) is at least three times its wall time alone at its slowest corner, measured with `signoff sim -j 1`, one bench at a time, on the working tree of commit 1eceb05 (the loop bench on that commit), with at most three other simulations on the machine. The benches have only grown shorter since, apart from the loop bench's table point that is read alone when it drifts (one ring run more, at ff_1v89_105C), so the limits were not measured again; reg_sweep's was measured on the working tree of commit 14c4d85 with three other simulations on the machine. The last column is each bench's CPU in the CI run of commit 9cee7f5, whose reg_sweep read its samples at tt_1v80_27C alone (33 runs since commit dcc1040).
+Each bench's time limit (`minutes`) is at least three times its wall time alone at its slowest corner, measured with `signoff sim -j 1`, one bench at a time, on the working tree of commit 1eceb05 (the loop bench on that commit), with at most three other simulations on the machine. The benches have only grown shorter since, apart from the loop bench's table point that is read alone when it drifts (one ring run more, at ff_1v89_105C), so the limits were not measured again; reg_sweep's was measured on the working tree of commit 14c4d85 with three other simulations on the machine. The last column is each bench's CPU in the CI run of commit 9cee7f5, whose reg_sweep read its samples at tt_1v80_27C alone (33 runs since commit dcc1040; 1.2 CPU minutes in the CI run of commit e2dc2da).
 
 | Bench | Corner | Wall time alone (s) | Limit (min) | CPU in the CI run of 9cee7f5, tt / ss / ff (min) |
 |---|---|---|---|---|
