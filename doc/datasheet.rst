@@ -101,9 +101,9 @@ Sequences
 
 Standby is entered while standby is high. The reference is gated, the pump, ring, bias and kg_reg are disabled (kg_reg keeps its reference filter at the divider's level, so vreg is ready without charging it at a wake that comes at least 50 µs after power-up and after at least 50 µs of standby), and every internal gate rests at a rail. Lock, its counters and the search are cleared, and the band code and divide ratio stay in their registers. A two-flop synchroniser and the register clock gate on the ungated reference are the only logic that runs, and the register clock gate opens for reg_we.
 
-After power-up kg_reg's reference filter starts empty, and it charges from the reference divider while kg_ctrl holds the bias off in reset or in standby. The first wake or cold start must therefore come at least 50 µs after vdd is up. In transients of kg_bias and kg_reg with about 450 Ω on vreg, a 100 ns supply ramp and the first enable after it (one run a case at each corner, outside the benches, on the cells of commit 14c4d85), vreg 1 µs after the enable was 773, 713 and 762 mV below its level in a wake 200 µs after the ramp at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C for an enable 1 µs after the ramp, 181, 226 and 131 mV below for 10 µs, 15 mV below at ss_1v71_m40C for 30 µs, and within 3 mV at the three corners for 50 µs. A band search on a ring that far below its rail keeps a band that is wrong once vreg has settled.
+After power-up kg_reg's reference filter starts empty, and it charges from the reference divider while kg_ctrl holds the bias off in reset or in standby. The first wake or cold start must therefore come at least 50 µs after vdd is up. In transients of kg_bias and kg_reg on their schematics with about 450 Ω on vreg, a 100 ns supply ramp and the first enable after it (one run a case at each corner, outside the benches, on the cells of commit 14c4d85), vreg 1 µs after the enable was 773, 713 and 762 mV below its level in a wake 200 µs after the ramp at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C for an enable 1 µs after the ramp, 181, 226 and 131 mV below for 10 µs, 15 mV below at ss_1v71_m40C for 30 µs, and within 3 mV at the three corners for 50 µs. A band search on a ring that far below its rail keeps a band that is wrong once vreg has settled.
 
-After a shorter standby vreg starts high. 1 µs after a wake that followed 2 µs of standby (and 2 µs awake before it), vreg was 151, 12 and 198 mV above its level after a long standby at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, after 20 µs of standby 23, 26 and 26 mV above, and after 50 µs within 5 mV (transients of the same kind, on the cells of commit 43f6573). The excess decays with the reference filter's 100 µs, and the ring's supply pushing then moves the kept band's lock voltage, so a wake after a standby shorter than 50 µs is not covered by the relock time below.
+After a shorter standby vreg starts high. 1 µs after a wake that followed 2 µs of standby (and 2 µs awake before it), vreg was 151, 12 and 198 mV above its level after a long standby at tt_1v80_27C, ss_1v71_m40C and ff_1v89_105C, after 20 µs of standby 23, 26 and 26 mV above, and after 50 µs within 5 mV (schematic transients of the same kind, on the cells of commit 43f6573). The excess decays with the reference filter's 100 µs, and the ring's supply pushing then moves the kept band's lock voltage, so a wake after a standby shorter than 50 µs is not covered by the relock time below.
 
 .. list-table:: Wake
    :header-rows: 1
@@ -140,7 +140,7 @@ strobe is clk_out delayed by a quarter of its period, so that a DDR PHY can samp
 
 The phase error is measured at 800 MHz with both outputs into 100 fF, the strobe's rising edge against 90 deg and its falling edge against 270 deg of clk_out's rising edge, as the worst edge of 8 cycles, and must stay within 5.4 deg, 3 % of the 625 ps unit interval. The duty of both outputs is read at the lock point and with Vcn at 0.5 and 1.2 V in the same band, and must stay within 48 to 52 %.
 
-The edges are timed where they cross vdd/2, while both outputs swing from 0 to vreg (about 0.89 × vdd), and timed at half of their own swing the strobe's error is larger and exceeds 5.4 deg at ff_1v89_105C (5.72 against 3.15 deg over 297 cycles of the loop bench's closed transistor loop there, its deck run again with the strobe written out, on the cells of commit 43f6573).
+The edges are timed where they cross vdd/2, while both outputs swing from 0 to vreg (about 0.89 × vdd), and timed at half of their own swing the strobe's error is larger and exceeds 5.4 deg at ff_1v89_105C (5.72 against 3.15 deg over 297 cycles of the loop bench's closed transistor loop there on the extracted ring, its deck run again with the strobe written out, on the cells of commit 43f6573).
 
 .. list-table:: Strobe phase and duty at 800 MHz (the loop bench's strobe run, sign-off run of the CI run named in Results)
    :header-rows: 1
